@@ -1,7 +1,7 @@
 # Gaddra -- radiation-tolerant ELT cell library for sky130A.
 #   make signoff            build and sign off every cell (the main job)
 #   make test               run the test suite (what .ci/run runs)
-#   make CELL=gad_inv_x1 layout|drc|lvs|pex|sim|lib|lef    one step, one cell
+#   make CELL=gad_inv_x1 layout|drc|lvs|pex|sim|lib|lef|rhbd    one step, one cell
 #   make unmet              print the unmet list (UNMET.md)
 # Every step writes under build/ (never committed).
 
@@ -77,6 +77,7 @@ include signoff/signoff.mk
 include char/char.mk
 include views/views.mk
 include block/block.mk
+include signoff/rhbd.mk
 include tests/tests.mk
 
 # every view names the same pins (LEF, CDL, Verilog, Liberty)
@@ -88,7 +89,7 @@ $(B)/views/agree.txt: lib/gaddra.lef lib/gaddra.v $(LIBERTY_FILES) $(foreach c,$
 	@mv $@.tmp $@; cat $@
 views-agree: $(B)/views/agree.txt
 
-signoff: setup $(foreach c,$(CELLS),$(B)/$(c)/lvs.txt $(B)/$(c)/figures.txt) signoff-drc signoff-char signoff-lef views-agree block-signoff
+signoff: setup $(foreach c,$(CELLS),$(B)/$(c)/lvs.txt $(B)/$(c)/figures.txt) signoff-drc signoff-rhbd signoff-char signoff-lef views-agree block-signoff
 	@echo "signoff: every cell built and signed off; see build/*/ reports"
 
 unmet:
