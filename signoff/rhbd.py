@@ -71,6 +71,7 @@ FIGURES = ["gr_width", "gr_pitch", "site_width"]
 
 
 def verdict(name, result, reason, code):
+    reason = " ".join(str(reason).split())   # one line, no tabs
     print(f"rhbd\t{name}\t{result}\t{reason}")
     sys.exit(code)
 
@@ -83,9 +84,9 @@ def read_figures(path):
     """Figures from tech/figures.tcl, read by tclsh through gad::F."""
     script = f"source {{{path}}}\n" + "".join(
         f"puts \"{f} [gad::F {f}]\"\n" for f in FIGURES)
-    p = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    p = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
     if p.returncode != 0:
-        raise RuntimeError(f"tclsh could not read {path}: {p.stderr.strip()}")
+        raise RuntimeError(f"tclsh could not read {path}: {(p.stderr.strip().splitlines() or [''])[0]}")
     figs = {}
     for ln in p.stdout.splitlines():
         k, v = ln.split()
@@ -338,9 +339,9 @@ class Check:
                 self.flag("RH.3", band, f"{what}: no licon contacted to VGND through li1"
                           + ("" if self.counts["VGND texts"] else " (no VGND text in the layout)"))
                 continue
-            gaps = [(along[0] - s0, s0 - 1, along[0], "corner to first contact")]
+            gaps = [(along[0] - s0, s0, along[0], "corner to first contact")]
             gaps += [(q - p, p, q, "neighbouring contacts") for p, q in zip(along, along[1:])]
-            gaps.append((s1 - along[-1], along[-1], s1 + 1, "last contact to corner"))
+            gaps.append((s1 - along[-1], along[-1], s1, "last contact to corner"))
             for g, p, q, kind in gaps:
                 if g > pitch:
                     box = db.Box(p, band.bottom, q, band.top) if horiz else db.Box(band.left, p, band.right, q)
