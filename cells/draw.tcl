@@ -61,6 +61,25 @@ proc draw::contacts_h {type cy x1 x2 pitch} {
     return $x
 }
 
+# draw::li_pad cx cy -- li1 over one contact centred on (cx, cy): the cut's
+# width, 0.08 um past it at both ends (li.5), 0.0561 um2 (li.6)
+proc draw::li_pad {cx cy} {
+    rect li [expr {$cx - 0.085}] [expr {$cy - 0.165}] [expr {$cx + 0.085}] [expr {$cy + 0.165}]
+}
+
+# draw::m1_jumper cx y1 y2 -- a vertical met1 link from li1 at (cx, y1) to
+# li1 at (cx, y2): an mcon at each end, met1 0.03 um past the mcon on the
+# long sides and 0.06 um past its ends (m1.4, m1.5).  Carries a signal
+# across the guard ring's top strip, whose li1 belongs to VGND.  Returns
+# the met1 box {x1 y1 x2 y2}.
+proc draw::m1_jumper {cx y1 y2} {
+    cut mcon $cx $y1
+    cut mcon $cx $y2
+    set b [list [expr {$cx - 0.115}] [expr {min($y1, $y2) - 0.145}] [expr {$cx + 0.115}] [expr {max($y1, $y2) + 0.145}]]
+    rect m1 {*}$b
+    return $b
+}
+
 # draw::pin name layer x1 y1 x2 y2 index class use -- label a port on a shape
 proc draw::pin {name layer x1 y1 x2 y2 index {class {}} {use {}}} {
     set saved [box values]
@@ -111,11 +130,21 @@ proc draw::rail_pins {width first_index} {
     pin VDD  m2 0 $y1 $width [expr {$y1 + [gad::F vdd_m2_width]}] [expr {$first_index + 2}] inout power
 }
 
-# draw::guard_ring width -- the p+ tap ring (§2.1): bottom strip centred
-# on the VGND rail, side strips centred on the cell's left and right
-# edges (shared with the neighbours), top strip below the n-well.
-# Contacts at the guard-ring pitch on the bottom and side strips, with li1
-# columns on the cell edges down to the VGND li1 rail.
+# draw::guard_ring width -- the p+ tap ring (§2.1, RH.3 of §5.5): bottom
+# strip centred on the VGND rail, side strips centred on the cell's left
+# and right edges (shared with the neighbours), top strip below the n-well.
+# Every side is contacted to VGND through licon and li1:
+#   * side strips: a psc column on each cell edge at gr_pitch, under an
+#     li1 column that runs from the VGND li1 rail up to the top strip's li1;
+#   * bottom strip: psc at the site pitch on the vertical tracks (under the
+#     VGND li1 rail), so that the rows above and below (mirrored) put
+#     theirs at the same places;
+#   * top strip: psc evenly spread from gr_top_inset in from each cell edge
+#     (clear of the side columns' top contacts), no closer than gr_pitch
+#     and no farther apart than gr_top_pitch, under an li1 strip over the
+#     whole strip that joins both edge columns.  Signals cross the top
+#     strip on met1 (the cell scripts' jumpers), never on li1.
+# Returns the x centres of the top strip's contacts.
 proc draw::guard_ring {width} {
     set w   [gad::F gr_width]
     set hw  [expr {$w / 2.0}]
@@ -126,18 +155,57 @@ proc draw::guard_ring {width} {
     rect psd [expr {-$hw}] [expr {-$hw}] $hw $top
     rect psd [expr {$width - $hw}] [expr {-$hw}] [expr {$width + $hw}] $top
     rect psd [expr {-$hw}] [expr {$top - $w}] [expr {$width + $hw}] $top
-    # contacts: along the bottom strip (under the VGND rail) and up both
-    # edges; the top strip is left without li1 so that signals cross it.
+    # side strips: contacts up both edges, li1 from the VGND li1 rail up
+    # to the top strip's li1
     set ytop [expr {$top - $w}]
-    set lw [expr {[gad::F li_rail_width] / 2.0}]
+    set yc   [expr {$top - $hw}]
     foreach x [list 0.0 $width] {
         contacts_v psc $x $p $ytop $p
-        rect li [expr {$x - $lw}] [expr {-$lw}] [expr {$x + $lw}] $p
+        rect li [expr {$x - $lw}] [expr {-$lw}] [expr {$x + $lw}] [expr {$yc + $lw}]
     }
-    # bottom-strip contacts on the site grid, so that the rows above and
-    # below (mirrored) put theirs at the same places
+    # bottom strip: contacts on the site grid
     set ox [gad::F track_x_offset]
     contacts_h psc 0.0 $ox [expr {$width - $ox}] [gad::F site_width]
+    # top strip: contacts and the li1 strip over them, edge to edge
+    set xs [top_strip_x $width]
+    foreach x $xs { cut psc $x $yc }
+    rect li [expr {-$lw}] [expr {$yc - $lw}] [expr {$width + $lw}] [expr {$yc + $lw}]
+    return $xs
+}
+
+# draw::top_strip_x width -> x centres of the top strip's contacts: the
+# most contacts that fit from gr_top_inset to width - gr_top_inset at no
+# less than gr_pitch (the licon pitch), spread evenly on the 0.005 um grid
+# and mirror-symmetric, so that the cell flipped left to right puts them
+# at the same places.  Fails when a gap would exceed gr_top_pitch.
+proc draw::top_strip_x {width} {
+    set a    [gad::F gr_top_inset]
+    set p    [gad::F gr_pitch]
+    set pmax [gad::F gr_top_pitch]
+    set span [expr {$width - 2.0 * $a}]
+    if {$span < -1e-9} { error "draw::top_strip_x: a $width um cell has no room for a top-strip contact" }
+    set n [expr {int(floor($span / $p + 1e-6))}]
+    if {$n == 0} {
+        if {$span > 1e-9} { error "draw::top_strip_x: $width um: two contacts $span um apart are closer than gr_pitch $p um" }
+        return [list [format %.3f $a]]
+    }
+    set g 5   ;# the 0.005 um drawing grid (snap internal), in nm
+    set total [expr {int(round($span * 1000))}]
+    set xs {}
+    for {set i 0} {$i <= $n} {incr i} {
+        # round the i-th of n even divisions to the grid, mirror-symmetric
+        set k [expr {$i <= $n / 2.0 ? $i : $n - $i}]
+        set d [expr {int(round(double($total) * $k / $n / $g)) * $g}]
+        set xnm [expr {$i <= $n / 2.0 ? $d : $total - $d}]
+        lappend xs [format %.3f [expr {$a + $xnm / 1000.0}]]
+    }
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        set gap [expr {$x2 - $x1}]
+        if {$gap < $p - 1e-9 || $gap > $pmax + 1e-9} {
+            error "draw::top_strip_x: $width um: top-strip contacts at $x1 and $x2 are $gap um apart, outside gr_pitch $p .. gr_top_pitch $pmax um"
+        }
+    }
+    return $xs
 }
 
 # draw::well_tap x1 x2 vx -- n+ tap in the n-well from x1 to x2, tied to

@@ -13,7 +13,7 @@ import sys
 import klayout.db as db
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-     "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5), "met1": (68, 20),
+     "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5), "met1": (68, 20), "met1_label": (68, 5),
      "met2": (69, 20)}
 
 
@@ -117,13 +117,15 @@ def main(gds, mag):
             out["elt_src"] = round((um(d[0].width(), dbu) - um(outer.width(), dbu)) / 2, 4)
             if not ptap.is_empty() and "gr_width" in out:
                 out["gr_diff_space"] = round(um(d[0].bottom - ptap.bbox().bottom, dbu) - out["gr_width"], 4)
-    # pins: labels on li1
-    li = lay.find_layer(*L["li1_label"])
-    if li is not None:
+    # pins: each label's layer is named by the label layer it lies on
+    for lname in ("li1_label", "met1_label"):
+        li = lay.find_layer(*L[lname])
+        if li is None:
+            continue
         for s in top.begin_shapes_rec(li):
             if s.shape().is_text():
                 t = s.shape().text
-                out[f"pin_{t.string}_layer"] = "li1"
+                out[f"pin_{t.string}_layer"] = lname[:-len("_label")]
                 out[f"pin_{t.string}_x"] = um(t.x, dbu) if hasattr(t, "x") else um(s.trans().disp.x, dbu)
     for k, v in out.items():
         print(f"{k} {round(v, 4) if isinstance(v, float) else v}")

@@ -87,7 +87,7 @@ proc gad_inv_x1::draw {outdir} {
     draw::cut pc $acol_x $bcy
     # drain contacts (Y) and source contacts (VVDD, li1 up to the rail)
     set ctop [expr {$py2 - 0.145}]
-    draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p
+    set ylast [draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p]
     set s1 [expr {$px1 + $src / 2.0}]
     set s2 [expr {$px2 - $src / 2.0}]
     set sy1 [expr {$bcy + 0.165 + 0.17 + 0.165}]
@@ -96,15 +96,18 @@ proc gad_inv_x1::draw {outdir} {
     draw::rect li [expr {$s1 - 0.085}] $sy1 [expr {$s1 + 0.085}] $h
     draw::rect li [expr {$s2 - 0.085}] $sy1 [expr {$s2 + 0.085}] $h
 
-    # --- signal columns and ports
-    set yb [expr {$cy - 0.165}]
-    set yt [expr {$py1 + 0.145}]
-    draw::rect li [expr {$ycol_x - 0.085}] $yb [expr {$ycol_x + 0.085}] $yt
-    set ab [expr {$pcy - 0.165}]
-    set at [expr {$bcy + 0.165}]
-    draw::rect li [expr {$acol_x - 0.085}] $ab [expr {$acol_x + 0.085}] $at
-    draw::pin A li [expr {$acol_x - 0.085}] $ab [expr {$acol_x + 0.085}] $at 1 input signal
-    draw::pin Y li [expr {$ycol_x - 0.085}] $yb [expr {$ycol_x + 0.085}] $yt 2 output signal
+    # --- signals: the ring's top strip (li1 on VGND, RH.3) lies between
+    # the ELT and the pfets, so A and Y cross it on met1 jumpers
+    set ydrain [expr {$py1 + 0.145}]
+    draw::li_pad $ycol_x $cy
+    set ym1 [draw::m1_jumper $ycol_x $cy $ydrain]
+    draw::li_pad $acol_x $pcy
+    draw::li_pad $acol_x $bcy
+    set am1 [draw::m1_jumper $acol_x $pcy $bcy]
+    # ports on the jumpers (the pin_layer figure): Magic's `lef write
+    # -toplayer` writes a port on its net's topmost layer
+    draw::pin A [gad::F pin_layer] {*}$am1 1 input signal
+    draw::pin Y [gad::F pin_layer] {*}$ym1 2 output signal
     draw::rail_pins $width 3
     draw::finish $outdir gad_inv_x1
 }
