@@ -31,10 +31,11 @@ signoff/RHBD.md; in short:
         that hole the ring's strip (gr_width deep, the corner squares
         included) has licons covered by VGND li1; the gaps between
         neighbouring contacts, and from each corner of the hole to the
-        nearest contact, are at most the side's pitch: gr_pitch, or
-        site_width for a horizontal strip whose centre line runs under a
-        VGND met1 rail (the bottom strip, §3.4).  Figures are read from
-        tech/figures.tcl through tclsh.
+        nearest contact, are at most the side's pitch (§3.4): gr_pitch for
+        a vertical strip, site_width for a horizontal strip whose centre
+        line runs under a VGND met1 rail (the bottom strip), gr_top_pitch
+        for any other horizontal strip (the top strip).  Figures are read
+        from tech/figures.tcl through tclsh.
   RH.4  no nwell and no p-diffusion (diff with psdm) overlaps a hole of a
         ptap polygon
 
@@ -67,7 +68,7 @@ CUTS = [("mcon", "li1", "met1"), ("via", "met1", "met2"), ("via2", "met2", "met3
 # GDS layer number of each wire; a text on its label (5), pin (16) or
 # drawing (20) datatype names the wire under it
 WIRE_TEXT_DT = (5, 16, 20)
-FIGURES = ["gr_width", "gr_pitch", "site_width"]
+FIGURES = ["gr_width", "gr_pitch", "gr_top_pitch", "site_width"]
 
 
 def verdict(name, result, reason, code):
@@ -113,8 +114,10 @@ class Check:
         self.width = self.i(figs["gr_width"])
         self.pitch_side = self.i(figs["gr_pitch"])
         self.pitch_rail = self.i(figs["site_width"])
+        self.pitch_top = self.i(figs["gr_top_pitch"])
         self.figs = figs
         self.viol = []
+        self.side_lines = []
         self.counts = {}
 
     # -------------------------------------------------------------- helpers
@@ -323,7 +326,7 @@ class Check:
                 along = [c.x for c in centres if band.contains(c)]
                 cl = db.Edges(db.Edge(s0, (y0 + y1) // 2, s1, (y0 + y1) // 2))
                 rail = (cl - vgnd_m1).is_empty()
-                pitch = self.pitch_rail if rail else self.pitch_side
+                pitch = self.pitch_rail if rail else self.pitch_top
                 what = ("top" if up else "bottom") + (" strip (on the VGND rail)" if rail else " strip")
             else:
                 s0, s1 = sorted((a.y, b.y))
@@ -336,9 +339,13 @@ class Check:
             count += 1
             along.sort()
             if not along:
+                self.side_lines.append((what, f"{self.u(s0)}..{self.u(s1)} um", 0, "-", self.u(pitch)))
                 self.flag("RH.3", band, f"{what}: no licon contacted to VGND through li1"
                           + ("" if self.counts["VGND texts"] else " (no VGND text in the layout)"))
                 continue
+            greatest = max([along[0] - s0, s1 - along[-1]] + [q - p for p, q in zip(along, along[1:])])
+            self.side_lines.append((what, f"{self.u(s0)}..{self.u(s1)} um", len(along),
+                                    self.u(greatest), self.u(pitch)))
             gaps = [(along[0] - s0, s0, along[0], "corner to first contact")]
             gaps += [(q - p, p, q, "neighbouring contacts") for p, q in zip(along, along[1:])]
             gaps.append((s1 - along[-1], along[-1], s1, "last contact to corner"))
@@ -405,6 +412,8 @@ def main(argv):
         for k in rules:
             f.write(f"# {k} violations: {per[k]}\n")
         f.write(f"# {STATEMENT}\n")
+        for side in chk.side_lines:
+            f.write("side\t{}\t{}\t{} contacts\tgreatest gap {} um\tpitch {} um\n".format(*side))
         for v in chk.viol:
             f.write("\t".join(v) + "\n")
     summary = (f"{chk.counts['nMOS gate regions']} nMOS gate regions "
