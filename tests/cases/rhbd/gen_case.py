@@ -1,16 +1,17 @@
 """Hand-made layouts for tests/test_rhbd.tcl (the RH.1-RH.4 check, signoff/rhbd.py).
 
-    $PYTHON_EXE tests/cases/rhbd/gen_case.py CASE OUT.gds GR_WIDTH GR_PITCH SITE_WIDTH
+    $PYTHON_EXE tests/cases/rhbd/gen_case.py CASE OUT.gds GR_WIDTH GR_PITCH GR_TOP_PITCH SITE_WIDTH
 
 Writes one small cell CASE to OUT.gds (sky130 GDS layers): a p+ tap ring
 (tap 65/44 with psdm 94/20) whose strips are centred on x = 0, x = 2.3,
 y = 0 and a top strip, licons along each strip under li1 columns that
 reach an li1 rail at y = 0, the rail's mcons and a met1 rail labelled
 VGND, and one square ELT (diff with nsdm, a poly ring and an exit arm)
-in the ring's hole.  GR_WIDTH, GR_PITCH and SITE_WIDTH are the §3.4
-figures (the test reads them from tech/figures.tcl): the side and top
-strips carry contacts GR_PITCH apart, the bottom (rail) strip SITE_WIDTH
-apart.  The dimensions here are test inputs, not library figures.
+in the ring's hole.  GR_WIDTH, GR_PITCH, GR_TOP_PITCH and SITE_WIDTH are
+the §3.4 figures (the test reads them from tech/figures.tcl): the side and
+top strips carry contacts GR_PITCH apart, the bottom (rail) strip
+SITE_WIDTH apart.  The dimensions here are test inputs, not library
+figures.
 
 Cases (each changes one thing from "good"):
   good          passes
@@ -23,8 +24,11 @@ Cases (each changes one thing from "good"):
   end_over      the same, one 0.005 um grid step further: RH.3
   rail_at       the bottom strip's contacts SITE_WIDTH apart with a corner gap of SITE_WIDTH: passes
   rail_over     the bottom strip's contacts SITE_WIDTH + 0.005 apart: RH.3
+  top_at        the top strip's contacts GR_TOP_PITCH apart: passes
+  top_over      the top strip's contacts GR_TOP_PITCH + 0.005 apart: RH.3
   top_site      the top strip's contacts SITE_WIDTH apart (the top strip is not on the rail): RH.3
   no_label      the VGND text left out: RH.3 on every side
+  met1_only     only the met1 rail and its VGND text (no diffusion, no tap): cannot run
 """
 import sys
 
@@ -35,7 +39,7 @@ TOP = 2.485   # top edge of the ring's top strip
 CUT = 0.17    # licon / mcon side
 
 
-def main(case, out, gw, gp, sw):
+def main(case, out, gw, gp, gtp, sw):
     lay = db.Layout()
     lay.dbu = 0.001
     top = lay.create_cell(case)
@@ -53,11 +57,14 @@ def main(case, out, gw, gp, sw):
     hw = gw / 2
     # VGND rail: met1, li1 under it, mcons on the site grid
     box("met1", 0, -0.24, W, 0.24)
+    if case != "no_label":
+        top.shapes(L["met1_label"]).insert(db.DText("VGND", W / 2, 0.0))
+    if case == "met1_only":
+        lay.write(out)
+        return
     box("li1", 0, -0.085, W, 0.085)
     for k in range(int(round(W / sw))):
         cut("mcon", (k + 0.5) * sw, 0.0)
-    if case != "no_label":
-        top.shapes(L["met1_label"]).insert(db.DText("VGND", W / 2, 0.0))
     # p+ tap ring
     for x1, y1, x2, y2 in ((-hw, -hw, W + hw, hw), (-hw, -hw, hw, TOP), (W - hw, -hw, W + hw, TOP),
                            (-hw, TOP - gw, W + hw, TOP)):
@@ -89,7 +96,7 @@ def main(case, out, gw, gp, sw):
             cut("licon", x, y)
         box("li1", x - 0.085, -0.085, x + 0.085, ytop + 0.085)
     # top strip: contacts every gp (or the site pitch), li1 across
-    tp = sw if case == "top_site" else gp
+    tp = {"top_site": sw, "top_at": gtp, "top_over": gtp + 0.005}.get(case, gp)
     x = hw + 0.1
     while x <= W - hw:
         cut("licon", round(x, 3), ytop)
@@ -129,11 +136,11 @@ def main(case, out, gw, gp, sw):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: gen_case.py CASE OUT.gds GR_WIDTH GR_PITCH SITE_WIDTH")
+    if len(sys.argv) != 7:
+        sys.exit("usage: gen_case.py CASE OUT.gds GR_WIDTH GR_PITCH GR_TOP_PITCH SITE_WIDTH")
     case, out = sys.argv[1], sys.argv[2]
     known = ("good nested no_inner gap_low gap_high end_at end_over rail_at rail_over "
-             "top_site no_label").split()
+             "top_at top_over top_site no_label met1_only").split()
     if case not in known:
         sys.exit(f"gen_case.py: unknown case {case}")
-    main(case, out, *(float(v) for v in sys.argv[3:6]))
+    main(case, out, *(float(v) for v in sys.argv[3:7]))
