@@ -60,8 +60,8 @@ and each layer merged.
   every placed cell brings its own VGND text, so the check finds each ring's
   path to its cell's VGND rail; that the rails of the block reach the block's
   VGND pin is the block LVS's concern (block/block.mk), not this check's.
-- **pitch figures**: `gr_width`, `gr_pitch` and `site_width` are read from
-  tech/figures.tcl through tclsh (`gad::F`), not copied.
+- **pitch figures**: `gr_width`, `gr_pitch`, `gr_top_pitch` and `site_width`
+  are read from tech/figures.tcl through tclsh (`gad::F`), not copied.
 
 ## The rules as checked, and why each exists
 
@@ -136,12 +136,17 @@ lie in the band.  A side fails when it has no such contact, when two
 neighbouring contacts (centre to centre) are farther apart than the side's
 pitch, or when the first or last contact is farther than the pitch from the
 corner of the hole at that end (the corners count as neighbours: a strip with
-one contact in its middle would otherwise pass).  The pitch is `gr_pitch` for
-the left, right and top strips and `site_width` for the strip under the VGND
-rail ("the bottom strip uses the site pitch so that mirrored rows share its
-contacts", tech/figures.tcl); a horizontal strip is taken as the rail strip
-when its centre line lies wholly under met1 of VGND, so in a row mirrored
-about the x axis the rail strip is the upper one.  Gaps are compared in
+one contact in its middle would otherwise pass).  The pitch of each side is
+the §3.4 figure for it in tech/figures.tcl: `gr_pitch` for the left and right
+strips, `site_width` for the strip under the VGND rail ("the bottom strip uses
+the site pitch so that mirrored rows share its contacts") and `gr_top_pitch`
+for the top strip (the greatest gap that the top strip's contacts may have:
+a 5-site cell's top strip cannot be divided at `gr_pitch` on the 0.005 um
+grid).  A horizontal strip is taken as the rail strip when its centre line
+lies wholly under met1 of VGND, so in a row mirrored about the x axis the rail
+strip is the upper one; every other horizontal strip is a top strip.  The
+report lists each checked side with its number of contacts, its greatest gap
+and its pitch.  Gaps are compared in
 database units (0.001 um), so one 0.005 um grid step over the pitch fails.
 
 Why: trapped charge in the field oxide between two n+ regions at different
@@ -184,6 +189,15 @@ a p+ region that is not part of the ring and not tied by it.
   both sides that meet there.
 - Only holes that hold an nMOS island get the RH.3 contact check; RH.4 looks
   into every hole.
+
+## Run time
+
+On this machine (8 cores shared), at commit 055f18b in a fresh copy of the
+tracked files: `make -j2 block-merge` (floorplan, placement, routing and
+merge of the 224-instance block) took 4.9 s wall, and
+`make build/rhbd/gad_block/verdict.txt` (this check on the merged block)
+0.7 s; `make --shuffle=reverse -j2 signoff-rhbd` from an empty build/ (both
+cells, the abutment array, the block and the four checks) took 5.9 s.
 
 ## Tests
 
