@@ -219,6 +219,14 @@ gadtest::case "rhbd: first side contact one grid step past gr_pitch from the cor
     lassign [rht::check end_over [rht::gen end_over]] rc o text
     rht::only $rc $o $text RH.3 "*left strip: corner to first contact [format %.3f [expr {[gad::F gr_pitch] + 0.005}]] um*"
 }
+gadtest::case "rhbd: last side contact exactly gr_pitch below the top corner passes" {
+    lassign [rht::check end_top_at [rht::gen end_top_at]] rc o text
+    gadtest::expect {$rc == 0} $o
+}
+gadtest::case "rhbd: last side contact one grid step past gr_pitch below the top corner fails on RH.3" {
+    lassign [rht::check end_top_over [rht::gen end_top_over]] rc o text
+    rht::only $rc $o $text RH.3 "*left strip: last contact to corner [format %.3f [expr {[gad::F gr_pitch] + 0.005}]] um*"
+}
 gadtest::case "rhbd: bottom (rail) strip at the site pitch from the corner passes" {
     lassign [rht::check rail_at [rht::gen rail_at]] rc o text
     gadtest::expect {$rc == 0} $o

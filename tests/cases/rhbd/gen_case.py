@@ -22,6 +22,8 @@ Cases (each changes one thing from "good"):
   gap_high      the 2nd contact from the top of the left strip left out: RH.3 high
   end_at        the left strip's first contact exactly GR_PITCH above the hole's corner: passes
   end_over      the same, one 0.005 um grid step further: RH.3
+  end_top_at    the left strip's last contact exactly GR_PITCH below the hole's top corner: passes
+  end_top_over  the same, one 0.005 um grid step further: RH.3
   rail_at       the bottom strip's contacts SITE_WIDTH apart with a corner gap of SITE_WIDTH: passes
   rail_over     the bottom strip's contacts SITE_WIDTH + 0.005 apart: RH.3
   top_at        the top strip's contacts GR_TOP_PITCH apart: passes
@@ -91,6 +93,17 @@ def main(case, out, gw, gp, gtp, sw):
     if case in ("end_at", "end_over"):
         step = 0.005 if case == "end_over" else 0.0
         left = column(round(hole_y1 + gp + step, 3))
+    if case in ("end_top_at", "end_top_over"):
+        # from the top down: the last contact gp (+ one step) below the corner
+        step = 0.005 if case == "end_top_over" else 0.0
+        y = hole_y2 - gp - step
+        left = []
+        while y >= hole_y1 - 1e-9:
+            left.append(round(y, 3))
+            y -= gp
+        if left[-1] - hole_y1 > gp + 1e-9:
+            left.append(round(left[-1] - gp, 3))
+        left.sort()
     for x, ys in ((0.0, left), (W, right)):
         for y in ys:
             cut("licon", x, y)
@@ -140,7 +153,7 @@ if __name__ == "__main__":
         sys.exit("usage: gen_case.py CASE OUT.gds GR_WIDTH GR_PITCH GR_TOP_PITCH SITE_WIDTH")
     case, out = sys.argv[1], sys.argv[2]
     known = ("good nested no_inner gap_low gap_high end_at end_over rail_at rail_over "
-             "top_at top_over top_site no_label met1_only").split()
+             "top_at top_over top_site no_label met1_only end_top_at end_top_over").split()
     if case not in known:
         sys.exit(f"gen_case.py: unknown case {case}")
     main(case, out, *(float(v) for v in sys.argv[3:7]))
