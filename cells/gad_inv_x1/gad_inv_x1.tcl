@@ -4,6 +4,17 @@
 # with a shared drain (§2.2), sources on the virtual supply VVDD.
 # The n-well is tied to true VDD (met2) by a tap on the left cell edge.
 # Sourced by signoff/build.tcl after cells/draw.tcl.
+#
+# Change for RH.3 (§5.5): the guard ring's top strip, between the ELT and
+# the pfets, is now contacted along its length and covered by VGND li1
+# (draw::guard_ring).  A and Y, which crossed that strip as li1 columns,
+# now cross it on met1 jumpers (an mcon on li1 at each end): Y from the
+# ELT's inner drain up to the pfet drain column, A from the ELT gate pad up
+# to the pfet gate bar's pad.  Poly cannot carry A over the tap (Magic
+# poly.5; the kit's KLayout deck cuts the tap there and reports
+# difftap.3), and poly would block the p+ implant under it, opening the
+# ring.  The ports A and Y are the met1 jumpers (figure pin_layer).  The
+# ELT, the pfet fingers, the cell size and every device are unchanged.
 
 namespace eval gad_inv_x1 {
     variable width   2.30   ;# 5 sites
@@ -11,8 +22,8 @@ namespace eval gad_inv_x1 {
     variable pfet_w  1.26   ;# W of each of the two pfet fingers (um), as in the CDL; hvtp (0.18 um
                             ;# past the gate) then ends 0.195 um below the cell top, so a row
                             ;# mirrored across VVDD keeps hvtp.2 and psdm.1 spacing (0.38 um)
-    variable ycol_x  1.15   ;# centre of the Y li1 column (ELT drain up to the pfet drain), on a vertical track
-    variable acol_x  0.69   ;# centre of the A li1 column (ELT gate pad up to the pfet gate pad), on a vertical track
+    variable ycol_x  1.15   ;# centre of the Y jumper (ELT drain up to the pfet drain column), on a vertical track
+    variable acol_x  0.69   ;# centre of the A jumper (ELT gate pad up to the pfet gate pad), on a vertical track
 }
 
 proc gad_inv_x1::draw {outdir} {
