@@ -166,7 +166,7 @@ class Check:
                 net[w] = self.r[w].interacting(probes)
         self.counts["VGND texts"] = seeds
         while True:
-            before = sum(net[w].count() for w in WIRES)
+            before = [(net[w].count(), net[w].area()) for w in WIRES]
             for cut, a, b in CUTS:
                 va = self.r[cut].overlapping(net[a])
                 vb = self.r[cut].overlapping(net[b])
@@ -174,14 +174,13 @@ class Check:
                 net[a] = net[a] + self.r[a].overlapping(vb)
                 net[a].merge()
                 net[b].merge()
-            after = sum(net[w].count() for w in WIRES)
+            after = [(net[w].count(), net[w].area()) for w in WIRES]
             if after == before:
                 break
         return net
 
     # -------------------------------------------------------------- rules
     def run(self):
-        db = self.db
         r = self.r
         ndiff = (r["diff"] - r["psdm"]) - r["nwell"]
         pdiff = r["diff"] & r["psdm"]
