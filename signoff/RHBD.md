@@ -201,11 +201,26 @@ cells, the abutment array, the block and the four checks) took 5.9 s.
 
 ## Tests
 
-tests/test_rhbd.tcl: the real cells, the abutment array and the block pass;
-planted faults, each a patch in tests/patches/ (rh*.patch and F3's
-f3_elt_ring_opened.patch) applied to a copy and caught by the named rule
-alone; hand-made layouts from tests/cases/rhbd/gen_case.py (a ring with no
-inner diffusion for RH.2, nested rings that pass, a missing contact low and
-high on a strip, the corner gap and the rail pitch at and one grid step past
-the figure, a top strip at the site pitch, no VGND text); missing, empty and
-garbled GDS, each failing with "cannot run" and its reason.
+tests/test_rhbd.tcl (`tclsh tests/run.tcl tests/test_rhbd.tcl`, 36 cases):
+
+- the real layouts: gad_inv_x1 passes with each ring side's greatest gap
+  equal to its pitch figure; gad_gr passes; `make signoff-rhbd` passes on both
+  cells, the abutment array (10 rings, 40 sides) and the routed block;
+- planted faults, each a patch applied to a copy in which only gad_inv_x1's
+  GDS is built, each failing on its rule alone: rh1_rect_nfet (RH.1),
+  f3_elt_ring_opened (F3, RH.1: the gate is no longer a closed ring),
+  rh3_strip_gap, rh3_contact_removed, rh3_side_pitch_over and
+  rh3_rail_pitch_over (contacts one 0.005 um grid step past `gr_pitch` and
+  `site_width`, figures unchanged), rh3_li1_to_met2 (RH.3), rh4_nwell_in_ring
+  and rh4_pdiff_in_ring (RH.4); the rh*.patch files apply with fuzz 0 and no
+  offset;
+- hand-made layouts from tests/cases/rhbd/gen_case.py (written to
+  build/test_rhbd/): a ring gate whose hole holds no diffusion (RH.2 alone),
+  nested ring gates (pass), one contact left out low and high on the same
+  strip (found at each place), the first and the last side contact at and
+  one grid step past `gr_pitch` from the corner, the rail strip and the top
+  strip at and one grid step past `site_width` and `gr_top_pitch`, a top
+  strip at the site pitch (fails), no VGND text (fails on every side);
+- cannot run (exit 2, reason asserted): a missing, an empty, a text and a
+  truncated GDS, a GDS with no diffusion or tap, unreadable figures; and
+  `make CELL=gad_inv_x1 rhbd` on an empty GDS fails and keeps no verdict.
