@@ -48,8 +48,9 @@ MACRO gad_gr
   OBS
     LAYER li1 ;
       RECT -0.085 -0.085 0.545 0.085 ;
-      RECT -0.085 0.085 0.085 2.205 ;
-      RECT 0.375 0.085 0.545 2.205 ;
+      RECT -0.085 0.085 0.085 2.255 ;
+      RECT 0.375 0.085 0.545 2.255 ;
+      RECT -0.085 2.255 0.545 2.425 ;
       RECT -0.085 3.385 0.085 3.715 ;
       RECT 0.000 4.675 0.460 4.845 ;
     LAYER met1 ;
@@ -68,8 +69,8 @@ MACRO gad_inv_x1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.691500 ;
     PORT
-      LAYER li1 ;
-        RECT 0.605 1.710 0.775 2.970 ;
+      LAYER met1 ;
+        RECT 0.575 1.730 0.805 2.950 ;
     END
   END A
   PIN VDD
@@ -104,20 +105,25 @@ MACRO gad_inv_x1
     USE SIGNAL ;
     ANTENNADIFFAREA 0.442800 ;
     PORT
-      LAYER li1 ;
-        RECT 1.065 0.845 1.235 4.115 ;
+      LAYER met1 ;
+        RECT 1.035 0.865 1.265 3.415 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT -0.085 -0.085 2.385 0.085 ;
-      RECT -0.085 0.085 0.085 2.205 ;
+      RECT -0.085 0.085 0.085 2.255 ;
       RECT 0.620 0.085 0.790 0.480 ;
       RECT 1.510 0.085 1.680 0.480 ;
-      RECT 2.215 0.085 2.385 2.205 ;
+      RECT 2.215 0.085 2.385 2.255 ;
       RECT 0.620 0.480 1.680 0.650 ;
       RECT 0.620 0.650 0.790 1.410 ;
       RECT 1.510 0.650 1.680 1.410 ;
+      RECT 1.065 0.845 1.235 1.175 ;
+      RECT 0.605 1.710 0.775 2.040 ;
+      RECT -0.085 2.255 2.385 2.425 ;
+      RECT 0.605 2.640 0.775 2.970 ;
+      RECT 1.065 3.105 1.235 4.115 ;
       RECT 0.630 3.140 0.800 4.675 ;
       RECT 1.500 3.140 1.670 4.675 ;
       RECT -0.085 3.385 0.085 3.715 ;

@@ -213,16 +213,16 @@ gadtest::case "lef D3: pin A moved off its shape in lib/gaddra.lef fails make si
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
     gadtest::expect {$rc != 0} "make signoff-lef passed on D3\n$out"
     gadtest::expect {[leftest::result_of $out same] eq "fail"} "the comparison should fail"
-    set line [lsearch [split [gadtest::read [file join $dir lib gaddra.lef]] \n] "*RECT 0.145 1.710 0.315 2.970 ;"]
+    set line [lsearch [split [gadtest::read [file join $dir lib gaddra.lef]] \n] "*RECT 0.115 1.730 0.345 2.950 ;"]
     set reason [lindex [dict get [leftest::results $out] same] 1]
     gadtest::expect {[string match "*first difference at line [expr {$line + 1}]:*" $reason]} "should name line [expr {$line + 1}]: $reason"
-    gadtest::expect {[leftest::result_of $out "gad_inv_x1/pin A li1 0.145 1.710 0.315 2.970"] eq "fail"} "pin A should be off its shape"
+    gadtest::expect {[leftest::result_of $out "gad_inv_x1/pin A met1 0.115 1.730 0.345 2.950"] eq "fail"} "pin A should be off its shape"
     # the geometry check alone (no comparison) catches it too
     lassign [gadtest::run -dir $dir tclsh views/lef_check.tcl -lef lib/gaddra.lef -tech $leftest::tech -lyp $leftest::lyp \
                  -build build/lef -gds build/lef -work build/lef/check_noref -python $leftest::python gad_inv_x1 gad_gr] rc2 out2
     gadtest::expect {$rc2 == 1} "check without -ref: exit $rc2\n$out2"
     # the column it left is now under no LEF rectangle as well
-    leftest::expect_only_fail $out2 {{gad_inv_x1/pin A li1 0.145 1.710 0.315 2.970} {gad_inv_x1/cover li1}} "D3 without -ref"
+    leftest::expect_only_fail $out2 {{gad_inv_x1/pin A met1 0.115 1.730 0.345 2.950} {gad_inv_x1/cover met1}} "D3 without -ref"
 }
 
 gadtest::case "lef D3: a garbled line in lib/gaddra.lef fails make signoff-lef" {
@@ -231,7 +231,7 @@ gadtest::case "lef D3: a garbled line in lib/gaddra.lef fails make signoff-lef" 
     gadtest::expect {$rc != 0} "passed\n$out"
     gadtest::expect {[leftest::result_of $out same] eq "fail"} "comparison should fail"
     gadtest::expect {[leftest::result_of $out parse] eq "fail"} "parse should fail"
-    gadtest::expect {[string match "*cannot parse: RECT 0.605 1.710 0.775 ;*" [lindex [dict get [leftest::results $out] parse] 1]]} "parse reason: $out"
+    gadtest::expect {[string match "*cannot parse: RECT 0.575 1.730 0.805 ;*" [lindex [dict get [leftest::results $out] parse] 1]]} "parse reason: $out"
 }
 
 gadtest::case "lef D3: lib/gaddra.lef cut short fails make signoff-lef" {
@@ -282,8 +282,8 @@ foreach {dir d} {
         gadtest::expect {$rc == 1} "exit $rc\n$out"
         set a [leftest::items_like $out "gad_inv_x1/pin A "]
         gadtest::expect {[llength $a] == 1} "one A line: $a"
-        # the sliver of the A column it left is under no LEF rectangle too
-        leftest::expect_only_fail $out [list [lindex $a 0 0] "gad_inv_x1/cover li1"] "A moved"
+        # the sliver of the A jumper it left is under no LEF rectangle too
+        leftest::expect_only_fail $out [list [lindex $a 0 0] "gad_inv_x1/cover met1"] "A moved"
     }} $d]
 }
 
@@ -298,12 +298,12 @@ foreach {edge grow shrink} {
         gadtest::expect {$rc == 1} "grown: exit $rc\n$out"
         set y [leftest::items_like $out "gad_inv_x1/pin Y "]
         leftest::expect_only_fail $out [list [lindex $y 0 0]] "Y grown"
-        # shrunk: the pin passes; the sliver of the Y column it no longer
+        # shrunk: the pin passes; the sliver of the Y jumper it no longer
         # covers is reported by the cover check alone
         lassign [leftest::check [leftest::edit_rect [leftest::clean] gad_inv_x1 Y $shrink]] rc out
         set y [leftest::items_like $out "gad_inv_x1/pin Y "]
         gadtest::expect {[llength $y] == 1 && [lindex $y 0 1] eq "pass"} "shrunk Y should be on its shape: $y"
-        leftest::expect_only_fail $out {{gad_inv_x1/cover li1}} "Y shrunk"
+        leftest::expect_only_fail $out {{gad_inv_x1/cover met1}} "Y shrunk"
     }} $grow $shrink]
 }
 
@@ -318,21 +318,21 @@ gadtest::case "lef pins: one rail pin of several off (gad_gr VVDD up 0.005 um), 
 }
 
 gadtest::case "lef pins: pin A on the shape labelled Y fails" {
-    set text [leftest::replace [leftest::clean] "        RECT 0.605 1.710 0.775 2.970 ;" [list "        RECT 1.065 0.845 1.235 4.455 ;"]]
+    set text [leftest::replace [leftest::clean] "        RECT 0.575 1.730 0.805 2.950 ;" [list "        RECT 1.035 0.865 1.265 3.415 ;"]]
     lassign [leftest::check $text] rc out
     gadtest::expect {$rc == 1} "exit $rc\n$out"
-    leftest::expect_only_fail $out {{gad_inv_x1/pin A li1 1.065 0.845 1.235 4.455} {gad_inv_x1/cover li1}} "A on Y"
+    leftest::expect_only_fail $out {{gad_inv_x1/pin A met1 1.035 0.865 1.265 3.415} {gad_inv_x1/cover met1}} "A on Y"
 }
 
-gadtest::case "lef pins: pin A on met1 (where no A is labelled) fails" {
+gadtest::case "lef pins: pin A on li1 (where no A is labelled) fails" {
     set lines [split [leftest::clean] \n]
-    set i [lsearch -exact $lines "        RECT 0.605 1.710 0.775 2.970 ;"]
-    gadtest::expect {[lindex $lines [expr {$i - 1}]] eq "      LAYER li1 ;"} "layout of the A pin changed"
-    set lines [lreplace $lines [expr {$i - 1}] [expr {$i - 1}] "      LAYER met1 ;"]
+    set i [lsearch -exact $lines "        RECT 0.575 1.730 0.805 2.950 ;"]
+    gadtest::expect {[lindex $lines [expr {$i - 1}]] eq "      LAYER met1 ;"} "layout of the A pin changed"
+    set lines [lreplace $lines [expr {$i - 1}] [expr {$i - 1}] "      LAYER li1 ;"]
     lassign [leftest::check [join $lines \n]] rc out
     gadtest::expect {$rc == 1} "exit $rc\n$out"
-    gadtest::expect {[leftest::result_of $out "gad_inv_x1/pin A met1 0.605 1.710 0.775 2.970"] eq "fail"} "A on met1 should fail"
-    gadtest::expect {[string match "*no met1 shape labelled A*" [lindex [dict get [leftest::results $out] "gad_inv_x1/pin A met1 0.605 1.710 0.775 2.970"] 1]]} "reason"
+    gadtest::expect {[leftest::result_of $out "gad_inv_x1/pin A li1 0.575 1.730 0.805 2.950"] eq "fail"} "A on li1 should fail"
+    gadtest::expect {[string match "*no li1 shape labelled A*" [lindex [dict get [leftest::results $out] "gad_inv_x1/pin A li1 0.575 1.730 0.805 2.950"] 1]]} "reason"
 }
 
 # ---------------------------------------------------------------- pins = CDL ports, size, cover
@@ -387,7 +387,7 @@ foreach {what size} {taller "0.460 BY 4.765" shorter "0.460 BY 4.755" wider "0.4
 gadtest::case "lef grid: a coordinate off the 0.005 um grid fails, one finer than 1 nm does not parse" {
     lassign [leftest::check [leftest::edit_rect [leftest::clean] gad_inv_x1 A {0.002 0 0 0}]] rc out
     gadtest::expect {$rc == 1 && [leftest::result_of $out grid] eq "fail"} "grid: exit $rc\n$out"
-    set text [leftest::replace [leftest::clean] "        RECT 0.605 1.710 0.775 2.970 ;" [list "        RECT 0.6051 1.710 0.775 2.970 ;"]]
+    set text [leftest::replace [leftest::clean] "        RECT 0.575 1.730 0.805 2.950 ;" [list "        RECT 0.5751 1.730 0.805 2.950 ;"]]
     lassign [leftest::check $text] rc out
     gadtest::expect {$rc == 1 && [leftest::result_of $out parse] eq "fail"} "parse: exit $rc\n$out"
 }
@@ -408,7 +408,7 @@ foreach {what edit} {
     "text after END LIBRARY"      {append text "MACRO extra\n"}
     "an empty file"               {set text ""}
     "a macro ended by a wrong name" {set text [leftest::replace $text "END gad_gr" [list "END gad_g"]]}
-    "a RECT with a word"          {set text [leftest::replace $text "        RECT 0.605 1.710 0.775 2.970 ;" [list "        RECT 0.605 1.710 0.775 two ;"]]}
+    "a RECT with a word"          {set text [leftest::replace $text "        RECT 0.575 1.730 0.805 2.950 ;" [list "        RECT 0.575 1.730 0.805 two ;"]]}
 } {
     gadtest::case "lef parse: $what fails" [list apply {{edit} {
         set text [leftest::clean]
