@@ -23,7 +23,7 @@ module gad_inv_x1 (A, Y, VGND, VVDD, VDD);
   wire pwr_ok = (VVDD === 1'b1) && (VDD === 1'b1) && (VGND === 1'b0);
   assign Y = pwr_ok ? (~A) : 1'bx;
   specify
-    (A => Y) = (0.05410841, 0.02732314);
+    (A => Y) = (0.05460647, 0.0278754);
   endspecify
 endmodule
 `endcelldefine

@@ -69,10 +69,10 @@ library (gaddra__ss_100C_1v60) {
   }
   cell (gad_inv_x1) {
     area : 10.948 ;
-    cell_leakage_power : 0.009558626 ;
+    cell_leakage_power : 0.00955969 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.01574785 ;
+      value : 0.01574997 ;
     }
     leakage_power () {
       when : "A" ;
@@ -94,7 +94,7 @@ library (gaddra__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.006336438 ;
+      capacitance : 0.006601219 ;
       related_power_pin : VVDD ;
       related_ground_pin : VGND ;
     }
@@ -112,38 +112,38 @@ library (gaddra__ss_100C_1v60) {
         cell_rise (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.03057442, 0.04490471, 0.06963058, 0.1317593, 0.7085418", \
-                  "0.05184413, 0.06846311, 0.09506768, 0.1585368, 0.7364907", \
-                  "0.07693651, 0.09920679, 0.1316294, 0.2009641, 0.7816705", \
-                  "0.1190278, 0.1523435, 0.1977801, 0.2850691, 0.8861031", \
-                  "0.3071798, 0.3902103, 0.5001709, 0.6923407, 1.586783") ;
+          values ("0.03134972, 0.04546695, 0.06998309, 0.1316584, 0.7041939", \
+                  "0.05288416, 0.06914116, 0.09544153, 0.1584211, 0.7321673", \
+                  "0.0785225, 0.1001915, 0.1321433, 0.2008644, 0.7773141", \
+                  "0.121698, 0.1539115, 0.1986059, 0.2850765, 0.8817017", \
+                  "0.314784, 0.3953349, 0.5034015, 0.6930813, 1.582155") ;
         }
         cell_fall (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01681903, 0.02265398, 0.03246096, 0.05713274, 0.2872457", \
-                  "0.02878298, 0.03846268, 0.05224377, 0.08083819, 0.3127212", \
-                  "0.03853632, 0.05282194, 0.07237584, 0.1095698, 0.3538548", \
-                  "0.04935309, 0.07165279, 0.1012897, 0.1546587, 0.4417566", \
-                  "0.03233705, 0.09151883, 0.168709, 0.2998073, 0.8581576") ;
+          values ("0.01735769, 0.02310627, 0.0328827, 0.05754902, 0.2876138", \
+                  "0.02971836, 0.03911805, 0.05270114, 0.08108253, 0.3127666", \
+                  "0.03993795, 0.05382624, 0.07306753, 0.1099036, 0.3533778", \
+                  "0.05153447, 0.0732219, 0.1024201, 0.155323, 0.4406916", \
+                  "0.03718504, 0.0952673, 0.1715957, 0.3019199, 0.8579655") ;
         }
         rise_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.02035523, 0.03828625, 0.07214943, 0.1602468, 0.9874832", \
-                  "0.0271559, 0.04394603, 0.07576964, 0.1611716, 0.9877389", \
-                  "0.03925315, 0.05722941, 0.0889093, 0.1701312, 0.9877217", \
-                  "0.06211774, 0.0847046, 0.12043, 0.2020635, 0.9920535", \
-                  "0.1731041, 0.224744, 0.2933508, 0.4180825, 1.205735") ;
+          values ("0.02148514, 0.03910382, 0.07234698, 0.1588487, 0.9711955", \
+                  "0.02828681, 0.04466148, 0.07586549, 0.159765, 0.971285", \
+                  "0.04017596, 0.05804253, 0.08899426, 0.1687621, 0.9714387", \
+                  "0.06356687, 0.08558812, 0.1207344, 0.2008215, 0.9762348", \
+                  "0.1765403, 0.2272782, 0.2944615, 0.4170246, 1.191514") ;
         }
         fall_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.008428693, 0.01494484, 0.02749806, 0.06069738, 0.3743867", \
-                  "0.01483932, 0.0223853, 0.03503605, 0.06632943, 0.3744392", \
-                  "0.02387711, 0.03325547, 0.047959, 0.08118119, 0.3784629", \
-                  "0.04088391, 0.05409373, 0.07309587, 0.1120584, 0.4054077", \
-                  "0.1336084, 0.1658764, 0.2081052, 0.2805674, 0.6648853") ;
+          values ("0.008828698, 0.01538353, 0.02796318, 0.06117785, 0.3746309", \
+                  "0.01533814, 0.02275629, 0.0352909, 0.06649389, 0.3746875", \
+                  "0.02453815, 0.03377102, 0.0482862, 0.08111134, 0.3783079", \
+                  "0.04199833, 0.0549406, 0.07363599, 0.1121277, 0.4042642", \
+                  "0.136433, 0.1685826, 0.2099474, 0.2818966, 0.6625024") ;
         }
       }
       internal_power () {
@@ -151,20 +151,20 @@ library (gaddra__ss_100C_1v60) {
         rise_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01320683, 0.01741438, 0.02471469, 0.04311532, 0.2141695", \
-                  "0.01259767, 0.01660059, 0.02393804, 0.04258033, 0.2140458", \
-                  "0.01249036, 0.01636167, 0.02357451, 0.04215815, 0.2138781", \
-                  "0.01259134, 0.01633855, 0.02341571, 0.04183763, 0.2135874", \
-                  "0.01460284, 0.01801503, 0.02470233, 0.04254337, 0.2131186") ;
+          values ("0.01384489, 0.0180341, 0.02533381, 0.04373972, 0.2148005", \
+                  "0.01320739, 0.0172069, 0.02454556, 0.04319383, 0.2146739", \
+                  "0.0130882, 0.01695933, 0.02417324, 0.04276178, 0.2145014", \
+                  "0.0131787, 0.0169279, 0.02400646, 0.04243368, 0.214201", \
+                  "0.01515952, 0.01858629, 0.02528087, 0.04312717, 0.2137082") ;
         }
         fall_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("-0.00317969, -0.006569116, -0.01339763, -0.03150376, -0.2023461", \
-                  "-0.004040838, -0.00729687, -0.01387539, -0.03174447, -0.2023972", \
-                  "-0.004384574, -0.007760963, -0.01432123, -0.03203648, -0.202458", \
-                  "-0.004452805, -0.008016483, -0.01472935, -0.03244536, -0.2025771", \
-                  "-0.002568222, -0.006577712, -0.0138473, -0.03229037, -0.2029075") ;
+          values ("-0.003116203, -0.006507648, -0.01332714, -0.03142559, -0.2022626", \
+                  "-0.004003453, -0.007262745, -0.01383045, -0.0316784, -0.2023079", \
+                  "-0.004367739, -0.00774398, -0.01429801, -0.03199118, -0.202373", \
+                  "-0.004451733, -0.008012699, -0.01472327, -0.03242606, -0.2025041", \
+                  "-0.002590515, -0.006586356, -0.01384673, -0.0322859, -0.2028842") ;
         }
       }
     }

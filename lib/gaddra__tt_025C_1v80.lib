@@ -69,10 +69,10 @@ library (gaddra__tt_025C_1v80) {
   }
   cell (gad_inv_x1) {
     area : 10.948 ;
-    cell_leakage_power : 0.003193424 ;
+    cell_leakage_power : 0.003194624 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.001223025 ;
+      value : 0.001225426 ;
     }
     leakage_power () {
       when : "A" ;
@@ -94,7 +94,7 @@ library (gaddra__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.006466778 ;
+      capacitance : 0.006731306 ;
       related_power_pin : VVDD ;
       related_ground_pin : VGND ;
     }
@@ -112,38 +112,38 @@ library (gaddra__tt_025C_1v80) {
         cell_rise (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.02312283, 0.03389518, 0.05250514, 0.09903154, 0.5291911", \
-                  "0.04061099, 0.05410841, 0.0749738, 0.1231606, 0.5544882", \
-                  "0.06019846, 0.0786929, 0.1052006, 0.1599237, 0.5953952", \
-                  "0.09321632, 0.1207004, 0.1581563, 0.2294195, 0.690097", \
-                  "0.2645331, 0.3220984, 0.4042722, 0.5565838, 1.282431") ;
+          values ("0.02359261, 0.03415762, 0.05253465, 0.09854439, 0.5238797", \
+                  "0.04150337, 0.05460647, 0.07515591, 0.1227949, 0.5492883", \
+                  "0.06173667, 0.07966298, 0.1056835, 0.1597548, 0.5903781", \
+                  "0.09581325, 0.1224746, 0.1593365, 0.2297158, 0.6855158", \
+                  "0.270985, 0.3276011, 0.4089729, 0.5595609, 1.280305") ;
         }
         cell_fall (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01253622, 0.01696546, 0.02406696, 0.04146761, 0.2029352", \
-                  "0.01929779, 0.02732314, 0.03853511, 0.06077789, 0.2257931", \
-                  "0.0221987, 0.0341456, 0.05039788, 0.08063015, 0.2619633", \
-                  "0.0200119, 0.03824614, 0.0628632, 0.1070855, 0.3323938", \
-                  "-0.06352587, -0.01968777, 0.03897992, 0.1429056, 0.6018912") ;
+          values ("0.01294854, 0.0172814, 0.02434159, 0.04172551, 0.2031502", \
+                  "0.02006323, 0.0278754, 0.03892025, 0.06095957, 0.2256471", \
+                  "0.02330721, 0.03496287, 0.05098902, 0.08095359, 0.2613529", \
+                  "0.02162875, 0.03946558, 0.06375876, 0.1076989, 0.3315623", \
+                  "-0.06071482, -0.01779922, 0.04031374, 0.1440137, 0.6023535") ;
         }
         rise_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01514677, 0.02863357, 0.05436526, 0.1214171, 0.750996", \
-                  "0.02242836, 0.03555463, 0.05936496, 0.1233723, 0.7510603", \
-                  "0.03290201, 0.04793894, 0.07274845, 0.1343521, 0.7516952", \
-                  "0.05192005, 0.07165479, 0.100995, 0.1657043, 0.7604174", \
-                  "0.1359303, 0.1779968, 0.2396608, 0.3500255, 0.9832456") ;
+          values ("0.01589528, 0.02909265, 0.05416806, 0.1195396, 0.7332655", \
+                  "0.02322728, 0.03595531, 0.05913798, 0.1214435, 0.7332941", \
+                  "0.03402172, 0.04853882, 0.07260864, 0.1325383, 0.7335729", \
+                  "0.05356135, 0.07290754, 0.101209, 0.164058, 0.7429773", \
+                  "0.1394872, 0.1813099, 0.2414571, 0.3502393, 0.9680783") ;
         }
         fall_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.00625788, 0.01082207, 0.0194834, 0.04256088, 0.2625224", \
-                  "0.01242241, 0.01831338, 0.02776458, 0.05005781, 0.2630566", \
-                  "0.02028546, 0.02815139, 0.03972987, 0.06466473, 0.2708877", \
-                  "0.03449784, 0.04617074, 0.0620006, 0.09289727, 0.3043723", \
-                  "0.1104664, 0.1369722, 0.1728201, 0.235681, 0.5473068") ;
+          values ("0.0065197, 0.01109311, 0.01976699, 0.04286731, 0.2626377", \
+                  "0.01286714, 0.01863761, 0.02796011, 0.05007002, 0.2630778", \
+                  "0.0209868, 0.02866254, 0.04004867, 0.06463134, 0.2703134", \
+                  "0.03569026, 0.04707427, 0.06260339, 0.09317492, 0.3029824", \
+                  "0.1134911, 0.1394323, 0.1748703, 0.2374645, 0.5465602") ;
         }
       }
       internal_power () {
@@ -151,20 +151,20 @@ library (gaddra__tt_025C_1v80) {
         rise_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.0163088, 0.02165221, 0.03099108, 0.05439443, 0.2710056", \
-                  "0.01574302, 0.02070602, 0.029918, 0.05351833, 0.270766", \
-                  "0.01580595, 0.02058849, 0.02960514, 0.05301379, 0.2704707", \
-                  "0.01632115, 0.02093062, 0.02973232, 0.05284337, 0.2700274", \
-                  "0.02250323, 0.0263244, 0.0342927, 0.05621697, 0.2705045") ;
+          values ("0.01710478, 0.02243133, 0.03177167, 0.05518482, 0.2718033", \
+                  "0.01650318, 0.02146601, 0.03068071, 0.05428929, 0.271558", \
+                  "0.01655328, 0.02133736, 0.03035663, 0.05376841, 0.2712502", \
+                  "0.01705873, 0.02167165, 0.03047611, 0.05359068, 0.2707958", \
+                  "0.02320841, 0.02706545, 0.03504828, 0.05697401, 0.2712462") ;
         }
         fall_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("-0.004527661, -0.008761952, -0.01735146, -0.04023077, -0.2564286", \
-                  "-0.005586511, -0.009768657, -0.01807731, -0.04062196, -0.2565146", \
-                  "-0.005850241, -0.01024955, -0.01863187, -0.04104245, -0.256612", \
-                  "-0.005581451, -0.01026617, -0.01893536, -0.04150145, -0.2567842", \
-                  "0.00017316, -0.005459326, -0.01529545, -0.03945209, -0.2567158") ;
+          values ("-0.004445356, -0.00867407, -0.01724344, -0.04010613, -0.2562922", \
+                  "-0.005552156, -0.009733113, -0.01802223, -0.04052725, -0.2563712", \
+                  "-0.00584048, -0.01023635, -0.01861108, -0.04098795, -0.2564804", \
+                  "-0.00559174, -0.01026619, -0.01893081, -0.04148487, -0.2566789", \
+                  "0.0001428408, -0.005454488, -0.0152685, -0.03941679, -0.2566858") ;
         }
       }
     }
