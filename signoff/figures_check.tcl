@@ -65,6 +65,22 @@ proc figcheck::compare {cell m} {
             [dict get $m gr_diff_space] < [gad::F gr_diff_space] - $tol} {
             lappend problems "ring-to-ELT spacing [dict get $m gr_diff_space] is below the figure [gad::F gr_diff_space]"
         }
+        # the ring's top strip (RH.3): contacts gr_top_inset in from both
+        # edges, neighbours no closer than gr_pitch, no farther than gr_top_pitch
+        foreach {meas fig} {gr_top_inset gr_top_inset  gr_top_inset_right gr_top_inset} {
+            if {![dict exists $m $meas]} { lappend problems "$meas not measured" } elseif {
+                abs([dict get $m $meas] - [gad::F $fig]) > $tol} {
+                lappend problems "$meas = [dict get $m $meas] on the layout, figure $fig = [gad::F $fig]"
+            }
+        }
+        if {![dict exists $m gr_top_gap_max]} { lappend problems "gr_top_gap_max not measured" } elseif {
+            [dict get $m gr_top_gap_max] > [gad::F gr_top_pitch] + $tol} {
+            lappend problems "top-strip contact gap [dict get $m gr_top_gap_max] is over gr_top_pitch [gad::F gr_top_pitch]"
+        }
+        if {![dict exists $m gr_top_gap_min]} { lappend problems "gr_top_gap_min not measured" } elseif {
+            [dict get $m gr_top_gap_min] < [gad::F gr_pitch] - $tol} {
+            lappend problems "top-strip contact gap [dict get $m gr_top_gap_min] is below gr_pitch [gad::F gr_pitch]"
+        }
         if {![dict exists $m elt_din]} { lappend problems "elt_din not measured" } elseif {
             [dict get $m elt_din] < [gad::F elt_din_min] - $tol} {
             lappend problems "ELT opening [dict get $m elt_din] is below elt_din_min [gad::F elt_din_min]"

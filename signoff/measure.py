@@ -21,6 +21,15 @@ def um(v, dbu):
     return round(v * dbu, 4)
 
 
+def top_gaps(xs):
+    """(least, greatest) gap between neighbours of the sorted centres xs,
+    or (None, None) with fewer than two."""
+    gaps = [round(b - a, 4) for a, b in zip(xs, xs[1:])]
+    if not gaps:
+        return None, None
+    return min(gaps), max(gaps)
+
+
 def main(gds, mag):
     lay = db.Layout()
     lay.read(gds)
@@ -89,6 +98,21 @@ def main(gds, mag):
         if len(ys) >= 2:
             steps = {um(b - a, dbu) for a, b in zip(ys, ys[1:])}
             out["gr_pitch"] = min(steps) if len(steps) == 1 else "uneven:" + ",".join(map(str, sorted(steps)))
+        # top strip (RH.3): licon centres in the ring's top gr_width of tap,
+        # inside the cell; the first one's inset from the left edge, and the
+        # least and greatest gap between neighbours
+        if width and "gr_width" in out:
+            ytop = ptap.bbox().top
+            band = db.Box(0, ytop - int(round(out["gr_width"] / dbu)), int(round(width / dbu)), ytop)
+            xs = sorted(um(p.bbox().center().x, dbu) for p in (reg["licon"] & ptap).each()
+                        if band.contains(p.bbox().p1) and band.contains(p.bbox().p2))
+            if xs:
+                out["gr_top_inset"] = xs[0]
+                out["gr_top_inset_right"] = round(width - xs[-1], 4)
+            least, greatest = top_gaps(xs)
+            if least is not None:
+                out["gr_top_gap_min"] = least
+                out["gr_top_gap_max"] = greatest
     # ELT: the nfet gate (poly over ndiff) is a ring; its hole is the inner diffusion
     ngate = reg["poly"] & ndiff
     # the hole: parts of the gate's bounding box not covered by the gate

@@ -51,6 +51,42 @@ foreach {what key delta} {
         gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
     }} $measured $key $delta]
 }
+# the guard ring's top strip (RH.3): the insets equal gr_top_inset; the
+# gaps lie from gr_pitch to gr_top_pitch; each limit and one grid step past it
+foreach {what key value word} [list \
+    "top-strip left inset 0.005 um in"       gr_top_inset       [expr {[gad::F gr_top_inset] + 0.005}] gr_top_inset \
+    "top-strip left inset 0.005 um out"      gr_top_inset       [expr {[gad::F gr_top_inset] - 0.005}] gr_top_inset \
+    "top-strip right inset 0.005 um in"      gr_top_inset_right [expr {[gad::F gr_top_inset] + 0.005}] gr_top_inset \
+    "top-strip right inset 0.005 um out"     gr_top_inset_right [expr {[gad::F gr_top_inset] - 0.005}] gr_top_inset \
+    "greatest top-strip gap at gr_top_pitch"  gr_top_gap_max [gad::F gr_top_pitch] {} \
+    "greatest top-strip gap 0.005 um over gr_top_pitch" gr_top_gap_max [expr {[gad::F gr_top_pitch] + 0.005}] gr_top_pitch \
+    "least top-strip gap at gr_pitch"         gr_top_gap_min [gad::F gr_pitch] {} \
+    "least top-strip gap 0.005 um under gr_pitch" gr_top_gap_min [expr {[gad::F gr_pitch] - 0.005}] gr_pitch \
+] {
+    gadtest::case "figures: [expr {$word eq {} ? "passes" : "fails"}] when only the $what" [list apply {{m key value word} {
+        dict set m $key $value
+        set p [figcheck::compare gad_inv_x1 $m]
+        if {$word eq {}} {
+            gadtest::expect {[llength $p] == 0} "expected a pass, got: $p"
+        } else {
+            gadtest::expect {[llength $p] == 1 && [string match "* $word *" [lindex $p 0]]} "expected one problem naming $word, got: $p"
+        }
+    }} $measured $key $value $word]
+}
+gadtest::case "figures: gad_inv_x1's top-strip gaps are 0.345 um least and 0.35 um greatest" {
+    gadtest::expect {[dict get $measured gr_top_gap_min] == 0.345 && [dict get $measured gr_top_gap_max] == 0.35} \
+        "least [dict get $measured gr_top_gap_min], greatest [dict get $measured gr_top_gap_max]"
+}
+gadtest::case "figures: measure.py's least and greatest top-strip gap, unequal gaps in both orders" {
+    foreach xs {{0.0 0.35 0.695} {0.0 0.345 0.695}} {
+        lassign [gadtest::run $::env(PYTHON_EXE) -c \
+            "import sys; sys.path.insert(0, 'signoff'); import measure; print(*measure.top_gaps(\[[join $xs ,]\]))"] rc out
+        gadtest::expect {$rc == 0 && [string trim $out] eq "0.345 0.35"} "centres $xs: $out"
+    }
+    lassign [gadtest::run $::env(PYTHON_EXE) -c "import sys; sys.path.insert(0, 'signoff'); import measure; print(*measure.top_gaps(\[0.28\]))"] rc out
+    gadtest::expect {$rc == 0 && [string trim $out] eq "None None"} "one centre: $out"
+}
+
 gadtest::case "figures: a missing measurement fails" {
     set p [figcheck::compare gad_inv_x1 [dict remove $measured elt_src]]
     gadtest::expect {[llength $p] == 1 && [string match "*elt_src*" $p]} $p
