@@ -183,10 +183,10 @@ proc draw::top_strip_x {width} {
     set p    [gad::F gr_pitch]
     set pmax [gad::F gr_top_pitch]
     set span [expr {$width - 2.0 * $a}]
-    if {$span < -1e-9} { error "draw::top_strip_x: a $width um cell has no room for a top-strip contact" }
+    if {$span < -1e-9} { error [format "draw::top_strip_x: a %.3f um cell has no room for a top-strip contact" $width] }
     set n [expr {int(floor($span / $p + 1e-6))}]
     if {$n == 0} {
-        if {$span > 1e-9} { error "draw::top_strip_x: $width um: two contacts $span um apart are closer than gr_pitch $p um" }
+        if {$span > 1e-9} { error [format "draw::top_strip_x: a %.3f um cell: two contacts %.3f um apart are closer than gr_pitch %s um" $width $span $p] }
         return [list [format %.3f $a]]
     }
     set g 5   ;# the 0.005 um drawing grid (snap internal), in nm
@@ -202,7 +202,7 @@ proc draw::top_strip_x {width} {
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
         set gap [expr {$x2 - $x1}]
         if {$gap < $p - 1e-9 || $gap > $pmax + 1e-9} {
-            error "draw::top_strip_x: $width um: top-strip contacts at $x1 and $x2 are $gap um apart, outside gr_pitch $p .. gr_top_pitch $pmax um"
+            error [format "draw::top_strip_x: a %.3f um cell: top-strip contacts at %s and %s are %.3f um apart, outside gr_pitch %s .. gr_top_pitch %s um" $width $x1 $x2 $gap $p $pmax]
         }
     }
     return $xs

@@ -37,7 +37,7 @@ gad::fig elt_arm         0.15  um "gate exit arm width, equal to the gate length
 # §3.4 guard ring
 gad::fig gr_width        0.29  um "p+ tap width of the guard ring: a 0.17 um licon with 0.06 um tap on each side (licon.1, licon.5a)"
 gad::fig gr_pitch        0.34  um "guard-ring contact pitch up the side strips: 0.17 um licon plus 0.17 um licon spacing (licon.2); the bottom strip uses the site pitch so that mirrored rows share its contacts"
-gad::fig gr_top_pitch    0.35  um "greatest contact gap along the ring's top strip (RH.3): the strip's contacts start gr_top_inset in from each cell edge, and a 5-site cell's 1.74 um between them takes five gaps of 0.345-0.35 um at no less than gr_pitch; gr_pitch itself cannot divide it on the 0.005 um grid"
+gad::fig gr_top_pitch    0.35  um "greatest contact gap along the ring's top strip (RH.3): the strip's contacts start gr_top_inset in from each cell edge, and a 5-site cell's 1.74 um between them takes five gaps of 0.345-0.35 um at no less than gr_pitch (gr_pitch itself cannot divide it on the 0.005 um grid); draw::top_strip_x refuses a width that needs more (2, 3, 4 or 6 sites would need 0.36, 0.41, 0.43, 0.37 um)"
 gad::fig gr_top_inset    0.28  um "centre of the top strip's first and last contact, in from the cell edge: the side column's top contact is 0.30 um lower (0.13 um apart in y), so 0.11 um more in x keep the 0.17 um licon spacing at the corner (licon.2, Euclidean)"
 gad::fig gr_top          2.485 um "top edge of the ring's upper tap strip: 0.235 um above the ELT gate pad's licon (licon.9 + psdm.5a)"
 gad::fig gr_diff_space   0.27  um "least spacing from ring tap to the ELT diffusion (difftap.3)"

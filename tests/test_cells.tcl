@@ -87,6 +87,25 @@ gadtest::case "figures: measure.py's least and greatest top-strip gap, unequal g
     gadtest::expect {$rc == 0 && [string trim $out] eq "None None"} "one centre: $out"
 }
 
+gadtest::case "draw: a 5-site top strip gets six contacts 0.345-0.35 um apart; 2, 3, 4 and 6 sites are refused" {
+    source [file join $gadtest::root cells draw.tcl]
+    set xs [draw::top_strip_x 2.30]
+    gadtest::expect {$xs eq {0.280 0.630 0.975 1.325 1.670 2.020}} "5 sites: $xs"
+    foreach n {2 3 4 6} {
+        set bad [catch {draw::top_strip_x [expr {$n * [gad::F site_width]}]} err]
+        gadtest::expect {$bad && [string match "*apart, outside gr_pitch*" $err]} "$n sites: $err"
+    }
+}
+gadtest::case "draw: a top strip that needs gr_top_pitch passes; with the figure one grid step less it is refused" {
+    source [file join $gadtest::root cells draw.tcl]
+    set keep [gad::F gr_top_pitch]
+    dict set gad::figs gr_top_pitch value [expr {$keep - 0.005}]
+    set bad [catch {draw::top_strip_x 2.30} err]
+    dict set gad::figs gr_top_pitch value $keep
+    gadtest::expect {$bad && [string match "*0.350 um apart*" $err]} "figure 0.005 um less: $err"
+    gadtest::expect {![catch {draw::top_strip_x 2.30}]} "at the figure"
+}
+
 gadtest::case "figures: a missing measurement fails" {
     set p [figcheck::compare gad_inv_x1 [dict remove $measured elt_src]]
     gadtest::expect {[llength $p] == 1 && [string match "*elt_src*" $p]} $p
