@@ -3,6 +3,7 @@
 # (views/views.mk: Magic `lef write -toplayer` per cell, then views/lef_lib.tcl).
 # Read it after the kit's technology LEF sky130_fd_sc_hd__nom.tlef,
 # whose units it uses (DATABASE MICRONS 1000, MANUFACTURINGGRID 0.005).
+# No radiation or silicon results are claimed; total-dose behaviour was not simulated.
 VERSION 5.7 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -211,7 +211,7 @@ gadtest::case "lef: Magic's rectangles in another order give the same LEF" {
 gadtest::case "lef D3: pin A moved off its shape in lib/gaddra.lef fails make signoff-lef" {
     set dir [gadtest::copy lef_d3_pin_off d3_lef_pin_off.patch]
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
-    gadtest::expect {$rc != 0} "make signoff-lef passed on D3\n$out"
+    gadtest::expect {$rc == 2} "make signoff-lef on D3: exit $rc\n$out"
     gadtest::expect {[leftest::result_of $out same] eq "fail"} "the comparison should fail"
     set line [lsearch [split [gadtest::read [file join $dir lib gaddra.lef]] \n] "*RECT 0.145 1.710 0.315 2.970 ;"]
     set reason [lindex [dict get [leftest::results $out] same] 1]
@@ -228,7 +228,7 @@ gadtest::case "lef D3: pin A moved off its shape in lib/gaddra.lef fails make si
 gadtest::case "lef D3: a garbled line in lib/gaddra.lef fails make signoff-lef" {
     set dir [gadtest::copy lef_d3_garbled d3_lef_garbled.patch]
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
-    gadtest::expect {$rc != 0} "passed\n$out"
+    gadtest::expect {$rc == 2} "make signoff-lef: exit $rc\n$out"
     gadtest::expect {[leftest::result_of $out same] eq "fail"} "comparison should fail"
     gadtest::expect {[leftest::result_of $out parse] eq "fail"} "parse should fail"
     gadtest::expect {[string match "*cannot parse: RECT 0.605 1.710 0.775 ;*" [lindex [dict get [leftest::results $out] parse] 1]]} "parse reason: $out"
@@ -237,7 +237,7 @@ gadtest::case "lef D3: a garbled line in lib/gaddra.lef fails make signoff-lef" 
 gadtest::case "lef D3: lib/gaddra.lef cut short fails make signoff-lef" {
     set dir [gadtest::copy lef_d3_truncated d3_lef_truncated.patch]
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
-    gadtest::expect {$rc != 0} "passed\n$out"
+    gadtest::expect {$rc == 2} "make signoff-lef: exit $rc\n$out"
     gadtest::expect {[leftest::result_of $out parse] eq "fail"} "parse should fail"
     gadtest::expect {[string match "*END LIBRARY*" [lindex [dict get [leftest::results $out] parse] 1]]} "reason: $out"
     gadtest::expect {[string match "*committed (end of file)*" [lindex [dict get [leftest::results $out] same] 1]]} "same reason: $out"
@@ -247,8 +247,9 @@ gadtest::case "lef: a missing lib/gaddra.lef fails make signoff-lef" {
     set dir [gadtest::copy lef_missing]
     file delete [file join $dir lib gaddra.lef]
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
-    gadtest::expect {$rc != 0} "passed\n$out"
+    gadtest::expect {$rc == 2} "make signoff-lef: exit $rc\n$out"
     gadtest::expect {[leftest::result_of $out same] eq "fail"} "same should fail: $out"
+    gadtest::expect {[lindex [dict get [leftest::results $out] same] 1] eq "no committed LEF lib/gaddra.lef"} "reason: $out"
 }
 
 gadtest::case "lef: a missing Magic fails the LEF step and leaves no LEF" {
@@ -259,7 +260,8 @@ gadtest::case "lef: a missing Magic fails the LEF step and leaves no LEF" {
     set left [file exists [file join $dir $target]]
     # restore the base copy's file for the other cases
     lassign [gadtest::run -dir $dir make $target] rc2 out2
-    gadtest::expect {$rc != 0} "make passed without Magic\n$out"
+    gadtest::expect {$rc == 2} "make without Magic: exit $rc\n$out"
+    gadtest::expect {[string match "*nokit-magic-missing*not found*" $out]} "reason: the missing Magic should be named\n$out"
     gadtest::expect {!$left} "a LEF was left behind"
     gadtest::expect {$rc2 == 0} "rebuild failed: $out2"
 }
@@ -418,9 +420,10 @@ foreach {what edit} {
     }} $edit]
 }
 
-gadtest::case "lef check: a missing LEF fails" {
+gadtest::case "lef check: a missing LEF fails, naming it" {
     lassign [leftest::check -none] rc out
-    gadtest::expect {$rc != 0 && [leftest::result_of $out parse] eq "fail"} "exit $rc\n$out"
+    gadtest::expect {$rc == 1 && [leftest::result_of $out parse] eq "fail"} "exit $rc\n$out"
+    gadtest::expect {[string match "no LEF */test.lef" [lindex [dict get [leftest::results $out] parse] 1]]} "reason:\n$out"
 }
 
 gadtest::case "lef check: the first differing line is named, whichever file is which" {
@@ -437,19 +440,118 @@ gadtest::case "lef check: the first differing line is named, whichever file is w
 }
 
 set stub [list sh [file join $gadtest::root tests cases lef_python_stub.sh]]
-foreach {what opts} [list \
+# each case: what, the options, the reason the check must give (a glob
+# matched against the text after "cannot run: ")
+foreach {what opts reason} [list \
     "python missing"             {-python nokit-python-missing} \
+        "python 'nokit-python-missing' is not on PATH" \
     "no layout GDS"              {-gds /nonexistent/lef} \
+        "gad_inv_x1: missing /nonexistent/lef/gad_inv_x1/gad_inv_x1.gds" \
     "no technology LEF"          {-tech /nonexistent/nokit.tlef} \
+        "missing /nonexistent/nokit.tlef" \
     "no layer map"               {-lyp /nonexistent/nokit.lyp} \
+        "missing /nonexistent/nokit.lyp" \
     "a cut-short answer"         [list -python [concat $stub cut]] \
+        "gad_inv_x1: answer */gad_inv_x1.shapes.txt is cut short (no 'end')" \
     "an unparsable answer"       [list -python [concat $stub garble]] \
-    "an answer missing the pins" [list -python [concat $stub short]]] {
-    gadtest::case "lef check: $what cannot run and fails" [list apply {{opts} {
+        "gad_inv_x1: cannot parse answer line 'pin A li1 ???'" \
+    "an answer missing the pins" [list -python [concat $stub short]] \
+        "gad_inv_x1: asked about 5 pin rectangles, answered 0" \
+    "a stand-in that is no Python (the stub)" [list -python [concat $stub notpython]] \
+        "python '* notpython' is not a Python with the klayout module: the probe (import klayout.db) answered '', not 'klayout VERSION'" \
+    "a stand-in that echoes its arguments" {-python echo} \
+        "python 'echo' is not a Python with the klayout module: the probe (import klayout.db) answered '-c import klayout.db*', not 'klayout VERSION'" \
+    "a Python without the klayout module" [list -python [list $leftest::python -S]] \
+        "python '* -S' is not a Python with the klayout module: the probe (import klayout.db) failed: ModuleNotFoundError: No module named 'klayout'"] {
+    gadtest::case "lef check: $what cannot run and fails, naming why" [list apply {{opts reason} {
         lassign [leftest::check [leftest::clean] {*}$opts] rc out
         gadtest::expect {$rc == 2} "exit $rc\n$out"
-        gadtest::expect {[string match "*cannot run*" $out]} "no 'cannot run' line\n$out"
-    }} $opts]
+        # the refusal is the last result line, and no verdict line follows
+        set lines [lsearch -all -inline [split $out \n] "lef\t*"]
+        gadtest::expect {[string match "lef\t-\tfail\tcannot run: $reason" [lindex $lines end]]} "reason: want '$reason', got:\n$out"
+        gadtest::expect {[llength [lsearch -all $lines "lef\t*\t*\t* checks, * failed"]] == 0} "a verdict line was written:\n$out"
+        gadtest::expect {[llength [lsearch -all [split $out \n] "# *total-dose behaviour was not simulated*"]] == 1} "the total-dose statement once:\n$out"
+    }} $opts $reason]
+}
+
+gadtest::case "lef check: the KLayout Python that answered the probe is named in the report" {
+    lassign [leftest::check [leftest::clean]] rc out
+    gadtest::expect {$rc == 0} "exit $rc\n$out"
+    set l [lsearch -all -inline [split $out \n] "# KLayout Python: *"]
+    gadtest::expect {[llength $l] == 1 && [regexp {\(klayout [0-9]+\.[0-9]+(\.[0-9]+)?\)$} [lindex $l 0]]} "KLayout line: $l\n$out"
+}
+
+# ---------------------------------------------------------------- total-dose statement (§1.3)
+set leftest::statement "No radiation or silicon results are claimed; total-dose behaviour was not simulated."
+
+gadtest::case "lef statement: the committed and the regenerated LEF state it once, in the comment header" {
+    set dir [leftest::base]
+    foreach f [list [file join $gadtest::root lib gaddra.lef] [file join $dir build lef gaddra.lef]] {
+        set lines [split [gadtest::read $f] \n]
+        set at [lsearch -all -exact $lines "# $leftest::statement"]
+        gadtest::expect {[llength $at] == 1} "$f: statement lines at {$at}"
+        # every line before it is a comment line: it is in the header
+        foreach l [lrange $lines 0 [lindex $at 0]] {
+            gadtest::expect {[string index $l 0] eq "#"} "$f: '$l' before the statement"
+        }
+    }
+}
+
+gadtest::case "lef statement: the check's report states it once, when it passes and when it fails" {
+    set dir [leftest::base]
+    set pass [gadtest::read [file join $dir build lef lef_check.txt]]
+    lassign [leftest::check [leftest::edit_rect [leftest::clean] gad_inv_x1 A {0 0.005 0 0.005}]] rc fail
+    gadtest::expect {$rc == 1} "the moved pin should fail: exit $rc\n$fail"
+    foreach out [list $pass $fail] {
+        set l [split $out \n]
+        gadtest::expect {[lindex $l 0] eq "# $leftest::statement"} "first line: [lindex $l 0]"
+        gadtest::expect {[llength [lsearch -all $l "*total-dose*"]] == 1} "stated [llength [lsearch -all $l "*total-dose*"]] times"
+        gadtest::expect {[string match "lef\t*\t*checks, * failed" [lindex $l end-1]] || [string match "lef\t*\t*checks, * failed" [lindex $l end]]} "last line is the verdict"
+    }
+}
+
+# leftest::openroad_read LEF -- {exit output} of OpenROAD reading the
+# kit's technology LEF and then LEF, printing the number of macros read
+proc leftest::openroad_read {lef} {
+    variable tech
+    set work [file join [base] build lef_cases readers]
+    file mkdir $work
+    set tcl [file join $work read_[file rootname [file tail $lef]].tcl]
+    gadtest::write $tcl "read_lef $tech\nread_lef $lef\nputs \"macros \[llength \[\[lindex \[\[ord::get_db\] getLibs\] end\] getMasters\]\]\"\nexit 0\n"
+    return [gadtest::run -dir $work openroad -no_init -no_splash -exit $tcl]
+}
+
+gadtest::case "lef readers: OpenROAD read_lef and KLayout read lib/gaddra.lef, header comments and all" {
+    set lef [file join $gadtest::root lib gaddra.lef]
+    lassign [leftest::openroad_read $lef] rc out
+    gadtest::expect {$rc == 0} "openroad: exit $rc\n$out"
+    gadtest::expect {[string match "*macros 2*" $out]} "openroad should read 2 macros:\n$out"
+    gadtest::expect {![regexp {\[(WARNING|ERROR)} $out]} "openroad warned:\n$out"
+    set work [file join [leftest::base] build lef_cases readers]
+    set py [file join $work read.py]
+    gadtest::write $py [join [list \
+        "import sys, klayout.db as db" \
+        "o = db.LoadLayoutOptions()" \
+        "o.lefdef_config.lef_files = \[sys.argv\[1\]\]" \
+        "ly = db.Layout()" \
+        "ly.read(sys.argv\[2\], o)" \
+        "print('cells', ' '.join(sorted(c.name for c in ly.each_cell())))"] \n]
+    lassign [gadtest::run -dir $work $leftest::python $py $leftest::tech $lef] rc out
+    gadtest::expect {$rc == 0} "klayout: exit $rc\n$out"
+    gadtest::expect {[string match "*cells gad_gr gad_inv_x1*" $out]} "klayout should read both macros:\n$out"
+}
+
+# the control of the case above: OpenROAD refuses a header line that is
+# not a comment (KLayout, tried the same way, reads both macros regardless,
+# so it is no control)
+gadtest::case "lef readers: the statement written without its '#' makes OpenROAD discard the LEF" {
+    set bad [file join [leftest::base] build lef_cases readers nohash.lef]
+    file mkdir [file dirname $bad]
+    set text [leftest::replace [gadtest::read [file join $gadtest::root lib gaddra.lef]] "# $leftest::statement" [list $leftest::statement]]
+    gadtest::write $bad $text
+    lassign [leftest::openroad_read $bad] rc out
+    gadtest::expect {$rc != 0} "openroad read it: exit $rc\n$out"
+    gadtest::expect {[string match "*ODB-0292*discarded due to errors*" $out]} "reason:\n$out"
 }
 
 # ---------------------------------------------------------------- the writer
@@ -473,16 +575,25 @@ gadtest::case "lef writer: SHAPE ABUTMENT only on a supply rail spanning the who
     }
 }
 
-foreach {what from to} {
+# each refusal: what, the line changed in gad_gr's Magic LEF, and the
+# reason lef_lib.tcl must give (a glob after "lef_lib.tcl: ")
+foreach {what from to reason} {
     "an origin off 0 0"               "  ORIGIN 0.000 0.000 ;"        "  ORIGIN 0.005 0.000 ;"
+        "gad_gr: ORIGIN is not 0 0"
     "a width 0.005 um over a site"    "  SIZE 0.460 BY 4.760 ;"       "  SIZE 0.465 BY 4.760 ;"
+        "gad_gr: width 0.465 is not a whole number of sites"
     "a width 0.005 um under a site"   "  SIZE 0.460 BY 4.760 ;"       "  SIZE 0.455 BY 4.760 ;"
+        "gad_gr: width 0.455 is not a whole number of sites"
     "a height 0.005 um over the cell" "  SIZE 0.460 BY 4.760 ;"       "  SIZE 0.460 BY 4.765 ;"
+        "gad_gr: height 4.765 is not the cell height 4.76"
     "a height 0.005 um under the cell" "  SIZE 0.460 BY 4.760 ;"      "  SIZE 0.460 BY 4.755 ;"
+        "gad_gr: height 4.755 is not the cell height 4.76"
     "a rectangle off the 0.005 grid"  "        RECT 0.000 -0.240 0.460 0.240 ;" "        RECT 0.000 -0.240 0.461 0.240 ;"
+        "gad_gr/VGND: coordinate 0.461 is off the manufacturing grid"
     "a cut-short Magic LEF"           "END LIBRARY"                   ""
+        "*/refuse.magic.lef: ends without END LIBRARY (truncated?)"
 } {
-    gadtest::case "lef writer: $what is refused" [list apply {{from to} {
+    gadtest::case "lef writer: $what is refused, naming why" [list apply {{from to reason} {
         set dir [leftest::base]
         set src [gadtest::read [file join $dir build lef gad_gr gad_gr.magic.lef]]
         set in [file join $dir build lef_cases refuse.magic.lef]
@@ -490,17 +601,19 @@ foreach {what from to} {
         file delete -force $out
         gadtest::write $in [leftest::replace $src $from [list $to]]
         lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $out $leftest::tech $in] rc t
-        gadtest::expect {$rc != 0} "written: $t"
+        gadtest::expect {$rc == 1} "exit $rc: $t"
+        gadtest::expect {[string match "lef_lib.tcl: $reason" [lindex [split $t \n] 0]]} "reason: want '$reason', got '$t'"
         gadtest::expect {![file exists $out]} "an output was left"
-    }} $from $to]
+    }} $from $to $reason]
 }
 
-gadtest::case "lef writer: a missing Magic LEF or technology LEF is refused" {
+gadtest::case "lef writer: a missing Magic LEF or technology LEF is refused, naming it" {
     set dir [leftest::base]
     set out [file join $dir build lef_cases missing.lef]
+    file delete -force $out
     lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $out $leftest::tech /nonexistent/gad_gr.magic.lef] rc t
-    gadtest::expect {$rc != 0} "no Magic LEF: $t"
+    gadtest::expect {$rc == 1 && [lindex [split $t \n] 0] eq "lef_lib.tcl: no file /nonexistent/gad_gr.magic.lef"} "no Magic LEF: exit $rc: $t"
     lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $out /nonexistent/nokit.tlef build/lef/gad_gr/gad_gr.magic.lef] rc t
-    gadtest::expect {$rc != 0} "no tech LEF: $t"
+    gadtest::expect {$rc == 1 && [lindex [split $t \n] 0] eq "lef_lib.tcl: no file /nonexistent/nokit.tlef"} "no tech LEF: exit $rc: $t"
     gadtest::expect {![file exists $out]} "an output was left"
 }

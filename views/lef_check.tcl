@@ -18,14 +18,24 @@
 #             naming a structure of the built BUILD/<cell>/<cell>.gds
 # GDSDIR/<cell>/<cell>.gds is the stream-out that views/lef_magic.tcl
 # writes from the cell's .mag beside Magic's LEF.
+# -python is a command (with arguments, when a test gives a stand-in) that
+# must run Python with the klayout module: before any question it is run
+# as PYTHON -c PROBE, a probe that imports klayout.db and prints
+# "klayout VERSION"; any other answer or exit code means the check cannot run.
+# The first line of the report is a comment line (starting "# "), the
+# statement of Gaddra specification §1.3; the next (also "# ") names the
+# KLayout Python that answered the probe.
 # The last line is "lef<TAB>LEF<TAB>pass|fail<TAB>N checks, M failed".
 # Exit 0 when every check passed, 1 when one failed, 2 when the check
-# could not run (a missing file or tool, an unreadable layout): never a pass.
+# could not run (a missing file or tool, a -python that is not a Python
+# with the klayout module, an unreadable layout): never a pass.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root signoff lib.tcl]
 source [file join $root tech figures.tcl]
 source [file join $here lef.tcl]
+
+puts "# No radiation or silicon results are claimed; total-dose behaviour was not simulated."
 
 set nchecks 0
 set nfailed 0
@@ -60,8 +70,19 @@ if {![llength $cells]} { gad::fail lef "no cell named" }
 foreach f [list $opt(-tech) $opt(-lyp)] {
     if {![file exists $f]} { gad::fail lef "missing $f" }
 }
-# -python may be a command with arguments (a test passes a stand-in)
+# -python may be a command with arguments (a test passes a stand-in); it
+# must be a Python that imports klayout.db
 if {[auto_execok [lindex $opt(-python) 0]] eq {}} { gad::fail lef "python '[lindex $opt(-python) 0]' is not on PATH" }
+set probe {import klayout.db as db; print("klayout " + db.__version__)}
+if {[catch {exec {*}$opt(-python) -c $probe 2>@1} answer]} {
+    # the last line Python wrote (its exception), without exec's own note
+    set said [lsearch -all -inline -not -regexp [split [string trim $answer] \n] {^\s*$|^child process exited abnormally$}]
+    gad::fail lef "python '$opt(-python)' is not a Python with the klayout module: the probe (import klayout.db) failed: [string trim [lindex $said end]]"
+}
+if {![regexp {^klayout ([0-9]+\.[0-9]+(\.[0-9]+)?)$} [string trim $answer] -> kversion]} {
+    gad::fail lef "python '$opt(-python)' is not a Python with the klayout module: the probe (import klayout.db) answered '[string map {\n { | }} [string trim $answer]]', not 'klayout VERSION'"
+}
+puts "# KLayout Python: $opt(-python) (klayout $kversion)"
 foreach c $cells {
     foreach f [list [file join $opt(-gds) $c $c.gds] [file join $opt(-build) $c $c.gds] [file join $root cells $c $c.cdl]] {
         if {![file exists $f]} { gad::fail lef "$c: missing $f" }

@@ -11,7 +11,10 @@
 #   - only the technology's routing layers (li1, met1, ...) are kept: the
 #     nwell that Magic lists under VDD is left out;
 #   - sites, macros and pins in name order, rectangles in layer order then
-#     by coordinates, so that the file depends on the layout alone.
+#     by coordinates, so that the file depends on the layout alone;
+#   - a header of "#" comment lines that says how the file was made and
+#     states that total-dose behaviour was not simulated (Gaddra
+#     specification §1.3).
 # It refuses (exit 1) a macro whose origin is not 0 0, whose size is not
 # a whole number of sites wide and one cell high, or a coordinate off the
 # technology's manufacturing grid.
@@ -111,7 +114,8 @@ set comment "Gaddra library LEF: site $site_name and every cell (Gaddra specific
 GENERATED FILE, do not edit.  Regenerate with `make lef-update`
 (views/views.mk: Magic `lef write -toplayer` per cell, then views/lef_lib.tcl).
 Read it after the kit's technology LEF [file tail $tlef],
-whose units it uses (DATABASE MICRONS $dbu, MANUFACTURINGGRID [lef::fmt $grid $dbu])."
+whose units it uses (DATABASE MICRONS $dbu, MANUFACTURINGGRID [lef::fmt $grid $dbu]).
+No radiation or silicon results are claimed; total-dose behaviour was not simulated."
 set text [lef::text $lib $dbu $comment]
 # the written text must parse back to the same library
 set tmp $out.tmp
