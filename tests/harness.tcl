@@ -5,6 +5,12 @@
 #   gadtest::miss NAME REASON BODY     -- a listed miss: a case known to fail
 #                                         for REASON; it stays in, is run and
 #                                         printed, and does not fail CI
+#   gadtest::last NAME BODY            -- a case run after every test file of
+#                                         the run (by gadtest::summary), for a
+#                                         case that judges the run's results
+#
+# gadtest::results keeps one {FILE NAME pass|fail|miss} per case run so far
+# (FILE: the test file's name, e.g. test_lef.tcl).
 #
 # Helpers for bodies: gadtest::run (a command, its exit code and output),
 # gadtest::expect (assert), gadtest::copy (a copy of the sources in which a
@@ -15,6 +21,7 @@ namespace eval gadtest {
     variable failed 0
     variable misses {}
     variable results {}
+    variable last {}
     variable nproc 2
     catch {set nproc [string trim [exec nproc]]}
 }
@@ -24,11 +31,14 @@ proc gadtest::case {name body} {
     set t0 [clock milliseconds]
     set rc [catch {uplevel #0 $body} msg]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set file [file tail [info script]]
     if {$rc == 0 || $rc == 2} {
         incr passed
+        lappend results [list $file $name pass]
         puts [format "PASS  %-58s %6.1fs" $name $dt]
     } else {
         incr failed
+        lappend results [list $file $name fail]
         puts [format "FAIL  %-58s %6.1fs" $name $dt]
         foreach l [split $msg \n] { puts "      $l" }
     }
@@ -36,8 +46,9 @@ proc gadtest::case {name body} {
 }
 
 proc gadtest::miss {name reason body} {
-    variable misses
+    variable misses; variable results
     set rc [catch {uplevel #0 $body} msg]
+    lappend results [list [file tail [info script]] $name miss]
     if {$rc == 0 || $rc == 2} {
         puts "MISS? $name: listed as a miss ($reason) but it now passes: take it off the list"
         lappend misses [list $name "now passes"]
@@ -103,8 +114,23 @@ proc gadtest::copy {name {patch {}}} {
     return $dst
 }
 
+proc gadtest::last {name body} {
+    variable last
+    lappend last [list [file tail [info script]] $name $body]
+}
+
 proc gadtest::summary {} {
-    variable passed; variable failed; variable misses
+    variable passed; variable failed; variable misses; variable last
+    foreach l $last {
+        lassign $l file name body
+        puts "== $file (run after every test file)"
+        # info script names the declaring file while the case runs
+        set was [info script]
+        info script $file
+        case $name $body
+        info script $was
+    }
+    set last {}
     puts ""
     puts "Listed misses (known failures that do not fail CI): [llength $misses]"
     foreach m $misses { puts "  - [lindex $m 0]: [lindex $m 1]" }
