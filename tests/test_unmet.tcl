@@ -245,7 +245,8 @@ gadtest::case "unmet list: every cell, view, check, figure and file of the speci
 gadtest::last "unmet list: every fault and every test-judged item not seen passing in this run stands on it" {
     set faults [unmet::faults [gadtest::read [file join $gadtest::root tests cases faults.txt]]]
     set missing [unmet::missing [unmet::spec] [unmet::current] $unmet::kinds_last $gadtest::results $faults]
-    gadtest::expect {[llength $missing] == 0} "not on UNMET.md (no row naming the item and citing its section):\n  [join $missing "\n  "]"
+    set ran [lsort -unique [lmap r $gadtest::results {lindex $r 0}]]
+    gadtest::expect {[llength $missing] == 0} "not on UNMET.md (no row naming the item and citing its section):\n  [join $missing "\n  "]\n(test files run in this run: $ran)"
 }
 
 # ---------------------------------------------------------------- its limits
