@@ -7,7 +7,9 @@
 #                       holding x alone: build/char/x/x__<corner>.lib
 #   make signoff-char   every cell: sim; the library's Liberty regenerated
 #                       and each committed figure within 1% or 0.5 ps of it
-#                       (§9.4); lib/gaddra.v equal to the model written from
+#                       (§9.4); each committed Liberty read by sta, openroad
+#                       and yosys without a warning, with report_power in sta
+#                       (§9.6); lib/gaddra.v equal to the model written from
 #                       the committed tt Liberty (§7.6); the independent
 #                       bench against the committed Liberty (§7.7, §9.4)
 #                       and char/corners.tcl against §6
@@ -86,6 +88,14 @@ $(CB)/verilog.txt: lib/gaddra.v lib/$(LIBNAME_tt) char/vcheck.tcl char/verilog.t
 	  || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@; cat $@
 
+# §9.6: each committed Liberty read by OpenSTA, OpenROAD and Yosys without a
+# warning, and report_power in OpenSTA on one instance of every cell
+$(CB)/libread.txt: $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k))) char/libread.tcl char/cells.tcl
+	@mkdir -p $(CB)
+	$(TCLSH) char/libread.tcl $(CB)/libread $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k))) > $@.tmp \
+	  || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@; cat $@
+
 sim: $(CB)/$(CELL)/sim.txt
 lib: $(foreach k,$(CHAR_CORNERS),$(CB)/$(CELL)/$(CELL)__$(call CHAR_STEM,$(k)).lib)
 
@@ -97,8 +107,9 @@ $(CB)/corners.txt: char/corners.tcl char/corner_check.tcl tests/cases/char_corne
 	@mv $@.tmp $@; cat $@
 
 signoff-char: $(CB)/corners.txt $(foreach c,$(CELLS),$(CB)/$(c)/sim.txt $(CB)/indep/$(c).txt) \
-		$(foreach k,$(CHAR_CORNERS),$(CB)/libcheck_$(k).txt) $(CB)/verilog.txt
-	@echo "signoff-char: sim, Liberty check, Verilog check and independent bench passed for: $(CELLS)"
+		$(foreach k,$(CHAR_CORNERS),$(CB)/libcheck_$(k).txt) $(CB)/verilog.txt $(CB)/libread.txt
+	@echo "signoff-char: sim, Liberty check, Liberty read by sta, openroad and yosys, Verilog check and independent bench passed for: $(CELLS)"
+	@echo "signoff-char: total-dose behaviour was not simulated; no radiation or silicon results are claimed."
 
 # Regenerate the committed views: the Liberty files of char/corners.tcl's
 # release corners, then lib/gaddra.v from the tt one.

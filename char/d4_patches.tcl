@@ -176,20 +176,42 @@ set patches [list \
   } \
 ]
 
-set tmp [file join $root build char d4_tmp]
-file mkdir $tmp
-foreach {name file header body} $patches {
-    set orig [file join $root $file]
-    set text [readf $orig]
-    set lines [split $text \n]
-    set lines [apply [list lines $body] $lines]
-    set damaged [file join $tmp [file tail $file]]
-    writef $damaged [join $lines \n]
-    set rc [catch {exec diff -u --label a/$file --label b/$file $orig $damaged} diff]
-    if {!$rc} { error "$name: the damage changed nothing" }
-    # diff exits 1 when the files differ: its output is in $diff
-    regsub {\nchild process exited abnormally$} $diff {} diff
-    set out [file join $root tests patches $name.patch]
-    writef $out "[join $header \n]\n$diff\n"
-    puts "wrote $out"
+# udiff file orig damaged -> the unified diff of two files.  diff exits 0
+# when they are the same (the damage changed nothing: an error), 1 when
+# they differ (its output is the patch), and anything else (2: trouble,
+# e.g. a missing file) is an error with diff's message.
+proc udiff {file orig damaged} {
+    set rc [catch {exec diff -u --label a/$file --label b/$file $orig $damaged} out opts]
+    if {!$rc} { error "$file: the damage changed nothing" }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] ne "CHILDSTATUS" || [lindex $ec 2] != 1} {
+        error "diff on $orig and $damaged failed ([lrange $ec 0 2]): $out"
+    }
+    regsub {\nchild process exited abnormally$} $out {} out
+    return $out
+}
+
+if {[info script] eq $argv0} {
+    # every patch is made before any is written, so a failure leaves the
+    # committed patches as they were
+    set tmp [file join $root build char d4_tmp]
+    file mkdir $tmp
+    set made {}
+    if {[catch {
+        foreach {name file header body} $patches {
+            set orig [file join $root $file]
+            set lines [split [readf $orig] \n]
+            set lines [apply [list lines $body] $lines]
+            set damaged [file join $tmp [file tail $file]]
+            writef $damaged [join $lines \n]
+            lappend made [file join $root tests patches $name.patch] "[join $header \n]\n[udiff $file $orig $damaged]\n"
+        }
+    } err]} {
+        puts "d4_patches: fail: $err (no patch written)"
+        exit 1
+    }
+    foreach {out text} $made {
+        writef $out $text
+        puts "wrote $out"
+    }
 }

@@ -164,9 +164,14 @@ proc lib::write {corner datas} {
     foreach {p type} $::char::pg_pins {
         append s "  voltage_map ($p, [num [expr {$type eq "primary_ground" ? 0 : $V}]]) ;\n"
     }
+    # The delay template's first axis is input_net_transition, the power
+    # template's input_transition_time, as in the kit's sky130_fd_sc_hd
+    # Liberty: OpenSTA's power model refuses any other axis of a power table
+    # ("unsupported table axes", report_power exits 1).
     if {$slews ne ""} {
-        foreach {tmpl grp} {gad_delay_5x5 lu_table_template gad_power_5x5 power_lut_template} {
-            append s "  $grp ($tmpl) {\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;\n"
+        foreach {tmpl grp axis} {gad_delay_5x5 lu_table_template input_net_transition
+                                 gad_power_5x5 power_lut_template input_transition_time} {
+            append s "  $grp ($tmpl) {\n    variable_1 : $axis ;\n    variable_2 : total_output_net_capacitance ;\n"
             append s "    index_1 (\"[nums $slews]\") ;\n    index_2 (\"[nums $loads]\") ;\n  }\n"
         }
     }

@@ -10,7 +10,9 @@
 # 0.1 ns linear ramps; each vector is held 5 ns; each output drives
 # 0.003395301 pF (the §7.6 load).  The output is read 0.1 ns before the
 # vector ends.  The same vectors run through the cell's Verilog model
-# (lib/gaddra.v, Icarus) with VDD = VVDD = 1, VGND = 0.
+# (lib/gaddra.v, Icarus) in both its forms: with USE_POWER_PINS defined and
+# VDD = VVDD = 1, VGND = 0 ("verilog"), and without it, signal ports only
+# ("nopower").
 #
 # gad_gr and other tap cells (no devices): a DC test.  The cell's only job
 # is to tie the substrate to VGND and the n-well to VDD and to carry the
@@ -30,21 +32,29 @@ set sim_vector_ns 5.0
 set sim_edge_ns   0.1
 set sim_load_pf   0.003395301
 
-# sim::icarus cell inputs outputs vectors dir -- run the Verilog model
-# of lib/gaddra.v through every vector; returns a list, per vector, of
-# output bits (0, 1, x or z as Icarus printed them)
-proc sim_icarus {cell ports inputs outputs vectors dir} {
+# sim_icarus cell ports inputs outputs vectors dir pp -- run the Verilog
+# model of lib/gaddra.v through every vector; returns a list, per vector,
+# of output bits (0, 1, x or z as Icarus printed them).  pp 1: compiled
+# with +define+USE_POWER_PINS, every CDL port connected, VGND = 0 and
+# VVDD = VDD = 1; pp 0: without the define, the signal ports only (as in a
+# netlist from Yosys or OpenROAD).
+proc sim_icarus {cell ports inputs outputs vectors dir pp} {
     foreach t {iverilog vvp} { if {[auto_execok $t] eq ""} { error "$t is not on PATH" } }
     set model [file join $char::root lib gaddra.v]
     if {![file exists $model]} { error "no Verilog model $model" }
+    set tag [expr {$pp ? "pp" : "nopp"}]
     set tb "`timescale 1ns/1ps\nmodule tb;\n"
     foreach p $inputs { append tb "  reg $p;\n" }
     foreach p $outputs { append tb "  wire $p;\n" }
-    append tb "  reg VGND, VVDD, VDD;\n"
     set conn {}
-    foreach p $ports { lappend conn ".$p\($p\)" }
+    if {$pp} {
+        append tb "  reg VGND, VVDD, VDD;\n"
+        foreach p $ports { lappend conn ".$p\($p\)" }
+    } else {
+        foreach p $ports { if {$p in $inputs || $p in $outputs} { lappend conn ".$p\($p\)" } }
+    }
     append tb "  $cell dut ([join $conn {, }]);\n  initial begin\n"
-    append tb "    VGND = 0; VVDD = 1; VDD = 1;\n"
+    if {$pp} { append tb "    VGND = 0; VVDD = 1; VDD = 1;\n" }
     set k 0
     foreach v $vectors {
         foreach p $inputs b $v { append tb "    $p = $b;\n" }
@@ -54,15 +64,16 @@ proc sim_icarus {cell ports inputs outputs vectors dir} {
         incr k
     }
     append tb "    \$finish;\n  end\nendmodule\n"
-    char::writefile [file join $dir tb.v] $tb
-    set rc [catch {exec iverilog -g2012 -gspecify -o [file join $dir tb.vvp] $model [file join $dir tb.v] 2>@1} out]
-    if {$rc} { error "iverilog: $out" }
-    set rc [catch {exec vvp -n [file join $dir tb.vvp] 2>@1} out]
-    if {$rc} { error "vvp: $out" }
+    char::writefile [file join $dir tb_$tag.v] $tb
+    set def [expr {$pp ? "-DUSE_POWER_PINS" : ""}]
+    set rc [catch {exec iverilog -g2012 -gspecify {*}$def -o [file join $dir tb_$tag.vvp] $model [file join $dir tb_$tag.v] 2>@1} out]
+    if {$rc} { error "iverilog ($tag): $out" }
+    set rc [catch {exec vvp -n [file join $dir tb_$tag.vvp] 2>@1} out]
+    if {$rc} { error "vvp ($tag): $out" }
     set res {}
     for {set k 0} {$k < [llength $vectors]} {incr k} {
         set line [lsearch -inline -regexp [split $out \n] "^VEC $k "]
-        if {$line eq ""} { error "Icarus printed no result for vector $k:\n$out" }
+        if {$line eq ""} { error "Icarus ($tag) printed no result for vector $k:\n$out" }
         lappend res [lrange $line 2 end]
     }
     return $res
@@ -103,15 +114,16 @@ proc sim_logic {cell corner dir} {
     char::writefile [file join $dir sim_$corner.sp] $d
     set log [char::ngspice $dir sim_$corner.sp sim_$corner.log]
     set m [char::meas_values $log]
-    set ver [sim_icarus $cell $ports $inputs $outputs $seq $dir]
+    set ver [sim_icarus $cell $ports $inputs $outputs $seq $dir 1]
+    set vnp [sim_icarus $cell $ports $inputs $outputs $seq $dir 0]
     set out "sim $cell $corner volt $V\n"
     for {set k 0} {$k < [llength $seq]} {incr k} {
         set vec {}
         foreach p $inputs b [lindex $seq $k] { lappend vec $p=$b }
-        foreach p $outputs vb [lindex $ver $k] {
+        foreach p $outputs vb [lindex $ver $k] vn [lindex $vnp $k] {
             set n [string tolower v_${p}_$k]
             char::need $m $n
-            append out "vector $k [join $vec ,] $p spice [char::fmt [dict get $m $n]] verilog $vb\n"
+            append out "vector $k [join $vec ,] $p spice [char::fmt [dict get $m $n]] verilog $vb nopower $vn\n"
         }
     }
     return $out

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Verdict of the §9.3 cell simulation (Gaddra specification §9.3).
 #   tclsh char/sim_judge.tcl CELL RESULT...      (one sim_<corner>.res per corner)
-# Logic cells: for every vector and output, Icarus's bit must be 0 or 1 and
+# Logic cells: for every vector and output, Icarus's bit must be 0 or 1, the
+# same in the model's two forms (with and without USE_POWER_PINS), and
 # the ngspice voltage must lie within 10% of that bit's rail
 # (<= 0.1 V for 0, >= 0.9 V for 1, V the corner voltage); every vector of
 # the cell must be there.  Tap cells: no device, and every source current
@@ -27,11 +28,12 @@ proc sim_judge {cell text} {
     set seen {}
     set ndevices {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^vector (\d+) (\S+) (\S+) spice (\S+) verilog (\S+)$} $line -> k vec out sv vb]} {
+        if {[regexp {^vector (\d+) (\S+) (\S+) spice (\S+) verilog (\S+) nopower (\S+)$} $line -> k vec out sv vb vn]} {
             if {$kind ne "logic"} { lappend problems "$corner: vector line in a tap cell's results"; continue }
             if {![string is double -strict $sv]} { lappend problems "$corner vector $k: spice '$sv'"; continue }
             lappend seen $k.$out
             if {$vb ni {0 1}} { lappend problems "$corner vector $k ($vec) $out: Verilog model gives '$vb'"; continue }
+            if {$vn ne $vb} { lappend problems "$corner vector $k ($vec) $out: Verilog model without power pins gives '$vn', with them '$vb'"; continue }
             if {$vb == 1 && $sv < (1.0 - $sim_rail_frac) * $V} {
                 lappend problems "$corner vector $k ($vec) $out: model 1, ngspice $sv V < [expr {(1.0 - $sim_rail_frac) * $V}] V"
             }
@@ -78,13 +80,17 @@ if {[info script] eq $argv0} {
             lappend problems {*}[sim_judge $cell [char::readfile $f]]
         }
     } err]} { lappend problems $err }
+    # the report's second line (the verdict is the first)
+    set note "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
     if {[llength $problems]} {
         puts "sim\t$cell\tfail\t[join $problems {; }]"
+        puts $note
         exit 1
     }
     if {[dict get [char::cellinfo $cell] kind] eq "logic"} {
-        puts "sim\t$cell\tpass\t[llength [lrange $argv 1 end]] corner(s), every vector within [expr {int($sim_rail_frac*100)}]% of its rail and equal to the Verilog model"
+        puts "sim\t$cell\tpass\t[llength [lrange $argv 1 end]] corner(s), every vector within [expr {int($sim_rail_frac*100)}]% of its rail and equal to the Verilog model with and without power pins"
     } else {
         puts "sim\t$cell\tpass\t[llength [lrange $argv 1 end]] corner(s), no device, every source within $sim_tap_leak A awake and asleep"
     }
+    puts $note
 }

@@ -2,13 +2,20 @@
 # Verilog models of the cells (Gaddra specification §7.6, §4.3), written
 # from the tt Liberty file.
 #   tclsh char/verilog.tcl TT.lib OUT.v
-# Per cell: ports in the hand-written CDL's order (signals, then VGND VVDD
-# VDD); the function of each output from the Liberty; the output is x
-# unless VVDD = VDD = 1 and VGND = 0; a specify block whose rise and fall
-# delays are the Liberty's cell_rise and cell_fall at input transition
-# 0.0531329 ns and load 0.003395301 pF (a table point, read, not
-# interpolated).  Cells without pins (the tap cell) get a module with
-# only their power ports.
+# Each cell has two forms, chosen by the macro USE_POWER_PINS, the name the
+# kit's sky130_fd_sc_hd models use (so a flow that sets it for the kit's
+# cells sets it for these too):
+#   defined      ports in the hand-written CDL's order (signals, then VGND
+#                VVDD VDD); an output is x unless VVDD = VDD = 1 and
+#                VGND = 0 (a power-aware simulation);
+#   not defined  the signal ports only, in the CDL's order; the outputs are
+#                their functions (the netlists Yosys and OpenROAD write
+#                carry no power pins).
+# The function of each output comes from the Liberty; a specify block whose
+# rise and fall delays are the Liberty's cell_rise and cell_fall at input
+# transition 0.0531329 ns and load 0.003395301 pF (a table point, read, not
+# interpolated) is in both forms.  Cells without pins (the tap cell) get a
+# module with only their power ports, or none.
 set here [file dirname [file normalize [info script]]]
 source [file join $here libparse.tcl]
 
@@ -54,6 +61,18 @@ proc vlog::expr {function} {
     return $out
 }
 
+# vlog::lint_note -- why the file turns three Verilator warnings off
+proc vlog::lint_note {} {
+    return [join {
+        "// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the kit's"
+        "// sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module"
+        "// instantiates another (MULTITOP); a tap cell's module only carries rails that no logic reads"
+        "// (UNUSEDSIGNAL, power-pin form only, turned off around those ports alone).  These are turned"
+        "// off for this file and on again at its end.  The specify blocks still give SPECIFYIGN"
+        "// (Verilator does not model them), as the kit's models do."
+    } \n]\n
+}
+
 proc vlog::write {figs libfile} {
     variable slew; variable load
     set libkey [lindex [libparse::find $figs {library(*)#1}] 0]
@@ -63,9 +82,13 @@ proc vlog::write {figs libfile} {
     set s "// Gaddra cell library: Verilog models (Gaddra specification §7.6, §4.3).\n"
     append s "// Generated file: written by char/verilog.tcl from $libfile; regenerate with `make lib-update`. Do not edit.\n"
     append s "// Specify delays: the tt Liberty's cell_rise and cell_fall at input transition $slew ns and load $load pF.\n"
-    append s "// Ports in the CDL's order; an output is x unless VVDD = VDD = 1 and VGND = 0.\n"
+    append s "// With `define USE_POWER_PINS (the kit's macro name): ports in the CDL's order, and an output is x\n"
+    append s "// unless VVDD = VDD = 1 and VGND = 0.  Without it: the signal ports only, and the outputs are\n"
+    append s "// their functions (for netlists without power pins, as Yosys and OpenROAD write them).\n"
     append s "// No radiation or silicon results are claimed; total-dose behaviour was not simulated.\n"
-    append s "`timescale 1ns/1ps\n"
+    append s [lint_note]
+    append s "`timescale 1ns/1ps\n`default_nettype none\n"
+    append s "/* verilator lint_off DECLFILENAME */\n/* verilator lint_off MULTITOP */\n"
     foreach c $cells {
         set ck "$libkey/cell($c)#1"
         set ports [cdl_ports $c]
@@ -74,26 +97,29 @@ proc vlog::write {figs libfile} {
         if {[lsort $ports] ne [lsort [concat $pg $pins]]} {
             error "$c: CDL ports ($ports) differ from the Liberty's pins and pg_pins ([concat $pins $pg])"
         }
-        append s "\n`celldefine\nmodule $c ([join $ports {, }]);\n"
+        set sig {}
+        set decl ""
         set outs {}
         foreach p $ports {
-            if {$p in $pg} { append s "  input $p;\n"; continue }
+            if {$p in $pg} continue
+            lappend sig $p
             set dir [libparse::get $figs "$ck/pin($p)#1/direction#1"]
+            if {$dir ni {input output}} { error "$c: pin $p has direction '$dir'" }
             if {$dir eq "output"} { lappend outs $p }
-            append s "  $dir $p;\n"
+            append decl "  $dir $p;\n"
         }
         set need {}
+        set pgdecl ""
+        foreach p $ports { if {$p in $pg} { append pgdecl "  input $p;\n" } }
         foreach {p want} {VVDD 1 VDD 1 VGND 0} {
             if {$p ni $pg} { error "$c: no pg_pin $p" }
             lappend need "($p === 1'b$want)"
         }
-        if {[llength $outs]} {
-            append s "  wire pwr_ok = [join $need { && }];\n"
-        }
+        set fn {}
         set spec {}
         foreach o $outs {
             set f [libparse::get $figs "$ck/pin($o)#1/function#1"]
-            append s "  assign $o = pwr_ok ? ([vlog::expr $f]) : 1'bx;\n"
+            lappend fn $o [vlog::expr $f]
             foreach tk [libparse::find $figs "$ck/pin($o)#1/timing()#*"] {
                 if {![regexp {/pin\([^()/]*\)#1/timing\(\)#\d+$} $tk]} continue
                 set rp [libparse::get $figs "$tk/related_pin#1"]
@@ -105,9 +131,29 @@ proc vlog::write {figs libfile} {
                 lappend spec "    ($rp => $o) = ($r, $fl);"
             }
         }
-        if {[llength $spec]} { append s "  specify\n[join $spec \n]\n  endspecify\n" }
+        set specify ""
+        if {[llength $spec]} { set specify "  specify\n[join $spec \n]\n  endspecify\n" }
+        # the power-pin form
+        append s "\n`ifdef USE_POWER_PINS\n`celldefine\nmodule $c ([join $ports {, }]);\n"
+        append s $decl
+        if {[llength $outs]} {
+            append s $pgdecl
+            append s "  wire pwr_ok = [join $need { && }];\n"
+            foreach {o e} $fn { append s "  assign $o = pwr_ok ? ($e) : 1'bx;\n" }
+        } else {
+            append s "  /* verilator lint_off UNUSEDSIGNAL */\n$pgdecl  /* verilator lint_on UNUSEDSIGNAL */\n"
+        }
+        append s $specify
         append s "endmodule\n`endcelldefine\n"
+        # the form without power pins
+        append s "`else\n`celldefine\n"
+        if {[llength $sig]} { append s "module $c ([join $sig {, }]);\n" } else { append s "module $c;\n" }
+        append s $decl
+        foreach {o e} $fn { append s "  assign $o = $e;\n" }
+        append s $specify
+        append s "endmodule\n`endcelldefine\n`endif\n"
     }
+    append s "\n/* verilator lint_on MULTITOP */\n/* verilator lint_on DECLFILENAME */\n`default_nettype wire\n"
     return $s
 }
 

@@ -1,18 +1,39 @@
 // Gaddra cell library: Verilog models (Gaddra specification §7.6, §4.3).
 // Generated file: written by char/verilog.tcl from gaddra__tt_025C_1v80.lib; regenerate with `make lib-update`. Do not edit.
 // Specify delays: the tt Liberty's cell_rise and cell_fall at input transition 0.0531329 ns and load 0.003395301 pF.
-// Ports in the CDL's order; an output is x unless VVDD = VDD = 1 and VGND = 0.
+// With `define USE_POWER_PINS (the kit's macro name): ports in the CDL's order, and an output is x
+// unless VVDD = VDD = 1 and VGND = 0.  Without it: the signal ports only, and the outputs are
+// their functions (for netlists without power pins, as Yosys and OpenROAD write them).
 // No radiation or silicon results are claimed; total-dose behaviour was not simulated.
+// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the kit's
+// sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module
+// instantiates another (MULTITOP); a tap cell's module only carries rails that no logic reads
+// (UNUSEDSIGNAL, power-pin form only, turned off around those ports alone).  These are turned
+// off for this file and on again at its end.  The specify blocks still give SPECIFYIGN
+// (Verilator does not model them), as the kit's models do.
 `timescale 1ns/1ps
+`default_nettype none
+/* verilator lint_off DECLFILENAME */
+/* verilator lint_off MULTITOP */
 
+`ifdef USE_POWER_PINS
 `celldefine
 module gad_gr (VGND, VVDD, VDD);
+  /* verilator lint_off UNUSEDSIGNAL */
   input VGND;
   input VVDD;
   input VDD;
+  /* verilator lint_on UNUSEDSIGNAL */
 endmodule
 `endcelldefine
+`else
+`celldefine
+module gad_gr;
+endmodule
+`endcelldefine
+`endif
 
+`ifdef USE_POWER_PINS
 `celldefine
 module gad_inv_x1 (A, Y, VGND, VVDD, VDD);
   input A;
@@ -27,3 +48,19 @@ module gad_inv_x1 (A, Y, VGND, VVDD, VDD);
   endspecify
 endmodule
 `endcelldefine
+`else
+`celldefine
+module gad_inv_x1 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.05410841, 0.02732314);
+  endspecify
+endmodule
+`endcelldefine
+`endif
+
+/* verilator lint_on MULTITOP */
+/* verilator lint_on DECLFILENAME */
+`default_nettype wire

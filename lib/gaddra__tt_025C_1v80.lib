@@ -42,7 +42,7 @@ library (gaddra__tt_025C_1v80) {
     index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
   }
   power_lut_template (gad_power_5x5) {
-    variable_1 : input_net_transition ;
+    variable_1 : input_transition_time ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
     index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
