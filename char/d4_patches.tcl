@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
 # Writes the deliberate test bugs tests/patches/d4_*.patch (Gaddra
-# specification §13.1 D4, §7.5, §7.7, §9.4): damaged copies of the
-# committed Liberty files and Verilog model (and one of char/cells.tcl),
-# made with `diff -u` against the real files.  tests/test_char.tcl applies each to a copy (gadtest::copy) and
-# expects the named check to fail.  A patch's context holds table
+# specification §13.1 D4, §7.5, §7.7, §9.3, §9.4, §9.6): damaged copies of
+# the committed Liberty files and Verilog model, of char/cells.tcl and
+# char/liberty.tcl, and of gad_gr's extracted netlist (a build file: run
+# `make CELL=gad_gr pex` first), made with `diff -u` against the real files.
+# tests/test_char.tcl applies each to a copy (gadtest::copy) and expects the
+# named check to fail.  A failure (a missing file, a damage that changes
+# nothing, diff in trouble) writes no patch.  A patch's context holds table
 # numbers, so after `make lib-update` changes the committed views, run
 #   tclsh char/d4_patches.tcl
 # again; the test "every d4 patch applies" fails until then.
@@ -166,13 +169,77 @@ set patches [list \
   } \
   d4_verilog_delay_changed lib/gaddra.v {
     "Deliberate test bug (Gaddra specification §7.6): changes gad_inv_x1's"
-    "specify fall delay in the committed Verilog model so that it is no longer"
-    "the tt Liberty's cell_fall.  tests/test_char.tcl expects the Verilog check"
-    "(char/vcheck.tcl) to fail on it."
+    "specify fall delay in the committed Verilog model (its power-pin form, the"
+    "first one) so that it is no longer the tt Liberty's cell_fall."
+    "tests/test_char.tcl expects the Verilog check (char/vcheck.tcl) to fail on it."
   } {
     set i [find $lines "(A => Y) = (*"]
     regexp {^(.*\(A => Y\) = \(\S+, )(\S+)(\);.*)$} [lindex $lines $i] -> pre f post
     lreplace $lines $i $i "$pre[format %.7g [expr {$f * 1.5}]]$post"
+  } \
+  d4_verilog_power_pins_only lib/gaddra.v {
+    "Deliberate test bug (Gaddra specification §7.6, §9.3): leaves gad_inv_x1"
+    "with its power-pin form alone in the committed Verilog model (the"
+    "USE_POWER_PINS guard and the form without power pins removed).  In a"
+    "netlist without power pins its output is then x in Icarus."
+    "tests/test_char.tcl expects the §9.3 bench (char/sim.tcl) to fail on it."
+  } {
+    set m [find $lines "module gad_inv_x1 (*"]
+    set e [find $lines "`else" $m]
+    set f [find $lines "`endif" $e]
+    if {[string trim [lindex $lines [expr {$m - 2}]]] ne "`ifdef USE_POWER_PINS"} { error "no USE_POWER_PINS guard before gad_inv_x1" }
+    set lines [lreplace $lines $e $f]
+    lreplace $lines [expr {$m - 2}] [expr {$m - 2}]
+  } \
+  d4_verilog_lint_pragma_gone lib/gaddra.v {
+    "Deliberate test bug (Gaddra specification §7.6): removes the pragma that"
+    "turns Verilator's MULTITOP warning off in the committed Verilog model."
+    "tests/test_char.tcl expects its Verilator lint test to see MULTITOP."
+  } {
+    set i [find $lines "/* verilator lint_off MULTITOP */"]
+    lreplace $lines $i $i
+  } \
+  d4_liberty_power_axis_old char/liberty.tcl {
+    "Deliberate test bug (Gaddra specification §9.6): makes the Liberty writer"
+    "give the power template the axis input_net_transition again, which"
+    "OpenSTA's power model refuses (\"unsupported table axes\", message 226)."
+    "tests/test_char.tcl writes an ss Liberty with it in a copy and expects the"
+    "Liberty read check (char/libread.tcl) to fail on that file alone."
+  } {
+    set i [find $lines "gad_power_5x5 power_lut_template input_transition_time\}*"]
+    lreplace $lines $i $i [string map {input_transition_time input_net_transition} [lindex $lines $i]]
+  } \
+  d4_liberty_sense_unknown $tt {
+    "Deliberate test bug (Gaddra specification §9.6): gives gad_inv_x1's A -> Y"
+    "arc the timing_sense \"sideways\", not a Liberty word, in the committed tt"
+    "Liberty.  OpenSTA and OpenROAD warn on it and Yosys does not;"
+    "tests/test_char.tcl expects the Liberty read check to fail on those two."
+  } {
+    set i [find $lines "timing_sense : negative_unate ;" [cell_line $lines gad_inv_x1]]
+    lreplace $lines $i $i [string map {negative_unate sideways} [lindex $lines $i]]
+  } \
+  d4_liberty_direction_missing $tt {
+    "Deliberate test bug (Gaddra specification §9.6): removes the direction of"
+    "gad_inv_x1's pin A in the committed tt Liberty.  Yosys refuses it; OpenSTA"
+    "and OpenROAD read it without a message.  tests/test_char.tcl expects the"
+    "Liberty read check to fail on Yosys alone."
+  } {
+    set i [find $lines "direction : input ;" [find $lines "pin (A) \{" [cell_line $lines gad_inv_x1]]]
+    lreplace $lines $i $i
+  } \
+  d4_char_tap_bridged build/gad_gr/gad_gr.pex.spice {
+    "Deliberate test bug (Gaddra specification §9.3): adds a 1 GOhm resistor"
+    "between VDD and VVDD inside gad_gr's extracted netlist"
+    "(build/gad_gr/gad_gr.pex.spice, written by `make CELL=gad_gr pex`; refresh"
+    "this patch with `tclsh char/d4_patches.tcl` when that netlist changes)."
+    "tests/test_char.tcl applies it to a copy of the netlist and expects gad_gr's"
+    "DC test (char/sim.tcl, judged by char/sim_judge.tcl) to fail asleep: with"
+    "VVDD at 0 V and VDD at the corner voltage the bridge carries about 1.8 nA"
+    "at tt, above the 1 pA bound; awake both rails are at one voltage."
+  } {
+    set s [find $lines ".subckt gad_gr *"]
+    set e [find $lines ".ends" $s]
+    linsert $lines $e "Rbridge VDD VVDD 1G"
   } \
 ]
 

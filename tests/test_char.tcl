@@ -9,6 +9,7 @@ source [file join $gadtest::root char sim_judge.tcl]
 source [file join $gadtest::root char corner_check.tcl]
 source [file join $gadtest::root char indep compare.tcl]
 source [file join $gadtest::root char characterize.tcl]
+source [file join $gadtest::root char libread.tcl]
 
 namespace eval chartest {
     variable tt lib/gaddra__tt_025C_1v80.lib
@@ -25,9 +26,30 @@ gadtest::case "char: make signoff-char passes (sim, Liberty, Verilog, bench, cor
     lassign [gadtest::run make -j2 signoff-char] rc out
     gadtest::expect {$rc == 0} $out
     foreach lf {corners.txt gad_inv_x1/sim.txt gad_gr/sim.txt libcheck_tt.txt libcheck_ss.txt verilog.txt
-               indep/gad_inv_x1.txt indep/gad_gr.txt} {
+               libread.txt indep/gad_inv_x1.txt indep/gad_gr.txt} {
         gadtest::expect {[chartest::verdict [gadtest::read build/char/$lf]] eq "pass"} "build/char/$lf"
     }
+    # the reports (not each verdict line) say what was not simulated
+    set note "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
+    foreach lf {gad_inv_x1/sim.txt gad_gr/sim.txt libread.txt} {
+        gadtest::expect {[lindex [split [gadtest::read build/char/$lf] \n] 1] eq $note} "build/char/$lf: second line"
+    }
+    gadtest::expect {[string match "*signoff-char: total-dose behaviour was not simulated; no radiation or silicon results are claimed.*" $out]} $out
+}
+
+# chartest::apply dst patch -- apply a tests/patches file in the copy dst
+# to a file that gadtest::copy does not copy (a build file): fuzz 0, and no
+# offset or fuzz reported
+proc chartest::apply {dst patch} {
+    set p [file join $gadtest::root tests patches $patch]
+    if {![file exists $p]} { error "no patch $p" }
+    lassign [gadtest::run -dir $dst patch -p1 --fuzz=0 --no-backup-if-mismatch -i $p] rc out
+    if {$rc || [regexp -nocase {offset|fuzz} $out]} { error "patch $patch did not apply cleanly: $out" }
+}
+# chartest::netlist dst cell -- put the extracted netlist into the copy dst
+proc chartest::netlist {dst cell} {
+    file mkdir $dst/build/$cell
+    file copy -force build/$cell/$cell.pex.spice $dst/build/$cell/$cell.pex.spice
 }
 
 # ---------------------------------------------------------------- §6 corners
@@ -128,13 +150,49 @@ foreach {what vec val verdict} {
     }} $vec $val $verdict]
 }
 gadtest::case "sim: a Verilog x, a missing vector or an unparsed line fails" {
-    set t [regsub {verilog 1\n} $chartest::simtt "verilog x\n"]
-    gadtest::expect {[llength [sim_judge gad_inv_x1 $t]] >= 1} "x accepted"
+    set t [regsub {verilog 1 nopower 1\n} $chartest::simtt "verilog x nopower 1\n"]
+    gadtest::expect {$t ne $chartest::simtt && [llength [sim_judge gad_inv_x1 $t]] >= 1} "x accepted"
+    set t [regsub {verilog 1 nopower 1\n} $chartest::simtt "verilog x nopower x\n"]
+    gadtest::expect {$t ne $chartest::simtt && [llength [sim_judge gad_inv_x1 $t]] >= 1} "x in both forms accepted"
     set t [regsub {vector 1 [^\n]*\n} $chartest::simtt ""]
     gadtest::expect {[llength [sim_judge gad_inv_x1 $t]] >= 1} "missing vector accepted"
     gadtest::expect {[llength [sim_judge gad_inv_x1 "$chartest::simtt\nsomething else\n"]] >= 1} "garbled line accepted"
     gadtest::expect {[llength [sim_judge gad_inv_x1 "garbage"]] >= 1} "garbage accepted"
     gadtest::expect {[llength [sim_judge gad_inv_x1 [string range $chartest::simtt 0 40]]] >= 1} "truncated accepted"
+}
+foreach {what from to} {
+    "gives x without power pins" "verilog 1 nopower 1" "verilog 1 nopower x"
+    "gives 0 without power pins where it gives 1 with them" "verilog 1 nopower 1" "verilog 1 nopower 0"
+    "gives 1 without power pins where it gives 0 with them" "verilog 0 nopower 0" "verilog 0 nopower 1"
+} {
+    gadtest::case "sim: a model that $what fails alone" [list apply {{from to} {
+        set i [string first $from $chartest::simtt]
+        if {$i < 0} { error "the planted change did not apply" }
+        set t [string replace $chartest::simtt $i [expr {$i + [string length $from] - 1}] $to]
+        set p [sim_judge gad_inv_x1 $t]
+        gadtest::expect {[llength $p] == 1 && [string match "tt vector * Verilog model without power pins gives *" [lindex $p 0]]} $p
+    }} $from $to]
+}
+gadtest::case "sim: the Verilog model with its power-pin form alone (d4_verilog_power_pins_only) fails the §9.3 bench" {
+    set dst [gadtest::copy char_vlog_pp_only d4_verilog_power_pins_only.patch]
+    chartest::netlist $dst gad_inv_x1
+    lassign [gadtest::run -dir $dst tclsh char/sim.tcl gad_inv_x1 tt build/char/gad_inv_x1/sim] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run -dir $dst tclsh char/sim_judge.tcl gad_inv_x1 build/char/gad_inv_x1/sim/sim_tt.res] rc out
+    gadtest::expect {$rc == 1 && [string match "sim\tgad_inv_x1\tfail\ttt vector 0 (A=0) Y: Verilog model without power pins gives 'x', with them '1'*" $out]} $out
+}
+gadtest::case "sim: Verilator simulates a netlist without power pins: Y = !A (it gave 0 for every A)" {
+    set dir build/char/tests/verilator_sim
+    file delete -force $dir
+    file mkdir $dir
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg A = 0; wire Y;\n  gad_inv_x1 d (.A(A), .Y(Y));\n  initial begin\n"
+    append tb "    #1 \$display(\"Y=%b\", Y); A = 1; #1 \$display(\"Y=%b\", Y); A = 0; #1 \$display(\"Y=%b\", Y);\n    \$finish;\n  end\nendmodule\n"
+    gadtest::write $dir/tb.v $tb
+    # SPECIFYIGN is the one warning the lint test allows (Verilator ignores specify)
+    lassign [gadtest::run verilator --binary -j 1 -Wno-SPECIFYIGN --top-module tb -Mdir $dir/obj lib/gaddra.v $dir/tb.v] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run $dir/obj/Vtb] rc out
+    gadtest::expect {$rc == 0 && [regexp -all -inline {Y=\S} $out] eq {Y=1 Y=0 Y=1}} $out
 }
 gadtest::case "sim: a verdict with a missing result file fails" {
     lassign [gadtest::run tclsh char/sim_judge.tcl gad_inv_x1 build/char/gad_inv_x1/sim/sim_tt.res build/char/no_such.res] rc out
@@ -158,6 +216,34 @@ foreach {what from to verdict} {
         gadtest::expect {($verdict eq "fail") == ([llength $p] == 1)} $p
     }} $from $to $verdict]
 }
+gadtest::case "sim: a bridged tap cell (VDD to VVDD through 1 GOhm in its extracted netlist, d4_char_tap_bridged) fails asleep, the real one passes" {
+    set dst [gadtest::copy char_tap_bridged]
+    chartest::netlist $dst gad_gr
+    set res $dst/build/char/gad_gr/sim/sim_tt.res
+    lassign [gadtest::run -dir $dst tclsh char/sim.tcl gad_gr tt build/char/gad_gr/sim] rc out
+    gadtest::expect {$rc == 0} $out
+    gadtest::expect {[llength [sim_judge gad_gr [gadtest::read $res]]] == 0} [gadtest::read $res]
+    chartest::apply $dst d4_char_tap_bridged.patch
+    lassign [gadtest::run -dir $dst tclsh char/sim.tcl gad_gr tt build/char/gad_gr/sim] rc out
+    gadtest::expect {$rc == 0} $out
+    # the DC test's deck read the bridged netlist
+    set net [file join $gadtest::root build copies char_tap_bridged build gad_gr gad_gr.pex.spice]
+    gadtest::expect {[string match "*\nRbridge VDD VVDD 1G\n.ends*" [gadtest::read $net]]} "no bridge in $net"
+    foreach st {awake sleep} {
+        set deck [gadtest::read $dst/build/char/gad_gr/sim/work_tt/dc_tt_$st.sp]
+        gadtest::expect {[string first "\n.include $net\n" $deck] >= 0} "dc_tt_$st.sp does not include $net"
+    }
+    # asleep the bridge carries 1.8 V / 1 GOhm out of VDD and into VVDD
+    set r [gadtest::read $res]
+    gadtest::expect {[regexp {\ndc sleep VDD (\S+)} $r -> ivdd] && abs(abs($ivdd) - 1.8e-9) < 0.01 * 1.8e-9} $r
+    gadtest::expect {[regexp {\ndc sleep VVDD (\S+)} $r -> ivv] && abs($ivv + $ivdd) < 1e-12} $r
+    lassign [gadtest::run -dir $dst tclsh char/sim_judge.tcl gad_gr build/char/gad_gr/sim/sim_tt.res] rc out
+    set line [lindex [split $out \n] 0]
+    gadtest::expect {$rc == 1 && [string match "sim\tgad_gr\tfail\t*" $line]} $out
+    set why [lindex [split $line \t] 3]
+    set p [split [string map {"; " \x01} $why] \x01]
+    gadtest::expect {[llength $p] == 2 && [string match "tt sleep: VVDD carries *" [lindex $p 0]] && [string match "tt sleep: VDD carries *" [lindex $p 1]]} $why
+}
 gadtest::case "sim: without ngspice on PATH the bench fails" {
     lassign [gadtest::run env PATH=/usr/bin/nonexistent [info nameofexecutable] char/sim.tcl gad_inv_x1 tt build/char/nopath] rc out
     gadtest::expect {$rc != 0 && [string match "*fail*cannot run*" $out]} $out
@@ -167,13 +253,33 @@ gadtest::case "sim: without the extracted netlist (a clean copy) the bench fails
     lassign [gadtest::run -dir $dst tclsh char/sim.tcl gad_inv_x1 tt build/char/x] rc out
     gadtest::expect {$rc != 0 && [string match "*no parasitic netlist*" $out]} $out
 }
-gadtest::case "sim: the Verilog model gives x when VDD is off (power-aware)" {
+gadtest::case "sim: with USE_POWER_PINS the model gives x when VDD or VVDD is off or VGND is high (power-aware)" {
     file mkdir build/char/tests
-    gadtest::write build/char/tests/pwr.v "`timescale 1ns/1ps\nmodule t; reg A=0, VDD=0; wire Y;\ngad_inv_x1 d(.A(A),.Y(Y),.VGND(1'b0),.VVDD(1'b1),.VDD(VDD));\ninitial begin #1 \$display(\"Y=%b\", Y); VDD=1; #1 \$display(\"Y=%b\", Y); end\nendmodule\n"
-    lassign [gadtest::run iverilog -g2012 -gspecify -o build/char/tests/pwr.vvp lib/gaddra.v build/char/tests/pwr.v] rc out
+    set tb "`timescale 1ns/1ps\nmodule t; reg A=0, VGND=0, VVDD=1, VDD=0; wire Y;\n"
+    append tb "gad_inv_x1 d(.A(A),.Y(Y),.VGND(VGND),.VVDD(VVDD),.VDD(VDD));\ninitial begin\n"
+    foreach {a g vv v} {0 0 1 0  0 0 1 1  0 0 0 1  1 0 1 1  1 1 1 1  1 0 1 1} {
+        append tb "  A=$a; VGND=$g; VVDD=$vv; VDD=$v; #1 \$display(\"Y=%b\", Y);\n"
+    }
+    append tb "end\nendmodule\n"
+    gadtest::write build/char/tests/pwr.v $tb
+    lassign [gadtest::run iverilog -g2012 -gspecify -DUSE_POWER_PINS -o build/char/tests/pwr.vvp lib/gaddra.v build/char/tests/pwr.v] rc out
     gadtest::expect {$rc == 0} $out
     lassign [gadtest::run vvp -n build/char/tests/pwr.vvp] rc out
-    gadtest::expect {[string match "*Y=x*Y=1*" $out]} $out
+    gadtest::expect {[regexp -all -inline {Y=\S} $out] eq {Y=x Y=1 Y=x Y=0 Y=x Y=0}} $out
+}
+gadtest::case "sim: without USE_POWER_PINS the model has no power ports and gives !A (a netlist as Yosys writes it)" {
+    file mkdir build/char/tests
+    set tb "`timescale 1ns/1ps\nmodule t; reg A=0; wire Y;\ngad_inv_x1 d(.A(A),.Y(Y));\ngad_gr g();\n"
+    append tb "initial begin #1 \$display(\"Y=%b\", Y); A=1; #1 \$display(\"Y=%b\", Y); A=0; #1 \$display(\"Y=%b\", Y); end\nendmodule\n"
+    gadtest::write build/char/tests/nopwr.v $tb
+    lassign [gadtest::run iverilog -g2012 -gspecify -o build/char/tests/nopwr.vvp lib/gaddra.v build/char/tests/nopwr.v] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run vvp -n build/char/tests/nopwr.vvp] rc out
+    gadtest::expect {[regexp -all -inline {Y=\S} $out] eq {Y=1 Y=0 Y=1}} $out
+    # a power port in such a netlist is refused: that form has none
+    gadtest::write build/char/tests/nopwr2.v "module t2; wire Y; gad_inv_x1 d(.A(1'b0),.Y(Y),.VDD(1'b1)); endmodule\n"
+    lassign [gadtest::run iverilog -g2012 -o build/char/tests/nopwr2.vvp lib/gaddra.v build/char/tests/nopwr2.v] rc out
+    gadtest::expect {$rc != 0 && [string match "*VDD*" $out]} $out
 }
 
 # ---------------------------------------------------------------- §7 characterization
@@ -307,12 +413,99 @@ gadtest::case "char: the area is the abutment box, a whole number of sites of th
         gadtest::expect {abs([libparse::get $figs [lindex [libparse::find $figs "*/cell($c)#1/area#1"] 0]] - $a) < 1e-6} "$c Liberty area"
     }
 }
-gadtest::case "char: OpenSTA reads both Liberty files without an error or warning" {
-    file mkdir build/char/tests
-    gadtest::write build/char/tests/sta.tcl "read_liberty $chartest::tt\nread_liberty $chartest::ss\nputs \"cells: \[llength \[get_lib_cells */*\]\]\"\nexit\n"
-    lassign [gadtest::run sta -no_init -no_splash -exit build/char/tests/sta.tcl] rc out
-    gadtest::expect {$rc == 0 && [string match "*cells: 4*" $out]} $out
-    gadtest::expect {![regexp -nocase {warning|error} $out]} $out
+# ---------------------------------------------------------------- §9.6 Liberty read by sta, openroad, yosys
+# chartest::libread dir lib... -> {exitcode verdict-line reason}
+proc chartest::libread {dir args} {
+    lassign [gadtest::run tclsh char/libread.tcl $dir {*}$args] rc out
+    set line [lindex [split $out \n] 0]
+    return [list $rc $line [lindex [split $line \t] 3]]
+}
+gadtest::case "libread: the power template's axes are the kit's (input_transition_time, total_output_net_capacitance)" {
+    set kit [gadtest::read $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
+    gadtest::expect {[regexp {power_lut_template \("power_outputs_1"\) \{\s*variable_1 : "input_transition_time";\s*variable_2 : "total_output_net_capacitance";} $kit]} "the kit's power template"
+    foreach lf [list $chartest::tt $chartest::ss] {
+        set figs [chartest::figs $lf]
+        set k [lindex [libparse::find $figs "*/power_lut_template(gad_power_5x5)#1"] 0]
+        gadtest::expect {[libparse::get $figs $k/variable_1#1] eq "input_transition_time"} "$lf power variable_1"
+        gadtest::expect {[libparse::get $figs $k/variable_2#1] eq "total_output_net_capacitance"} "$lf power variable_2"
+        set k [lindex [libparse::find $figs "*/lu_table_template(gad_delay_5x5)#1"] 0]
+        gadtest::expect {[libparse::get $figs $k/variable_1#1] eq "input_net_transition"} "$lf delay variable_1"
+    }
+}
+gadtest::case "libread: both committed Liberty files pass, with report_power in sta at each corner" {
+    lassign [chartest::libread build/char/tests/libread $chartest::tt $chartest::ss] rc line why
+    gadtest::expect {$rc == 0 && [string match "libread\t-\tpass\t2 Liberty file(s) read by sta, openroad and yosys*" $line]} $line
+    foreach c {tt_025C_1v80 ss_100C_1v60} {
+        gadtest::expect {[regexp "gaddra__$c.lib (\\S+) W" $line -> w] && $w > 0} "$c: $line"
+        set log [gadtest::read build/char/tests/libread/gaddra__$c/sta.log]
+        gadtest::expect {[regexp {(?n)^Total\s+(\S+)\s+\S+\s+(\S+)} $log -> int leak] && $int > 0 && $leak > 0} $log
+    }
+}
+gadtest::case "libread: the old power axis input_net_transition (d4_liberty_power_axis_old) fails on ss alone, naming message 226" {
+    set dst [gadtest::copy char_power_axis d4_liberty_power_axis_old.patch]
+    file mkdir $dst/build/lib
+    set datas {}
+    foreach c [lsort [dict keys $char::cells]] { lappend datas [file normalize build/char/$c/ss.data] }
+    lassign [gadtest::run -dir $dst tclsh char/liberty.tcl ss build/lib/gaddra__ss_100C_1v60.lib {*}$datas] rc out
+    gadtest::expect {$rc == 0} $out
+    set old $dst/build/lib/gaddra__ss_100C_1v60.lib
+    gadtest::expect {[string match "*power_lut_template (gad_power_5x5) \{\n    variable_1 : input_net_transition ;*" [gadtest::read $old]]} "the patch did not change the axis"
+    lassign [chartest::libread build/char/tests/libread_axis $chartest::tt $old] rc line why
+    gadtest::expect {$rc == 1 && [string match "libread\t-\tfail\t*" $line]} $line
+    gadtest::expect {[string match "*226*unsupported table axes*" $why]} $why
+    foreach p [split [string map {"; " \x01} $why] \x01] {
+        gadtest::expect {[string match "gaddra__ss_100C_1v60.lib sta*" $p]} "not the ss file's sta run alone: $p"
+    }
+}
+foreach {patch what tools} {
+    d4_liberty_sense_unknown "an unknown timing_sense (a warning, exit 0)" {sta openroad}
+    d4_liberty_direction_missing "a pin without direction" {yosys}
+} {
+    gadtest::case "libread: tt with $what ($patch) fails in [join $tools { and }] alone" [list apply {{patch tools} {
+        set dst [gadtest::copy char_$patch $patch.patch]
+        lassign [chartest::libread build/char/tests/libread_$patch $dst/$chartest::tt $chartest::ss] rc line why
+        gadtest::expect {$rc == 1 && [string match "libread\t-\tfail\t*" $line]} $line
+        set seen {}
+        foreach p [split [string map {"; " \x01} $why] \x01] {
+            gadtest::expect {[regexp {^gaddra__tt_025C_1v80.lib (sta|openroad|yosys)\M} $p -> tool]} "not a tt run: $p"
+            if {$tool ni $seen} { lappend seen $tool }
+        }
+        gadtest::expect {[lsort $seen] eq [lsort $tools]} "failed in $seen: $why"
+        if {$patch eq "d4_liberty_sense_unknown"} {
+            gadtest::expect {[string match "*STA-1245*unknown timing_sense sideways*" $why] && ![string match "*exited*" $why]} $why
+        }
+    }} $patch $tools]
+}
+gadtest::case "libread: a garbled, truncated, empty or missing Liberty fails; so does no Liberty at all" {
+    set t [gadtest::read $chartest::tt]
+    file mkdir build/char/tests/libread_bad
+    gadtest::write build/char/tests/libread_bad/garbled.lib [string map {"area : 10" "area 10"} $t]
+    gadtest::write build/char/tests/libread_bad/truncated.lib [string range $t 0 [expr {[string length $t] / 2}]]
+    gadtest::write build/char/tests/libread_bad/empty.lib ""
+    foreach f {garbled truncated empty} {
+        lassign [chartest::libread build/char/tests/libread_bad/$f build/char/tests/libread_bad/$f.lib $chartest::ss] rc line why
+        gadtest::expect {$rc == 1 && [string match "libread\t-\tfail\t*" $line]} "$f: $line"
+        foreach tool {sta openroad yosys} { gadtest::expect {[string match "*$f.lib $tool exited 1*" $why]} "$f $tool: $why" }
+        gadtest::expect {![string match "*ss_100C*" $why]} "$f: $why"
+    }
+    lassign [chartest::libread build/char/tests/libread_bad/m lib/no_such.lib] rc line why
+    gadtest::expect {$rc == 1 && [string match "*missing *lib/no_such.lib*" $why]} $line
+    lassign [chartest::libread build/char/tests/libread_bad/n] rc line why
+    gadtest::expect {$rc != 0 && [string match "libread\t-\tfail\tusage*" $line]} $line
+}
+gadtest::case "libread: a tool missing from PATH fails (cannot run)" {
+    lassign [gadtest::run env PATH=/usr/bin/nonexistent [info nameofexecutable] char/libread.tcl build/char/tests/libread_nopath $chartest::tt] rc out
+    gadtest::expect {$rc == 1 && [string match "*cannot run: sta is not on PATH*" $out]} $out
+}
+gadtest::case "libread: a report_power without its Total line, or with no internal or leakage power, fails" {
+    set log [gadtest::read build/char/tests/libread/gaddra__tt_025C_1v80/sta.log]
+    gadtest::expect {[llength [libread::power $log]] == 0} $log
+    gadtest::expect {[llength [libread::power [regsub {(?n)^Total.*$} $log ""]]] == 1} "no Total line"
+    regexp {(?n)^Total\s+(\S+)\s+(\S+)\s+(\S+)} $log -> i s l
+    set p [libread::power [regsub {(?n)^(Total\s+)\S+} $log "\\10.00e+00"]]
+    gadtest::expect {[llength $p] == 1 && [string match "*internal power 0.00e+00*" [lindex $p 0]]} $p
+    set p [libread::power [string map [list " $l " " 0.00e+00 "] $log]]
+    gadtest::expect {[llength $p] >= 1 && [string match "*leakage power 0.00e+00*" [join $p]]} $p
 }
 
 gadtest::case "char: without ngspice, without the netlist or with a garbled shape the characterizer fails" {
@@ -430,17 +623,88 @@ gadtest::case "verilog: specify delays are the tt cell_rise and cell_fall at (0.
     lassign [libparse::table $chartest::ref "$tk/cell_fall(gad_delay_5x5)#1"] i1 i2 rows
     gadtest::expect {$f == [lindex $rows 1 1]} "fall $f"
 }
-gadtest::case "verilog: module ports are the CDL's, in its order" {
+gadtest::case "verilog: with USE_POWER_PINS the ports are the CDL's in its order; without it, the CDL's signal ports" {
     set v [gadtest::read lib/gaddra.v]
     foreach c [dict keys $char::cells] {
-        gadtest::expect {[regexp "module $c \\((\[^)\]*)\\);" $v -> ports]} "$c: no module"
-        gadtest::expect {[string map {, ""} $ports] eq [char::cdl_ports $c]} "$c: $ports"
+        set sig {}
+        foreach p [char::cdl_ports $c] { if {$p ni {VGND VVDD VDD}} { lappend sig $p } }
+        set a [string first "\n`ifdef USE_POWER_PINS\n`celldefine\nmodule $c " $v]
+        set b [string first "\n`endif\n" $v $a]
+        gadtest::expect {$a >= 0 && $b > $a} "$c: no USE_POWER_PINS guard"
+        set forms [split [string map [list "\n`else\n" \x01] [string range $v [expr {$a + 1}] $b]] \x01]
+        gadtest::expect {[llength $forms] == 2} "$c: not two forms"
+        lassign $forms ppf npf
+        gadtest::expect {[regexp "^`ifdef USE_POWER_PINS\n`celldefine\nmodule $c \\((\[^)\]*)\\);\n" $ppf -> pp]} "$c: power-pin form"
+        gadtest::expect {[regexp "^`celldefine\nmodule ${c}(?: \\((\[^)\]*)\\))?;\n" $npf -> np]} "$c: form without power pins"
+        set npbody $npf
+        gadtest::expect {[string map {, ""} $pp] eq [char::cdl_ports $c]} "$c: $pp"
+        gadtest::expect {[string map {, ""} $np] eq $sig} "$c: $np"
+        gadtest::expect {![regexp {VGND|VVDD|VDD} $npbody]} "$c: a power net in the form without power pins"
+    }
+}
+# chartest::lint file ?define? -> Verilator's warning codes, in order, and
+# any other line that is not one of its own messages' continuations
+proc chartest::lint {file args} {
+    file mkdir build/char/tests/verilator
+    lassign [gadtest::run verilator --lint-only -Wall -Mdir build/char/tests/verilator {*}$args $file] rc out
+    set codes {}
+    foreach line [split $out \n] {
+        if {[regexp {^%Warning-(\w+):} $line -> c]} { lappend codes $c; continue }
+        if {[regexp {^%Error: Exiting due to \d+ warning\(s\)$} $line]} continue
+        if {[regexp {^%} $line]} { lappend codes "other: $line" }
+    }
+    return [list $rc $codes]
+}
+gadtest::case "verilog: Verilator --lint-only -Wall gives SPECIFYIGN alone, one per specify block, with and without USE_POWER_PINS" {
+    set nspec [regexp -all {\n  specify\n} [gadtest::read lib/gaddra.v]]
+    gadtest::expect {$nspec == 2 * [llength [lsearch -all -exact [lmap c [dict keys $char::cells] {dict get $char::cells $c kind}] logic]]} "specify blocks: $nspec"
+    foreach def {{} -DUSE_POWER_PINS} {
+        lassign [chartest::lint lib/gaddra.v {*}$def] rc codes
+        gadtest::expect {$codes eq [lrepeat [expr {$nspec / 2}] SPECIFYIGN]} "$def: $codes"
+    }
+}
+gadtest::case "verilog: without its lint_off MULTITOP pragma (d4_verilog_lint_pragma_gone) the lint test sees MULTITOP" {
+    set dst [gadtest::copy char_vlog_lint d4_verilog_lint_pragma_gone.patch]
+    foreach def {{} -DUSE_POWER_PINS} {
+        lassign [chartest::lint $dst/lib/gaddra.v {*}$def] rc codes
+        gadtest::expect {[lsort -unique $codes] eq {MULTITOP SPECIFYIGN}} "$def: $codes"
     }
 }
 gadtest::case "verilog: a delay not from the Liberty (tests/patches/d4_verilog_delay_changed.patch) fails" {
     set dst [gadtest::copy char_vlog d4_verilog_delay_changed.patch]
     lassign [gadtest::run -dir $dst tclsh char/vcheck.tcl lib/gaddra.v $chartest::tt build/char/vcheck] rc out
     gadtest::expect {$rc != 0 && [string match "verilog\t*\tfail\tline * differs*" $out]} $out
+}
+gadtest::case "d4_patches: the committed d4 patches are what char/d4_patches.tcl writes; a missing input file fails and writes no patch" {
+    set dst [gadtest::copy char_d4_patches]
+    chartest::netlist $dst gad_gr
+    lassign [gadtest::run -dir $dst tclsh char/d4_patches.tcl] rc out
+    gadtest::expect {$rc == 0} $out
+    foreach p [glob tests/patches/d4_*.patch] {
+        gadtest::expect {[gadtest::read $p] eq [gadtest::read $dst/$p]} "$p differs from what char/d4_patches.tcl writes"
+    }
+    file delete $dst/lib/gaddra.v $dst/tests/patches/d4_liberty_delay_halved.patch
+    lassign [gadtest::run -dir $dst tclsh char/d4_patches.tcl] rc out
+    gadtest::expect {$rc == 1 && [string match "d4_patches: fail: *lib/gaddra.v*(no patch written)*" $out]} $out
+    gadtest::expect {![file exists $dst/tests/patches/d4_liberty_delay_halved.patch]} "a patch was written"
+}
+gadtest::case "d4_patches: diff's exit 2 (trouble) fails; 1 (differ) gives the patch; 0 (same) fails" {
+    set i [interp create]
+    try {
+        $i eval [list set argv0 {not d4_patches.tcl}]
+        $i eval [list source [file join $gadtest::root char d4_patches.tcl]]
+        file mkdir build/char/tests/d4
+        gadtest::write build/char/tests/d4/a "one\ntwo\n"
+        gadtest::write build/char/tests/d4/b "one\nthree\n"
+        set rc [catch {$i eval [list udiff x/a build/char/tests/d4/a build/char/tests/d4/no_such]} err]
+        gadtest::expect {$rc && [string match "diff on * failed (CHILDSTATUS * 2): *No such file*" $err]} $err
+        set rc [catch {$i eval [list udiff x/a build/char/tests/d4/a build/char/tests/d4/a]} err]
+        gadtest::expect {$rc && [string match "*the damage changed nothing*" $err]} $err
+        set d [$i eval [list udiff x/a build/char/tests/d4/a build/char/tests/d4/b]]
+        gadtest::expect {[string match "--- a/x/a\n+++ b/x/a\n@@ *\n one\n-two\n+three" $d]} $d
+    } finally {
+        interp delete $i
+    }
 }
 gadtest::case "verilog: a missing Liberty or a Liberty without the §7.6 point fails" {
     file mkdir build/char/tests
@@ -536,18 +800,6 @@ gadtest::case "bench: a driver load that missed its input transition fails" {
     set indep::problems {}
     gadtest::expect {[catch {indep::check gad_inv_x1 $l [regsub {\np_in_rise (\S+)} $r "\np_in_rise 1.25e-10"]}]} "edge off by 2%"
     gadtest::expect {[catch {indep::check gad_inv_x1 $l [regsub {\ncd_qr (\S+)} $r "\ncd_qr -1e-15"]}]} "negative driver load"
-    set indep::problems {}
-}
-gadtest::case "bench: a bridged tap cell (VDD to VVDD through 1 GOhm) fails, the real one passes" {
-    set r [gadtest::read build/char/indep/gad_gr_tt.res]
-    set l [gadtest::read $chartest::tt]
-    set indep::problems {}
-    set p [indep::check gad_gr $l $r]
-    gadtest::expect {[llength $p] == 0} $p
-    set indep::problems {}
-    # 1.8 V across 1 TOhm + 1 GOhm + 1 TOhm: VVDD rises to about 0.9 V
-    set p [indep::check gad_gr $l [regsub {\nr_vvdd \S+} $r "\nr_vvdd 0.9"]]
-    gadtest::expect {[llength $p] == 1} $p
     set indep::problems {}
 }
 gadtest::case "bench: without ngspice on PATH the bench fails" {
