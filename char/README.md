@@ -13,7 +13,7 @@ simulated.
 |---|---|
 | `make CELL=x sim` | §9.3 bench at tt and ss, judged by `sim_judge.tcl` → `build/char/x/sim.txt` |
 | `make CELL=x lib` | characterize x at tt and ss → `build/char/x/x__<corner>.lib` |
-| `make signoff-char` | every cell: sim; Liberty regenerated and the committed one checked against it; `lib/gaddra.v` checked against the committed tt Liberty; independent bench; corners against §6 |
+| `make signoff-char` | every cell: sim; Liberty regenerated and the committed one checked against it; each committed Liberty read by `sta`, `openroad` and `yosys` with `report_power` in `sta` (`build/char/libread.txt`); `lib/gaddra.v` checked against the committed tt Liberty; independent bench; corners against §6 |
 | `make lib-update` | regenerate the committed `lib/gaddra__tt_025C_1v80.lib`, `lib/gaddra__ss_100C_1v60.lib` and `lib/gaddra.v`; then run `tclsh char/d4_patches.tcl` so the test bugs in `tests/patches/d4_*.patch` match them |
 
 ## Files
@@ -25,10 +25,11 @@ simulated.
 | `common.tcl` | helpers of the bench and the characterizer (ports from the CDL, area, ngspice runner) |
 | `sim.tcl`, `sim_judge.tcl` | §9.3 bench and its verdict |
 | `characterize.tcl` | §7 figures → `build/char/<cell>/<corner>.data` |
-| `liberty.tcl` | Liberty writer |
+| `liberty.tcl` | Liberty writer; the power template's first axis is `input_transition_time`, as in the kit's hd Liberty (OpenSTA's `report_power` stops on `input_net_transition` there: "unsupported table axes", message 226) |
 | `libparse.tcl` | strict reader of that Liberty (any unknown line fails) |
 | `libcheck.tcl` | §9.4: committed figure within 1% (times: or 0.5 ps) of the regenerated one |
-| `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check |
+| `libread.tcl` | §9.6: each Liberty read by OpenSTA, OpenROAD and Yosys (`read_liberty -lib`); any warning, error or critical line, a non-zero exit or a wrong cell count fails; `report_power` in OpenSTA on one instance of every cell must give internal, leakage and total power above zero |
+| `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check.  Each module has two forms under the kit's macro `USE_POWER_PINS`: defined, the CDL's ports and an output that is x unless VVDD = VDD = 1 and VGND = 0; not defined, the signal ports only (netlists from Yosys and OpenROAD carry no power pins).  Verilator `--lint-only -Wall` gives only SPECIFYIGN; the file turns off DECLFILENAME and MULTITOP (one file of many modules) and, around the tap cell's rail ports, UNUSEDSIGNAL, and says why |
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
 | `indep/` | the independent bench: hand-written decks, `run.tcl`, `compare.tcl` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
@@ -69,6 +70,10 @@ simulated.
   and once at 0 V, no source carries more than 1 pA: no resistive path below
   about 1.6 TΩ joins two rails, and VDD never feeds VVDD.  Magic extracts no
   n-well/substrate diode, so the well's own leakage is not in this test.
+  A VDD–VVDD bridge of 1 GΩ is between the two rails only when VVDD is at
+  0 V: tests/test_char.tcl adds one to a copy of the extracted netlist
+  (`tests/patches/d4_char_tap_bridged.patch`), runs this test on it and
+  expects it to fail asleep (about 1.8 nA at tt).
 - **Independent bench** (`indep/`, no code shared with the characterizer).
   The cell is driven by a real driver (ramp → two gad_inv_x1, the second
   loaded by a capacitor the deck's own `.control` loop sets so that the
