@@ -70,8 +70,8 @@ simulated.
   and once at 0 V, no source carries more than 1 pA: no resistive path below
   about 1.6 TΩ joins two rails, and VDD never feeds VVDD.  Magic extracts no
   n-well/substrate diode, so the well's own leakage is not in this test.
-  A VDD–VVDD bridge of 1 GΩ is between the two rails only when VVDD is at
-  0 V: tests/test_char.tcl adds one to a copy of the extracted netlist
+  A 1 GΩ bridge from VDD to VVDD carries current only asleep (VVDD at
+  0 V): tests/test_char.tcl adds one to a copy of the extracted netlist
   (`tests/patches/d4_char_tap_bridged.patch`), runs this test on it and
   expects it to fail asleep (about 1.8 nA at tt).
 - **Independent bench** (`indep/`, no code shared with the characterizer).
