@@ -227,6 +227,18 @@ set patches [list \
     set i [find $lines "direction : input ;" [find $lines "pin (A) \{" [cell_line $lines gad_inv_x1]]]
     lreplace $lines $i $i
   } \
+  d4_liberty_cell_gone $tt {
+    "Deliberate test bug (Gaddra specification §9.6): removes the cell gad_gr"
+    "from the committed tt Liberty.  OpenROAD and Yosys read the rest without a"
+    "message; tests/test_char.tcl expects the Liberty read check to fail on"
+    "their cell count, and in OpenSTA on the check's netlist, whose instance"
+    "of gad_gr it then links as a black box with a warning."
+  } {
+    set a [cell_line $lines gad_gr]
+    set b [lsearch -exact -start $a $lines "  \}"]
+    if {$b < 0} { error "no end of cell gad_gr" }
+    lreplace $lines $a $b
+  } \
   d4_char_tap_bridged build/gad_gr/gad_gr.pex.spice {
     "Deliberate test bug (Gaddra specification §9.3): adds a 1 GOhm resistor"
     "between VDD and VVDD inside gad_gr's extracted netlist"

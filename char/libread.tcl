@@ -62,16 +62,17 @@ proc libread::run {dir log args} {
     return [list $code $text]
 }
 
-# libread::judge tool code text -> list of problems of one run: its exit
+# libread::judge tool code text lib -> list of problems of one run: its exit
 # code and every line that names a warning, an error or a critical message
-proc libread::judge {tool code text} {
+proc libread::judge {tool code text lib} {
     variable bad
     set p {}
     if {$code != 0} { lappend p "$tool exited $code" }
     foreach line [split $text \n] {
-        # Yosys echoes each command, file name included
+        # Yosys echoes each command; the file's own path (which may hold any
+        # word) is not read as a message
         if {[string match "-- Running command*" $line]} continue
-        if {[regexp $bad $line]} { lappend p "$tool: '[string trim $line]'" }
+        if {[regexp $bad [string map [list $lib LIB] $line]]} { lappend p "$tool: '[string trim $line]'" }
     }
     return $p
 }
@@ -124,7 +125,7 @@ proc libread::check {dir lib} {
     set h [open [file join $d sta.tcl] w]; puts -nonewline $h $s; close $h
     lassign [run $d sta.log sta -no_init -no_splash -exit sta.tcl] code text
     set out(sta) $text
-    set p(sta) [judge sta $code $text]
+    set p(sta) [judge sta $code $text $lib]
     if {![llength $p(sta)]} { set p(sta) [power $text] }
     set total {}
     regexp {(?n)^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total
@@ -132,11 +133,11 @@ proc libread::check {dir lib} {
     # OpenROAD: read
     set h [open [file join $d openroad.tcl] w]; puts -nonewline $h "read_liberty {$lib}\n$count"; close $h
     lassign [run $d openroad.log openroad -no_init -no_splash -exit openroad.tcl] code out(openroad)
-    set p(openroad) [judge openroad $code $out(openroad)]
+    set p(openroad) [judge openroad $code $out(openroad) $lib]
 
     # Yosys: read as a library of black boxes
     lassign [run $d yosys.log yosys -p "read_liberty -lib $lib"] code out(yosys)
-    set p(yosys) [judge yosys $code $out(yosys)]
+    set p(yosys) [judge yosys $code $out(yosys) $lib]
 
     foreach tool {sta openroad yosys} {
         # a run that failed already may stop before it counts

@@ -476,6 +476,17 @@ foreach {patch what tools} {
         }
     }} $patch $tools]
 }
+gadtest::case "libread: tt without the cell gad_gr (d4_liberty_cell_gone) fails in each tool (sta: the netlist's black box)" {
+    set dst [gadtest::copy char_lib_cell_gone d4_liberty_cell_gone.patch]
+    lassign [chartest::libread build/char/tests/libread_cell_gone $dst/$chartest::tt $chartest::ss] rc line why
+    gadtest::expect {$rc == 1 && [string match "libread\t-\tfail\t*" $line]} $line
+    set p [split [string map {"; " \x01} $why] \x01]
+    gadtest::expect {[llength $p] == 3} $why
+    gadtest::expect {[string match "gaddra__tt_025C_1v80.lib sta: 'Warning 198: * module gad_gr not found. *" [lindex $p 0]]} $why
+    foreach t {openroad yosys} q [lrange $p 1 2] {
+        gadtest::expect {$q eq "gaddra__tt_025C_1v80.lib $t read 1 cell(s), char/cells.tcl holds 2"} $why
+    }
+}
 gadtest::case "libread: a garbled, truncated, empty or missing Liberty fails; so does no Liberty at all" {
     set t [gadtest::read $chartest::tt]
     file mkdir build/char/tests/libread_bad
@@ -492,6 +503,14 @@ gadtest::case "libread: a garbled, truncated, empty or missing Liberty fails; so
     gadtest::expect {$rc == 1 && [string match "*missing *lib/no_such.lib*" $why]} $line
     lassign [chartest::libread build/char/tests/libread_bad/n] rc line why
     gadtest::expect {$rc != 0 && [string match "libread\t-\tfail\tusage*" $line]} $line
+}
+gadtest::case "libread: a word in the Liberty's path is not read as a message; one in a line of the tool's is" {
+    set lib /x/errors/warning/gaddra.lib
+    gadtest::expect {[llength [libread::judge yosys 0 "1. Executing Liberty frontend: $lib\nImported 2 cell types from liberty file." $lib]] == 0} "path"
+    gadtest::expect {[llength [libread::judge sta 0 "Warning 1245: $lib line 108, unknown timing_sense sideways." $lib]] == 1} "warning"
+    gadtest::expect {[llength [libread::judge sta 0 "Critical 226: x.cc line 166, unsupported table axes" $lib]] == 1} "critical"
+    gadtest::expect {[llength [libread::judge yosys 0 "Warnings: 1 unique messages, 1 total" $lib]] == 1} "yosys summary"
+    gadtest::expect {[llength [libread::judge yosys 1 "" $lib]] == 1} "exit code"
 }
 gadtest::case "libread: a tool missing from PATH fails (cannot run)" {
     lassign [gadtest::run env PATH=/usr/bin/nonexistent [info nameofexecutable] char/libread.tcl build/char/tests/libread_nopath $chartest::tt] rc out
@@ -622,6 +641,9 @@ gadtest::case "verilog: specify delays are the tt cell_rise and cell_fall at (0.
     gadtest::expect {$r == [lindex $rows 1 1]} "rise $r"
     lassign [libparse::table $chartest::ref "$tk/cell_fall(gad_delay_5x5)#1"] i1 i2 rows
     gadtest::expect {$f == [lindex $rows 1 1]} "fall $f"
+    # the same in both forms (with and without USE_POWER_PINS)
+    set lines [regexp -all -inline {\(A => Y\) = \([^)]+\);} $v]
+    gadtest::expect {[llength $lines] == 2 && [lindex $lines 0] eq [lindex $lines 1]} $lines
 }
 gadtest::case "verilog: with USE_POWER_PINS the ports are the CDL's in its order; without it, the CDL's signal ports" {
     set v [gadtest::read lib/gaddra.v]
