@@ -35,7 +35,7 @@ set sim_load_pf   0.003395301
 # sim_icarus cell ports inputs outputs vectors dir pp -- run the Verilog
 # model of lib/gaddra.v through every vector; returns a list, per vector,
 # of output bits (0, 1, x or z as Icarus printed them).  pp 1: compiled
-# with +define+USE_POWER_PINS, every CDL port connected, VGND = 0 and
+# with -DUSE_POWER_PINS, every CDL port connected, VGND = 0 and
 # VVDD = VDD = 1; pp 0: without the define, the signal ports only (as in a
 # netlist from Yosys or OpenROAD).
 proc sim_icarus {cell ports inputs outputs vectors dir pp} {

@@ -64,12 +64,12 @@ proc vlog::expr {function} {
 # vlog::lint_note -- why the file turns three Verilator warnings off
 proc vlog::lint_note {} {
     return [join {
-        "// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the kit's"
-        "// sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module"
-        "// instantiates another (MULTITOP); a tap cell's module only carries rails that no logic reads"
-        "// (UNUSEDSIGNAL, power-pin form only, turned off around those ports alone).  These are turned"
-        "// off for this file and on again at its end.  The specify blocks still give SPECIFYIGN"
-        "// (Verilator does not model them), as the kit's models do."
+        "// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the"
+        "// kit's sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module"
+        "// instantiates another (MULTITOP): both are turned off here and on again at the end of the file."
+        "// A tap cell's module only carries rails that no logic reads (UNUSEDSIGNAL): turned off around"
+        "// those port declarations alone, in the power-pin form.  The specify blocks still give"
+        "// SPECIFYIGN (Verilator ignores specify), as the kit's models also do."
     } \n]\n
 }
 

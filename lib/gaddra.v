@@ -5,12 +5,12 @@
 // unless VVDD = VDD = 1 and VGND = 0.  Without it: the signal ports only, and the outputs are
 // their functions (for netlists without power pins, as Yosys and OpenROAD write them).
 // No radiation or silicon results are claimed; total-dose behaviour was not simulated.
-// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the kit's
-// sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module
-// instantiates another (MULTITOP); a tap cell's module only carries rails that no logic reads
-// (UNUSEDSIGNAL, power-pin form only, turned off around those ports alone).  These are turned
-// off for this file and on again at its end.  The specify blocks still give SPECIFYIGN
-// (Verilator does not model them), as the kit's models do.
+// Lint warnings of Verilator (--lint-only -Wall): this one file holds every cell's module, as the
+// kit's sky130_fd_sc_hd.v does, so its name cannot match each module (DECLFILENAME) and no module
+// instantiates another (MULTITOP): both are turned off here and on again at the end of the file.
+// A tap cell's module only carries rails that no logic reads (UNUSEDSIGNAL): turned off around
+// those port declarations alone, in the power-pin form.  The specify blocks still give
+// SPECIFYIGN (Verilator ignores specify), as the kit's models also do.
 `timescale 1ns/1ps
 `default_nettype none
 /* verilator lint_off DECLFILENAME */
