@@ -10,6 +10,10 @@
 #   make block-drc         Magic drc(full) + the kit's KLayout deck (drc.txt)
 #   make block-lvs         Magic extraction + netgen vs block/gad_block.v (lvs.txt)
 #   make block-sta         OpenRCX per corner + OpenSTA (sta.txt)
+#   make block-power-report  OpenSTA report_power per corner (power_report.txt;
+#                          not the power grid, which is block-power)
+#   make block-orient      every instance's orientation allowed by its LEF
+#                          SYMMETRY and its row (orient.txt)
 #   make block-signoff     every step above, then the gate (block.txt)
 #
 # Every check keeps one verdict line "<step><TAB>block<TAB>pass|fail<TAB>
@@ -18,6 +22,9 @@
 # build/block/time_<step>.txt.
 # The flow reads the committed views lib/gaddra.lef and lib/*.lib;
 # BLOCK_LEF and BLOCK_LIB_<corner> may point elsewhere for a trial run.
+# What a verdict is judged against (the corners, their RC rules, the DRC
+# expectations) is set with 'override', so that neither the environment
+# nor the command line can change it.
 
 BLK           := $(B)/block
 BLOCK_TOP     := gad_block
@@ -26,20 +33,20 @@ BLOCK_LEF     ?= lib/gaddra.lef
 # OpenROAD threads (detailed route); the machine is shared
 BLOCK_THREADS ?= 2
 # corners and their RC rules (Gaddra specification §6: tt with nom, ss with max)
-BLOCK_CORNERS := tt ss
+override BLOCK_CORNERS := tt ss
 BLOCK_LIB_tt  ?= lib/gaddra__tt_025C_1v80.lib
 BLOCK_LIB_ss  ?= lib/gaddra__ss_100C_1v60.lib
-BLOCK_RC_tt   := nom
-BLOCK_RC_ss   := max
+override BLOCK_RC_tt   := nom
+override BLOCK_RC_ss   := max
 BLOCK_RCX_DIR := $(PDK_ROOT)/sky130A/libs.tech/openlane
-BLOCK_DRC_EXPECTED ?= signoff/drc_expected.txt
+override BLOCK_DRC_EXPECTED := signoff/drc_expected.txt
 
 BLK_OPENROAD  := openroad -no_init -no_splash -exit
 BLK_STA       := sta -no_init -no_splash -exit
 BLOCK_COMMON  := block/config.tcl tech/figures.tcl
 BLOCK_CELL_GDS = $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 BLOCK_CELL_CDL = $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
-BLOCK_VERDICTS = $(foreach s,route power drc lvs sta,$(BLK)/$(s).txt)
+BLOCK_VERDICTS = $(foreach s,route power orient drc lvs sta power_report,$(BLK)/$(s).txt)
 blk_env = BLK_TLEF=$(BLOCK_TLEF) BLK_LEF=$(BLOCK_LEF) BLK_VERILOG=block/gad_block.v
 
 # blk_timed STEP CMD -- run CMD and keep its wall time in time_STEP.txt
@@ -54,7 +61,8 @@ blk_verdict = rc=0; $(2) > $(1).tmp || rc=$$?; cat $(1).tmp; \
     echo "$(1): the check could not decide (exit $$rc)"; rm -f $(1).tmp; exit 1; fi; \
   mv $(1).tmp $(1)
 
-.PHONY: block-floorplan block-place block-route block-power block-merge block-drc block-lvs block-sta block-signoff
+.PHONY: block-floorplan block-place block-route block-power block-orient block-merge block-drc block-lvs block-sta \
+  block-power-report block-signoff
 
 # ------------------------------------------------------------ OpenROAD
 $(BLK)/1_floorplan.odb: block/floorplan.tcl block/power.tcl $(BLOCK_COMMON) $(BLOCK_LEF) block/gad_block.v
@@ -80,6 +88,15 @@ $(BLK)/power.txt: $(BLK)/3_route.odb block/power_check.tcl $(BLOCK_COMMON)
 	  awk '/^power\t/' $(BLK)/power.log > $@.tmp; cat $@.tmp; \
 	  if [ $$rc -gt 1 ] || [ "$$(wc -l < $@.tmp)" -ne 1 ]; then \
 	    echo "$@: the check could not decide (exit $$rc)"; tail -5 $(BLK)/power.log; rm -f $@.tmp; exit 1; fi; \
+	  mv $@.tmp $@
+
+# orientations (Gaddra specification §2.5): every placed instance in an
+# orientation that its cell's LEF SYMMETRY and its row allow
+$(BLK)/orient.txt: $(BLK)/3_route.odb block/orient_check.tcl $(BLOCK_COMMON)
+	@rc=0; BLK_IN=$< $(BLK_OPENROAD) block/orient_check.tcl > $(BLK)/orient.log 2>&1 || rc=$$?; \
+	  awk '/^orient\t/' $(BLK)/orient.log > $@.tmp; cat $@.tmp; \
+	  if [ $$rc -gt 1 ] || [ "$$(wc -l < $@.tmp)" -ne 1 ]; then \
+	    echo "$@: the check could not decide (exit $$rc)"; tail -5 $(BLK)/orient.log; rm -f $@.tmp; exit 1; fi; \
 	  mv $@.tmp $@
 
 # ------------------------------------------------------------ merged GDS
@@ -143,6 +160,24 @@ $(foreach c,$(BLOCK_CORNERS),$(eval $(call BLOCK_STA_RULES,$(c))))
 $(BLK)/sta.txt: $(foreach c,$(BLOCK_CORNERS),$(BLK)/sta_$(c).rpt) block/sta_verdict.tcl
 	@$(call blk_verdict,$@,$(TCLSH) block/sta_verdict.tcl $(foreach c,$(BLOCK_CORNERS),$(c):$(BLOCK_RC_$(c)):$(BLK)/sta_$(c).rpt))
 
+# ------------------------------------------------------------ report_power
+# OpenSTA's report_power per corner (Gaddra specification §9.6) with the
+# corner's parasitics; the file keeps OpenSTA's whole output and its exit
+# code, and the verdict fails on any warning, error or critical message.
+define BLOCK_POWER_REPORT_RULES
+$(BLK)/report_power_$(1).rpt: $(BLOCK_LIB_$(1)) $(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef $(BLK)/$(BLOCK_TOP).v \
+    block/gad_block.sdc block/power_report.tcl $(BLOCK_COMMON)
+	@rc=0; BLK_CORNER=$(1) BLK_LIB=$(BLOCK_LIB_$(1)) BLK_NETLIST=$(BLK)/$(BLOCK_TOP).v BLK_TOP=$(BLOCK_TOP) \
+	  BLK_SDC=block/gad_block.sdc BLK_SPEF=$(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef \
+	  $(BLK_STA) block/power_report.tcl > $$@.tmp 2>&1 || rc=$$$$?; \
+	  printf 'exit\t%s\n' $$$$rc >> $$@.tmp; mv $$@.tmp $$@
+endef
+$(foreach c,$(BLOCK_CORNERS),$(eval $(call BLOCK_POWER_REPORT_RULES,$(c))))
+
+$(BLK)/power_report.txt: $(foreach c,$(BLOCK_CORNERS),$(BLK)/report_power_$(c).rpt) block/power_report_verdict.tcl
+	@$(call blk_verdict,$@,$(TCLSH) block/power_report_verdict.tcl \
+	  $(foreach c,$(BLOCK_CORNERS),$(c):$(BLOCK_RC_$(c)):$(BLK)/report_power_$(c).rpt))
+
 # ------------------------------------------------------------ steps and gate
 block-floorplan: $(BLK)/1_floorplan.odb
 block-place: $(BLK)/2_place.odb
@@ -150,6 +185,8 @@ block-route: $(BLK)/route.txt
 	@$(TCLSH) block/gate.tcl $(BLK)/route.gate.txt $(BLK) $<
 block-power: $(BLK)/power.txt
 	@$(TCLSH) block/gate.tcl $(BLK)/power.gate.txt $(BLK) $<
+block-orient: $(BLK)/orient.txt
+	@$(TCLSH) block/gate.tcl $(BLK)/orient.gate.txt $(BLK) $<
 block-merge: $(BLK)/$(BLOCK_TOP).gds
 block-drc: $(BLK)/drc.txt
 	@$(TCLSH) block/gate.tcl $(BLK)/drc.gate.txt $(BLK) $<
@@ -157,6 +194,8 @@ block-lvs: $(BLK)/lvs.txt
 	@$(TCLSH) block/gate.tcl $(BLK)/lvs.gate.txt $(BLK) $<
 block-sta: $(BLK)/sta.txt
 	@$(TCLSH) block/gate.tcl $(BLK)/sta.gate.txt $(BLK) $<
+block-power-report: $(BLK)/power_report.txt
+	@$(TCLSH) block/gate.tcl $(BLK)/power_report.gate.txt $(BLK) $<
 
 block-signoff: $(BLOCK_VERDICTS)
 	@$(TCLSH) block/gate.tcl $(BLK)/block.txt $(BLK) $(BLOCK_VERDICTS)

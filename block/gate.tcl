@@ -4,8 +4,10 @@
 # block's verdict.
 #   tclsh block/gate.tcl OUT.txt TIMES_DIR VERDICT.txt ...
 # Each verdict file must hold exactly one line
-# "<step><TAB><name><TAB>pass|fail<TAB>reason".  OUT gets one line
+# "<step><TAB><name><TAB>pass|fail<TAB>reason".  OUT gets the line
 #   block<TAB>gad_block<TAB>pass|fail<TAB><steps that failed or could not be read>
+# and, once, the statement that total-dose behaviour was not simulated
+# and that no radiation or silicon results are claimed (printed too).
 # Exit 0 only when every step passed.
 if {[llength $argv] < 3} { puts "usage: gate.tcl OUT.txt TIMES_DIR VERDICT.txt ..."; exit 2 }
 set out [lindex $argv 0]
@@ -31,14 +33,18 @@ foreach t [lsort [glob -nocomplain -directory $tdir time_*.txt]] {
     }
 }
 puts [format "time  %-10s %6.1f s" total $total]
+set dose "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
+puts $dose
 set o [open $out w]
 if {[llength $failed]} {
     puts $o "block\tgad_block\tfail\tnot passed: [join $failed {, }]"
+    puts $o $dose
     close $o
     puts "block: FAIL ([join $failed {, }])"
     exit 1
 }
 puts $o "block\tgad_block\tpass\tevery step passed: [join $steps {, }]"
+puts $o $dose
 close $o
 puts "block: pass"
 exit 0

@@ -6,8 +6,10 @@
 # written by reading the specification's tables).  The SDC must consist of the
 # commands below and nothing else (comments and blank lines aside), each
 # exactly once; block.mk must pair each corner with its Liberty file and
-# RC rules.  Prints "sdc<TAB>block<TAB>pass|fail<TAB>reason"; exit 0 on
-# pass, 1 on fail, 2 when a file is missing.
+# RC rules, and set the corners and the RC rules with 'override' (so that
+# neither the environment nor the command line changes them).
+# Prints "sdc<TAB>block<TAB>pass|fail<TAB>reason"; exit 0 on pass, 1 on
+# fail, 2 when a file is missing.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] signoff lib.tcl]
 
@@ -73,9 +75,11 @@ foreach {k v} $want {
 
 # corner-RC pairs in block.mk: BLOCK_CORNERS, BLOCK_LIB_<c>, BLOCK_RC_<c>
 set f [open $mk]; set mtext [read $f]; close $f
-if {![regexp -line {^BLOCK_CORNERS\s*:?=\s*(.*)$} $mtext -> corners]} {
+if {![regexp -line {^(override\s+)?BLOCK_CORNERS\s*:?=\s*(.*)$} $mtext -> ov corners]} {
     lappend problems "$mk sets no BLOCK_CORNERS"
     set corners {}
+} elseif {$ov eq ""} {
+    lappend problems "$mk sets BLOCK_CORNERS without 'override'"
 }
 set wc {}
 foreach {k v} $want { if {[regexp {^corner_(\S+)$} $k -> c]} { lappend wc $c } }
@@ -83,7 +87,8 @@ if {[lsort $corners] ne [lsort $wc]} { lappend problems "corners in $mk: '$corne
 foreach c $wc {
     lassign [dict get $want corner_$c] wlib wrc
     if {![regexp -line "^BLOCK_LIB_$c\\s*\\??=\\s*(\\S+)\\s*\$" $mtext -> lib]} { lappend problems "$mk sets no BLOCK_LIB_$c"; continue }
-    if {![regexp -line "^BLOCK_RC_$c\\s*:?=\\s*(\\S+)\\s*\$" $mtext -> rc]} { lappend problems "$mk sets no BLOCK_RC_$c"; continue }
+    if {![regexp -line "^(override\\s+)?BLOCK_RC_$c\\s*:?=\\s*(\\S+)\\s*\$" $mtext -> ov rc]} { lappend problems "$mk sets no BLOCK_RC_$c"; continue }
+    if {$ov eq ""} { lappend problems "$mk sets BLOCK_RC_$c without 'override'" }
     if {[file tail $lib] ne $wlib} { lappend problems "corner $c reads [file tail $lib], the specification says $wlib" }
     if {$rc ne $wrc} { lappend problems "corner $c pairs RC rules '$rc', the specification says '$wrc'" }
 }
