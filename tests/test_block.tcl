@@ -5,22 +5,33 @@
 #   tests/cases/block_sdc_expected.txt, written by reading the tables of §8 and §6
 #   (not derived from the project's files); damaged copies (patches) fail.
 # - The timing verdict (block/sta_verdict.tcl) is fed OpenSTA reports:
-#   tests/cases/block_sta_{tt,ss}.rpt (captured from a real run) and
+#   tests/fixtures/block_sta_{tt,ss}.rpt (captured from a real run) and
 #   variants of them made here, and real OpenSTA runs of small planted
 #   netlists (tests/cases/block_fanout1{0,1}.v, block_slew.v) with the
 #   library's Liberty files in lib/.
+# - The report_power verdict (block/power_report_verdict.tcl) is fed
+#   tests/fixtures/block_report_power_{tt,ss}.rpt (captured from a run of
+#   the block) and variants of them made here, and real runs in copies:
+#   Liberty copies whose power template has input_net_transition (must
+#   stop OpenSTA with STA-0226 and fail) or input_transition_time (must
+#   pass), and a SPEF with one broken name-map reference (a warning).
 # - The router verdict, the Verilog-to-SPICE writer and the LVS step get
-#   missing, garbled and planted inputs; tests/cases/block_route_violations.rpt
+#   missing, garbled and planted inputs; tests/fixtures/block_route_violations.rpt
 #   is detailed_route's own report from a run of this block restricted to
 #   met1-met2 with one iteration (five shorts to the met2 VDD lines).
 # - Flow runs go through the product's make targets in copies made by
-#   gadtest::copy (build/copies/block_*), each with its own build/.
+#   gadtest::copy (build/copies/block_*), each with its own build/; make's
+#   exit code is checked in each (0: every check asked for decided).
+# - The orientation check (block/orient_check.tcl) gets the unpatched
+#   block, one instance mirrored, optimize_mirroring run regardless of the
+#   LEF, and a LEF copy declaring SYMMETRY X Y.
 # Files made at run time go under build/test_block/ and are never committed.
 
 namespace eval blkt {
     variable root $gadtest::root
     variable out [file join $root build test_block]
     variable cases [file join $root tests cases]
+    variable fixtures [file join $root tests fixtures]
     variable tclsh [info nameofexecutable]
     variable base {}
     file mkdir $out
@@ -52,9 +63,9 @@ proc blkt::write {name text} {
 # blkt::report CORNER -> the captured report of the corner, without its
 # leading comment lines (the verdict expects "corner" on line 1)
 proc blkt::report {corner} {
-    variable cases
+    variable fixtures
     set lines {}
-    foreach l [split [gadtest::read [file join $cases block_sta_$corner.rpt]] \n] {
+    foreach l [split [gadtest::read [file join $fixtures block_sta_$corner.rpt]] \n] {
         if {[string index $l 0] ne "#"} { lappend lines $l }
     }
     return [join $lines \n]
@@ -94,15 +105,34 @@ proc blkt::verdict_of {name step} {
     return [string trim [gadtest::read $f]]
 }
 
-# blkt::base -> the unpatched copy with route, power, DRC and LVS run once
+# blkt::steps -> every verdict step of the block gate, read from
+# block/block.mk's BLOCK_VERDICTS (so that a step added there is run here)
+proc blkt::steps {} {
+    variable root
+    set mk [gadtest::read [file join $root block block.mk]]
+    if {![regexp -line {^BLOCK_VERDICTS = \$\(foreach s,([a-z_ ]+),} $mk -> steps]} {
+        error "no BLOCK_VERDICTS line in block/block.mk"
+    }
+    return $steps
+}
+
+# blkt::base -> {exit-code output} of make -k on every verdict file of
+# the unpatched copy, run once; exit 0 means that every check decided
+# (a decided failure still writes its verdict file)
 proc blkt::base {} {
     variable base
     if {$base eq ""} {
-        lassign [blkt::flow block_base {} -k build/block/route.txt build/block/power.txt \
-            build/block/drc.txt build/block/lvs.txt] rc out
+        set targets [lmap s [blkt::steps] {string cat build/block/ $s .txt}]
+        lassign [blkt::flow block_base {} -k {*}$targets] rc out
         set base [list $rc $out]
     }
     return $base
+}
+
+# blkt::decided RC OUT -- make's exit code must be 0 (every check asked for
+# decided, pass or fail); otherwise the end of its output is the error
+proc blkt::decided {rc out} {
+    gadtest::expect {$rc == 0} "make exited $rc:\n[string range $out end-2000 end]"
 }
 
 # ================================================================ SDC (§8) and corners (§6)
@@ -303,13 +333,13 @@ gadtest::case "block sta: a missing Liberty, netlist or SDC stops block/sta.tcl"
 gadtest::case "block route verdict: an empty report passes, a real violation report fails" {
     lassign [blkt::tcl block/route_verdict.tcl [blkt::write route_empty.rpt ""]] rc out
     gadtest::expect {$rc == 0} $out
-    lassign [blkt::tcl block/route_verdict.tcl $blkt::cases/block_route_violations.rpt] rc out
+    lassign [blkt::tcl block/route_verdict.tcl $blkt::fixtures/block_route_violations.rpt] rc out
     gadtest::expect {$rc == 1 && [string match "*5 router violations (Short 5)*" $out]} $out
 }
 gadtest::case "block route verdict: a missing or garbled report cannot pass" {
     lassign [blkt::tcl block/route_verdict.tcl $blkt::out/none.rpt] rc out
     gadtest::expect {$rc == 2} $out
-    set t [gadtest::read $blkt::cases/block_route_violations.rpt]
+    set t [gadtest::read $blkt::fixtures/block_route_violations.rpt]
     foreach {what text} [list "garbled line" "$t\nsomething else\n" \
                               "item without bbox" [regsub -all -line {^\tbbox.*$} $t {}]] {
         lassign [blkt::tcl block/route_verdict.tcl [blkt::write route_bad.rpt $text]] rc out
@@ -363,17 +393,29 @@ gadtest::case "block v2spice: an unknown cell, a pin left open, an unknown pin o
 }
 
 # ================================================================ flow runs in copies
-gadtest::case "block flow: the unpatched block routes with no router violation, passes the power check and LVS" {
+gadtest::case "block flow: the unpatched block's route, power-grid, orientation, DRC, LVS and timing verdicts pass" {
     lassign [blkt::base] rc out
-    foreach step {route power lvs} {
+    blkt::decided $rc $out
+    foreach step {route power orient drc lvs sta} name {block block block gad_block block block} {
         set v [blkt::verdict_of block_base $step]
-        gadtest::expect {[string match "$step\tblock\tpass\t*" $v]} "$step: '$v'\n[string range $out end-2000 end]"
+        gadtest::expect {[string match "$step\t$name\tpass\t*" $v]} "$step: '$v'\n[string range $out end-2000 end]"
     }
+    # the reasons: no router item, every poly.11 where expected and nothing
+    # else, LVS unique, both corners timed
+    gadtest::expect {[string match "*lists no violation*" [blkt::verdict_of block_base route]]} [blkt::verdict_of block_base route]
+    gadtest::expect {[regexp {magic poly\.11 (\d+) of \1 expected.*magic other 0, klayout items 0} [blkt::verdict_of block_base drc]]} [blkt::verdict_of block_base drc]
+    gadtest::expect {[string match "*netlists match uniquely*" [blkt::verdict_of block_base lvs]]} [blkt::verdict_of block_base lvs]
+    gadtest::expect {[string match "*corners tt,ss" [blkt::verdict_of block_base sta]]} [blkt::verdict_of block_base sta]
+}
+gadtest::case "block flow: the unpatched block's extraction gives no warning" {
+    lassign [blkt::base] rc out
+    blkt::decided $rc $out
     set ext [gadtest::read [file join [blkt::dir block_base] build block gad_block.lvs.spice.feedback]]
     gadtest::expect {$ext eq "feedback\t0\n"} "extraction warnings: $ext"
 }
 gadtest::case "block flow: the merged GDS carries every cell from its GDS and every pin on the drawing datatype" {
     lassign [blkt::base] rc out
+    blkt::decided $rc $out
     set d [file join [blkt::dir block_base] build block]
     set inst [gadtest::read $d/gad_block.inst]
     gadtest::expect {[string match "*inst\tgad_inv_x1\t34\n*" $inst] && [regexp {inst\tgad_gr\t([0-9]+)} $inst -> ngr] && $ngr > 0} $inst
@@ -403,11 +445,13 @@ print("pins", " ".join(sorted(names)), "off-drawing", bad)
 }
 gadtest::case "block flow: VDD drawn on met1 fails the power check" {
     lassign [blkt::flow block_vdd_met1 block_vdd_on_met1.patch build/block/power.txt] rc out
+    blkt::decided $rc $out
     set v [blkt::verdict_of block_vdd_met1 power]
     gadtest::expect {[string match "power\tblock\tfail\t*VDD has * shape(s) on met1*" $v]} "'$v'\n[string range $out end-1500 end]"
 }
 gadtest::case "block flow: VDD straps cut from the met2 lines (no via3) fail the power check and LVS" {
     lassign [blkt::flow block_no_via3 block_vdd_no_via3.patch -k build/block/power.txt build/block/lvs.txt] rc out
+    blkt::decided $rc $out
     set p [blkt::verdict_of block_no_via3 power]
     gadtest::expect {[string match "power\tblock\tfail\t*has no via3*" $p]} "power: '$p'\n[string range $out end-1500 end]"
     set l [blkt::verdict_of block_no_via3 lvs]
@@ -415,6 +459,7 @@ gadtest::case "block flow: VDD straps cut from the met2 lines (no via3) fail the
 }
 gadtest::case "block flow: a net opened after routing passes the router's report and fails LVS" {
     lassign [blkt::flow block_open block_route_open.patch -k build/block/route.txt build/block/lvs.txt] rc out
+    blkt::decided $rc $out
     set r [blkt::verdict_of block_open route]
     gadtest::expect {[string match "route\tblock\tpass\t*" $r]} "route: '$r'\n[string range $out end-1500 end]"
     set l [blkt::verdict_of block_open lvs]
@@ -422,14 +467,17 @@ gadtest::case "block flow: a net opened after routing passes the router's report
 }
 gadtest::case "block flow: VDD via cuts 0.195 um apart (rule 0.2 um) are named by the DRC; 0.2 um in the product are not" {
     lassign [blkt::base] rc out
+    blkt::decided $rc $out
     set v [blkt::verdict_of block_base drc]
-    gadtest::expect {$v ne "" && ![string match "*via2.2*" $v] && ![string match "*via3.2*" $v]} "product: '$v'"
+    gadtest::expect {[regexp {^drc\tgad_block\tpass\t.*magic other 0, klayout items 0} $v] && ![string match "*via*" $v]} "product: '$v'"
     lassign [blkt::flow block_via_pitch block_via_pitch_short.patch build/block/drc.txt] rc out
+    blkt::decided $rc $out
     set v [blkt::verdict_of block_via_pitch drc]
     gadtest::expect {[string match "drc\tgad_block\tfail\t*via2.2*" $v]} "'$v'\n[string range $out end-1500 end]"
 }
 gadtest::case "block lvs: a missing extraction-warning file or netlist, or a missing netgen, cannot pass" {
     lassign [blkt::base] rc out
+    blkt::decided $rc $out
     set d [file join [blkt::dir block_base] build block]
     set lay $blkt::out/lay.spice
     file copy -force $d/gad_block.lvs.spice $lay
@@ -447,4 +495,260 @@ gadtest::case "block lvs: a missing extraction-warning file or netlist, or a mis
     foreach p [split $::env(PATH) :] { if {![file exists [file join $p netgen]]} { lappend path $p } }
     lassign [gadtest::run env PATH=[join $path :] $blkt::tclsh block/lvs.tcl $lay $d/gad_block.schem.spice gad_block $blkt::out/lvs4] rc out
     gadtest::expect {$rc == 2 && [string match "*netgen*" $out]} "no netgen: $out"
+}
+
+# ================================================================ orientations (§2.5)
+# blkt::lef_symmetry LEF -> dict cell -> its SYMMETRY words
+proc blkt::lef_symmetry {lef} {
+    set d [dict create]
+    set cell ""
+    foreach l [split [gadtest::read $lef] \n] {
+        if {[regexp {^MACRO\s+(\S+)} $l -> cell]} continue
+        if {$cell ne "" && [regexp {^\s+SYMMETRY\s+([^;]*);} $l -> sym]} { dict set d $cell [string trim $sym] }
+        if {[regexp {^END\s+(\S+)} $l -> e] && $e eq $cell} { set cell "" }
+    }
+    return $d
+}
+# blkt::xy_lef NAME -> a copy of the copy NAME's lib/gaddra.lef in which
+# every MACRO declares SYMMETRY X Y (the SITE is left as it is)
+proc blkt::xy_lef {name} {
+    set dir [blkt::dir $name]
+    set out {}
+    set in 0
+    foreach l [split [gadtest::read [file join $dir lib gaddra.lef]] \n] {
+        if {[regexp {^MACRO\s} $l]} { set in 1 }
+        if {[regexp {^END\s} $l]} { set in 0 }
+        if {$in && [regexp {^(\s+)SYMMETRY\s} $l -> sp]} { set l "${sp}SYMMETRY X Y ;" }
+        lappend out $l
+    }
+    set p [file join $dir build gaddra_xy.lef]
+    gadtest::write $p [join $out \n]
+    return build/gaddra_xy.lef
+}
+gadtest::case "block orient: optimize_mirroring runs in the unpatched flow only if every cell's LEF declares SYMMETRY Y" {
+    lassign [blkt::base] rc out
+    blkt::decided $rc $out
+    set syms [blkt::lef_symmetry [file join [blkt::dir block_base] lib gaddra.lef]]
+    gadtest::expect {[dict size $syms] >= 2} "SYMMETRY of the LEF's cells: $syms"
+    set all_y 1
+    dict for {c sym} $syms { if {[lsearch -exact $sym Y] < 0} { set all_y 0 } }
+    set log [gadtest::read [file join [blkt::dir block_base] build block place.log]]
+    if {$all_y} {
+        gadtest::expect {[string match "*place: optimize_mirroring run: every cell declares SYMMETRY Y*" $log]} "$syms: [string range $log end-600 end]"
+    } else {
+        gadtest::expect {[string match "*place: optimize_mirroring not run: no SYMMETRY Y in the LEF of *" $log]} "$syms: [string range $log end-600 end]"
+        # and the orientation check finds only N and FS
+        set v [blkt::verdict_of block_base orient]
+        gadtest::expect {[regexp {\((FS \d+, N \d+);} $v]} $v
+    }
+}
+gadtest::case "block orient: one instance mirrored to FN or S under SYMMETRY X fails the orientation check alone" {
+    lassign [blkt::flow block_one_flipped block_place_one_flipped.patch build/block/orient.txt] rc out
+    blkt::decided $rc $out
+    set v [blkt::verdict_of block_one_flipped orient]
+    gadtest::expect {[regexp {^orient\tblock\tfail\t1 of \d+ instances in an orientation not allowed: gad_inv_x1 t_u0 is (FN|S) in row ROW_\d+ \((N|FS)\), which SYMMETRY X does not allow \(} $v]} "'$v'\n[string range $out end-1500 end]"
+    # check_placement said nothing about it
+    set log [gadtest::read [file join [blkt::dir block_one_flipped] build block place.log]]
+    gadtest::expect {![regexp -nocase {orient|symmetry} [regsub -all -line {^place: .*$} $log {}]]} "check_placement: [string range $log end-800 end]"
+}
+gadtest::case "block orient: optimize_mirroring run whatever the LEF says (as OpenROAD-flow-scripts does) fails under SYMMETRY X" {
+    lassign [blkt::flow block_mirror_always block_place_mirror_always.patch build/block/orient.txt] rc out
+    blkt::decided $rc $out
+    set syms [blkt::lef_symmetry [file join [blkt::dir block_mirror_always] lib gaddra.lef]]
+    set v [blkt::verdict_of block_mirror_always orient]
+    if {[dict get $syms gad_inv_x1] eq "X"} {
+        gadtest::expect {[regexp {^orient\tblock\tfail\t([1-9]\d*) of \d+ instances in an orientation not allowed: gad_inv_x1 \S+ is (FN|S) } $v]} "'$v'\n[string range $out end-1500 end]"
+    } else {
+        gadtest::expect {[string match "orient\tblock\tpass\t*" $v]} "under SYMMETRY [dict get $syms gad_inv_x1]: '$v'"
+    }
+}
+gadtest::case "block orient: with a LEF copy declaring SYMMETRY X Y, optimize_mirroring runs and FN and S pass" {
+    set dst [gadtest::copy block_xy]
+    set lef [blkt::xy_lef block_xy]
+    lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=$lef] rc out
+    blkt::decided $rc $out
+    set log [gadtest::read [file join $dst build block place.log]]
+    gadtest::expect {[string match "*place: optimize_mirroring run: every cell declares SYMMETRY Y*" $log]} [string range $log end-600 end]
+    set v [blkt::verdict_of block_xy orient]
+    gadtest::expect {[regexp {^orient\tblock\tpass\t.*\((FN [1-9]\d*, FS \d+, N \d+, S \d+|FN [1-9]\d*, FS \d+, N \d+|FS \d+, N \d+, S [1-9]\d*);} $v]} "'$v'"
+}
+gadtest::case "block orient: a missing or empty database cannot pass" {
+    foreach {what f} [list missing $blkt::out/none.odb empty [blkt::write empty.odb ""]] {
+        lassign [gadtest::run env BLK_IN=$f openroad -no_init -no_splash -exit block/orient_check.tcl] rc out
+        gadtest::expect {$rc == 2 && [string match "*orient\t-\tfail\tcannot run: *missing or empty input*" $out]} "$what: $out"
+    }
+}
+
+# ================================================================ report_power (§9.6)
+# blkt::preport CORNER -> the captured report_power file of the corner
+proc blkt::preport {corner} {
+    variable fixtures
+    return [gadtest::read [file join $fixtures block_report_power_$corner.rpt]]
+}
+# blkt::pverdict {CORNER RC TEXT} ... -> {exit-code output} of the
+# report_power verdict on those texts
+proc blkt::pverdict {args} {
+    set files {}
+    set i 0
+    foreach a $args {
+        lassign $a corner rc text
+        lappend files "$corner:$rc:[blkt::write p[incr i]_$corner.rpt $text]"
+    }
+    return [blkt::tcl block/power_report_verdict.tcl {*}$files]
+}
+# blkt::lib_axis CORNER AXIS DIR -> a copy of the library's Liberty file of
+# the corner under DIR, its power_lut_template's variable_1 set to AXIS
+proc blkt::lib_axis {corner axis dir} {
+    set t [gadtest::read [blkt::lib $corner]]
+    set n [regsub {(power_lut_template \([^)]*\) \{\s*variable_1 : )[a-z_]+( ;)} $t "\\1$axis\\2" t]
+    if {$n != 1} { error "no power_lut_template variable_1 line in [blkt::lib $corner]" }
+    set p [file join $dir [file tail [blkt::lib $corner]]]
+    gadtest::write $p $t
+    return $p
+}
+gadtest::case "block power report: the captured tt and ss reports pass, each corner's total power read from them" {
+    lassign [blkt::pverdict [list tt nom [blkt::preport tt]] [list ss max [blkt::preport ss]]] rc out
+    gadtest::expect {$rc == 0 && [string match "*power_report\tblock\tpass\ttt: total 6.607864e-06 W (internal 2.031925e-06, switching 4.575830e-06, leakage 1.085764e-10); ss: total 5.291573e-06 W*; input activity 0.1 per clock period (vclk 10.000000 ns), duty 0.5, on every input; no warning*" $out]} $out
+}
+gadtest::case "block power report: one warning, error or critical line in one corner fails, named" {
+    foreach msg {"Warning 1645: gad_block.nom.spef line 298, no name map entry for 999."
+                 "\[WARNING STA-1645\] gad_block.nom.spef line 298, no name map entry for 999."
+                 "Critical 226: InternalPower.cc line 166, unsupported table axes"
+                 "Error: power_report.tcl, 30 cannot open 'x.spef'."} {
+        set ss [string map [list "Found 0 unannotated drivers." "$msg\nFound 0 unannotated drivers."] [blkt::preport ss]]
+        foreach order [list [list [list tt nom [blkt::preport tt]] [list ss max $ss]] [list [list ss max $ss] [list tt nom [blkt::preport tt]]]] {
+            lassign [blkt::pverdict {*}$order] rc out
+            gadtest::expect {$rc == 1 && [string first "power_report\tblock\tfail\tss: $msg; tt: total 6.607864e-06 W" $out] >= 0} "$msg: $out"
+        }
+    }
+}
+gadtest::case "block power report: a non-zero exit, an unannotated driver or no switching power fails; the least switching power passes" {
+    set tt [blkt::preport tt]
+    lassign [blkt::pverdict [list tt nom [string map [list "exit\t0" "exit\t1"] $tt]]] rc out
+    gadtest::expect {$rc == 1 && [string match "*tt: OpenSTA exited 1*" $out]} "exit 1: $out"
+    lassign [blkt::pverdict [list tt nom [string map {"Found 0 partially" "Found 1 partially"} $tt]]] rc out
+    gadtest::expect {$rc == 1 && [string match "*tt: 1 partially unannotated drivers*" $out]} "unannotated: $out"
+    foreach {sw want} {0.000000e+00 1 1.000000e-12 0} {
+        set t [regsub -line {^(Total\s+\S+\s+)\S+} $tt "\\1$sw"]
+        lassign [blkt::pverdict [list tt nom $t]] rc out
+        gadtest::expect {$rc == $want} "switching $sw: $out"
+        if {$want} { gadtest::expect {[string match "*tt: no switching power*" $out]} $out }
+    }
+}
+gadtest::case "block power report: missing, cut, garbled or mismatched output cannot be decided" {
+    set tt [blkt::preport tt]
+    lassign [blkt::tcl block/power_report_verdict.tcl tt:nom:$blkt::out/no_such.rpt] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run: tt: no report_power output*" $out]} "missing: $out"
+    lassign [blkt::tcl block/power_report_verdict.tcl] rc out
+    gadtest::expect {$rc == 2} "no argument: $out"
+    set lines [split [string trimright $tt \n] \n]
+    foreach {what text reason} [list \
+        "empty"              ""                                              "cut short" \
+        "no exit line"       [join [lrange $lines 0 end-1] \n]               "cut short" \
+        "cut in the table"   [join [concat [lrange $lines 0 12] [list "exit\t0"]] \n] "no 'end' line" \
+        "no Total row"       [regsub -line {^Total\s.*$} $tt {}]            "no readable report_power Total row" \
+        "garbled line"       [string map {"Clock  " "Clocks "} $tt]         "is not a line of power_report.tcl or report_power" \
+        "garbled total"      [string map {"Total                2.031925e-06" "Total                2.03x925e-06"} $tt] "is not a line" \
+        "no activity line"   [regsub -line {^activity\t.*$} $tt {}]         "no 'activity' line" \
+        "no annotation line" [regsub -line {^Found 0 unannotated.*$} $tt {}] "no 'unannotated drivers' line" \
+        "two Total rows"     [string map [list "end\ttt" "Total                1 1 1 3 100.0%\nend\ttt"] $tt] "a second 'Total' row" \
+        "wrong corner"       [string map {"corner\ttt" "corner\tss"} $tt]   "does not start with" \
+    ] {
+        lassign [blkt::pverdict [list tt nom $text]] rc out
+        gadtest::expect {$rc == 2 && [string match "*cannot run: *$reason*" $out]} "$what: exit $rc: $out"
+    }
+    lassign [blkt::pverdict [list tt max $tt]] rc out
+    gadtest::expect {$rc == 2 && [string match "*are not the 'max' rules*" $out]} "rc pair: $out"
+    lassign [blkt::pverdict [list tt nom [string map {gaddra__tt_025C gaddra__ss_100C} $tt]]] rc out
+    gadtest::expect {$rc == 2 && [string match "*not the tt corner's*" $out]} "liberty: $out"
+}
+gadtest::case "block power report: the power template axis input_net_transition stops OpenSTA (STA-0226) and fails; input_transition_time passes" {
+    set name block_power_axes
+    set dst [gadtest::copy $name]
+    lassign [gadtest::run -dir $dst make build/block/3_route.odb] rc out
+    blkt::decided $rc $out
+    foreach {axis want} {input_net_transition fail input_transition_time pass} {
+        set dir [file join $dst build $axis]
+        set libs {}
+        foreach c {tt ss} { lappend libs BLOCK_LIB_$c=[blkt::lib_axis $c $axis $dir] }
+        file delete {*}[glob -nocomplain $dst/build/block/report_power_*.rpt] $dst/build/block/power_report.txt
+        lassign [gadtest::run -dir $dst make build/block/power_report.txt {*}$libs] rc out
+        blkt::decided $rc $out
+        set v [blkt::verdict_of $name power_report]
+        if {$want eq "fail"} {
+            gadtest::expect {[regexp {^power_report\tblock\tfail\ttt: Critical 226: .*unsupported table axes; ss: Critical 226: .*unsupported table axes$} $v]} "$axis: '$v'"
+        } else {
+            gadtest::expect {[regexp {^power_report\tblock\tpass\ttt: total [0-9.e+-]+ W .*; ss: total [0-9.e+-]+ W .*no warning$} $v]} "$axis: '$v'"
+        }
+    }
+    # a real warning: one name-map reference of the tt (nom) parasitics broken
+    set spef [file join $dst build block gad_block.nom.spef]
+    set t [gadtest::read $spef]
+    set n [regsub {\*D_NET \*1 } $t {*D_NET *999 } t]
+    gadtest::expect {$n == 1} "no '*D_NET *1' in $spef"
+    gadtest::write $spef $t
+    file delete {*}[glob -nocomplain $dst/build/block/report_power_*.rpt] $dst/build/block/power_report.txt
+    lassign [gadtest::run -dir $dst make build/block/power_report.txt {*}$libs] rc out
+    blkt::decided $rc $out
+    set v [blkt::verdict_of $name power_report]
+    gadtest::expect {[regexp {^power_report\tblock\tfail\ttt: Warning 1645: .*no name map entry for 999\.; ss: total } $v]} "warning: '$v'"
+}
+gadtest::case "block power report: the unpatched block's report_power passes at tt and ss with the library's Liberty" {
+    lassign [blkt::base] rc out
+    blkt::decided $rc $out
+    set v [blkt::verdict_of block_base power_report]
+    gadtest::expect {[regexp {^power_report\tblock\tpass\ttt: total [0-9.e+-]+ W .*; ss: total [0-9.e+-]+ W .*no warning$} $v]} "'$v'"
+}
+
+# ================================================================ make settings
+gadtest::case "block make: BLOCK_DRC_EXPECTED, BLOCK_CORNERS and BLOCK_RC_* cannot be set from the environment or the command line" {
+    set dst [gadtest::copy block_override]
+    set fake $blkt::cases/drc/drc_expected_plus1.txt
+    foreach {var value} [list BLOCK_DRC_EXPECTED $fake BLOCK_CORNERS tt BLOCK_RC_tt max] {
+        foreach how {env cmdline} {
+            if {$how eq "env"} {
+                lassign [gadtest::run -dir $dst env $var=$value make -n build/block/drc.txt build/block/sta.txt build/block/power_report.txt] rc out
+            } else {
+                lassign [gadtest::run -dir $dst make -n build/block/drc.txt build/block/sta.txt build/block/power_report.txt $var=$value] rc out
+            }
+            gadtest::expect {$rc == 0} "$var by $how: $out"
+            gadtest::expect {[string match "*drc_verdict.tcl gad_block * signoff/drc_expected.txt*" $out]} "$var by $how: DRC expectations: [string range $out end-1500 end]"
+            gadtest::expect {[string match "*sta_verdict.tcl tt:nom:build/block/sta_tt.rpt ss:max:build/block/sta_ss.rpt*" $out]} "$var by $how: corners: [string range $out end-1500 end]"
+            gadtest::expect {[string match "*power_report_verdict.tcl *tt:nom:build/block/report_power_tt.rpt ss:max:build/block/report_power_ss.rpt*" $out]} "$var by $how: power corners"
+            gadtest::expect {![string match "*drc_expected_plus1*" $out]} "$var by $how: the fake expectations were used"
+        }
+    }
+}
+gadtest::case "block config: every setting of block/config.tcl is read by a block script" {
+    set cfg [gadtest::read block/config.tcl]
+    set names [regexp -all -inline -line {^blk::set_cfg\s+(\S+)} $cfg]
+    gadtest::expect {[llength $names] > 10} "settings: $names"
+    set src ""
+    foreach f [glob block/*.tcl] { if {[file tail $f] ne "config.tcl"} { append src [gadtest::read $f] } }
+    foreach {-> n} $names {
+        gadtest::expect {[regexp "blk::C $n\\M" $src]} "block setting '$n' is read by no block script"
+    }
+    gadtest::expect {![string match "*io_seed*" $cfg]} "io_seed is back"
+}
+
+# ================================================================ gate
+gadtest::case "block gate: block.txt holds the verdict and, once, the total-dose statement; a failed, garbled or missing step fails" {
+    set d $blkt::out/gate
+    file delete -force $d
+    set a [blkt::write gate/a.txt "route\tblock\tpass\tfine\n"]
+    set b [blkt::write gate/b.txt "sta\tblock\tpass\tfine\n"]
+    lassign [blkt::tcl block/gate.tcl $d/block.txt $d $a $b] rc out
+    set t [gadtest::read $d/block.txt]
+    gadtest::expect {$rc == 0 && [string match "block\tgad_block\tpass\tevery step passed: route, sta\n*" $t]} "$out\n$t"
+    set dose "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
+    gadtest::expect {[llength [regexp -all -inline -line "^[string map {. \\.} $dose]\$" $t]] == 1} $t
+    foreach {what text want} [list failed "sta\tblock\tfail\tslack\n" "not passed: sta" \
+                                   garbled "sta block pass fine\n" "not passed: b.txt unreadable" \
+                                   two-lines "sta\tblock\tpass\tx\nsta\tblock\tpass\ty\n" "not passed: b.txt unreadable"] {
+        set b [blkt::write gate/b.txt $text]
+        lassign [blkt::tcl block/gate.tcl $d/block.txt $d $a $b] rc out
+        gadtest::expect {$rc == 1 && [string match "block\tgad_block\tfail\t$want\n*" [gadtest::read $d/block.txt]]} "$what: $out"
+    }
+    lassign [blkt::tcl block/gate.tcl $d/block.txt $d $a $d/none.txt] rc out
+    gadtest::expect {$rc == 1 && [string match "*none.txt missing*" [gadtest::read $d/block.txt]]} "missing: $out"
 }
