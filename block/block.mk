@@ -61,11 +61,22 @@ blk_verdict = rc=0; $(2) > $(1).tmp || rc=$$?; cat $(1).tmp; \
     echo "$(1): the check could not decide (exit $$rc)"; rm -f $(1).tmp; exit 1; fi; \
   mv $(1).tmp $(1)
 
+# $(BLK)/<name>.path holds the path a setting gives (BLOCK_LEF,
+# BLOCK_LIB_<corner>) and is rewritten only when that path changes, so
+# that pointing a setting at another file remakes what was made from it
+.PHONY: blk-force
+define BLOCK_PATH_RULE
+$(BLK)/$(1).path: blk-force
+	@mkdir -p $(BLK); [ "$$$$(cat $$@ 2>/dev/null)" = "$(2)" ] || echo "$(2)" > $$@
+endef
+$(eval $(call BLOCK_PATH_RULE,lef,$(BLOCK_LEF)))
+$(foreach c,$(BLOCK_CORNERS),$(eval $(call BLOCK_PATH_RULE,lib_$(c),$(BLOCK_LIB_$(c)))))
+
 .PHONY: block-floorplan block-place block-route block-power block-orient block-merge block-drc block-lvs block-sta \
   block-power-report block-signoff
 
 # ------------------------------------------------------------ OpenROAD
-$(BLK)/1_floorplan.odb: block/floorplan.tcl block/power.tcl $(BLOCK_COMMON) $(BLOCK_LEF) block/gad_block.v
+$(BLK)/1_floorplan.odb: block/floorplan.tcl block/power.tcl $(BLOCK_COMMON) $(BLOCK_LEF) $(BLK)/lef.path block/gad_block.v
 	@mkdir -p $(BLK)
 	@$(call blk_timed,floorplan,$(blk_env) BLK_OUT=$@ $(BLK_OPENROAD) block/floorplan.tcl > $(BLK)/floorplan.log 2>&1 \
 	  || { tail -20 $(BLK)/floorplan.log; false; })
@@ -100,7 +111,7 @@ $(BLK)/orient.txt: $(BLK)/3_route.odb block/orient_check.tcl $(BLOCK_COMMON)
 	  mv $@.tmp $@
 
 # ------------------------------------------------------------ merged GDS
-$(BLK)/$(BLOCK_TOP).gds $(BLK)/$(BLOCK_TOP).inst &: $(BLK)/$(BLOCK_TOP).def $(BLOCK_CELL_GDS) $(BLOCK_LEF) block/merge.py
+$(BLK)/$(BLOCK_TOP).gds $(BLK)/$(BLOCK_TOP).inst &: $(BLK)/$(BLOCK_TOP).def $(BLOCK_CELL_GDS) $(BLOCK_LEF) $(BLK)/lef.path block/merge.py
 	@$(call blk_timed,merge,klayout -zz -r block/merge.py -rd tlef=$(BLOCK_TLEF) -rd lef=$(BLOCK_LEF) \
 	  -rd defin=$(BLK)/$(BLOCK_TOP).def -rd gds="$(BLOCK_CELL_GDS)" -rd top=$(BLOCK_TOP) \
 	  -rd laymap=$(BLK)/merge.map -rd out=$(BLK)/$(BLOCK_TOP).gds -rd inst=$(BLK)/$(BLOCK_TOP).inst > $(BLK)/merge.log 2>&1 \
@@ -150,7 +161,7 @@ $(BLK)/$(BLOCK_TOP).%.spef: $(BLK)/3_route.odb block/rcx.tcl $(BLOCK_COMMON)
 	  $(BLK_OPENROAD) block/rcx.tcl > $(BLK)/rcx_$*.log 2>&1 || { tail -20 $(BLK)/rcx_$*.log; rm -f $@; false; })
 
 define BLOCK_STA_RULES
-$(BLK)/sta_$(1).rpt: $(BLOCK_LIB_$(1)) $(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef $(BLK)/$(BLOCK_TOP).v block/gad_block.sdc block/sta.tcl
+$(BLK)/sta_$(1).rpt: $(BLOCK_LIB_$(1)) $(BLK)/lib_$(1).path $(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef $(BLK)/$(BLOCK_TOP).v block/gad_block.sdc block/sta.tcl
 	BLK_CORNER=$(1) BLK_LIB=$(BLOCK_LIB_$(1)) BLK_NETLIST=$(BLK)/$(BLOCK_TOP).v BLK_TOP=$(BLOCK_TOP) \
 	  BLK_SDC=block/gad_block.sdc BLK_SPEF=$(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef BLK_REPORT=$$@ \
 	  $(BLK_STA) block/sta.tcl > $(BLK)/sta_$(1).log 2>&1 || { tail -20 $(BLK)/sta_$(1).log; rm -f $$@; exit 1; }
@@ -165,7 +176,7 @@ $(BLK)/sta.txt: $(foreach c,$(BLOCK_CORNERS),$(BLK)/sta_$(c).rpt) block/sta_verd
 # corner's parasitics; the file keeps OpenSTA's whole output and its exit
 # code, and the verdict fails on any warning, error or critical message.
 define BLOCK_POWER_REPORT_RULES
-$(BLK)/report_power_$(1).rpt: $(BLOCK_LIB_$(1)) $(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef $(BLK)/$(BLOCK_TOP).v \
+$(BLK)/report_power_$(1).rpt: $(BLOCK_LIB_$(1)) $(BLK)/lib_$(1).path $(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef $(BLK)/$(BLOCK_TOP).v \
     block/gad_block.sdc block/power_report.tcl $(BLOCK_COMMON)
 	@rc=0; BLK_CORNER=$(1) BLK_LIB=$(BLOCK_LIB_$(1)) BLK_NETLIST=$(BLK)/$(BLOCK_TOP).v BLK_TOP=$(BLOCK_TOP) \
 	  BLK_SDC=block/gad_block.sdc BLK_SPEF=$(BLK)/$(BLOCK_TOP).$(BLOCK_RC_$(1)).spef \

@@ -662,7 +662,7 @@ gadtest::case "block power report: missing, cut, garbled or mismatched output ca
     lassign [blkt::pverdict [list tt nom [string map {gaddra__tt_025C gaddra__ss_100C} $tt]]] rc out
     gadtest::expect {$rc == 2 && [string match "*not the tt corner's*" $out]} "liberty: $out"
 }
-gadtest::case "block power report: the power template axis input_net_transition stops OpenSTA (STA-0226) and fails; input_transition_time passes" {
+gadtest::case "block power report: power template axis input_net_transition stops OpenSTA (STA-0226) and fails; input_transition_time passes; a SPEF warning fails" {
     set name block_power_axes
     set dst [gadtest::copy $name]
     lassign [gadtest::run -dir $dst make build/block/3_route.odb] rc out
@@ -671,7 +671,7 @@ gadtest::case "block power report: the power template axis input_net_transition 
         set dir [file join $dst build $axis]
         set libs {}
         foreach c {tt ss} { lappend libs BLOCK_LIB_$c=[blkt::lib_axis $c $axis $dir] }
-        file delete {*}[glob -nocomplain $dst/build/block/report_power_*.rpt] $dst/build/block/power_report.txt
+        # (no file deleted: make must remake the reports because the paths changed)
         lassign [gadtest::run -dir $dst make build/block/power_report.txt {*}$libs] rc out
         blkt::decided $rc $out
         set v [blkt::verdict_of $name power_report]
@@ -687,7 +687,6 @@ gadtest::case "block power report: the power template axis input_net_transition 
     set n [regsub {\*D_NET \*1 } $t {*D_NET *999 } t]
     gadtest::expect {$n == 1} "no '*D_NET *1' in $spef"
     gadtest::write $spef $t
-    file delete {*}[glob -nocomplain $dst/build/block/report_power_*.rpt] $dst/build/block/power_report.txt
     lassign [gadtest::run -dir $dst make build/block/power_report.txt {*}$libs] rc out
     blkt::decided $rc $out
     set v [blkt::verdict_of $name power_report]

@@ -10,16 +10,18 @@ target of its own (see `block/block.mk`).  Everything is written under
 |---|---|
 | `gad_block.v` | the block, written directly, not generated: four six-stage inverter chains (a0..a3 to y0..y3) and a fan-out tree (a4 to z0..z5), 34 `gad_inv_x1` |
 | `gad_block.sdc` | the constraints of §8 (virtual clock vclk, 10 ns; 2 ns input and output delay; 0.1 ns input transition; 0.005 pF load; derates 0.95 / 1.05; max transition 1.5 ns; max fanout 10) |
-| `config.tcl` | the block's own settings (core size, tap distance, power straps, seeds), each with its reason; cell figures come from `tech/figures.tcl` |
+| `config.tcl` | the block's own settings (core size, tap distance, power straps, the router's seed, the report_power input activity), each with its reason and each read by a block script; cell figures come from `tech/figures.tcl` |
 | `floorplan.tcl` | rows of `gad_site`, tracks from the figures, `gad_gr` taps and end caps, the power grid (`power.tcl`) |
 | `power.tcl` | VGND and VVDD: met1 rails (pdngen followpins) and met4 straps; VDD: met2 lines over the cells' VDD strips, met4 straps and via2 + via3 stacks, never on met1 (§2.4; the file says why pdngen does not draw VDD) |
-| `place.tcl` | placement, I/O pins, `gad_gr` in every gap |
+| `place.tcl` | placement, I/O pins, `gad_gr` in every gap; `optimize_mirroring` (left-right flips, as OpenROAD-flow-scripts' detailed placement runs it) only when every cell's LEF declares `SYMMETRY Y`, not run otherwise |
+| `orient_check.tcl` | every placed instance in a row and in an orientation its row and its cell's LEF `SYMMETRY` allow (N and FS; FN and S only with `SYMMETRY X Y`); OpenROAD's `check_placement` does not look at `SYMMETRY` (orient.txt) |
 | `route.tcl`, `route_verdict.tcl` | global and detailed route; the router's own DRC report judged |
 | `power_check.tcl` | VDD off met1 and li1, one met2 line per row joined to the straps, every supply pin on its net |
 | `merge.py` | KLayout: the routed DEF with the technology and library LEF, each cell refilled from its own GDS; routing vias flattened; pin shapes also copied from the pin datatype (16) to drawing (20) |
 | `gds2mag.tcl` | Magic's copy of the merged GDS for the project's Magic DRC script |
 | `v2spice.tcl`, `lvs.tcl` | Magic extraction of the merged GDS by `signoff/extract.tcl` (extraction warnings kept and failed on); the schematic from `gad_block.v` and the cells' CDL (escaped names renamed); netgen with the kit's setup |
 | `rcx.tcl`, `sta.tcl`, `sta_verdict.tcl` | OpenRCX with the corner's RC rules (tt: `rules.openrcx.sky130A.nom.calibre`, ss: `...max.calibre`, §6); OpenSTA per corner; the verdict |
+| `power_report.tcl`, `power_report_verdict.tcl` | OpenSTA's `report_power` per corner (§9.6) with the corner's Liberty file and parasitics; the verdict fails on any warning, error or critical message, a non-zero exit, an unannotated driver, or no switching power, and cannot decide on a missing, cut or garbled output (power_report.txt; not the power grid, which is `power_check.tcl`) |
 | `sdc_check.tcl` | compares the SDC and the corner-RC pairs with a table written by reading §8 and §6 (run by `tests/test_block.tcl`) |
 | `gate.tcl` | prints every verdict and the step times, writes `build/block/block.txt` |
 
@@ -32,6 +34,54 @@ KLayout deck no item.
 Parasitics: timing uses OpenRCX extraction of the routed block with the
 kit's calibre RC rules of each corner; no wire-RC estimate (`set_wire_rc`)
 is used, because placement is not timing-driven and nothing is resized.
+
+Verdicts are judged against settings that `block/block.mk` sets with
+`override` (the corners, their RC rules, the DRC expectations), so that
+neither the environment nor the command line changes them.  `BLOCK_LEF`
+and `BLOCK_LIB_<corner>` may point at other files for a trial run; a
+changed path remakes what was made from it.
+
+## report_power (§9.6)
+
+Input activity, fixed in `config.tcl`: `set_power_activity -input
+-activity 0.1 -duty 0.5`, that is 0.1 toggles per period of the SDC's
+virtual clock vclk (10 ns) and high half the time, on every input;
+OpenSTA propagates it through the cells.  Switching power is
+OpenSTA's 0.5·C·V² per toggle on the extracted net capacitance; internal
+power is from the Liberty tables (which hold no switching energy).
+
+With today's Liberty files (`power_lut_template` with `variable_1 :
+input_net_transition`) OpenSTA stops with "Critical 226 ... unsupported
+table axes" at both corners, and the step fails.  With copies of the
+same files whose `power_lut_template` axis reads `input_transition_time`
+(that line only), on branch h-block at commit 506f6d8 plus the make
+path-stamp change (`make block-signoff
+BLOCK_LIB_tt=build/pw/gaddra__tt_025C_1v80.lib
+BLOCK_LIB_ss=build/pw/gaddra__ss_100C_1v60.lib`), the step passed with no
+warning:
+
+| corner | total (W) | internal | switching | leakage |
+|---|---|---|---|---|
+| tt (nom RC) | 6.607864e-06 | 2.031925e-06 | 4.575830e-06 | 1.085764e-10 |
+| ss (max RC) | 5.291573e-06 | 1.678322e-06 | 3.612927e-06 | 3.249934e-10 |
+
+## Flips (§2.5)
+
+`optimize_mirroring` mirrored 15 of the 34 `gad_inv_x1` (FN and S) when
+it was run regardless of the LEF, and `check_placement` said nothing;
+`orient_check.tcl` fails that (tests/patches/block_place_mirror_always.patch).
+With a build-local copy of `lib/gaddra.lef` whose two MACROs declare
+`SYMMETRY X Y` (`make -j2 block-signoff BLOCK_THREADS=2
+BLOCK_LEF=build/xy/gaddra.lef`, with the Liberty copies above, in a copy
+of branch h-block at commit 506f6d8), the flow ran `optimize_mirroring`
+(15 `gad_inv_x1` mirrored; 6 `gad_gr` taps and end caps were also placed
+FN or S), and route, power grid, orientation, DRC (Magic
+poly.11 340 of 340 expected, nothing else; KLayout no item), LVS, timing
+and report_power all passed.
+
+`place_pins` takes no seed here: OpenROAD 26Q2 answers `-random_seed` with
+"PPL-0113 -random and -random_seed are obsolete" and its default pin
+placement is not random, so `config.tcl` has no I/O seed.
 
 Total-dose behaviour was not simulated; no radiation or silicon results
 are claimed.
