@@ -23,8 +23,10 @@
 #   gadtest::copy (build/copies/block_*), each with its own build/; make's
 #   exit code is checked in each (0: every check asked for decided).
 # - The orientation check (block/orient_check.tcl) gets the unpatched
-#   block, one instance mirrored, optimize_mirroring run regardless of the
-#   LEF, and a LEF copy declaring SYMMETRY X Y.
+#   block, one instance mirrored left to right (under a LEF copy declaring
+#   SYMMETRY X), one mirrored top to bottom against its row (under a copy
+#   declaring SYMMETRY X Y), optimize_mirroring run regardless of the LEF,
+#   and a LEF copy declaring SYMMETRY X Y with optimize_mirroring's flips.
 # Files made at run time go under build/test_block/ and are never committed.
 
 namespace eval blkt {
@@ -509,21 +511,22 @@ proc blkt::lef_symmetry {lef} {
     }
     return $d
 }
-# blkt::xy_lef NAME -> a copy of the copy NAME's lib/gaddra.lef in which
-# every MACRO declares SYMMETRY X Y (the SITE is left as it is)
-proc blkt::xy_lef {name} {
+# blkt::sym_lef NAME SYM -> a copy of the copy NAME's lib/gaddra.lef in
+# which every MACRO declares SYMMETRY SYM (the SITE is left as it is), as
+# a path relative to the copy
+proc blkt::sym_lef {name sym} {
     set dir [blkt::dir $name]
     set out {}
     set in 0
     foreach l [split [gadtest::read [file join $dir lib gaddra.lef]] \n] {
         if {[regexp {^MACRO\s} $l]} { set in 1 }
         if {[regexp {^END\s} $l]} { set in 0 }
-        if {$in && [regexp {^(\s+)SYMMETRY\s} $l -> sp]} { set l "${sp}SYMMETRY X Y ;" }
+        if {$in && [regexp {^(\s+)SYMMETRY\s} $l -> sp]} { set l "${sp}SYMMETRY $sym ;" }
         lappend out $l
     }
-    set p [file join $dir build gaddra_xy.lef]
-    gadtest::write $p [join $out \n]
-    return build/gaddra_xy.lef
+    set f gaddra_[string map {" " ""} $sym].lef
+    gadtest::write [file join $dir build $f] [join $out \n]
+    return build/$f
 }
 gadtest::case "block orient: optimize_mirroring runs in the unpatched flow only if every cell's LEF declares SYMMETRY Y" {
     lassign [blkt::base] rc out
@@ -543,7 +546,9 @@ gadtest::case "block orient: optimize_mirroring runs in the unpatched flow only 
     }
 }
 gadtest::case "block orient: one instance mirrored to FN or S under SYMMETRY X fails the orientation check alone" {
-    lassign [blkt::flow block_one_flipped block_place_one_flipped.patch build/block/orient.txt] rc out
+    # the LEF is a copy declaring SYMMETRY X, whatever lib/gaddra.lef declares
+    set dst [gadtest::copy block_one_flipped block_place_one_flipped.patch]
+    lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=[blkt::sym_lef block_one_flipped X]] rc out
     blkt::decided $rc $out
     set v [blkt::verdict_of block_one_flipped orient]
     gadtest::expect {[regexp {^orient\tblock\tfail\t1 of \d+ instances in an orientation not allowed: gad_inv_x1 t_u0 is (FN|S) in row ROW_\d+ \((N|FS)\), which SYMMETRY X does not allow \(} $v]} "'$v'\n[string range $out end-1500 end]"
@@ -552,25 +557,29 @@ gadtest::case "block orient: one instance mirrored to FN or S under SYMMETRY X f
     gadtest::expect {![regexp -nocase {orient|symmetry} [regsub -all -line {^place: .*$} $log {}]]} "check_placement: [string range $log end-800 end]"
 }
 gadtest::case "block orient: optimize_mirroring run whatever the LEF says (as OpenROAD-flow-scripts does) fails under SYMMETRY X" {
-    lassign [blkt::flow block_mirror_always block_place_mirror_always.patch build/block/orient.txt] rc out
+    # the LEF is a copy declaring SYMMETRY X, whatever lib/gaddra.lef declares
+    set dst [gadtest::copy block_mirror_always block_place_mirror_always.patch]
+    lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=[blkt::sym_lef block_mirror_always X]] rc out
     blkt::decided $rc $out
-    set syms [blkt::lef_symmetry [file join [blkt::dir block_mirror_always] lib gaddra.lef]]
     set v [blkt::verdict_of block_mirror_always orient]
-    if {[dict get $syms gad_inv_x1] eq "X"} {
-        gadtest::expect {[regexp {^orient\tblock\tfail\t([1-9]\d*) of \d+ instances in an orientation not allowed: gad_inv_x1 \S+ is (FN|S) } $v]} "'$v'\n[string range $out end-1500 end]"
-    } else {
-        gadtest::expect {[string match "orient\tblock\tpass\t*" $v]} "under SYMMETRY [dict get $syms gad_inv_x1]: '$v'"
-    }
+    gadtest::expect {[regexp {^orient\tblock\tfail\t([1-9]\d*) of \d+ instances in an orientation not allowed: gad_inv_x1 \S+ is (FN|S) } $v]} "'$v'\n[string range $out end-1500 end]"
 }
 gadtest::case "block orient: with a LEF copy declaring SYMMETRY X Y, optimize_mirroring runs and FN and S pass" {
     set dst [gadtest::copy block_xy]
-    set lef [blkt::xy_lef block_xy]
+    set lef [blkt::sym_lef block_xy "X Y"]
     lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=$lef] rc out
     blkt::decided $rc $out
     set log [gadtest::read [file join $dst build block place.log]]
     gadtest::expect {[string match "*place: optimize_mirroring run: every cell declares SYMMETRY Y*" $log]} [string range $log end-600 end]
     set v [blkt::verdict_of block_xy orient]
     gadtest::expect {[regexp {^orient\tblock\tpass\t.*\((FN [1-9]\d*, FS \d+, N \d+, S \d+|FN [1-9]\d*, FS \d+, N \d+|FS \d+, N \d+, S [1-9]\d*);} $v]} "'$v'"
+}
+gadtest::case "block orient: one instance mirrored top to bottom against its row fails alone, even under SYMMETRY X Y" {
+    set dst [gadtest::copy block_row_flip block_place_one_row_flip.patch]
+    lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=[blkt::sym_lef block_row_flip "X Y"]] rc out
+    blkt::decided $rc $out
+    set v [blkt::verdict_of block_row_flip orient]
+    gadtest::expect {[regexp {^orient\tblock\tfail\t1 of \d+ instances in an orientation not allowed: gad_inv_x1 t_u0 is (FS|FN) in row ROW_\d+ \(N\) \(|^orient\tblock\tfail\t1 of \d+ instances in an orientation not allowed: gad_inv_x1 t_u0 is (N|S) in row ROW_\d+ \(FS\) \(} $v]} "'$v'\n[string range $out end-1500 end]"
 }
 gadtest::case "block orient: a missing or empty database cannot pass" {
     foreach {what f} [list missing $blkt::out/none.odb empty [blkt::write empty.odb ""]] {

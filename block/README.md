@@ -70,6 +70,10 @@ warning:
 `optimize_mirroring` mirrored 15 of the 34 `gad_inv_x1` (FN and S) when
 it was run regardless of the LEF, and `check_placement` said nothing;
 `orient_check.tcl` fails that (tests/patches/block_place_mirror_always.patch).
+`check_placement` also said nothing when one instance was turned top to
+bottom against its row (N in an FS row, its rails facing the wrong way;
+tests/patches/block_place_one_row_flip.patch); `orient_check.tcl` fails
+that under any SYMMETRY.
 With a build-local copy of `lib/gaddra.lef` whose two MACROs declare
 `SYMMETRY X Y` (`make -j2 block-signoff BLOCK_THREADS=2
 BLOCK_LEF=build/xy/gaddra.lef`, with the Liberty copies above, in a copy
