@@ -50,15 +50,15 @@ OpenSTA propagates it through the cells.  Switching power is
 OpenSTA's 0.5·C·V² per toggle on the extracted net capacitance; internal
 power is from the Liberty tables (which hold no switching energy).
 
-With today's Liberty files (`power_lut_template` with `variable_1 :
-input_net_transition`) OpenSTA stops with "Critical 226 ... unsupported
+With the Liberty files of commit c0328bf (`power_lut_template` with
+`variable_1 : input_net_transition`) OpenSTA stops with "Critical 226 ... unsupported
 table axes" at both corners, and the step fails.  With copies of the
 same files whose `power_lut_template` axis reads `input_transition_time`
-(that line only), on branch h-block at commit 506f6d8 plus the make
-path-stamp change (`make block-signoff
+(that line only), on the tree of commit c68a13b (branch h-block) with
+`make -j2 block-signoff BLOCK_THREADS=2
 BLOCK_LIB_tt=build/pw/gaddra__tt_025C_1v80.lib
-BLOCK_LIB_ss=build/pw/gaddra__ss_100C_1v60.lib`), the step passed with no
-warning:
+BLOCK_LIB_ss=build/pw/gaddra__ss_100C_1v60.lib` (OpenSTA 3.1.0, OpenROAD
+26Q2), the step passed with no warning, as did every other step:
 
 | corner | total (W) | internal | switching | leakage |
 |---|---|---|---|---|
@@ -77,15 +77,17 @@ that under any SYMMETRY.
 With a build-local copy of `lib/gaddra.lef` whose two MACROs declare
 `SYMMETRY X Y` (`make -j2 block-signoff BLOCK_THREADS=2
 BLOCK_LEF=build/xy/gaddra.lef`, with the Liberty copies above, in a copy
-of branch h-block at commit 506f6d8), the flow ran `optimize_mirroring`
+of the tree of commit c68a13b), the flow ran `optimize_mirroring`
 (15 `gad_inv_x1` mirrored; 6 `gad_gr` taps and end caps were also placed
 FN or S), and route, power grid, orientation, DRC (Magic
 poly.11 340 of 340 expected, nothing else; KLayout no item), LVS, timing
-and report_power all passed.
+(worst setup slack 5.5391 ns at ss, worst hold slack 4.1930 ns at tt) and
+report_power (total 6.572767e-06 W at tt, 5.261170e-06 W at ss) all
+passed.
 
-`place_pins` takes no seed here: OpenROAD 26Q2 answers `-random_seed` with
-"PPL-0113 -random and -random_seed are obsolete" and its default pin
-placement is not random, so `config.tcl` has no I/O seed.
+`place_pins` takes no seed here: given `-random_seed`, OpenROAD 26Q2
+printed "PPL-0113 -random and -random_seed are obsolete" and skipped pin
+placement, so `config.tcl` has no I/O seed.
 
 Total-dose behaviour was not simulated; no radiation or silicon results
 are claimed.
