@@ -709,13 +709,15 @@ gadtest::case "block power report: the unpatched block's report_power passes at 
 }
 
 # ================================================================ make settings
-gadtest::case "block make: BLOCK_DRC_EXPECTED, BLOCK_CORNERS and BLOCK_RC_* cannot be set from the environment or the command line" {
+gadtest::case "block make: BLOCK_DRC_EXPECTED, BLOCK_CORNERS and BLOCK_RC_* cannot be set from the environment (make or make -e) or the command line" {
     set dst [gadtest::copy block_override]
     set fake $blkt::cases/drc/drc_expected_plus1.txt
     foreach {var value} [list BLOCK_DRC_EXPECTED $fake BLOCK_CORNERS tt BLOCK_RC_tt max] {
-        foreach how {env cmdline} {
+        foreach how {env env-e cmdline} {
             if {$how eq "env"} {
                 lassign [gadtest::run -dir $dst env $var=$value make -n build/block/drc.txt build/block/sta.txt build/block/power_report.txt] rc out
+            } elseif {$how eq "env-e"} {
+                lassign [gadtest::run -dir $dst env $var=$value make -e -n build/block/drc.txt build/block/sta.txt build/block/power_report.txt] rc out
             } else {
                 lassign [gadtest::run -dir $dst make -n build/block/drc.txt build/block/sta.txt build/block/power_report.txt $var=$value] rc out
             }
