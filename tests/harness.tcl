@@ -8,7 +8,8 @@
 #
 # Helpers for bodies: gadtest::run (a command, its exit code and output),
 # gadtest::expect (assert), gadtest::copy (a copy of the sources in which a
-# damaged-copy patch is applied), gadtest::read.
+# damaged-copy patch is applied at fuzz 0 and no offset), gadtest::patch,
+# gadtest::read.
 namespace eval gadtest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable passed 0
@@ -80,9 +81,33 @@ proc gadtest::write {file text} {
     set f [open $file w]; puts -nonewline $f $text; close $f
 }
 
+# gadtest::patch DIR PATCHFILE ?-dry-run? -- apply PATCHFILE in DIR with
+# `patch -p1 --fuzz=0 --forward`; fails unless patch exits 0 and prints
+# nothing but one "patching file F" (or, with -dry-run, "checking file F")
+# line per file: an offset, a fuzz, a reversed or already applied patch,
+# a failed hunk or garbage is an error.
+proc gadtest::patch {dir file {mode {}}} {
+    if {![file isfile $file]} { error "no patch $file" }
+    set opts [list -p1 --fuzz=0 --forward --no-backup-if-mismatch --reject-file=- -i $file]
+    set verb patching
+    if {$mode eq "-dry-run"} { set opts [linsert $opts 0 --dry-run]; set verb checking } elseif {$mode ne {}} {
+        error "gadtest::patch: unknown mode '$mode'"
+    }
+    lassign [run -dir $dir patch {*}$opts] rc out
+    set files 0
+    set bad {}
+    foreach line [split $out \n] {
+        if {[regexp "^$verb file \\S+\$" $line]} { incr files } else { lappend bad $line }
+    }
+    if {$rc != 0 || $files == 0 || [llength $bad] || [regexp -nocase {offset|fuzz} $out]} {
+        error "patch [file tail $file] does not apply cleanly (fuzz 0, no offset; exit $rc):\n$out"
+    }
+}
+
 # gadtest::copy NAME ?PATCH? -> a fresh copy of the tracked sources (no
-# build/) under build/copies/NAME, with PATCH (a file in tests/patches)
-# applied by `patch -p1`.  The patch must apply cleanly.
+# build/) under build/copies/NAME, with PATCH applied by gadtest::patch:
+# at fuzz 0, with no offset, or the copy fails.  PATCH is a file name in
+# tests/patches (an absolute path is taken as it is).
 proc gadtest::copy {name {patch {}}} {
     variable root
     set dst [file join $root build copies $name]
@@ -95,10 +120,7 @@ proc gadtest::copy {name {patch {}}} {
         file copy -force [file join $root $f] [file join $dst $f]
     }
     if {$patch ne {}} {
-        set p [file join $root tests patches $patch]
-        if {![file exists $p]} { error "no patch $p" }
-        lassign [run -dir $dst patch -p1 --no-backup-if-mismatch -i $p] rc out
-        if {$rc} { error "patch $patch did not apply: $out" }
+        gadtest::patch $dst [file join $root tests patches $patch]
     }
     return $dst
 }
