@@ -20,10 +20,10 @@ gadtest::case "figures: every figure has a value, a unit and a reason" {
 }
 
 foreach cell {gad_inv_x1 gad_gr} {
-    gadtest::case "figures: $cell as drawn agrees with tech/figures.tcl" [string map [list CELL $cell] {
-        lassign [gadtest::run make CELL=CELL figures] rc out
+    gadtest::case "figures: $cell as drawn agrees with tech/figures.tcl" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ figures] rc out
         gadtest::expect {$rc == 0} $out
-        gadtest::expect {[string match "figures\tCELL\tpass*" [gadtest::read build/CELL/figures.txt]]} "verdict"
+        gadtest::expect {[string match "figures\t@CELL@\tpass*" [gadtest::read build/@CELL@/figures.txt]]} "verdict"
     }]
 }
 
@@ -108,10 +108,10 @@ gadtest::case "ELT: the procedure's W equals Magic's extracted W of the inverter
 
 # ---------------------------------------------------------------- LVS
 foreach cell {gad_inv_x1 gad_gr} {
-    gadtest::case "LVS: $cell matches its hand-written CDL" [string map [list CELL $cell] {
-        lassign [gadtest::run make CELL=CELL lvs] rc out
+    gadtest::case "LVS: $cell matches its hand-written CDL" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ lvs] rc out
         gadtest::expect {$rc == 0} $out
-        gadtest::expect {[string match "lvs\tCELL\tpass*" [gadtest::read build/CELL/lvs.txt]]} "verdict"
+        gadtest::expect {[string match "lvs\t@CELL@\tpass*" [gadtest::read build/@CELL@/lvs.txt]]} "verdict"
     }]
 }
 
@@ -123,8 +123,6 @@ proc lvs_on_copy {name patch} {
 }
 foreach {name patch what} {
     d2  d2_drain_contact_removed.patch   "D2: the only contact of the ELT drain removed"
-    d5w d5_nfet_w_past_tolerance.patch   "D5: nfet W 1.2% off, past the 1% tolerance"
-    d5l d5_nfet_l_past_tolerance.patch   "D5: nfet L 1.3% off, past the 1% tolerance"
     d6  d6_ports_swapped.patch           "D6: A and Y swapped in the .SUBCKT line"
     f3  f3_elt_ring_opened.patch         "F3: one ELT poly ring opened"
     f5  f5_elt_w_halved.patch            "F5: the aspect-ratio procedure halves W"
@@ -135,9 +133,98 @@ foreach {name patch what} {
         gadtest::expect {[regexp {lvs\tgad_inv_x1\tfail} $out]} "LVS did not give a fail verdict:\n$out"
     }} $name $patch]
 }
-gadtest::case "LVS passes the D5 control: nfet W 0.46% off, inside the tolerance" {
-    lassign [lvs_on_copy d5in d5_nfet_w_inside_tolerance.patch] rc out
-    gadtest::expect {$rc == 0} $out
+
+# D5 (Gaddra specification §13.1): the nfet's W or L in the hand CDL one
+# step past netgen's tolerance, above and below, and the step just inside.
+# netgen compares a real property relative to the mean of the two values,
+# 2 |a - b| / (a + b), and fails it when that exceeds the setup's
+# tolerance (read in netgen's source, base/netcmp.c, PropertyCheckMismatch;
+# the installed netgen prints the same delta in its report): 0.01 for
+# nfet_01v8 W and L in the kit's sky130A_setup.tcl.  The step is the CDL's number grid,
+# 0.001 um (the CDL and Magic's extracted netlist write W and L to three
+# decimals), not the 0.005 um layout grid: the fault is a number in the
+# schematic, and the finer step lands nearest the limit.
+namespace eval d5 {}
+# d5::tolerance -> the kit setup's tolerance for nfet_01v8 W and L (a dict)
+proc d5::tolerance {} {
+    set text [gadtest::read [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]]
+    # the MOS block: its device list starts with nfet_01v8 and its loop sets one tolerance line
+    set i [string first "lappend devices sky130_fd_pr__nfet_01v8\n" $text]
+    gadtest::expect {$i >= 0} "no nfet_01v8 device list in the kit's netgen setup"
+    gadtest::expect {[regexp {tolerance \{w ([0-9.]+)\} \{l ([0-9.]+)\}} [string range $text $i end] -> tw tl]} \
+        "no W/L tolerance after the nfet_01v8 device list"
+    return [dict create w $tw l $tl]
+}
+# d5::delta a b -> netgen's relative difference of two real properties
+proc d5::delta {a b} { return [expr {2.0 * abs($a - $b) / ($a + $b)}] }
+# d5::patched PATCH -> dict w l of the nfet line a D5 patch writes
+proc d5::patched {patch} {
+    set text [gadtest::read [file join $gadtest::root tests patches $patch]]
+    gadtest::expect {[regexp -line {^\+XMN .*sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} $text -> w l]} \
+        "no patched nfet line in $patch"
+    return [dict create w $w l $l]
+}
+set d5_cases {
+    w past   high 1
+    w past   low  -1
+    w inside high 1
+    w inside low  -1
+    l past   high 1
+    l past   low  -1
+    l inside high 1
+    l inside low  -1
+}
+gadtest::case "D5: each patch is one 0.001 um step past (or the last step inside) netgen's tolerance, on its side" {
+    set tol [d5::tolerance]
+    set net [gadtest::read build/gad_inv_x1/gad_inv_x1.lvs.spice]
+    gadtest::expect {[regexp {sky130_fd_pr__nfet_01v8 [^\n]*w=([0-9.]+) l=([0-9.]+)} $net -> lw ll]} "no nfet in the layout netlist"
+    set layout [dict create w $lw l $ll]
+    foreach {prop kind side sign} $d5_cases {
+        set patch d5_nfet_${prop}_${kind}_tolerance_${side}.patch
+        set v [dict get [d5::patched $patch] $prop]
+        set other [dict get [d5::patched $patch] [expr {$prop eq "w" ? "l" : "w"}]]
+        set a [dict get $layout $prop]
+        set t [dict get $tol $prop]
+        gadtest::expect {$other == [dict get $layout [expr {$prop eq "w" ? "l" : "w"}]]} "$patch changes the other property too"
+        gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
+        if {$kind eq "past"} {
+            set nearer [expr {$v - $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
+                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
+        } else {
+            set farther [expr {$v + $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
+                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
+        }
+    }
+}
+foreach {prop kind side sign} $d5_cases {
+    set patch d5_nfet_${prop}_${kind}_tolerance_${side}.patch
+    set v [dict get [d5::patched $patch] $prop]
+    set what "nfet [string toupper $prop] $v, one step [expr {$kind eq {past} ? {past} : {inside}}] the tolerance, [expr {$side eq {high} ? {too large} : {too small}}]"
+    if {$kind eq "past"} {
+        gadtest::case "LVS catches D5: $what" [list apply {{prop v patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch] rc out
+            gadtest::expect {$rc != 0} "LVS did not fail:\n$out"
+            gadtest::expect {[regexp {lvs\tgad_inv_x1\tfail\t} $out]} "no fail verdict:\n$out"
+            # the reason: this property, these values, and no other property
+            gadtest::expect {[regexp "property $prop: layout \\S+, schematic $v \\(delta \[0-9.\]+%, cutoff 1%\\)" $out]} \
+                "the verdict does not name the $prop property mismatch:\n$out"
+            gadtest::expect {[regexp -all {property [a-z]+: layout} $out] == 1} "more than one property mismatch:\n$out"
+        }} $prop $v $patch]
+    } else {
+        gadtest::case "LVS passes the D5 control: $what" [list apply {{patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch] rc out
+            gadtest::expect {$rc == 0 && [regexp {lvs\tgad_inv_x1\tpass\t} $out]} $out
+        }} $patch]
+    }
+}
+gadtest::case "LVS: the reader's verdict report says once that no radiation or silicon results are claimed" {
+    set text [gadtest::read build/gad_inv_x1/lvs/lvs_verdict.txt]
+    gadtest::expect {[regexp -all {total-dose behaviour was not simulated} $text] == 1} $text
+    gadtest::expect {[regexp -all {No radiation or silicon results are claimed} $text] == 1} $text
+    gadtest::expect {[string match "*verdict: pass*" $text]} $text
+    gadtest::expect {[llength [split [string trim [gadtest::read build/gad_inv_x1/lvs.txt]] \n]] == 1} "lvs.txt is not one verdict line"
 }
 
 # the LVS gate itself: a report it cannot read, a missing input, no netgen
