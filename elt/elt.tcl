@@ -55,7 +55,8 @@ proc elt::square_din {W L a {dinmin 0.0}} {
     elt::check_positive W $W
     elt::check_positive L $L
     elt::check_positive a $a
-    # solve W = L * (4 din / L + 4 Kc) for din by bisection on the forward form
+    # solve W = L * (4 din / L + 4 Kc - a / (2 L)) for din, exit-arm term
+    # included, by bisection on the forward form (elt::square_w)
     set lo 0.0
     set hi [expr {$W}]
     for {set i 0} {$i < 200} {incr i} {

@@ -11,7 +11,21 @@ source [file join $root elt elt.tcl]
 
 namespace eval figcheck {
     variable tol 0.0005
+    variable mcon 0.17        ;# mcon side (ct.1): a router's li1-to-met1 cut on a pin
+    variable power {VGND VVDD VDD}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+
+# figcheck::signal_pins CELL -> the CDL's ports less the supplies
+proc figcheck::signal_pins {cell} {
+    variable power
+    variable root
+    set ports [gad::subckt_ports [file join $root cells $cell $cell.cdl] $cell]
+    return [lmap p $ports { if {$p in $power} continue; set p }]
+}
+
+# figcheck::whole X -> X is a whole number (to the measuring tolerance)
+proc figcheck::whole {x} { return [expr {abs($x - round($x)) < 1e-6}] }
 
 # figcheck::parse TEXT -> dict name value; every line must be "name value"
 proc figcheck::parse {text} {
@@ -27,15 +41,19 @@ proc figcheck::parse {text} {
 }
 
 # figcheck::compare CELL MEASURED -> list of problems (empty on pass)
-# What each cell must show: every cell the height, rails, met2 strip,
-# n-well and well-tap figures; gad_inv_x1 also the ELT, guard ring,
-# pfet and pin figures.
+# What each cell must show: every cell the height, slice pitch, rails and
+# the li1 under them, the horizontal tracks (from the rails), the met2
+# strip, n-well and well-tap figures, and no areaid.standardc (§2.3);
+# logic cells also the ELT, guard ring and pfet figures; every signal pin
+# (the CDL's ports less VGND VVDD VDD) its layer, its vertical track and
+# a horizontal track on which an mcon fits inside its pin shape.
 proc figcheck::compare {cell m} {
     variable tol
     set problems {}
     set eq {
-        cell_height cell_height  cell_height_bbox cell_height
+        cell_height cell_height  cell_height_bbox cell_height  slice_pitch slice_pitch
         rail_width rail_width  rail_width_top rail_width
+        li_rail_width li_rail_width  li_rail_width_top li_rail_width
         vdd_m2_y vdd_m2_y  vdd_m2_width vdd_m2_width
         nwell_y nwell_y  ntap_y ntap_y  ntap_h ntap_h  gr_top gr_top
     }
@@ -69,15 +87,51 @@ proc figcheck::compare {cell m} {
             [dict get $m elt_din] < [gad::F elt_din_min] - $tol} {
             lappend problems "ELT opening [dict get $m elt_din] is below elt_din_min [gad::F elt_din_min]"
         }
-        foreach pin {A Y} {
-            if {![dict exists $m pin_${pin}_layer] || [dict get $m pin_${pin}_layer] ne [gad::F pin_layer]} {
-                lappend problems "pin $pin is not on [gad::F pin_layer]"
-            }
-            if {![dict exists $m pin_${pin}_x]} { lappend problems "pin $pin position not measured"; continue }
-            set k [expr {([dict get $m pin_${pin}_x] - [gad::F track_x_offset]) / [gad::F track_x_pitch]}]
-            if {abs($k - round($k)) * [gad::F track_x_pitch] > $tol} {
-                lappend problems "pin $pin at x=[dict get $m pin_${pin}_x] is off the vertical tracks"
-            }
+    }
+    # horizontal (met1) tracks, from the rails: the tracks lie at
+    # track_y_offset + k * track_y_pitch above the cell's bottom edge, and a
+    # row mirrored across a shared rail keeps them only when each rail
+    # centre is on a track or midway between two
+    set yp [gad::F track_y_pitch]
+    set yo [gad::F track_y_offset]
+    foreach r {rail_y_bottom rail_y_top} {
+        if {![dict exists $m $r]} { lappend problems "$r not measured"; continue }
+        set k [expr {([dict get $m $r] - $yo) / ($yp / 2.0)}]
+        if {abs($k - round($k)) * $yp / 2.0 > $tol} {
+            lappend problems "$r = [dict get $m $r] is neither on a horizontal track nor midway between two (track_y_offset $yo, track_y_pitch $yp)"
+        }
+    }
+    # §2.3: no areaid.standardc drawn
+    if {![dict exists $m areaid_standardc]} { lappend problems "areaid_standardc not counted" } elseif {
+        ![string is integer -strict [dict get $m areaid_standardc]]} {
+        lappend problems "areaid_standardc = '[dict get $m areaid_standardc]' is not a count"
+    } elseif {[dict get $m areaid_standardc] != 0} {
+        lappend problems "[dict get $m areaid_standardc] shapes of areaid.standardc (81/4) drawn (§2.3: none)"
+    }
+    # signal pins
+    variable mcon
+    if {[catch {figcheck::signal_pins $cell} pins]} { lappend problems "no port list: $pins"; set pins {} }
+    foreach pin $pins {
+        if {![dict exists $m pin_${pin}_layer]} { lappend problems "pin $pin not found on the layout"; continue }
+        if {[dict get $m pin_${pin}_layer] ne [gad::F pin_layer]} {
+            lappend problems "pin $pin is on [dict get $m pin_${pin}_layer], not [gad::F pin_layer]"
+        }
+        if {![dict exists $m pin_${pin}_x]} { lappend problems "pin $pin position not measured"; continue }
+        set k [expr {([dict get $m pin_${pin}_x] - [gad::F track_x_offset]) / [gad::F track_x_pitch]}]
+        if {abs($k - round($k)) * [gad::F track_x_pitch] > $tol} {
+            lappend problems "pin $pin at x=[dict get $m pin_${pin}_x] is off the vertical tracks"
+        }
+        # an mcon centred on a horizontal track fits inside the pin shape
+        if {![dict exists $m pin_${pin}_y1] || ![dict exists $m pin_${pin}_y2]} {
+            lappend problems "pin $pin shape extent not measured"; continue
+        }
+        set y1 [dict get $m pin_${pin}_y1]
+        set y2 [dict get $m pin_${pin}_y2]
+        set h [expr {$mcon / 2.0}]
+        set kmin [expr {int(ceil(($y1 + $h - $yo) / $yp - 1e-6))}]
+        set kmax [expr {int(floor(($y2 - $h - $yo) / $yp + 1e-6))}]
+        if {$kmax < $kmin} {
+            lappend problems "pin $pin (y $y1 to $y2) holds no mcon on a horizontal track"
         }
     }
     return $problems
@@ -91,5 +145,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {figcheck::parse $text} m]} { gad::verdict figures $cell fail $m }
     set p [figcheck::compare $cell $m]
     if {[llength $p]} { gad::verdict figures $cell fail [join $p "; "] }
-    gad::verdict figures $cell pass "[dict size $m] measurements agree with tech/figures.tcl"
+    gad::verdict figures $cell pass "[dict size $m] measurements read; every check against tech/figures.tcl passes"
 }

@@ -1,11 +1,18 @@
 """Measure the Gaddra specification §3 figures on a drawn cell.
 
     $PYTHON_EXE signoff/measure.py build/gad_inv_x1/gad_inv_x1.gds build/gad_inv_x1/gad_inv_x1.mag
+    $PYTHON_EXE signoff/measure.py --areaid LAYOUT.gds
 
-Reads the GDS (sky130 layer numbers) and the abutment box of the .mag
-file, and prints one line "name value" (microns) per figure it can
-measure.  tests/test_figures.tcl compares them with tech/figures.tcl.
-A figure that cannot be found on the layout is printed as "name missing".
+Reads the GDS (sky130 layer numbers, as in the kit's KLayout layer
+properties sky130A.lyp) and the abutment box of the .mag file, and prints
+one line "name value" (microns) per figure it can measure.
+signoff/figures_check.tcl compares them with tech/figures.tcl (run by
+`make CELL=<cell> figures`; its tests are in tests/test_cells.tcl).  A
+figure that cannot be found on the layout is printed as "name missing".
+
+It also counts the shapes on areaid.standardc (81/4) in every cell of the
+file (§2.3: none may be drawn); --areaid prints only that count, for a
+layout that is not one cell (the abutment array).
 """
 import re
 import sys
@@ -13,12 +20,114 @@ import sys
 import klayout.db as db
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-     "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5), "met1": (68, 20),
-     "met2": (69, 20)}
+     "licon": (66, 44), "li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
+
+# conducting layers: drawing, label and pin purposes (sky130A.lyp)
+CONDUCTORS = {
+    "nwell": ((64, 20), (64, 5), (64, 16)),
+    "diff": ((65, 20), (65, 6), (65, 16)),
+    "tap": ((65, 44), (65, 5), (65, 48)),
+    "poly": ((66, 20), (66, 5), (66, 16)),
+    "li1": ((67, 20), (67, 5), (67, 16)),
+    "met1": ((68, 20), (68, 5), (68, 16)),
+    "met2": ((69, 20), (69, 5), (69, 16)),
+    "met3": ((70, 20), (70, 5), (70, 16)),
+    "met4": ((71, 20), (71, 5), (71, 16)),
+    "met5": ((72, 20), (72, 5), (72, 16)),
+}
+AREAID_STANDARDC = (81, 4)   # areaid.standardc (sky130A.lyp; Magic's STDCELL)
 
 
 def um(v, dbu):
     return round(v * dbu, 4)
+
+
+def areaid_count(lay):
+    """Shapes on areaid.standardc in every cell of the layout."""
+    li = lay.find_layer(*AREAID_STANDARDC)
+    if li is None:
+        return 0
+    return sum(c.shapes(li).size() for c in lay.each_cell())
+
+
+def region(lay, top, ld):
+    li = lay.find_layer(*ld)
+    return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+
+def run_at(reg, x, y, dbu, span=1.0):
+    """The vertical run of REG through (x, y), as (bottom, top) in dbu, or None;
+    looked for within SPAN um of y."""
+    s = int(round(span / dbu))
+    probe = reg & db.Region(db.Box(x - 1, y - s, x + 1, y + s))
+    for p in probe.each():
+        b = p.bbox()
+        if b.bottom <= y <= b.top:
+            return b.bottom, b.top
+    return None
+
+
+def least_run(reg, x1, x2, y, dbu):
+    """The least vertical extent of REG through the line y from x1 to x2
+    (every x between two of the shapes' vertical edges is probed once);
+    None when REG does not cover the whole line."""
+    band = reg & db.Region(db.Box(x1, y - int(round(1.0 / dbu)), x2, y + int(round(1.0 / dbu))))
+    line = db.Region(db.Box(x1, y - 1, x2, y + 1))
+    if not (line - band).is_empty():
+        return None
+    xs = {x1, x2}
+    for p in band.each():
+        for pt in p.each_point_hull():
+            if x1 <= pt.x <= x2:
+                xs.add(pt.x)
+    xs = sorted(xs)
+    least = None
+    for a, b in zip(xs, xs[1:]):
+        r = run_at(band, (a + b) // 2, y, dbu)
+        if r is None:
+            return None
+        h = r[1] - r[0]
+        least = h if least is None else min(least, h)
+    return least
+
+
+def pins(lay, top):
+    """For each label on a conductor's label layer: the layer it sits on,
+    read from the label, the pin shape under it and the drawn shape under
+    it; a pin whose three do not name one layer is reported with all
+    three.  Also the label's x and the y extent of its pin shape."""
+    dbu = lay.dbu
+    found = {}
+    for name, (draw, label, pin) in CONDUCTORS.items():
+        li = lay.find_layer(*label)
+        if li is None:
+            continue
+        for it in top.begin_shapes_rec(li):
+            if not it.shape().is_text():
+                continue
+            t = it.shape().text.transformed(it.trans())
+            found.setdefault(t.string, []).append((name, t.x, t.y))
+    out = {}
+    for text, recs in sorted(found.items()):
+        layers = sorted({r[0] for r in recs})
+        name, x, y = recs[0]
+        if len(layers) > 1:
+            out[f"pin_{text}_layer"] = "labels:" + ",".join(layers)
+        else:
+            draw, label, pin = CONDUCTORS[name]
+            on_pin = [n for n, (d, l, p) in CONDUCTORS.items() if run_at(region(lay, top, p), x, y, dbu, 0.01)]
+            on_draw = [n for n, (d, l, p) in CONDUCTORS.items() if run_at(region(lay, top, d), x, y, dbu, 0.01)]
+            if on_pin == [name] and name in on_draw:
+                out[f"pin_{text}_layer"] = name
+            else:
+                out[f"pin_{text}_layer"] = (f"label={name}/pin={'+'.join(on_pin) or 'none'}"
+                                            f"/drawn={'+'.join(on_draw) or 'none'}")
+            r = run_at(region(lay, top, pin), x, y, dbu, 10.0)
+            if r is not None:
+                out[f"pin_{text}_y1"] = um(r[0], dbu)
+                out[f"pin_{text}_y2"] = um(r[1], dbu)
+        out[f"pin_{text}_x"] = um(x, dbu)
+    return out
 
 
 def main(gds, mag):
@@ -34,10 +143,14 @@ def main(gds, mag):
     # abutment box from Magic's FIXED_BBOX property (internal units of 0.005 um)
     text = open(mag).read()
     m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
+    bbox_y1 = None
     if m:
         x1, y1, x2, y2 = (int(v) * 0.005 for v in m.groups())
+        bbox_y1 = y1
         out["cell_width"] = round(x2 - x1, 4)
         out["cell_height_bbox"] = round(y2 - y1, 4)
+        # cells stack in a slice at the pitch of their abutment boxes
+        out["slice_pitch"] = round(y2 - y1, 4)
     width = out.get("cell_width")
     # rails: met1 polygons that span the whole cell width
     rails = []
@@ -51,6 +164,15 @@ def main(gds, mag):
         out["cell_height"] = um((hi.top + hi.bottom) / 2 - (lo.top + lo.bottom) / 2, dbu)
         out["rail_width"] = um(lo.height(), dbu)
         out["rail_width_top"] = um(hi.height(), dbu)
+        # rail centres from the abutment box's bottom edge (the origin of
+        # the horizontal tracks), and the li1 under each rail: its least
+        # height along the whole cell width
+        if bbox_y1 is not None:
+            out["rail_y_bottom"] = round(um((lo.top + lo.bottom) / 2, dbu) - bbox_y1, 4)
+            out["rail_y_top"] = round(um((hi.top + hi.bottom) / 2, dbu) - bbox_y1, 4)
+        for key, r in (("li_rail_width", lo), ("li_rail_width_top", hi)):
+            h = least_run(reg["li1"], r.left, r.right, (r.top + r.bottom) // 2, dbu)
+            out[key] = um(h, dbu) if h is not None else "missing"
     m2 = [p.bbox() for p in reg["met2"].each()]
     if m2:
         b = max(m2, key=lambda b: b.width())
@@ -117,19 +239,26 @@ def main(gds, mag):
             out["elt_src"] = round((um(d[0].width(), dbu) - um(outer.width(), dbu)) / 2, 4)
             if not ptap.is_empty() and "gr_width" in out:
                 out["gr_diff_space"] = round(um(d[0].bottom - ptap.bbox().bottom, dbu) - out["gr_width"], 4)
-    # pins: labels on li1
-    li = lay.find_layer(*L["li1_label"])
-    if li is not None:
-        for s in top.begin_shapes_rec(li):
-            if s.shape().is_text():
-                t = s.shape().text
-                out[f"pin_{t.string}_layer"] = "li1"
-                out[f"pin_{t.string}_x"] = um(t.x, dbu) if hasattr(t, "x") else um(s.trans().disp.x, dbu)
+    # pins: the layer of each label, pin shape and drawn shape
+    out.update(pins(lay, top))
+    # §2.3: no areaid.standardc
+    out["areaid_standardc"] = areaid_count(lay)
     for k, v in out.items():
         print(f"{k} {round(v, 4) if isinstance(v, float) else v}")
 
 
+def areaid_only(gds):
+    lay = db.Layout()
+    lay.read(gds)
+    if lay.top_cell() is None:
+        sys.exit(f"measure.py: no cell in {gds}")
+    print(f"areaid_standardc {areaid_count(lay)}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: measure.py CELL.gds CELL.mag")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) == 3 and sys.argv[1] == "--areaid":
+        areaid_only(sys.argv[2])
+    elif len(sys.argv) == 3:
+        main(sys.argv[1], sys.argv[2])
+    else:
+        sys.exit("usage: measure.py CELL.gds CELL.mag | measure.py --areaid LAYOUT.gds")

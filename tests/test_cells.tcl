@@ -51,6 +51,147 @@ foreach {what key delta} {
         gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
     }} $measured $key $delta]
 }
+# §3 figures measured since issue 5: slice pitch, li1 under the rails,
+# the horizontal tracks (from the rail centres), pin layer and pin access;
+# and §2.3, no areaid.standardc.  Each one step past, alone.
+foreach {what key delta} {
+    "slice pitch 0.005 um long" slice_pitch 0.005
+    "slice pitch 0.005 um short" slice_pitch -0.005
+    "li1 under the bottom rail 0.005 um narrow" li_rail_width -0.005
+    "li1 under the bottom rail 0.005 um wide" li_rail_width 0.005
+    "li1 under the top rail 0.005 um narrow" li_rail_width_top -0.005
+    "top rail centre 0.005 um above the track grid's mirror line" rail_y_top 0.005
+    "bottom rail centre 0.005 um below the track grid's mirror line" rail_y_bottom -0.005
+    "areaid.standardc count one" areaid_standardc 1
+} {
+    gadtest::case "figures: fails when only the $what" [list apply {{m key delta} {
+        dict set m $key [expr {[dict get $m $key] + $delta}]
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
+    }} $measured $key $delta]
+}
+# the figure side of the horizontal tracks: pitch or offset one 0.005 um
+# step off, either way, and the layout no longer agrees
+foreach {fig delta} {track_y_pitch 0.005 track_y_pitch -0.005 track_y_offset 0.005 track_y_offset -0.005} {
+    gadtest::case "figures: fails when only the figure $fig is [expr {$delta > 0 ? {0.005 um larger} : {0.005 um smaller}}]" [list apply {{m fig delta} {
+        set keep [dict get $gad::figs $fig]
+        dict set gad::figs $fig value [expr {[dict get $keep value] + $delta}]
+        set p [figcheck::compare gad_inv_x1 $m]
+        dict set gad::figs $fig $keep
+        gadtest::expect {[llength $p] >= 1 && [llength [lsearch -all -inline -not -glob $p "rail_y_*horizontal track*"]] == 0} \
+            "expected only rail-track problems, got: $p"
+        gadtest::expect {[llength [figcheck::compare gad_inv_x1 $m]] == 0} "the figure was not restored"
+    }} $measured $fig $delta]
+}
+# pin access: pin A's shape cut down to hold exactly one mcon (0.17 um)
+# centred on the track at y = 0.17 + 6 * 0.34 = 2.21 passes; one 0.005 um
+# step less at either end fails
+foreach {what y1 y2 nprob} {
+    "holds exactly one mcon on a horizontal track: passes" 2.125 2.295 0
+    "is 0.005 um short of an mcon at its bottom: fails" 2.130 2.295 1
+    "is 0.005 um short of an mcon at its top: fails" 2.125 2.290 1
+} {
+    gadtest::case "figures: pin A's shape $what" [list apply {{m y1 y2 nprob} {
+        dict set m pin_A_y1 $y1
+        dict set m pin_A_y2 $y2
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {[llength $p] == $nprob} "expected $nprob problems, got: $p"
+        if {$nprob} { gadtest::expect {[string match "*pin A*holds no mcon*" $p]} $p }
+    }} $measured $y1 $y2 $nprob]
+}
+foreach {what key value want} {
+    "pin A is on met1" pin_A_layer met1 "pin A is on met1, not li1"
+    "pin Y is labelled on li1 with no pin shape under it" pin_Y_layer label=li1/pin=none/drawn=li1 "pin Y is on label=li1/pin=none/drawn=li1, not li1"
+    "the areaid.standardc count is garbled" areaid_standardc x "areaid_standardc = 'x' is not a count"
+} {
+    gadtest::case "figures: fails when only $what" [list apply {{m key value want} {
+        dict set m $key $value
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {$p eq [list $want]} "expected '$want', got: $p"
+    }} $measured $key $value $want]
+}
+foreach key {slice_pitch li_rail_width rail_y_top areaid_standardc pin_A_layer pin_A_y2} {
+    gadtest::case "figures: fails when only $key is missing" [list apply {{m key} {
+        set p [figcheck::compare gad_inv_x1 [dict remove $m $key]]
+        gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
+    }} $measured $key]
+}
+# the li1 under a rail is measured as its least height along the cell:
+# a rail whose li1 is 0.17 um on one half and 0.20 um on the other reads
+# 0.17, whichever half is the narrow one
+gadtest::case "figures: the li1 rail width is the least along the rail, in either order" {
+    set dir build/tests/figures
+    file mkdir $dir
+    gadtest::write $dir/lirail.mag "magic\ntech sky130A\nproperties\nstring FIXED_BBOX 0 0 460 952\n<< end >>\n"
+    set gen {
+import sys
+import klayout.db as db
+out, narrow, wide = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
+lay = db.Layout()
+lay.dbu = 0.001
+top = lay.create_cell("lirail")
+m1, li = lay.layer(68, 20), lay.layer(67, 20)
+for y in (0, 4760):
+    top.shapes(m1).insert(db.Box(0, y - 240, 2300, y + 240))
+    top.shapes(li).insert(db.Box(0, y - narrow, 1150, y + narrow))
+    top.shapes(li).insert(db.Box(1150, y - wide, 2300, y + wide))
+lay.write(out)
+}
+    foreach {order a b} {narrow-left 85 100 narrow-right 100 85} {
+        lassign [gadtest::run $::env(PYTHON_EXE) -c $gen $dir/lirail_$order.gds $a $b] rc out
+        gadtest::expect {$rc == 0} $out
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py $dir/lirail_$order.gds $dir/lirail.mag] rc out
+        gadtest::expect {$rc == 0} $out
+        set m [figcheck::parse [join [lsearch -all -inline -regexp [split $out \n] {^li_rail_width}] \n]]
+        gadtest::expect {[dict get $m li_rail_width] == 0.17 && [dict get $m li_rail_width_top] == 0.17} "$order: $out"
+    }
+}
+# damaged copies, each run through `make figures`
+foreach {name patch want} {
+    fig_pin fig_pin_a_on_met1.patch "pin A is on met1, not li1"
+    fig_sc  areaid_standardc_painted.patch "1 shapes of areaid.standardc (81/4) drawn (§2.3: none)"
+} {
+    gadtest::case "figures: a copy from $patch fails on '$want' alone" [list apply {{name patch want} {
+        set dir [gadtest::copy $name $patch]
+        lassign [gadtest::run -dir $dir make CELL=gad_inv_x1 figures] rc out
+        gadtest::expect {$rc != 0} "the figures check passed:\n$out"
+        gadtest::expect {[string first "figures\tgad_inv_x1\tfail\t$want\n" "$out\n"] >= 0} "not the one reason '$want':\n$out"
+    }} $name $patch $want]
+}
+# §2.3 on the arrays (each cell between two gad_gr, and the abutment
+# array), both as Magic writes them and as tiled for KLayout
+gadtest::case "§2.3: no areaid.standardc on the context and abutment arrays" {
+    set gds {}
+    foreach a {ctx_gad_inv_x1 ctx_gad_gr abut} {
+        lappend gds build/drc/$a/$a.gds build/drc/$a/$a.tiled.gds
+    }
+    lassign [gadtest::run make {*}$gds] rc out
+    gadtest::expect {$rc == 0} $out
+    foreach g $gds {
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $g] rc out
+        gadtest::expect {$rc == 0 && $out eq "areaid_standardc 0"} "$g: $out"
+    }
+}
+# The planted case is read on the tiled array (the one the kit's KLayout
+# deck reads, tiled from the cells' own GDS): Magic's own array GDS
+# (abut.gds) did not carry the cell's MASKHINTS_STDCELL rectangle when
+# this test was written, so it could not show the fault.
+gadtest::case "§2.3: the tiled abutment array of a copy that paints areaid.standardc has it" {
+    set dir [gadtest::copy sc_abut areaid_standardc_painted.patch]
+    lassign [gadtest::run -dir $dir make build/drc/abut/abut.tiled.gds] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $dir/build/drc/abut/abut.tiled.gds] rc out
+    gadtest::expect {$rc == 0 && [regexp {^areaid_standardc ([0-9]+)$} $out -> n] && $n > 0} "abut.tiled.gds: $out"
+}
+gadtest::case "§2.3: the count cannot run on a missing or garbled GDS" {
+    set bad build/tests/figures/garbled.gds
+    gadtest::write $bad "this is not a GDS file\n"
+    foreach g [list build/no_such.gds $bad] {
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $g] rc out
+        gadtest::expect {$rc != 0 && ![string match "*areaid_standardc*" $out]} "$g: $out"
+    }
+}
+
 gadtest::case "figures: a missing measurement fails" {
     set p [figcheck::compare gad_inv_x1 [dict remove $measured elt_src]]
     gadtest::expect {[llength $p] == 1 && [string match "*elt_src*" $p]} $p
