@@ -11,7 +11,9 @@ source [file join $root elt elt.tcl]
 
 namespace eval figcheck {
     variable tol 0.0005
-    variable mcon 0.17        ;# mcon side (ct.1): a router's li1-to-met1 cut on a pin
+    # what a router puts on a pin at a horizontal track, by pin layer: on
+    # li1 an mcon (0.17 um, ct.1), on met1 a met1 track wire (0.14 um, m1.1)
+    variable access {li1 0.17 met1 0.14}
     variable power {VGND VVDD VDD}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -46,7 +48,7 @@ proc figcheck::parse {text} {
 # strip, n-well and well-tap figures, and no areaid.standardc (§2.3);
 # logic cells also the ELT, guard ring and pfet figures; every signal pin
 # (the CDL's ports less VGND VVDD VDD) its layer, its vertical track and
-# a horizontal track on which an mcon fits inside its pin shape.
+# a horizontal track on which a router's access fits inside its pin shape.
 proc figcheck::compare {cell m} {
     variable tol
     set problems {}
@@ -109,7 +111,7 @@ proc figcheck::compare {cell m} {
         lappend problems "[dict get $m areaid_standardc] shapes of areaid.standardc (81/4) drawn (§2.3: none)"
     }
     # signal pins
-    variable mcon
+    variable access
     if {[catch {figcheck::signal_pins $cell} pins]} { lappend problems "no port list: $pins"; set pins {} }
     foreach pin $pins {
         if {![dict exists $m pin_${pin}_layer]} { lappend problems "pin $pin not found on the layout"; continue }
@@ -121,17 +123,21 @@ proc figcheck::compare {cell m} {
         if {abs($k - round($k)) * [gad::F track_x_pitch] > $tol} {
             lappend problems "pin $pin at x=[dict get $m pin_${pin}_x] is off the vertical tracks"
         }
-        # an mcon centred on a horizontal track fits inside the pin shape
+        # the router's access on a horizontal track (an mcon on li1, a
+        # track wire on met1) fits inside the pin shape; a pin on another
+        # layer has already failed above
+        set layer [dict get $m pin_${pin}_layer]
+        if {![dict exists $access $layer]} continue
         if {![dict exists $m pin_${pin}_y1] || ![dict exists $m pin_${pin}_y2]} {
             lappend problems "pin $pin shape extent not measured"; continue
         }
         set y1 [dict get $m pin_${pin}_y1]
         set y2 [dict get $m pin_${pin}_y2]
-        set h [expr {$mcon / 2.0}]
+        set h [expr {[dict get $access $layer] / 2.0}]
         set kmin [expr {int(ceil(($y1 + $h - $yo) / $yp - 1e-6))}]
         set kmax [expr {int(floor(($y2 - $h - $yo) / $yp + 1e-6))}]
         if {$kmax < $kmin} {
-            lappend problems "pin $pin (y $y1 to $y2) holds no mcon on a horizontal track"
+            lappend problems "pin $pin (y $y1 to $y2) holds no [dict get $access $layer] um $layer access on a horizontal track"
         }
     }
     return $problems

@@ -83,25 +83,28 @@ foreach {fig delta} {track_y_pitch 0.005 track_y_pitch -0.005 track_y_offset 0.0
         gadtest::expect {[llength [figcheck::compare gad_inv_x1 $m]] == 0} "the figure was not restored"
     }} $measured $fig $delta]
 }
-# pin access: pin A's shape cut down to hold exactly one mcon (0.17 um)
-# centred on the track at y = 0.17 + 6 * 0.34 = 2.21 passes; one 0.005 um
-# step less at either end fails
-foreach {what y1 y2 nprob} {
-    "holds exactly one mcon on a horizontal track: passes" 2.125 2.295 0
-    "is 0.005 um short of an mcon at its bottom: fails" 2.130 2.295 1
-    "is 0.005 um short of an mcon at its top: fails" 2.125 2.290 1
+# pin access: pin A's shape cut down to hold exactly one router access
+# (an mcon on li1, a 0.14 um track wire on met1: the pin_layer figure's
+# one) centred on the track at y = track_y_offset + 6 track_y_pitch;
+# one 0.005 um step less at either end fails
+set pa_h [expr {[dict get $figcheck::access [gad::F pin_layer]] / 2.0}]
+set pa_y [expr {[gad::F track_y_offset] + 6 * [gad::F track_y_pitch]}]
+foreach {what d1 d2 nprob} {
+    "holds exactly one router access on a horizontal track: passes" 0 0 0
+    "is 0.005 um short of a router access at its bottom: fails" 0.005 0 1
+    "is 0.005 um short of a router access at its top: fails" 0 -0.005 1
 } {
     gadtest::case "figures: pin A's shape $what" [list apply {{m y1 y2 nprob} {
         dict set m pin_A_y1 $y1
         dict set m pin_A_y2 $y2
         set p [figcheck::compare gad_inv_x1 $m]
-        gadtest::expect {[llength $p] == $nprob} "expected $nprob problems, got: $p"
-        if {$nprob} { gadtest::expect {[string match "*pin A*holds no mcon*" $p]} $p }
-    }} $measured $y1 $y2 $nprob]
+        gadtest::expect {[llength $p] == $nprob} "expected $nprob problems for y $y1 to $y2, got: $p"
+        if {$nprob} { gadtest::expect {[string match "*pin A*holds no*access*" $p]} $p }
+    }} $measured [expr {$pa_y - $pa_h + $d1}] [expr {$pa_y + $pa_h + $d2}] $nprob]
 }
 foreach {what key value want} {
-    "pin A is on met1" pin_A_layer met1 "pin A is on met1, not li1"
-    "pin Y is labelled on li1 with no pin shape under it" pin_Y_layer label=li1/pin=none/drawn=li1 "pin Y is on label=li1/pin=none/drawn=li1, not li1"
+    "pin A is on met2" pin_A_layer met2 "pin A is on met2, not met1"
+    "pin Y is labelled on met1 with no pin shape under it" pin_Y_layer label=met1/pin=none/drawn=met1 "pin Y is on label=met1/pin=none/drawn=met1, not met1"
     "the areaid.standardc count is garbled" areaid_standardc x "areaid_standardc = 'x' is not a count"
 } {
     gadtest::case "figures: fails when only $what" [list apply {{m key value want} {
@@ -148,7 +151,7 @@ lay.write(out)
 }
 # damaged copies, each run through `make figures`
 foreach {name patch want} {
-    fig_pin fig_pin_a_on_met1.patch "pin A is on met1, not li1"
+    fig_pin fig_pin_a_on_met2.patch "pin A is on met2, not met1"
     fig_sc  areaid_standardc_painted.patch "1 shapes of areaid.standardc (81/4) drawn (§2.3: none)"
 } {
     gadtest::case "figures: a copy from $patch fails on '$want' alone" [list apply {{name patch want} {

@@ -4,6 +4,17 @@
 # with a shared drain (§2.2), sources on the virtual supply VVDD.
 # The n-well is tied to true VDD (met2) by a tap on the left cell edge.
 # Sourced by signoff/build.tcl after cells/draw.tcl.
+#
+# Change for RH.3 (§5.5): the guard ring's top strip, between the ELT and
+# the pfets, is now contacted along its length and covered by VGND li1
+# (draw::guard_ring).  A and Y, which crossed that strip as li1 columns,
+# now cross it on met1 jumpers (an mcon on li1 at each end): Y from the
+# ELT's inner drain up to the pfet drain column, A from the ELT gate pad up
+# to the pfet gate bar's pad.  Poly cannot carry A over the tap (Magic
+# poly.5; the kit's KLayout deck cuts the tap there and reports
+# difftap.3), and poly would block the p+ implant under it, opening the
+# ring.  The ports A and Y are the met1 jumpers (figure pin_layer).  The
+# ELT, the pfet fingers, the cell size and every device are unchanged.
 
 namespace eval gad_inv_x1 {
     variable width   2.30   ;# 5 sites
@@ -11,8 +22,8 @@ namespace eval gad_inv_x1 {
     variable pfet_w  1.26   ;# W of each of the two pfet fingers (um), as in the CDL; hvtp (0.18 um
                             ;# past the gate) then ends 0.195 um below the cell top, so a row
                             ;# mirrored across VVDD keeps hvtp.2 and psdm.1 spacing (0.38 um)
-    variable ycol_x  1.15   ;# centre of the Y li1 column (ELT drain up to the pfet drain), on a vertical track
-    variable acol_x  0.69   ;# centre of the A li1 column (ELT gate pad up to the pfet gate pad), on a vertical track
+    variable ycol_x  1.15   ;# centre of the Y jumper (ELT drain up to the pfet drain column), on a vertical track
+    variable acol_x  0.69   ;# centre of the A jumper (ELT gate pad up to the pfet gate pad), on a vertical track
 }
 
 proc gad_inv_x1::draw {outdir} {
@@ -87,7 +98,7 @@ proc gad_inv_x1::draw {outdir} {
     draw::cut pc $acol_x $bcy
     # drain contacts (Y) and source contacts (VVDD, li1 up to the rail)
     set ctop [expr {$py2 - 0.145}]
-    draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p
+    set ylast [draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p]
     set s1 [expr {$px1 + $src / 2.0}]
     set s2 [expr {$px2 - $src / 2.0}]
     set sy1 [expr {$bcy + 0.165 + 0.17 + 0.165}]
@@ -96,15 +107,18 @@ proc gad_inv_x1::draw {outdir} {
     draw::rect li [expr {$s1 - 0.085}] $sy1 [expr {$s1 + 0.085}] $h
     draw::rect li [expr {$s2 - 0.085}] $sy1 [expr {$s2 + 0.085}] $h
 
-    # --- signal columns and ports
-    set yb [expr {$cy - 0.165}]
-    set yt [expr {$py1 + 0.145}]
-    draw::rect li [expr {$ycol_x - 0.085}] $yb [expr {$ycol_x + 0.085}] $yt
-    set ab [expr {$pcy - 0.165}]
-    set at [expr {$bcy + 0.165}]
-    draw::rect li [expr {$acol_x - 0.085}] $ab [expr {$acol_x + 0.085}] $at
-    draw::pin A li [expr {$acol_x - 0.085}] $ab [expr {$acol_x + 0.085}] $at 1 input signal
-    draw::pin Y li [expr {$ycol_x - 0.085}] $yb [expr {$ycol_x + 0.085}] $yt 2 output signal
+    # --- signals: the ring's top strip (li1 on VGND, RH.3) lies between
+    # the ELT and the pfets, so A and Y cross it on met1 jumpers
+    set ydrain [expr {$py1 + 0.145}]
+    draw::li_pad $ycol_x $cy
+    set ym1 [draw::m1_jumper $ycol_x $cy $ydrain]
+    draw::li_pad $acol_x $pcy
+    draw::li_pad $acol_x $bcy
+    set am1 [draw::m1_jumper $acol_x $pcy $bcy]
+    # ports on the jumpers (the pin_layer figure): Magic's `lef write
+    # -toplayer` writes a port on its net's topmost layer
+    draw::pin A [gad::F pin_layer] {*}$am1 1 input signal
+    draw::pin Y [gad::F pin_layer] {*}$ym1 2 output signal
     draw::rail_pins $width 3
     draw::finish $outdir gad_inv_x1
 }
