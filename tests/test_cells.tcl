@@ -20,10 +20,10 @@ gadtest::case "figures: every figure has a value, a unit and a reason" {
 }
 
 foreach cell {gad_inv_x1 gad_gr} {
-    gadtest::case "figures: $cell as drawn agrees with tech/figures.tcl" [string map [list CELL $cell] {
-        lassign [gadtest::run make CELL=CELL figures] rc out
+    gadtest::case "figures: $cell as drawn agrees with tech/figures.tcl" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ figures] rc out
         gadtest::expect {$rc == 0} $out
-        gadtest::expect {[string match "figures\tCELL\tpass*" [gadtest::read build/CELL/figures.txt]]} "verdict"
+        gadtest::expect {[string match "figures\t@CELL@\tpass*" [gadtest::read build/@CELL@/figures.txt]]} "verdict"
     }]
 }
 
@@ -50,6 +50,149 @@ foreach {what key delta} {
         set p [figcheck::compare gad_inv_x1 $m]
         gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
     }} $measured $key $delta]
+}
+# §3 figures measured since issue 5: slice pitch, li1 under the rails,
+# the horizontal tracks (from the rail centres), pin layer and pin access;
+# and §2.3, no areaid.standardc.  Each one step past, alone.
+foreach {what key delta} {
+    "slice pitch 0.005 um long" slice_pitch 0.005
+    "slice pitch 0.005 um short" slice_pitch -0.005
+    "li1 under the bottom rail 0.005 um narrow" li_rail_width -0.005
+    "li1 under the bottom rail 0.005 um wide" li_rail_width 0.005
+    "li1 under the top rail 0.005 um narrow" li_rail_width_top -0.005
+    "top rail centre 0.005 um above the track grid's mirror line" rail_y_top 0.005
+    "bottom rail centre 0.005 um below the track grid's mirror line" rail_y_bottom -0.005
+    "areaid.standardc count one" areaid_standardc 1
+} {
+    gadtest::case "figures: fails when only the $what" [list apply {{m key delta} {
+        dict set m $key [expr {[dict get $m $key] + $delta}]
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
+    }} $measured $key $delta]
+}
+# the figure side of the horizontal tracks: pitch or offset one 0.005 um
+# step off, either way, and the layout no longer agrees
+foreach {fig delta} {track_y_pitch 0.005 track_y_pitch -0.005 track_y_offset 0.005 track_y_offset -0.005} {
+    gadtest::case "figures: fails when only the figure $fig is [expr {$delta > 0 ? {0.005 um larger} : {0.005 um smaller}}]" [list apply {{m fig delta} {
+        set keep [dict get $gad::figs $fig]
+        dict set gad::figs $fig value [expr {[dict get $keep value] + $delta}]
+        set p [figcheck::compare gad_inv_x1 $m]
+        dict set gad::figs $fig $keep
+        gadtest::expect {[llength $p] >= 1 && [llength [lsearch -all -inline -not -glob $p "rail_y_*horizontal track*"]] == 0} \
+            "expected only rail-track problems, got: $p"
+        gadtest::expect {[llength [figcheck::compare gad_inv_x1 $m]] == 0} "the figure was not restored"
+    }} $measured $fig $delta]
+}
+# pin access: pin A's shape cut down to hold exactly one router access
+# (an mcon on li1, a 0.14 um track wire on met1: the pin_layer figure's
+# one) centred on the track at y = track_y_offset + 6 track_y_pitch;
+# one 0.005 um step less at either end fails
+set pa_h [expr {[dict get $figcheck::access [gad::F pin_layer]] / 2.0}]
+set pa_y [expr {[gad::F track_y_offset] + 6 * [gad::F track_y_pitch]}]
+foreach {what d1 d2 nprob} {
+    "holds exactly one router access on a horizontal track: passes" 0 0 0
+    "is 0.005 um short of a router access at its bottom: fails" 0.005 0 1
+    "is 0.005 um short of a router access at its top: fails" 0 -0.005 1
+} {
+    gadtest::case "figures: pin A's shape $what" [list apply {{m y1 y2 nprob} {
+        dict set m pin_A_y1 $y1
+        dict set m pin_A_y2 $y2
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {[llength $p] == $nprob} "expected $nprob problems for y $y1 to $y2, got: $p"
+        if {$nprob} { gadtest::expect {[string match "*pin A*holds no*access*" $p]} $p }
+    }} $measured [expr {$pa_y - $pa_h + $d1}] [expr {$pa_y + $pa_h + $d2}] $nprob]
+}
+foreach {what key value want} {
+    "pin A is on met2" pin_A_layer met2 "pin A is on met2, not met1"
+    "pin Y is labelled on met1 with no pin shape under it" pin_Y_layer label=met1/pin=none/drawn=met1 "pin Y is on label=met1/pin=none/drawn=met1, not met1"
+    "the areaid.standardc count is garbled" areaid_standardc x "areaid_standardc = 'x' is not a count"
+} {
+    gadtest::case "figures: fails when only $what" [list apply {{m key value want} {
+        dict set m $key $value
+        set p [figcheck::compare gad_inv_x1 $m]
+        gadtest::expect {$p eq [list $want]} "expected '$want', got: $p"
+    }} $measured $key $value $want]
+}
+foreach key {slice_pitch li_rail_width rail_y_top areaid_standardc pin_A_layer pin_A_y2} {
+    gadtest::case "figures: fails when only $key is missing" [list apply {{m key} {
+        set p [figcheck::compare gad_inv_x1 [dict remove $m $key]]
+        gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
+    }} $measured $key]
+}
+# the li1 under a rail is measured as its least height along the cell:
+# a rail whose li1 is 0.17 um on one half and 0.20 um on the other reads
+# 0.17, whichever half is the narrow one
+gadtest::case "figures: the li1 rail width is the least along the rail, in either order" {
+    set dir build/tests/figures
+    file mkdir $dir
+    gadtest::write $dir/lirail.mag "magic\ntech sky130A\nproperties\nstring FIXED_BBOX 0 0 460 952\n<< end >>\n"
+    set gen {
+import sys
+import klayout.db as db
+out, narrow, wide = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
+lay = db.Layout()
+lay.dbu = 0.001
+top = lay.create_cell("lirail")
+m1, li = lay.layer(68, 20), lay.layer(67, 20)
+for y in (0, 4760):
+    top.shapes(m1).insert(db.Box(0, y - 240, 2300, y + 240))
+    top.shapes(li).insert(db.Box(0, y - narrow, 1150, y + narrow))
+    top.shapes(li).insert(db.Box(1150, y - wide, 2300, y + wide))
+lay.write(out)
+}
+    foreach {order a b} {narrow-left 85 100 narrow-right 100 85} {
+        lassign [gadtest::run $::env(PYTHON_EXE) -c $gen $dir/lirail_$order.gds $a $b] rc out
+        gadtest::expect {$rc == 0} $out
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py $dir/lirail_$order.gds $dir/lirail.mag] rc out
+        gadtest::expect {$rc == 0} $out
+        set m [figcheck::parse [join [lsearch -all -inline -regexp [split $out \n] {^li_rail_width}] \n]]
+        gadtest::expect {[dict get $m li_rail_width] == 0.17 && [dict get $m li_rail_width_top] == 0.17} "$order: $out"
+    }
+}
+# damaged copies, each run through `make figures`
+foreach {name patch want} {
+    fig_pin fig_pin_a_on_met2.patch "pin A is on met2, not met1"
+    fig_sc  areaid_standardc_painted.patch "1 shapes of areaid.standardc (81/4) drawn (§2.3: none)"
+} {
+    gadtest::case "figures: a copy from $patch fails on '$want' alone" [list apply {{name patch want} {
+        set dir [gadtest::copy $name $patch]
+        lassign [gadtest::run -dir $dir make CELL=gad_inv_x1 figures] rc out
+        gadtest::expect {$rc != 0} "the figures check passed:\n$out"
+        gadtest::expect {[string first "figures\tgad_inv_x1\tfail\t$want\n" "$out\n"] >= 0} "not the one reason '$want':\n$out"
+    }} $name $patch $want]
+}
+# §2.3 on the arrays (each cell between two gad_gr, and the abutment
+# array), both as Magic writes them and as tiled for KLayout
+gadtest::case "§2.3: no areaid.standardc on the context and abutment arrays" {
+    set gds {}
+    foreach a {ctx_gad_inv_x1 ctx_gad_gr abut} {
+        lappend gds build/drc/$a/$a.gds build/drc/$a/$a.tiled.gds
+    }
+    lassign [gadtest::run make {*}$gds] rc out
+    gadtest::expect {$rc == 0} $out
+    foreach g $gds {
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $g] rc out
+        gadtest::expect {$rc == 0 && $out eq "areaid_standardc 0"} "$g: $out"
+    }
+}
+# The planted case is read on the tiled array (the one the kit's KLayout
+# deck reads, tiled from the cells' own GDS): Magic's own array GDS
+# (abut.gds) did not carry the cell's MASKHINTS_STDCELL rectangle when
+# this test was written, so it could not show the fault.
+gadtest::case "§2.3: the tiled abutment array of a copy that paints areaid.standardc has it" {
+    set dir [gadtest::copy sc_abut areaid_standardc_painted.patch]
+    lassign [gadtest::run -dir $dir make build/drc/abut/abut.tiled.gds] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $dir/build/drc/abut/abut.tiled.gds] rc out
+    gadtest::expect {$rc == 0 && [regexp {^areaid_standardc ([0-9]+)$} $out -> n] && $n > 0} "abut.tiled.gds: $out"
+}
+gadtest::case "§2.3: the count cannot run on a missing or garbled GDS" {
+    set bad build/tests/figures/garbled.gds
+    gadtest::write $bad "this is not a GDS file\n"
+    foreach g [list build/no_such.gds $bad] {
+        lassign [gadtest::run $::env(PYTHON_EXE) signoff/measure.py --areaid $g] rc out
+        gadtest::expect {$rc != 0 && ![string match "*areaid_standardc*" $out]} "$g: $out"
+    }
 }
 # the guard ring's top strip (RH.3): the insets equal gr_top_inset; the
 # gaps lie from gr_pitch to gr_top_pitch; each limit and one grid step past it
@@ -163,10 +306,10 @@ gadtest::case "ELT: the procedure's W equals Magic's extracted W of the inverter
 
 # ---------------------------------------------------------------- LVS
 foreach cell {gad_inv_x1 gad_gr} {
-    gadtest::case "LVS: $cell matches its hand-written CDL" [string map [list CELL $cell] {
-        lassign [gadtest::run make CELL=CELL lvs] rc out
+    gadtest::case "LVS: $cell matches its hand-written CDL" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ lvs] rc out
         gadtest::expect {$rc == 0} $out
-        gadtest::expect {[string match "lvs\tCELL\tpass*" [gadtest::read build/CELL/lvs.txt]]} "verdict"
+        gadtest::expect {[string match "lvs\t@CELL@\tpass*" [gadtest::read build/@CELL@/lvs.txt]]} "verdict"
     }]
 }
 
@@ -178,8 +321,6 @@ proc lvs_on_copy {name patch} {
 }
 foreach {name patch what} {
     d2  d2_drain_contact_removed.patch   "D2: the only contact of the ELT drain removed"
-    d5w d5_nfet_w_past_tolerance.patch   "D5: nfet W 1.2% off, past the 1% tolerance"
-    d5l d5_nfet_l_past_tolerance.patch   "D5: nfet L 1.3% off, past the 1% tolerance"
     d6  d6_ports_swapped.patch           "D6: A and Y swapped in the .SUBCKT line"
     f3  f3_elt_ring_opened.patch         "F3: one ELT poly ring opened"
     f5  f5_elt_w_halved.patch            "F5: the aspect-ratio procedure halves W"
@@ -190,9 +331,98 @@ foreach {name patch what} {
         gadtest::expect {[regexp {lvs\tgad_inv_x1\tfail} $out]} "LVS did not give a fail verdict:\n$out"
     }} $name $patch]
 }
-gadtest::case "LVS passes the D5 control: nfet W 0.46% off, inside the tolerance" {
-    lassign [lvs_on_copy d5in d5_nfet_w_inside_tolerance.patch] rc out
-    gadtest::expect {$rc == 0} $out
+
+# D5 (Gaddra specification §13.1): the nfet's W or L in the hand CDL one
+# step past netgen's tolerance, above and below, and the step just inside.
+# netgen compares a real property relative to the mean of the two values,
+# 2 |a - b| / (a + b), and fails it when that exceeds the setup's
+# tolerance (read in netgen's source, base/netcmp.c, PropertyCheckMismatch;
+# the installed netgen prints the same delta in its report): 0.01 for
+# nfet_01v8 W and L in the kit's sky130A_setup.tcl.  The step is the CDL's number grid,
+# 0.001 um (the CDL and Magic's extracted netlist write W and L to three
+# decimals), not the 0.005 um layout grid: the fault is a number in the
+# schematic, and the finer step lands nearest the limit.
+namespace eval d5 {}
+# d5::tolerance -> the kit setup's tolerance for nfet_01v8 W and L (a dict)
+proc d5::tolerance {} {
+    set text [gadtest::read [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]]
+    # the MOS block: its device list starts with nfet_01v8 and its loop sets one tolerance line
+    set i [string first "lappend devices sky130_fd_pr__nfet_01v8\n" $text]
+    gadtest::expect {$i >= 0} "no nfet_01v8 device list in the kit's netgen setup"
+    gadtest::expect {[regexp {tolerance \{w ([0-9.]+)\} \{l ([0-9.]+)\}} [string range $text $i end] -> tw tl]} \
+        "no W/L tolerance after the nfet_01v8 device list"
+    return [dict create w $tw l $tl]
+}
+# d5::delta a b -> netgen's relative difference of two real properties
+proc d5::delta {a b} { return [expr {2.0 * abs($a - $b) / ($a + $b)}] }
+# d5::patched PATCH -> dict w l of the nfet line a D5 patch writes
+proc d5::patched {patch} {
+    set text [gadtest::read [file join $gadtest::root tests patches $patch]]
+    gadtest::expect {[regexp -line {^\+XMN .*sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} $text -> w l]} \
+        "no patched nfet line in $patch"
+    return [dict create w $w l $l]
+}
+set d5_cases {
+    w past   high 1
+    w past   low  -1
+    w inside high 1
+    w inside low  -1
+    l past   high 1
+    l past   low  -1
+    l inside high 1
+    l inside low  -1
+}
+gadtest::case "D5: each patch is one 0.001 um step past (or the last step inside) netgen's tolerance, on its side" {
+    set tol [d5::tolerance]
+    set net [gadtest::read build/gad_inv_x1/gad_inv_x1.lvs.spice]
+    gadtest::expect {[regexp {sky130_fd_pr__nfet_01v8 [^\n]*w=([0-9.]+) l=([0-9.]+)} $net -> lw ll]} "no nfet in the layout netlist"
+    set layout [dict create w $lw l $ll]
+    foreach {prop kind side sign} $d5_cases {
+        set patch d5_nfet_${prop}_${kind}_tolerance_${side}.patch
+        set v [dict get [d5::patched $patch] $prop]
+        set other [dict get [d5::patched $patch] [expr {$prop eq "w" ? "l" : "w"}]]
+        set a [dict get $layout $prop]
+        set t [dict get $tol $prop]
+        gadtest::expect {$other == [dict get $layout [expr {$prop eq "w" ? "l" : "w"}]]} "$patch changes the other property too"
+        gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
+        if {$kind eq "past"} {
+            set nearer [expr {$v - $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
+                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
+        } else {
+            set farther [expr {$v + $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
+                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
+        }
+    }
+}
+foreach {prop kind side sign} $d5_cases {
+    set patch d5_nfet_${prop}_${kind}_tolerance_${side}.patch
+    set v [dict get [d5::patched $patch] $prop]
+    set what "nfet [string toupper $prop] $v, one step [expr {$kind eq {past} ? {past} : {inside}}] the tolerance, [expr {$side eq {high} ? {too large} : {too small}}]"
+    if {$kind eq "past"} {
+        gadtest::case "LVS catches D5: $what" [list apply {{prop v patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch] rc out
+            gadtest::expect {$rc != 0} "LVS did not fail:\n$out"
+            gadtest::expect {[regexp {lvs\tgad_inv_x1\tfail\t} $out]} "no fail verdict:\n$out"
+            # the reason: this property, these values, and no other property
+            gadtest::expect {[regexp "property $prop: layout \\S+, schematic $v \\(delta \[0-9.\]+%, cutoff 1%\\)" $out]} \
+                "the verdict does not name the $prop property mismatch:\n$out"
+            gadtest::expect {[regexp -all {property [a-z]+: layout} $out] == 1} "more than one property mismatch:\n$out"
+        }} $prop $v $patch]
+    } else {
+        gadtest::case "LVS passes the D5 control: $what" [list apply {{patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch] rc out
+            gadtest::expect {$rc == 0 && [regexp {lvs\tgad_inv_x1\tpass\t} $out]} $out
+        }} $patch]
+    }
+}
+gadtest::case "LVS: the reader's verdict report says once that no radiation or silicon results are claimed" {
+    set text [gadtest::read build/gad_inv_x1/lvs/lvs_verdict.txt]
+    gadtest::expect {[regexp -all {total-dose behaviour was not simulated} $text] == 1} $text
+    gadtest::expect {[regexp -all {No radiation or silicon results are claimed} $text] == 1} $text
+    gadtest::expect {[string match "*verdict: pass*" $text]} $text
+    gadtest::expect {[llength [split [string trim [gadtest::read build/gad_inv_x1/lvs.txt]] \n]] == 1} "lvs.txt is not one verdict line"
 }
 
 # the LVS gate itself: a report it cannot read, a missing input, no netgen
