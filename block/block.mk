@@ -109,10 +109,16 @@ $(BLK)/drc/klayout.lyrdb: $(BLK)/$(BLOCK_TOP).gds signoff/drc_klayout.tcl
 	@$(call blk_timed,drc_klayout,$(TCLSH) signoff/drc_klayout.tcl $< $(BLOCK_TOP) $@ > $(BLK)/drc/klayout.txt \
 	  || { cat $(BLK)/drc/klayout.txt; rm -f $@; false; })
 
-$(BLK)/drc.txt: $(BLK)/drc/magic.txt $(BLK)/drc/klayout.lyrdb $(BLK)/$(BLOCK_TOP).inst $(BLOCK_DRC_EXPECTED) \
+# where the ELT rings are (the verdict places each poly.11 box on one)
+$(BLK)/drc/rings.txt: $(BLK)/$(BLOCK_TOP).gds signoff/drc_rings.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) signoff/drc_rings.py $< $(BLOCK_TOP) $@ > $(BLK)/drc/rings.log 2>&1 \
+	  || { cat $(BLK)/drc/rings.log; rm -f $@; exit 1; }
+
+$(BLK)/drc.txt: $(BLK)/drc/magic.txt $(BLK)/drc/klayout.lyrdb $(BLK)/$(BLOCK_TOP).inst $(BLK)/drc/rings.txt $(BLOCK_DRC_EXPECTED) \
     signoff/drc_verdict.tcl signoff/drc_klayout.tcl
 	@$(call blk_verdict,$@,$(TCLSH) signoff/drc_verdict.tcl $(BLOCK_TOP) $(BLK)/drc/magic.txt $(BLK)/drc/klayout.lyrdb \
-	  $(BLK)/$(BLOCK_TOP).inst $(BLOCK_DRC_EXPECTED))
+	  $(BLK)/$(BLOCK_TOP).inst $(BLK)/drc/rings.txt $(BLOCK_DRC_EXPECTED))
 
 # ------------------------------------------------------------ LVS
 $(BLK)/$(BLOCK_TOP).lvs.spice: $(BLK)/$(BLOCK_TOP).gds signoff/extract.tcl

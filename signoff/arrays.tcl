@@ -5,29 +5,39 @@
 #   GAD_ARRAY=abut GAD_CELLS="<cell> <cell> ..." GAD_LIB=<build dir> GAD_OUT=<dir> magic ... signoff/arrays.tcl
 #
 # context: the cell placed between two gad_gr, in a top cell ctx_<cell>.
-# abut:    a top cell "abut" of five rows that share rails:
-#            row  0, orientation N, y from 0 to h, cells in sequence S;
-#            row +1, mirrored about the x axis (MX), y from h to 2h, S:
-#                    every cell under itself across the VVDD rail;
-#            row -1, MX, y from -h to 0, S: every cell over itself across
-#                    the VGND rail;
-#            row +2, N, y from 2h to 3h, S reversed: cells beside other
-#                    cells across the VGND rail at 2h;
-#            row -2, N, y from -2h to -h, S reversed: cells beside other
-#                    cells across the VVDD rail at -h.
-#          S is a closed walk through the complete directed graph of the
-#          cells with a loop at each cell (an Eulerian circuit), starting
-#          and ending at gad_gr, so every ordered pair (a, b) -- a cell
-#          beside itself and beside every other cell, on both sides --
-#          stands side by side exactly once in each row.
-#
+# abut:    a top cell "abut" of five rows that share rails, with the cells
+#          in all four orientations of Gaddra specification §2.5 (DEF
+#          names: N; FN, flipped left to right; FS, flipped about the x
+#          axis; S, turned 180 degrees).  A placer puts N and FN in one
+#          kind of row and FS and S in the mirrored rows, so:
+#            U  = a closed walk through the complete directed graph, with
+#                 a loop at each node, whose nodes are every cell in N and
+#                 in FN (an Eulerian circuit, from and back to gad_gr N):
+#                 every ordered pair of (cell, orientation) nodes -- a cell
+#                 beside itself and beside every other cell, in each
+#                 left-right order and each pair of orientations -- stands
+#                 side by side exactly once;
+#            U' = U with N turned to FS and FN to S: the same for the
+#                 mirrored rows.
+#            row  0, y from 0 to h, U;
+#            row +1, y from h to 2h, U': every cell under its own mirror
+#                    image across the VVDD rail at h;
+#            row -1, y from -h to 0, U': every cell over its own mirror
+#                    image across the VGND rail at 0;
+#            row +2, y from 2h to 3h, U reversed: cells over other cells
+#                    across the VGND rail at 2h;
+#            row -2, y from -2h to -h, U reversed: cells under other cells
+#                    across the VVDD rail at -h.
 # Cells are read from <build dir>/<cell>/<cell>.mag; each cell's width is
 # its abutment box (Magic's FIXED_BBOX, written by cells/draw.tcl), and
 # its height must equal the library's cell height (tech/figures.tcl).
-# Writes <dir>/<top>.mag, <dir>/<top>.gds and <dir>/<top>.inst, the
+# Writes <dir>/<top>.mag, <dir>/<top>.gds and <dir>/<top>.inst: the
 # instance count per cell ("inst<TAB>cell<TAB>count"), which the DRC
 # verdict uses to turn the per-instance poly.11 count into the expected
-# count of the whole array.
+# count of the whole array, and one line per instance
+# ("place<TAB>cell<TAB>x<TAB>y<TAB>orientation<TAB>w<TAB>h", microns: as in
+# DEF, x y is the lower left corner of the placed abutment box w x h),
+# from which signoff/tile_gds.py rebuilds the array for KLayout.
 # make -j runs several Magic processes on the same .mag files; with file
 # locking on, each later one opens a cell read-only, and Magic's `lef write`
 # of a read-only cell leaves out the LEF header (seen on gad_gr under
@@ -47,11 +57,10 @@ namespace eval arr {
 
 proc arr::die {msg} { puts stderr "arrays.tcl: $msg"; exit 1 }
 
-# arr::euler cells first -> sequence visiting every ordered pair once
-# (Hierholzer's algorithm on the complete digraph with loops).
-proc arr::euler {cells first} {
-    set out {}
-    foreach a $cells { set out_edges($a) $cells }
+# arr::euler nodes first -> sequence visiting every ordered pair of the
+# nodes once (Hierholzer's algorithm on the complete digraph with loops).
+proc arr::euler {nodes first} {
+    foreach a $nodes { set out_edges($a) $nodes }
     set stack [list $first]
     set path {}
     while {[llength $stack]} {
@@ -85,26 +94,35 @@ proc arr::readcell {cell libdir} {
     set width($cell) $x2
 }
 
-# arr::place cell x y mirrored -- one instance, its origin at (x, y) in
-# internal units; mirrored instances are flipped about the x axis (MX).
-proc arr::place {cell x y mirrored} {
-    variable count; variable placed; variable scale
-    if {$mirrored} {
-        getcell $cell v child 0 0 parent $x $y
-    } else {
-        getcell $cell child 0 0 parent $x $y
-    }
+# Magic's getcell transform for each orientation, and the point of the
+# child (in units of its width w and height h) that lands on the lower
+# left corner of the placed abutment box
+array set arr::transform {N {} FN h FS v S 180}
+array set arr::refpoint  {N {0 0} FN {1 0} FS {0 1} S {1 1}}
+
+# arr::place cell x y orient -- one instance, the lower left corner of its
+# placed abutment box at (x, y), internal units
+proc arr::place {cell x y orient} {
+    variable count; variable placed; variable scale; variable width
+    variable transform; variable refpoint
+    if {![info exists transform($orient)]} { die "unknown orientation $orient" }
+    set h [expr {round([gad::F cell_height] * $scale)}]
+    lassign $refpoint($orient) fx fy
+    set cx [expr {$fx * $width($cell)}]
+    set cy [expr {$fy * $h}]
+    getcell $cell {*}$transform($orient) child $cx $cy parent $x $y
     incr count($cell)
-    lappend placed [list $cell [expr {double($x) / $scale}] [expr {double($y) / $scale}] \
-                        [expr {$mirrored ? "MX" : "N"}]]
+    lappend placed [list $cell [expr {double($x) / $scale}] [expr {double($y) / $scale}] $orient \
+                        [expr {double($width($cell)) / $scale}] [expr {double($h) / $scale}]]
 }
 
-# arr::row cells y mirrored -> row width (internal units)
-proc arr::row {cells y mirrored} {
+# arr::row nodes y -> row width (internal units); each node is cell:orient
+proc arr::row {nodes y} {
     variable width
     set x 0
-    foreach c $cells {
-        place $c $x $y $mirrored
+    foreach n $nodes {
+        lassign [split $n :] c o
+        place $c $x $y $o
         incr x $width($c)
     }
     return $x
@@ -145,17 +163,19 @@ if {[catch {
     box 0 0 0 0
     set h [expr {round([gad::F cell_height] * $arr::scale)}]
     if {$kind eq "context"} {
-        arr::row [list gad_gr $env(GAD_CELL) gad_gr] 0 0
+        arr::row [list gad_gr:N $env(GAD_CELL):N gad_gr:N] 0
     } else {
-        set seq [arr::euler $cells gad_gr]
-        set n [llength $cells]
-        if {[llength $seq] != $n * $n + 1} { error "sequence $seq does not hold all $n x $n pairs" }
-        set rev [lreverse $seq]
-        set w0 [arr::row $seq 0 0]
-        set w1 [arr::row $seq [expr {2 * $h}] 1]
-        set w2 [arr::row $seq 0 1]
-        set w3 [arr::row $rev [expr {2 * $h}] 0]
-        set w4 [arr::row $rev [expr {-2 * $h}] 0]
+        set nodes {}
+        foreach c $cells { lappend nodes $c:N $c:FN }
+        set up [arr::euler $nodes gad_gr:N]
+        set n [llength $nodes]
+        if {[llength $up] != $n * $n + 1} { error "sequence $up does not hold all $n x $n pairs" }
+        set down [string map {:N :FS :FN :S} $up]
+        set w0 [arr::row $up 0]
+        set w1 [arr::row $down $h]
+        set w2 [arr::row $down [expr {-$h}]]
+        set w3 [arr::row [lreverse $up] [expr {2 * $h}]]
+        set w4 [arr::row [lreverse $up] [expr {-2 * $h}]]
         if {[llength [lsort -unique [list $w0 $w1 $w2 $w3 $w4]]] != 1} {
             error "rows of unequal width $w0 $w1 $w2 $w3 $w4"
         }

@@ -8,16 +8,20 @@
 # not-found stops the run.
 # Report, tab-separated, one item a line:
 #   magic_drc  <top cell>  <drc style>
-#   rule       <count>  <rule name or ->  <Magic's text>  <first error box, um: x1 y1 x2 y2>
+#   rule       <count>  <rule name or ->  <Magic's text>
+#   box        <x1 y1 x2 y2>   one line for each error box of the rule line
+#                              above it (um, top-cell coordinates)
 #   total      <sum of the rule counts>
 #   magic_count_total  <what `drc list count total` says>
 #   seconds    <time of drc check + catchup>
 #   end
 # Counts are the error boxes that `drc listall why` returns for the whole
 # hierarchy under the top cell (one error inside a subcell counts once per
-# instance).  `drc list count total` is written beside it as a cross-check
-# only: it counts Magic's error tiles, not errors, and has been seen to say
-# 0 while errors stand.  The report is written to a temporary name and
+# instance), and every box is written, so that the verdict can place each
+# one (signoff/drc_rings.py says where the ELT rings are).
+# `drc list count total` is written beside it as a cross-check only: it
+# counts Magic's error tiles, not errors, and has been seen to say 0 while
+# errors stand.  The report is written to a temporary name and
 # renamed at the end, so a run that stops early leaves no report.
 # The verdict is drawn from this report by signoff/drc_verdict.tcl.
 # make -j runs several Magic processes on the same .mag files; with file
@@ -77,9 +81,13 @@ if {[catch {
         incr sum $n
         set rule "-"
         regexp {\(([^()]*)\)\s*$} $text -> rule
-        set first {}
-        foreach c [lindex $boxes 0] { lappend first [format %.3f [expr {double($c) / $scale}]] }
-        puts $f "rule\t$n\t$rule\t$text\t$first"
+        puts $f "rule\t$n\t$rule\t$text"
+        foreach b $boxes {
+            if {[llength $b] != 4} { error "Magic gave an error box '$b' for '$text'" }
+            set um {}
+            foreach c $b { lappend um [format %.3f [expr {double($c) / $scale}]] }
+            puts $f "box\t$um"
+        }
     }
     puts $f "total\t$sum"
     puts $f "magic_count_total\t$total"

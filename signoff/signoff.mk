@@ -13,14 +13,21 @@
 # pass or fail, and a gate (drc, xor, signoff-drc) fails unless each of
 # its lines says pass.  Layout of build/drc/<name>/ (name = ctx_<cell> or
 # abut): <name>.mag/.gds/.inst (signoff/arrays.tcl), magic.txt (Magic's
-# per-rule counts), klayout.lyrdb (+ .log) and klayout.txt (the deck's
-# report and its per-rule counts), verdict.txt.
+# per-rule counts and every error box), rings.txt (the nfet gate regions
+# and ELT rings of <name>.gds, signoff/drc_rings.py), klayout.lyrdb (+ .log)
+# and klayout.txt (the deck's report and its per-rule counts), verdict.txt.
+# build/drc/signoff-drc.txt holds the gate's output: every verdict line and
+# the statement of §1.3.
 
 .PHONY: signoff-drc xor
 DRC_DIR      := $(B)/drc
 XOR_DIR      := $(B)/xor
 KIT_GDS      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-DRC_EXPECTED ?= signoff/drc_expected.txt
+# the verdict's expected poly.11 counts: the committed file only.  `override`
+# and `:=`, so that neither the environment (DRC_EXPECTED=... make, make -e)
+# nor the command line (make DRC_EXPECTED=...) can point the verdict at
+# another file (tests/test_drc.tcl tries both)
+override DRC_EXPECTED := signoff/drc_expected.txt
 # threads of each KLayout deck run (the project shares the machine: 1 by
 # default, so that make -j2 stays on two cores)
 GAD_DRC_THREADS ?= 1
@@ -71,9 +78,14 @@ $(DRC_DIR)/$(1)/$(1).tiled.gds: $(DRC_DIR)/$(1)/$(1).inst signoff/tile_gds.py $(
 $(DRC_DIR)/$(1)/klayout.lyrdb: $(DRC_DIR)/$(1)/$(1).tiled.gds signoff/drc_klayout.tcl
 	$(TCLSH) signoff/drc_klayout.tcl $(DRC_DIR)/$(1)/$(1).tiled.gds $(1) $$@ > $(DRC_DIR)/$(1)/klayout.txt \
 	  || { cat $(DRC_DIR)/$(1)/klayout.txt; rm -f $$@; exit 1; }
+# where the ELT rings are, from the GDS that Magic wrote of the layout it checked
+$(DRC_DIR)/$(1)/rings.txt: $(DRC_DIR)/$(1)/$(1).gds signoff/drc_rings.py
+	$(PYTHON_EXE) signoff/drc_rings.py $$< $(1) $$@ > $(DRC_DIR)/$(1)/rings.log 2>&1 \
+	  || { cat $(DRC_DIR)/$(1)/rings.log; rm -f $$@; exit 1; }
 $(DRC_DIR)/$(1)/verdict.txt: $(DRC_DIR)/$(1)/magic.txt $(DRC_DIR)/$(1)/klayout.lyrdb $(DRC_DIR)/$(1)/$(1).inst \
-    $(DRC_EXPECTED) signoff/drc_verdict.tcl signoff/drc_klayout.tcl
-	@$$(call keep_verdict,$$@,$(TCLSH) signoff/drc_verdict.tcl $(1) $(DRC_DIR)/$(1)/magic.txt $(DRC_DIR)/$(1)/klayout.lyrdb $(DRC_DIR)/$(1)/$(1).inst $(DRC_EXPECTED))
+    $(DRC_DIR)/$(1)/rings.txt $(DRC_EXPECTED) signoff/drc_verdict.tcl signoff/drc_klayout.tcl
+	@$$(call keep_verdict,$$@,$(TCLSH) signoff/drc_verdict.tcl $(1) $(DRC_DIR)/$(1)/magic.txt $(DRC_DIR)/$(1)/klayout.lyrdb \
+	  $(DRC_DIR)/$(1)/$(1).inst $(DRC_DIR)/$(1)/rings.txt $(DRC_EXPECTED))
 endef
 $(foreach a,$(DRC_ARRAYS),$(eval $(call DRC_CHECK_RULES,$(a))))
 
@@ -95,8 +107,10 @@ drc: $(DRC_DIR)/ctx_$(CELL)/verdict.txt
 xor: $(XOR_DIR)/$(CELL)/verdict.txt
 	@$(TCLSH) signoff/drc_verdict.tcl -gate $^
 
-$(DRC_DIR)/signoff-drc.txt: $(DRC_VERDICTS)
-	cat $^ > $@
+# the gate's output, kept whether it passes (exit 0) or fails (exit 1)
+$(DRC_DIR)/signoff-drc.txt: $(DRC_VERDICTS) signoff/drc_verdict.tcl
+	rc=0; $(TCLSH) signoff/drc_verdict.tcl -gate $(DRC_VERDICTS) > $@.tmp || rc=$$?; \
+	  if [ $$rc -gt 1 ]; then cat $@.tmp; rm -f $@.tmp; exit 1; fi; mv $@.tmp $@
 
 signoff-drc: $(DRC_DIR)/signoff-drc.txt
 	@$(TCLSH) signoff/drc_verdict.tcl -gate $(DRC_VERDICTS)
