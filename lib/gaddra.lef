@@ -8,7 +8,7 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 SITE gad_site
   CLASS CORE ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SIZE 0.460 BY 4.760 ;
 END gad_site
 MACRO gad_gr
@@ -16,7 +16,7 @@ MACRO gad_gr
   FOREIGN gad_gr ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 4.760 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SITE gad_site ;
   PIN VDD
     DIRECTION INOUT ;
@@ -61,7 +61,7 @@ MACRO gad_inv_x1
   FOREIGN gad_inv_x1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.300 BY 4.760 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SITE gad_site ;
   PIN A
     DIRECTION INPUT ;

@@ -4,7 +4,7 @@
 #   tclsh views/lef_lib.tcl OUT.lef TECH.tlef CELL.magic.lef ...
 # What this step adds to Magic's output:
 #   - SITE gad_site, CLASS CORE, site_width x cell_height (tech/figures.tcl);
-#   - per macro CLASS (table below), SYMMETRY X, SITE gad_site;
+#   - per macro CLASS (table below), SYMMETRY X Y, SITE gad_site;
 #   - SHAPE ABUTMENT on each power or ground pin that spans the whole
 #     cell width, so that it joins its neighbours' by abutment;
 #   - Magic's obsolete NOWIREEXTENSIONATPIN line is left out;
@@ -19,12 +19,17 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tech figures.tcl]
 source [file join $here lef.tcl]
 
-# Row orientation: rows alternate R0 and MX (cells flipped about the X
-# axis in every other row, sharing the VGND or VVDD rail).  The cells are
-# not drawn to be flipped about Y (the n-well tap sits on the left edge
-# only, and no abutment DRC of Y-flipped cells has been run), so X only.
+# Symmetry (Gaddra specification §2.5): rows alternate N and FS (cells
+# flipped about the x axis in every other row, sharing the VGND or VVDD
+# rail), and placers also flip cells left to right (FN, and S in the
+# mirrored rows; OpenROAD's detailed placement does so to shorten wires).
+# The abutment array of signoff/arrays.tcl places every cell beside
+# itself and every other cell in N, FN, FS and S, in both left-right
+# orders, with mirrored rows; `make signoff-drc` runs Magic drc(full) and
+# the kit's KLayout deck on it, and its verdict passes only with no error
+# but the listed poly.11 marks, each on an ELT ring.  So X and Y.
 set site_name gad_site
-set symmetry  X
+set symmetry  {X Y}
 # LEF CLASS per cell; a cell not listed is CORE.
 set classes [dict create gad_gr {CORE WELLTAP}]
 
