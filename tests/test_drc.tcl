@@ -461,7 +461,7 @@ gadtest::case "verdict: 20 poly.11 on two inverters, right in total but 11 and 9
     }
 }
 
-gadtest::case "verdict: a poly.11 box off every gate, on an open gate, or inside the ring off its corners fails" {
+gadtest::case "verdict: a poly.11 box off every gate, one step off a corner or out of the gate, on an open gate, or on a ring of no instance fails" {
     set boxes [drct::clean_boxes]
     set rings [gadtest::read [drct::case_file ctx_clean.rings.txt]]
     # off every gate: the first box moved 0.5 um to the left, onto the source
@@ -476,6 +476,20 @@ gadtest::case "verdict: a poly.11 box off every gate, on an open gate, or inside
     set half [linsert [lrange $boxes 1 end] 0 "1.455 1.100 1.465 1.105"]
     set out [drct::expect_rc [drct::verdict {*}[drct::clean_args [drct::variant magic_half.txt [drct::magic_text $half]]]] 1 "box half on the gate"]
     gadtest::expect {[string match "*lies wholly inside no nfet gate region*" $out]} $out
+    # one grid step (0.005 um) past each limit, beside the clean box that
+    # passes: the box at the hole's corner (1.46, 1.16) moved left, the
+    # corner just off it; the box at the arm's corner (1.46, 1.31) grown up
+    # by one step, half of it beyond the gate region
+    foreach {name from to why} {
+        corner_off "1.455 1.155 1.460 1.160" "1.450 1.155 1.455 1.160" "lies inside gate region 1 but on none of its concave corners"
+        half_out   "1.460 1.305 1.465 1.310" "1.460 1.305 1.465 1.315" "lies wholly inside no nfet gate region"
+    } {
+        set i [lsearch -exact $boxes $from]
+        gadtest::expect {$i >= 0} "no box $from in the clean report"
+        set f [drct::variant magic_$name.txt [drct::magic_text [lreplace $boxes $i $i $to]]]
+        set out [drct::expect_rc [drct::verdict {*}[drct::clean_args $f]] 1 "$name: box $to"]
+        gadtest::expect {[string match "*1 magic poly.11 boxes lie on no ELT ring: box $to $why*" $out]} $out
+    }
     # the same gate region, marked open (no hole of n-diffusion)
     set f [drct::variant rings_open.txt [string map [list "gate\t1\tring\t" "gate\t1\topen\t"] $rings]]
     set out [drct::expect_rc [drct::verdict {*}[drct::clean_args {} {} {} {} $f]] 1 "gate not a ring"]
@@ -697,6 +711,33 @@ gadtest::case "drc_klayout: a missing deck (PDK_ROOT elsewhere) or a wrong top c
     gadtest::expect {![file exists $rep]} "a report for the wrong top cell was left"
     set out [drct::expect_rc [gadtest::run $drct::tclsh signoff/drc_klayout.tcl [file join $drct::out no.gds] x $rep] 2 "no gds"]
     gadtest::expect {[string match "klayout_drc\t-\tcannot run: no layout *no.gds*" $out]} $out
+}
+
+gadtest::case "drc_rings: rings told from open gates (hole without diffusion, L gate), flipped instances and rings of no instance, on a made-up GDS" {
+    set gds [file join $drct::out gates.gds]
+    set rep [file join $drct::out gates.rings.txt]
+    drct::expect_rc [gadtest::run $drct::python [drct::case_file gates_gds.py] $gds] 0 "gates_gds.py"
+    drct::expect_rc [gadtest::run $drct::python signoff/drc_rings.py $gds gates $rep] 0 "drc_rings.py"
+    set t [gadtest::read $rep]
+    set got {}
+    foreach {- g kind id cell} [regexp -all -inline -line {^gate\t([0-9]+)\t(\S+)\t(\S+)\t(\S+)$} $t] {
+        set ncorner [regexp -all -line "^corner\t$g\t" $t]
+        set area 0
+        foreach {- x1 y1 x2 y2} [regexp -all -inline -line "^rect\t$g\t(\\S+) (\\S+) (\\S+) (\\S+)\$" $t] {
+            set area [expr {$area + round(($x2 - $x1) * ($y2 - $y1) * 1e6)}]
+        }
+        lappend got [list $kind $id $cell $ncorner $area]
+    }
+    # over the diffusion: the ring 0.6 x 0.6 um less its 0.3 um hole, and
+    # 0.15 x 0.3 um of the arm (315000 nm2); the L: 0.15 x 0.75 and
+    # 0.9 x 0.15 less their 0.15 x 0.15 overlap (225000 nm2)
+    set want {
+        {ring 1 ringcell 5 315000} {ring 2 ringcell 5 315000} {open 3 holecell 5 315000}
+        {ring - - 5 315000} {open 4 lcell 1 225000} {ring - - 5 315000}
+    }
+    set want [lrange $want 0 end]
+    gadtest::expect {$got eq $want} "gate regions\n$got\nwanted\n$want"
+    gadtest::expect {[regexp -line {^inst\t2\tringcell\tM180 10.000 0.000$} $t]} "the mirrored instance: $t"
 }
 
 gadtest::case "drc_rings: a missing, empty, garbled or truncated GDS, or no top cell, cannot decide and leaves no list" {
