@@ -5,7 +5,8 @@
 #   make CELL=<cell> drc   Magic drc(full) and the kit's KLayout deck on the
 #                          cell placed between two gad_gr, and the verdict
 #   make CELL=<cell> xor   the cell's XOR against every kit cell
-#   make signoff-drc       every cell in context, the abutment array and
+#   make signoff-drc       every cell in context, the abutment array (every
+#                          cell beside each, in N, FN, FS and S, §2.5) and
 #                          every cell's XOR; build/drc/signoff-drc.txt
 #
 # Every step is a file; each check keeps one machine-readable verdict line
@@ -56,7 +57,8 @@ $(DRC_DIR)/ctx_$(1)/ctx_$(1).mag $(DRC_DIR)/ctx_$(1)/ctx_$(1).inst: $(DRC_DIR)/c
 endef
 $(foreach c,$(CELLS),$(eval $(call DRC_CTX_RULES,$(c))))
 
-# abut: every cell beside itself and every other cell, with mirrored rows
+# abut: every cell beside itself and every other cell, in each of N, FN,
+# FS and S, in both left-right orders, with mirrored rows
 $(DRC_DIR)/abut/abut.gds: $(DRC_CELL_MAGS) signoff/arrays.tcl tech/figures.tcl
 	@mkdir -p $(@D)
 	GAD_ARRAY=abut GAD_CELLS="$(CELLS)" GAD_LIB=$(B) GAD_OUT=$(@D) $(MAGIC) signoff/arrays.tcl > $(@D)/arrays.log 2>&1 \
