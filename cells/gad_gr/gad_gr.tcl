@@ -1,7 +1,8 @@
 # gad_gr -- guard-ring and tap cell (Gaddra specification §4): no logic.
 # A solid p+ tap block that joins the guard rings of its neighbours and
-# ties the substrate to VGND, and an n+ tap that ties the n-well to true
-# VDD on met2 (§2.4).  Used between logic cells and as the well tap of
+# ties the substrate to VGND, with li1 across its top at the height of the
+# logic cells' top-strip li1 so that the neighbours' strips join (RH.3,
+# §5.5), and an n+ tap that ties the n-well to true VDD on met2 (§2.4).  Used between logic cells and as the well tap of
 # the routed block (LEF class CORE WELLTAP).
 # Sourced by signoff/build.tcl after cells/draw.tcl.
 
