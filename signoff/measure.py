@@ -13,12 +13,21 @@ import sys
 import klayout.db as db
 
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-     "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5), "met1": (68, 20),
+     "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5), "met1": (68, 20), "met1_label": (68, 5),
      "met2": (69, 20)}
 
 
 def um(v, dbu):
     return round(v * dbu, 4)
+
+
+def top_gaps(xs):
+    """(least, greatest) gap between neighbours of the sorted centres xs,
+    or (None, None) with fewer than two."""
+    gaps = [round(b - a, 4) for a, b in zip(xs, xs[1:])]
+    if not gaps:
+        return None, None
+    return min(gaps), max(gaps)
 
 
 def main(gds, mag):
@@ -89,6 +98,21 @@ def main(gds, mag):
         if len(ys) >= 2:
             steps = {um(b - a, dbu) for a, b in zip(ys, ys[1:])}
             out["gr_pitch"] = min(steps) if len(steps) == 1 else "uneven:" + ",".join(map(str, sorted(steps)))
+        # top strip (RH.3): licon centres in the ring's top gr_width of tap,
+        # inside the cell; the first one's inset from the left edge, and the
+        # least and greatest gap between neighbours
+        if width and "gr_width" in out:
+            ytop = ptap.bbox().top
+            band = db.Box(0, ytop - int(round(out["gr_width"] / dbu)), int(round(width / dbu)), ytop)
+            xs = sorted(um(p.bbox().center().x, dbu) for p in (reg["licon"] & ptap).each()
+                        if band.contains(p.bbox().p1) and band.contains(p.bbox().p2))
+            if xs:
+                out["gr_top_inset"] = xs[0]
+                out["gr_top_inset_right"] = round(width - xs[-1], 4)
+            least, greatest = top_gaps(xs)
+            if least is not None:
+                out["gr_top_gap_min"] = least
+                out["gr_top_gap_max"] = greatest
     # ELT: the nfet gate (poly over ndiff) is a ring; its hole is the inner diffusion
     ngate = reg["poly"] & ndiff
     # the hole: parts of the gate's bounding box not covered by the gate
@@ -117,13 +141,15 @@ def main(gds, mag):
             out["elt_src"] = round((um(d[0].width(), dbu) - um(outer.width(), dbu)) / 2, 4)
             if not ptap.is_empty() and "gr_width" in out:
                 out["gr_diff_space"] = round(um(d[0].bottom - ptap.bbox().bottom, dbu) - out["gr_width"], 4)
-    # pins: labels on li1
-    li = lay.find_layer(*L["li1_label"])
-    if li is not None:
+    # pins: each label's layer is named by the label layer it lies on
+    for lname in ("li1_label", "met1_label"):
+        li = lay.find_layer(*L[lname])
+        if li is None:
+            continue
         for s in top.begin_shapes_rec(li):
             if s.shape().is_text():
                 t = s.shape().text
-                out[f"pin_{t.string}_layer"] = "li1"
+                out[f"pin_{t.string}_layer"] = lname[:-len("_label")]
                 out[f"pin_{t.string}_x"] = um(t.x, dbu) if hasattr(t, "x") else um(s.trans().disp.x, dbu)
     for k, v in out.items():
         print(f"{k} {round(v, 4) if isinstance(v, float) else v}")
