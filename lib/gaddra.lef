@@ -9,7 +9,7 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 SITE gad_site
   CLASS CORE ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SIZE 0.460 BY 4.760 ;
 END gad_site
 MACRO gad_gr
@@ -17,7 +17,7 @@ MACRO gad_gr
   FOREIGN gad_gr ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 4.760 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SITE gad_site ;
   PIN VDD
     DIRECTION INOUT ;
@@ -63,7 +63,7 @@ MACRO gad_inv_x1
   FOREIGN gad_inv_x1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.300 BY 4.760 ;
-  SYMMETRY X ;
+  SYMMETRY X Y ;
   SITE gad_site ;
   PIN A
     DIRECTION INPUT ;
