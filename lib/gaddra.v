@@ -55,7 +55,7 @@ module gad_inv_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.05410841, 0.02732314);
+    (A => Y) = (0.05460647, 0.0278754);
   endspecify
 endmodule
 `endcelldefine
