@@ -131,6 +131,7 @@ def main(argv):
         f.write(f"# XOR of {cell} ({gds}, top cell {top.name}) against {len(kit_cells)} cells of {kit}\n")
         f.write("# layers 65/20 65/44 66/20 68/20; columns: kit cell, XOR area at the same origin (um2), "
                 "equal at the same origin, equal after aligning bounding boxes (any of 8 orientations)\n")
+        f.write("# Total-dose behaviour was not simulated; no radiation or silicon results are claimed.\n")
         for area, name, o, a in rows:
             f.write(f"{name}\t{area:.4f}\t{'equal' if o else '-'}\t{'equal' if a else '-'}\n")
         f.write(f"seconds\t{seconds:.2f}\n")

@@ -129,11 +129,16 @@ gadtest::case "rhbd: signoff-rhbd passes on every cell, the abutment array and t
     foreach l $lines name {gad_inv_x1 gad_gr abut gad_block} {
         rht::verdict_ok $l $name pass
     }
-    # the array holds 10 inverters, the block 34 (rows mirrored in both):
-    # every ring was found and checked
+    # every inverter of the array (its count from signoff/arrays.tcl's
+    # .inst file) has its ring found and its four sides checked
+    set ninv {}
+    foreach l [split [gadtest::read build/drc/abut/abut.inst] \n] {
+        if {[regexp {^inst\tgad_inv_x1\t([0-9]+)$} $l -> n]} { set ninv $n }
+    }
+    gadtest::expect {$ninv ne {} && $ninv > 0} "no gad_inv_x1 count in build/drc/abut/abut.inst"
     set a [gadtest::read build/rhbd/abut/report.txt]
-    gadtest::expect {[string match "*# guard rings around nMOS: 10\n*" $a]} $a
-    gadtest::expect {[string match "*# contacted ring sides: 40\n*" $a]} $a
+    gadtest::expect {[string match "*# guard rings around nMOS: $ninv\n*" $a]} $a
+    gadtest::expect {[string match "*# contacted ring sides: [expr {4 * $ninv}]\n*" $a]} $a
     set b [gadtest::read build/rhbd/gad_block/report.txt]
     regexp {# guard rings around nMOS: ([0-9]+)} $b -> nb
     regexp {# n-diffusion islands with a gate: ([0-9]+)} $b -> ni
