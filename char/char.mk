@@ -45,7 +45,8 @@ $(CB)/$(1)/sim/sim_$(2).res: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl lib/ga
 	@mkdir -p $(CB)/$(1)/sim
 	$(TCLSH) char/sim.tcl $(1) $(2) $(CB)/$(1)/sim > $(CB)/$(1)/sim/sim_$(2).out \
 	  || { cat $(CB)/$(1)/sim/sim_$(2).out; exit 1; }
-$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice char/indep/$(1).sp char/indep/run.tcl char/corners.tcl
+$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice $(wildcard char/indep/$(1).sp char/indep/$(1)_*.sp) \
+		char/indep/run.tcl char/indep/points.tcl char/indep/corners.txt
 	@mkdir -p $(CB)/indep
 	$(TCLSH) char/indep/run.tcl $(1) $(2) $(CB)/indep > $(CB)/indep/$(1)_$(2).out \
 	  || { cat $(CB)/indep/$(1)_$(2).out; exit 1; }
@@ -61,7 +62,7 @@ $(CB)/$(1)/sim.txt: $(foreach k,$(CHAR_CORNERS),$(CB)/$(1)/sim/sim_$(k).res) cha
 	  || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }
 	@mv $$@.tmp $$@; cat $$@
 $(CB)/indep/$(1).txt: $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k)) $(CB)/indep/$(1)_$(k).res) \
-		char/indep/compare.tcl char/libparse.tcl
+		char/indep/compare.tcl char/indep/points.tcl char/indep/read_liberty.py
 	$(TCLSH) char/indep/compare.tcl $(1) $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k)) $(CB)/indep/$(1)_$(k).res) > $$@.tmp \
 	  || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }
 	@mv $$@.tmp $$@; head -1 $$@

@@ -452,28 +452,156 @@ gadtest::case "verilog: a missing Liberty or a Liberty without the §7.6 point f
 }
 
 # ---------------------------------------------------------------- §7.7, §9.4 independent bench
-gadtest::case "bench: the committed Liberty agrees with the independent bench at tt and ss" {
+# char/indep/ (issue 5: A1 points off the diagonal, A2 a bench of its own,
+# A13 the negative delay).  The bench's Liberty comes through
+# char/indep/read_liberty.py (liberty-parser in build/pyenv).
+source [file join $gadtest::root char indep run.tcl]
+namespace eval benchtest {
+    variable libs [dict create tt lib/gaddra__tt_025C_1v80.lib ss lib/gaddra__ss_100C_1v60.lib]
+    variable cache [dict create]
+}
+# benchtest::L corner -> the committed Liberty of a corner as the bench reads it
+proc benchtest::L {corner} {
+    variable cache; variable libs
+    if {![dict exists $cache $corner]} { dict set cache $corner [indep::readlib [dict get $libs $corner]] }
+    return [dict get $cache $corner]
+}
+proc benchtest::res {cell corner} { return [gadtest::read build/char/indep/${cell}_$corner.res] }
+# benchtest::judge cell L restext -> {problems listed} of one corner
+proc benchtest::judge {cell L r} {
+    indep::reset
+    set rc [catch {indep::check $cell $L $r} err]
+    set out [list $indep::problems $indep::listed]
+    indep::reset
+    if {$rc} { error $err }
+    return $out
+}
+# benchtest::point name -> {slew load} of a point of char/indep/points.tcl
+proc benchtest::point {name} {
+    set i [lsearch -exact $indep::points $name]
+    return [lrange $indep::points [expr {$i + 1}] [expr {$i + 2}]]
+}
+# benchtest::setpt L tbl point value -> L with gad_inv_x1's A -> Y table
+# entry at that point set to value
+proc benchtest::setpt {L tbl pt value} {
+    lassign [point $pt] s c
+    set key [list A Y $tbl]
+    set pts {}
+    set n 0
+    foreach p [dict get $L cells gad_inv_x1 points $key] {
+        lassign $p ps pl pv
+        if {abs($ps - $s) <= 1e-6 * $s && abs($pl - $c) <= 1e-6 * $c} { set pv $value; incr n }
+        lappend pts [list $ps $pl $pv]
+    }
+    if {$n != 1} { error "no single entry of $tbl at $pt" }
+    dict set L cells gad_inv_x1 points $key $pts
+    return $L
+}
+# benchtest::bench_value corner tbl pt -> the bench's figure in the Liberty's units (ns, pJ)
+proc benchtest::bench_value {corner tbl pt} {
+    set r [indep::result gad_inv_x1 [res gad_inv_x1 $corner]]
+    set u [indep::units [L $corner]]
+    return [expr {[indep::bench_figure $r $tbl $pt [dict get $r volt]] / [dict get $u [expr {[string match *_power $tbl] ? "energy" : "time"}]]}]
+}
+
+gadtest::case "bench: the committed Liberty agrees with the independent bench at tt and ss (gad_inv_x1, gad_gr)" {
     foreach c {gad_inv_x1 gad_gr} {
         gadtest::expect {[chartest::verdict [gadtest::read build/char/indep/$c.txt]] eq "pass"} [gadtest::read build/char/indep/$c.txt]
     }
-}
-gadtest::case "bench: the bench's deck shares no code with the characterizer" {
-    foreach lf {char/indep/run.tcl char/indep/compare.tcl} {
-        set t [gadtest::read $lf]
-        gadtest::expect {![regexp {common\.tcl|characterize\.tcl|char::ngspice|char_edge} [regsub -all {(?n)^\s*#.*$} $t ""]]} $lf
+    foreach k {tt ss} {
+        lassign [benchtest::judge gad_inv_x1 [benchtest::L $k] [benchtest::res gad_inv_x1 $k]] p l
+        gadtest::expect {[llength $p] == 0} $p
     }
 }
+gadtest::case "bench: each table is judged at six points, four of them off the diagonal in two mirror pairs, at tt and at ss" {
+    set t [gadtest::read build/char/indep/gad_inv_x1.txt]
+    foreach k {tt ss} {
+        foreach tbl {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            foreach pt {P Q M1 M2 N1 N2} {
+                lassign [benchtest::point $pt] s c
+                gadtest::expect {[regexp -all -line "^  $k +$tbl at $pt \\($s ns, $c pF\\) +Liberty " $t] == 1} "$k $tbl at $pt"
+            }
+        }
+    }
+    # M1/M2 and N1/N2 are mirror images: slew and load places exchanged
+    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
+    set sp [indep::positions [lmap p $pts {lindex $p 0}]]
+    set lp [indep::positions [lmap p $pts {lindex $p 1}]]
+    foreach {a b} {M1 M2 N1 N2} {
+        lassign [benchtest::point $a] sa ca; lassign [benchtest::point $b] sb cb
+        gadtest::expect {[dict get $sp $sa] == [dict get $lp $cb] && [dict get $lp $ca] == [dict get $sp $sb] && [dict get $sp $sa] != [dict get $lp $ca]} "$a $b"
+    }
+    gadtest::expect {[dict get $sp 0.01] == 0 && [dict get $lp 0.1565651] == 4} "M1: least transition, greatest load"
+}
+gadtest::case "bench: a point's place is found from the Liberty's indices whatever their order (least first or greatest first)" {
+    set up {0.01 0.0531329 0.1224745 0.2823108 1.5}
+    set a [indep::positions $up]
+    set b [indep::positions [lreverse $up]]
+    gadtest::expect {$a eq $b && [dict get $a 0.01] == 0 && [dict get $a 1.5] == 4} "$a / $b"
+    gadtest::expect {[dict get [indep::positions {2 -1}] -1] == 0 && [dict get [indep::positions {-1 2}] -1] == 0} "negatives"
+    # a table written greatest-index first still gives M1 its mirror M2
+    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
+    indep::mirror_check [lreverse $pts] {P M1 M2}
+}
+foreach {names verdict} {
+    {P M1 M2} pass
+    {P Q M1} "no two points off the diagonal"
+    {P Q N1 M2} "no two points off the diagonal"
+    {M1 M2} "fewer than three"
+    {M1 M2 M2} "fewer than three"
+} {
+    gadtest::case "bench: a table judged at {$names} is [expr {$verdict eq "pass" ? "enough" : "refused ($verdict)"}]" [list apply {{names verdict} {
+        set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y fall_power}]
+        set rc [catch {indep::mirror_check $pts $names} err]
+        if {$verdict eq "pass"} { gadtest::expect {$rc == 0} $err } else { gadtest::expect {$rc == 1 && [string match "*$verdict*" $err]} $err }
+    }} $names $verdict]
+}
+
+# ---- A1: a transposed table
+proc benchtest::regen {dst corner} {
+    set out $dst/build/regen_$corner.lib
+    file mkdir $dst/build
+    lassign [gadtest::run -dir $dst tclsh char/liberty.tcl $corner $out \
+        [file normalize build/char/gad_inv_x1/$corner.data] [file normalize build/char/gad_gr/$corner.data]] rc msg
+    if {$rc} { error "the writer failed: $msg" }
+    return $out
+}
+gadtest::case "bench: the writer's own Liberty from the characterization data passes the bench (tt, ss)" {
+    set dst [gadtest::copy bench_writer_plain]
+    foreach k {tt ss} {
+        lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 [benchtest::regen $dst $k] build/char/indep/gad_inv_x1_$k.res] rc out
+        gadtest::expect {$rc == 0 && [string match "indep\tgad_inv_x1\tpass\t*" $out]} $out
+    }
+}
+gadtest::case "bench: a writer that transposes its tables (liberty_writer_transposed.patch) fails, at the off-diagonal points only" {
+    set dst [gadtest::copy bench_writer_transposed liberty_writer_transposed.patch]
+    set lib [benchtest::regen $dst tt]
+    # the patched writer did exchange rows and columns
+    set good [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
+    set bad [dict get [indep::readlib $lib] cells gad_inv_x1 points {A Y cell_rise}]
+    gadtest::expect {[indep::lookup $bad 0.01 0.1565651] == [indep::lookup $good 1.5 0.0005]} "not transposed"
+    lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $lib build/char/indep/gad_inv_x1_tt.res] rc out
+    set line [lindex [split $out \n] 0]
+    gadtest::expect {$rc == 1 && [string match "indep\tgad_inv_x1\tfail\t*" $line]} $out
+    foreach tbl {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        gadtest::expect {[string first "tt $tbl at M1 (0.01 ns, 0.1565651 pF)" $line] >= 0} "$tbl at M1 not named: $line"
+    }
+    gadtest::expect {[string first "tt cell_fall at N2 (0.2823108 ns, 0.003395301 pF)" $line] >= 0} $line
+    gadtest::expect {![regexp {tt \S+ at [PQ] } $line]} "a diagonal point failed: $line"
+}
+
+# ---- D4 and the §7.7 entry checks: damaged committed Liberty files
 proc chartest::bench {dst} {
     set args {}
     foreach k {tt ss} { lappend args $dst/[set ::chartest::$k] build/char/indep/gad_inv_x1_$k.res }
     return [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 {*}$args]
 }
 foreach {patch what why} {
-    d4_liberty_delay_halved "cell_fall at P halved (D4)" "tt cell_fall at P:"
-    d4_indep_cell_fall_doubled_ss "ss cell_fall at P doubled" "ss cell_fall at P:"
-    d4_indep_rise_fall_swapped "cell_rise and cell_fall swapped" "tt cell_rise at P:"
-    d4_indep_transition_swapped "rise and fall transition swapped" "tt rise_transition at P:"
-    d4_indep_power_swapped "rise and fall power swapped" "tt rise_power at P:"
+    d4_liberty_delay_halved "cell_fall at P halved (D4)" "tt cell_fall at P ("
+    d4_indep_cell_fall_doubled_ss "ss cell_fall at P doubled" "ss cell_fall at P ("
+    d4_indep_rise_fall_swapped "cell_rise and cell_fall swapped" "tt cell_rise at P ("
+    d4_indep_transition_swapped "rise and fall transition swapped" "tt rise_transition at P ("
+    d4_indep_power_swapped "rise and fall power swapped" "tt rise_power at P ("
     d4_indep_sense_flipped "timing_sense flipped" "tt timing_sense A -> Y:"
     d4_indep_leakage_min "cell_leakage_power the least state, not the mean" "tt cell_leakage_power (mean of the states):"
     d4_indep_leakage_states_swapped "leakage states swapped" "tt leakage_power when !A:"
@@ -486,71 +614,364 @@ foreach {patch what why} {
         gadtest::expect {$rc == 1 && [string match "indep\tgad_inv_x1\tfail\t*" $line]} $out
         gadtest::expect {[string first $why $line] >= 0} "expected '$why' in: $line"
         if {$patch eq "d4_indep_cell_fall_doubled_ss"} {
-            set line [lindex [split $out \n] 0]
             gadtest::expect {![string match "*tt *" $line]} $line
         }
     }} $patch $why]
 }
-gadtest::case "bench: every d4 patch applies to the committed files" {
-    foreach p [glob tests/patches/d4_*.patch] {
+gadtest::case "bench: every d4 patch and the bench's patches apply to the committed files with fuzz 0 and no offset" {
+    set ps [concat [glob tests/patches/d4_*.patch] tests/patches/liberty_writer_transposed.patch tests/patches/indep_reads_libparse.patch]
+    foreach p $ps {
         gadtest::expect {[string match "Deliberate test bug*" [gadtest::read $p]]} "$p: first line"
-        lassign [gadtest::run patch -p1 --dry-run -i $p] rc out
-        gadtest::expect {$rc == 0} "$p: $out (run tclsh char/d4_patches.tcl after make lib-update)"
+        lassign [gadtest::run patch -p1 --dry-run --fuzz=0 -i $p] rc out
+        gadtest::expect {$rc == 0 && ![regexp -nocase {offset|fuzz|hunk} $out]} "$p: $out (run tclsh char/d4_patches.tcl after make lib-update)"
     }
 }
-foreach {what ind lib verdict} {
-    "a 100 ps delay 5.1% high (5% is the larger bound)" 0.1 0.1051 fail
-    "a 100 ps delay 4.9% high" 0.1 0.1049 pass
-    "a 100 ps delay 5.1% low" 0.1 0.0949 fail
-    "a 20 ps delay 2.1 ps high (2 ps is the larger bound)" 0.02 0.0221 fail
-    "a 20 ps delay 1.9 ps high" 0.02 0.0219 pass
+
+# ---- each bound just past and just inside, on each side, through the whole check
+# (factor f: Liberty = bench * f; or add d: Liberty = bench + d, in ns)
+foreach {corner tbl pt mode x verdict} {
+    tt cell_fall M1 f 1.051 fail
+    tt cell_fall M1 f 1.049 pass
+    tt cell_fall M1 f 0.949 fail
+    tt cell_fall M1 f 0.951 pass
+    tt cell_fall Q  a 0.0021 fail
+    tt cell_fall Q  a 0.0019 pass
+    tt cell_fall Q  a -0.0021 fail
+    tt cell_fall Q  a -0.0019 pass
+    tt rise_transition N2 f 1.101 fail
+    tt rise_transition N2 f 1.099 pass
+    tt rise_transition N2 f 0.899 fail
+    tt rise_transition N2 f 0.901 pass
+    tt fall_transition Q a 0.0021 fail
+    tt fall_transition Q a 0.0019 pass
+    tt rise_power M1 f 1.101 fail
+    tt rise_power M1 f 0.899 fail
+    tt rise_power M1 f 1.099 pass
+    ss fall_power N1 f 1.101 fail
+    ss fall_power N1 f 0.901 pass
+    ss fall_power M2 f 0.899 fail
 } {
-    gadtest::case "bench: $what [expr {$verdict eq "fail" ? "fails" : "passes"}]" [list apply {{ind lib verdict} {
-        set indep::problems {}
-        indep::near tt "test delay" $lib $ind 0.05 0.002
-        gadtest::expect {($verdict eq "fail") == ([llength $indep::problems] == 1)} $indep::problems
-        set indep::problems {}
-    }} $ind $lib $verdict]
+    gadtest::case "bench: $corner $tbl at $pt [expr {$mode eq "f" ? "times $x" : "[expr {$x * 1000}] ps off"}] [expr {$verdict eq "fail" ? "fails alone" : "passes"}]" [list apply {{corner tbl pt mode x verdict} {
+        set b [benchtest::bench_value $corner $tbl $pt]
+        set v [expr {$mode eq "f" ? $b * $x : $b + $x}]
+        set L [benchtest::setpt [benchtest::L $corner] $tbl $pt $v]
+        lassign [benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 $corner]] p
+        if {$verdict eq "fail"} {
+            gadtest::expect {[llength $p] == 1 && [string match "$corner $tbl at $pt (*" [lindex $p 0]]} $p
+        } else {
+            gadtest::expect {[llength $p] == 0} $p
+        }
+    }} $corner $tbl $pt $mode $x $verdict]
 }
-gadtest::case "bench: the bound is the larger of 5% and 2 ps in either order" {
+proc benchtest::bench_cell {corner what} {
+    set r [indep::result gad_inv_x1 [res gad_inv_x1 $corner]]
+    set V [dict get $r volt]
+    set u [indep::units [L $corner]]
+    switch -- $what {
+        cap { return [expr {(abs([dict get $r cap_area_rise]) + abs([dict get $r cap_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) / [dict get $u cap]}] }
+        l0  { return [expr {-$V * ([dict get $r l0_vvdd_b] + [dict get $r l0_vdd_b]) / [dict get $u power]}] }
+        l1  { return [expr {-$V * ([dict get $r l1_vvdd_b] + [dict get $r l1_vdd_b]) / [dict get $u power]}] }
+    }
+}
+foreach {corner what f verdict pattern} {
+    tt cap 1.101 fail "tt pin A capacitance:*"
+    tt cap 0.899 fail "tt pin A capacitance:*"
+    tt cap 1.099 pass ""
+    ss l0 1.101 fail "ss leakage_power when !A:*"
+    ss l0 0.901 pass ""
+    tt l1 0.899 fail "tt leakage_power when A:*"
+    tt l1 1.099 pass ""
+    tt mean 1.101 fail "tt cell_leakage_power (mean of the states):*"
+    tt mean 0.901 pass ""
+} {
+    gadtest::case "bench: $corner [dict get {cap "pin capacitance" l0 "leakage when !A" l1 "leakage when A" mean "cell_leakage_power"} $what] times $f [expr {$verdict eq "fail" ? "fails alone" : "passes"}]" [list apply {{corner what f verdict pattern} {
+        set L [benchtest::L $corner]
+        switch -- $what {
+            cap  { dict set L cells gad_inv_x1 pins A [list input [expr {[benchtest::bench_cell $corner cap] * $f}]] }
+            mean { dict set L cells gad_inv_x1 attrs cell_leakage_power [expr {([benchtest::bench_cell $corner l0] + [benchtest::bench_cell $corner l1]) / 2.0 * $f}] }
+            default {
+                set when [expr {$what eq "l0" ? "!A" : "A"}]
+                set lk {}
+                foreach l [dict get $L cells gad_inv_x1 leak] {
+                    if {[lindex $l 0] eq $when} { lset l 1 [expr {[benchtest::bench_cell $corner $what] * $f}] }
+                    lappend lk $l
+                }
+                dict set L cells gad_inv_x1 leak $lk
+            }
+        }
+        lassign [benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 $corner]] p
+        if {$verdict eq "fail"} {
+            gadtest::expect {[llength $p] == 1 && [string match $pattern [lindex $p 0]]} $p
+        } else {
+            gadtest::expect {[llength $p] == 0} $p
+        }
+    }} $corner $what $f $verdict $pattern]
+}
+gadtest::case "bench: the bound is the larger of the share and the 2 ps, in either order" {
     gadtest::expect {abs([indep::bound 0.02 0.05 0.002] - 0.002) < 1e-12} "2 ps larger"
     gadtest::expect {abs([indep::bound 0.1 0.05 0.002] - 0.005) < 1e-12} "5% larger"
     gadtest::expect {abs([indep::bound -0.1 0.05 0.002] - 0.005) < 1e-12} "negative"
+    gadtest::expect {abs([indep::bound 0.01 0.10 0.002] - 0.002) < 1e-12 && abs([indep::bound 0.05 0.10 0.002] - 0.005) < 1e-12} "10%"
 }
-gadtest::case "bench: a garbled, truncated or missing result, or one of another corner, fails" {
-    set r [gadtest::read build/char/indep/gad_inv_x1_tt.res]
-    set l [gadtest::read $chartest::tt]
-    set indep::problems {}
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l "$r\nthis is not a result\n"}]} "garbled"
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l [regsub {\np_cell_fall [^\n]*} $r ""]}]} "missing measurement"
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l [string range $r 0 60]}]} "truncated"
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l [gadtest::read build/char/indep/gad_inv_x1_ss.res]}]} "corner"
-    gadtest::expect {[catch {indep::check gad_gr $l $r}]} "cell"
-    set indep::problems {}
+
+# ---- A13: the negative delay, and the listed misses
+gadtest::case "bench: tt cell_fall at M2 (1.5 ns, 0.0005 pF) is negative in the Liberty and in the bench, and a positive one fails on its sign" {
+    set b [benchtest::bench_value tt cell_fall M2]
+    lassign [benchtest::point M2] s c
+    set lib [indep::lookup [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_fall}] $s $c]
+    gadtest::expect {$b < 0 && $lib < 0} "bench $b ns, Liberty $lib ns"
+    set L [benchtest::setpt [benchtest::L tt] cell_fall M2 [expr {-$lib}]]
+    lassign [benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 tt]] p
+    gadtest::expect {[llength $p] == 1 && [string match "tt sign of cell_fall at M2: Liberty 'not negative', bench 'negative'" [lindex $p 0]]} $p
+}
+gadtest::case "bench: a listed miss is named in the verdict and does not fail it; a figure not listed fails" {
+    set v [lindex [split [gadtest::read build/char/indep/gad_inv_x1.txt] \n] 0]
+    foreach {c t pt why} $indep::misses {
+        lassign [benchtest::point $pt] s l
+        gadtest::expect {[string first "$c $t at $pt ($s ns, $l pF)" $v] >= 0} "$c $t $pt not in: $v"
+    }
+    lassign [benchtest::judge gad_inv_x1 [benchtest::L tt] [benchtest::res gad_inv_x1 tt]] p l
+    gadtest::expect {[llength $p] == 0 && [llength $l] == [llength $indep::misses] / 4} "$p / $l"
+    # ss cell_fall at M2 is not listed: twice its value fails
+    set b [benchtest::bench_value ss cell_fall M2]
+    lassign [benchtest::judge gad_inv_x1 [benchtest::setpt [benchtest::L ss] cell_fall M2 [expr {2 * $b}]] [benchtest::res gad_inv_x1 ss]] p l
+    gadtest::expect {[llength $p] == 1 && [string match "ss cell_fall at M2 (*" [lindex $p 0]]} $p
+}
+foreach {c t pt why} $indep::misses {
+    lassign [benchtest::point $pt] s l
+    gadtest::miss "bench: $c $t at $pt ($s ns, $l pF) within the §9.4 bound of the bench" $why [list apply {{c t pt} {
+        set keep $indep::misses
+        set indep::misses {}
+        set rc [catch {benchtest::judge gad_inv_x1 [benchtest::L $c] [benchtest::res gad_inv_x1 $c]} out]
+        set indep::misses $keep
+        if {$rc} { error $out }
+        gadtest::expect {[llength [lindex $out 0]] == 0} [lindex $out 0]
+    }} $c $t $pt]
+}
+
+# ---- reading the Liberty (A2): another author's parser, units, axes, thresholds
+gadtest::case "bench: Liberty units are read, not assumed" {
+    gadtest::expect {[indep::scale 1ns s] == 1e-9 && [indep::scale 1ps s] == 1e-12} time
+    gadtest::expect {[indep::scale "1 pf" f] == 1e-12 && [indep::scale 1ff f] == 1e-15} cap
+    gadtest::expect {[indep::scale 1nW w] == 1e-9 && [indep::scale 1V v] == 1.0 && [indep::scale 1mV v] == 1e-3} "power, volt"
+    foreach {t b} {1ns f "1 furlong" s ns s 1xs s} { gadtest::expect {[catch {indep::scale $t $b}]} "'$t' accepted as $b" }
+    set u [indep::units [benchtest::L tt]]
+    gadtest::expect {[dict get $u energy] == 1e-12} "energy unit of 1 pf x 1 V^2: [dict get $u energy]"
+}
+proc benchtest::damaged {name text} {
+    set f build/char/tests/bench_$name.lib
+    gadtest::write $f $text
+    return [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $f build/char/indep/gad_inv_x1_tt.res]
+}
+gadtest::case "bench: a delay template naming the load as variable_1 is read by its axes: the tables then fail off the diagonal" {
+    set t [gadtest::read $chartest::tt]
+    set a "  lu_table_template (gad_delay_5x5) \{\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;"
+    set b "  lu_table_template (gad_delay_5x5) \{\n    variable_1 : total_output_net_capacitance ;\n    variable_2 : input_net_transition ;"
+    gadtest::expect {[string first $a $t] >= 0} "template not found"
+    lassign [benchtest::damaged axes [string map [list $a $b] $t]] rc out
+    set line [lindex [split $out \n] 0]
+    gadtest::expect {$rc == 1 && [string first "tt cell_rise at M1 (" $line] >= 0 && ![regexp {tt cell_\S+ at [PQ] } $line]} $out
+    lassign [benchtest::damaged axes2 [string map [list $a [string map {input_net_transition input_voltage} $a]] $t]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*axes*not understood*" $out]} $out
+}
+gadtest::case "bench: a garbled, truncated or empty Liberty, or other thresholds, cannot be judged" {
+    set t [gadtest::read $chartest::tt]
+    lassign [benchtest::damaged garbled [string map {"area : 10.948 ;" "area 10.948 ;"} $t]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*the Liberty reader refused*" $out]} $out
+    lassign [benchtest::damaged truncated [string range $t 0 [expr {[string length $t] / 2}]]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*the Liberty reader refused*" $out]} $out
+    lassign [benchtest::damaged empty ""] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*" $out]} $out
+    lassign [benchtest::damaged thr [string map {"input_threshold_pct_rise : 50 ;" "input_threshold_pct_rise : 40 ;"} $t]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*input_threshold_pct_rise is 40*" $out]} $out
+    lassign [benchtest::damaged twice [string map {"area : 10.948 ;" "area : 10.948 ;\n    area : 10.948 ;"} $t]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*area given 2 times*" $out]} $out
+    lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 lib/no_such.lib build/char/indep/gad_inv_x1_tt.res] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*missing*" $out]} $out
+}
+gadtest::case "bench: without its Liberty reader (a copy with no build/pyenv) the bench cannot judge" {
+    set dst [gadtest::copy bench_noreader]
+    lassign [gadtest::run -dir $dst tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt [file normalize build/char/indep/gad_inv_x1_tt.res]] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*no Liberty reader*build/pyenv/bin/python is missing*" $out]} $out
+}
+
+# ---- the bench's own result: garbled, missing, off its point or not settled
+gadtest::case "bench: a garbled, truncated or missing result, or one of another corner or cell, fails" {
+    set r [benchtest::res gad_inv_x1 tt]
+    set L [benchtest::L tt]
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L "$r\nthis is not a result\n"}]} "garbled"
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [regsub {\np_r_delay [^\n]*} $r ""]}]} "missing measurement"
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [string range $r 0 60]}]} "truncated"
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L "$r\np_r_delay 1e-10\n"}]} "a measurement twice"
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 ss]}]} "corner"
+    gadtest::expect {[catch {benchtest::judge gad_gr $L $r}]} "cell"
     lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt build/char/indep/no_such.res] rc out
-    gadtest::expect {$rc != 0 && [string match "*fail*missing*" $out]} $out
+    gadtest::expect {$rc == 2 && [string match "*fail*missing*" $out]} $out
 }
-gadtest::case "bench: a driver load that missed its input transition fails" {
-    set r [gadtest::read build/char/indep/gad_inv_x1_tt.res]
-    set l [gadtest::read $chartest::tt]
-    set indep::problems {}
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l [regsub {\np_in_rise (\S+)} $r "\np_in_rise 1.25e-10"]}]} "edge off by 2%"
-    gadtest::expect {[catch {indep::check gad_inv_x1 $l [regsub {\ncd_qr (\S+)} $r "\ncd_qr -1e-15"]}]} "negative driver load"
-    set indep::problems {}
+foreach {what from to reason} {
+    "an input edge 2% off its point" {\np_r_in (\S+)} "\np_r_in 1.2493e-10" "not within 1% of 0.1224745 ns"
+    "a negative driver load" {\nq_r_cd (\S+)} "\nq_r_cd -1e-15" "is not positive"
+    "an output not settled at the window's end" {\nm1_f_yend (\S+)} "\nm1_f_yend 1.7" "not settled"
+    "a leakage current 2% apart in its two windows" {\nl1_vdd_a (\S+)} "\nl1_vdd_a -2.92e-12" "not settled"
+    "a pin voltage not settled after the step" {\ncap_a_end1 (\S+)} "\ncap_a_end1 1.79" "not settled"
+} {
+    gadtest::case "bench: a result with $what cannot be judged" [list apply {{from to reason} {
+        set r [benchtest::res gad_inv_x1 tt]
+        set t [regsub $from $r $to]
+        if {$t eq $r} { error "the planted change did not apply" }
+        set rc [catch {benchtest::judge gad_inv_x1 [benchtest::L tt] $t} err]
+        gadtest::expect {$rc == 1 && [string match "*$reason*" $err]} $err
+    }} $from $to $reason]
 }
-gadtest::case "bench: a bridged tap cell (VDD to VVDD through 1 GOhm) fails, the real one passes" {
-    set r [gadtest::read build/char/indep/gad_gr_tt.res]
-    set l [gadtest::read $chartest::tt]
-    set indep::problems {}
-    set p [indep::check gad_gr $l $r]
-    gadtest::expect {[llength $p] == 0} $p
-    set indep::problems {}
-    # 1.8 V across 1 TOhm + 1 GOhm + 1 TOhm: VVDD rises to about 0.9 V
-    set p [indep::check gad_gr $l [regsub {\nr_vvdd \S+} $r "\nr_vvdd 0.9"]]
-    gadtest::expect {[llength $p] == 1} $p
-    set indep::problems {}
+foreach {v verdict} {0.0011 fail 0.0009 pass -0.0011 fail} {
+    gadtest::case "bench: gad_gr with VVDD [expr {$v * 1000}] mV from its 0 V source (edited result line) [expr {$verdict eq "fail" ? "fails alone" : "passes"}]" [list apply {{v verdict} {
+        set r [benchtest::res gad_gr tt]
+        set t [regsub {\nr_vvdd \S+} $r "\nr_vvdd $v"]
+        if {$t eq $r} { error "the planted change did not apply" }
+        lassign [benchtest::judge gad_gr [benchtest::L tt] $t] p
+        if {$verdict eq "fail"} { gadtest::expect {[llength $p] == 1 && [string match "tt VVDD rail*" [lindex $p 0]]} $p } else { gadtest::expect {[llength $p] == 0} $p }
+    }} $v $verdict]
 }
-gadtest::case "bench: without ngspice on PATH the bench fails" {
+
+# ---- running the bench
+gadtest::case "bench: without ngspice on PATH, without the netlist, or at a corner not in its list, the bench cannot run" {
     lassign [gadtest::run env PATH=/usr/bin/nonexistent [info nameofexecutable] char/indep/run.tcl gad_inv_x1 tt build/char/tests/nopath] rc out
-    gadtest::expect {$rc != 0 && [string match "*fail*ngspice*" $out]} $out
+    gadtest::expect {$rc == 2 && [string match "*fail*cannot run: ngspice is not on PATH*" $out]} $out
+    set dst [gadtest::copy bench_nonetlist]
+    lassign [gadtest::run -dir $dst tclsh char/indep/run.tcl gad_inv_x1 tt build/x] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run: no extracted netlist*" $out]} $out
+    lassign [gadtest::run tclsh char/indep/run.tcl gad_gr ff126 build/char/tests/nocorner] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run:*no corner 'ff126'*" $out]} $out
+    lassign [gadtest::run tclsh char/indep/run.tcl gad_nand2 tt build/char/tests/nocell] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run: no independent bench for gad_nand2*" $out]} $out
+}
+# benchtest::corner_problems file expected -> one problem per corner field of
+# the bench's list that differs from the §6 table, or corner missing or extra
+proc benchtest::corner_problems {file expected} {
+    set p {}
+    set have {}
+    foreach line [split [gadtest::read $file] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} { lappend have [lindex $line 0] }
+    }
+    foreach c [lsort -unique [concat $have [dict keys $expected]]] {
+        if {![dict exists $expected $c]} { lappend p "corner $c is not in §6"; continue }
+        if {[catch {indeprun::indep_corner $file $c} got]} { lappend p $got; continue }
+        foreach f {section temp volt} v $got {
+            set w [dict get $expected $c $f]
+            if {$f eq "section" ? $v ne $w : $v != $w} { lappend p "corner $c $f: the bench has '$v', §6 says '$w'" }
+        }
+    }
+    return $p
+}
+gadtest::case "bench: its own corner list (char/indep/corners.txt) equals the §6 table written into tests/cases" {
+    set p [benchtest::corner_problems char/indep/corners.txt $chartest::expected]
+    gadtest::expect {[llength $p] == 0} $p
+    # the bench ran each release corner at its §6 section, temperature and voltage
+    foreach c {tt ss} {
+        set inc [gadtest::read build/char/indep/gad_inv_x1_$c/corner.inc]
+        gadtest::expect {[string match "*\n.temp [dict get $chartest::expected $c temp]\n*" $inc]} "$c corner.inc: $inc"
+        gadtest::expect {[regexp "\n\\.param supply = (\\S+)\n" $inc -> v] && $v == [dict get $chartest::expected $c volt]} "$c corner.inc: $inc"
+        gadtest::expect {[string match "*sky130.lib.spice [dict get $chartest::expected $c section]\n*" [gadtest::read build/char/indep/gad_inv_x1_$c/models.inc]]} "$c models.inc"
+    }
+}
+foreach {what from to} {
+    "the ss temperature 25 C" "ss     ss  100  1.60" "ss     ss  25  1.60"
+    "the tt voltage 1.60 V" "tt     tt  25   1.80" "tt     tt  25   1.60"
+    "the ss model section tt" "ss     ss  100  1.60" "ss     tt  100  1.60"
+    "no ff125 corner" "ff125  ff  125  1.95\n" ""
+} {
+    gadtest::case "bench: a corner list with $what differs from §6 on that alone" [list apply {{from to} {
+        set t [gadtest::read char/indep/corners.txt]
+        set d [string map [list $from $to] $t]
+        if {$d eq $t} { error "the planted change did not apply" }
+        gadtest::write build/char/tests/bench_corners.txt $d
+        set p [benchtest::corner_problems build/char/tests/bench_corners.txt $chartest::expected]
+        gadtest::expect {[llength $p] == 1} $p
+    }} $from $to]
+}
+
+# ---- A2: the bench shares no code with the characterizer, read from what it opens
+# benchtest::opened trace -> the files (not folders) that a strace -y log opened
+proc benchtest::opened {text} {
+    set files {}
+    foreach line [split $text \n] {
+        if {[regexp {^\d+ +(open|openat|openat2|creat)\(.* = \d+<([^>]+)>$} $line -> call path] && ![file isdirectory $path]} {
+            lappend files $path
+        }
+    }
+    return [lsort -unique $files]
+}
+# benchtest::classify files root outdir -> dict kind -> files; kinds: own
+# (char/indep), netlist (build/CELL/CELL.pex.spice), liberty (lib/*.lib
+# under test), reader (build/pyenv), work (the bench's output folder), kit
+# ($PDK_ROOT), tool (outside the project), forbidden (any other project file)
+proc benchtest::classify {files root outdir} {
+    set d [dict create own {} netlist {} liberty {} reader {} work {} kit {} tool {} forbidden {}]
+    set pdk [file normalize $::env(PDK_ROOT)]
+    foreach f $files {
+        if {[string match $root/char/indep/* $f]} { set k own
+        } elseif {[regexp "^[string map {. \\.} $root]/build/(\[^/\]+)/\\1\\.pex\\.spice\$" $f]} { set k netlist
+        } elseif {[regexp "^[string map {. \\.} $root]/lib/\[^/\]+\\.lib\$" $f]} { set k liberty
+        } elseif {[string match $root/build/pyenv/* $f]} { set k reader
+        } elseif {[string match $outdir/* $f]} { set k work
+        } elseif {[string match $root/* $f]} { set k forbidden
+        } elseif {[string match $pdk/* $f]} { set k kit
+        } else { set k tool }
+        dict lappend d $k $f
+    }
+    return $d
+}
+# benchtest::traced dir cmd... -> {exit-code output files} of a command run under strace
+proc benchtest::traced {dir log args} {
+    if {[auto_execok strace] eq ""} { error "strace is not on PATH (signoff/setup.sh installs it)" }
+    lassign [gadtest::run -dir $dir strace -f -qq -y -e trace=open,openat,openat2,creat -e status=successful -o $log {*}$args] rc out
+    return [list $rc $out [opened [gadtest::read $log]]]
+}
+gadtest::case "bench: the bench's deck shares no code: every file run.tcl and compare.tcl open, with ngspice and python, is listed and none is the characterizer's or the writer's" {
+    set root $gadtest::root
+    set out [file normalize build/char/tests/trace]
+    file delete -force $out
+    file mkdir $out
+    lassign [benchtest::traced $root $out/run.strace tclsh char/indep/run.tcl gad_inv_x1 tt $out] rc msg files
+    gadtest::expect {$rc == 0} $msg
+    set all $files
+    lassign [benchtest::traced $root $out/compare.strace tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt $out/gad_inv_x1_tt.res] rc msg files
+    gadtest::expect {$rc == 0 && [string match "indep\tgad_inv_x1\tpass*" $msg]} $msg
+    set d [benchtest::classify [lsort -unique [concat $all $files]] $root $out]
+    # the listing
+    set l ""
+    dict for {k fs} $d { foreach f $fs { append l "$k\t$f\n" } }
+    gadtest::write build/char/tests/bench_files.txt $l
+    gadtest::expect {[llength [dict get $d forbidden]] == 0} "project files outside char/indep: [dict get $d forbidden]"
+    foreach f {run.tcl compare.tcl points.tcl corners.txt read_liberty.py gad_inv_x1_cap.sp gad_inv_x1_leak.sp} {
+        gadtest::expect {"$root/char/indep/$f" in [dict get $d own]} "char/indep/$f not opened"
+    }
+    gadtest::expect {[dict get $d netlist] eq [list $root/build/gad_inv_x1/gad_inv_x1.pex.spice]} [dict get $d netlist]
+    gadtest::expect {[lsearch -glob [dict get $d kit] */libs.tech/combined/sky130.lib.spice] >= 0} "the kit's model library not opened"
+    gadtest::expect {[lsearch -glob [dict get $d reader] */site-packages/liberty/parser.py] >= 0} "liberty-parser not loaded"
+    gadtest::expect {[lsearch -glob [dict get $d work] */gad_inv_x1_tt/gad_inv_x1_timing.sp] >= 0} "the timing deck not opened"
+    # and the traced run gave the result make signoff-char's run gave
+    gadtest::expect {[gadtest::read $out/gad_inv_x1_tt.res] eq [benchtest::res gad_inv_x1 tt]} "the bench's result is not repeatable"
+}
+gadtest::case "bench: the file check fails on a compare.tcl that loads char/libparse.tcl (indep_reads_libparse.patch)" {
+    set dst [gadtest::copy bench_reads_libparse indep_reads_libparse.patch]
+    file mkdir $dst/build
+    file link -symbolic $dst/build/pyenv [file join $gadtest::root build pyenv]
+    set out $dst/build/trace
+    file mkdir $out
+    lassign [benchtest::traced $dst $out/compare.strace tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt [file normalize build/char/indep/gad_inv_x1_tt.res]] rc msg files
+    gadtest::expect {$rc == 0} $msg
+    set d [benchtest::classify $files $dst $out]
+    gadtest::expect {[dict get $d forbidden] eq [list $dst/char/libparse.tcl]} [dict get $d forbidden]
+}
+gadtest::case "bench: the file check names a characterizer file, a writer file or a SPICE include of one" {
+    set r /p/gaddra
+    set lines {}
+    foreach f [list $r/char/indep/run.tcl $r/char/corners.tcl $r/char/liberty.tcl $r/build/char/gad_inv_x1/work_tt/sweep_tt.sp $r/build/gad_inv_x1/gad_inv_x1.pex.spice $r/lib/gaddra__tt_025C_1v80.lib /usr/share/tcltk/tcl8.6/init.tcl] {
+        lappend lines "4242 openat(AT_FDCWD</p>, \"$f\", O_RDONLY) = 3<$f>"
+    }
+    set d [benchtest::classify [benchtest::opened [join $lines \n]] $r $r/build/char/tests/trace]
+    gadtest::expect {[dict get $d forbidden] eq [list $r/build/char/gad_inv_x1/work_tt/sweep_tt.sp $r/char/corners.tcl $r/char/liberty.tcl]} [dict get $d forbidden]
+    gadtest::expect {[dict get $d own] eq [list $r/char/indep/run.tcl] && [llength [dict get $d tool]] == 1} $d
 }

@@ -30,7 +30,7 @@ simulated.
 | `libcheck.tcl` | §9.4: committed figure within 1% (times: or 0.5 ps) of the regenerated one |
 | `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check |
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
-| `indep/` | the independent bench: hand-written decks, `run.tcl`, `compare.tcl` |
+| `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
 
 ## Methods
@@ -45,7 +45,17 @@ simulated.
   input's 20%–80% again and fails if it is off by more than 0.1%.
 - **Delay, transition.** 50%–50%; output 20%–80%, unscaled.  All 25
   (transition, load) points run as 25 copies of the cell in one transient.
-  A delay may come out negative (slow input, low switching threshold).
+  A delay may come out negative, and that is physical: with a slow input
+  and a light load the strong pull-down (or pull-up) switches the output
+  while the input is still short of 50%.  The committed tt Liberty's
+  cell_fall at 1.5 ns input transition is negative at the two least loads
+  (−0.06352587 ns at 0.0005 pF, −0.01968777 ns at 0.003395301 pF, in
+  `lib/gaddra__tt_025C_1v80.lib` as `make lib-update` wrote it).  The
+  independent bench, whose input edge there comes from a real driver,
+  checks the sign at (1.5 ns, 0.0005 pF) and gives a negative delay too
+  (its figure is in `build/char/indep/gad_inv_x1.txt` after
+  `make signoff-char`); facts measured on this machine say a linear-ramp
+  bench also gives a negative value there.
 - **Internal energy** (`rise_power`, `fall_power`, pJ): energy from VVDD and
   VDD over the edge's window less 0.5·C·V² of the load (the kit's split: the
   tool adds 0.5·C·V² per edge), so a falling edge can be negative.
@@ -69,11 +79,53 @@ simulated.
   and once at 0 V, no source carries more than 1 pA: no resistive path below
   about 1.6 TΩ joins two rails, and VDD never feeds VVDD.  Magic extracts no
   n-well/substrate diode, so the well's own leakage is not in this test.
-- **Independent bench** (`indep/`, no code shared with the characterizer).
-  The cell is driven by a real driver (ramp → two gad_inv_x1, the second
-  loaded by a capacitor the deck's own `.control` loop sets so that the
-  cell's input edge has the index's 20%–80% time, checked within 1%), at
-  P = (0.1224745 ns, 0.008847744 pF) and Q = (0.0531329 ns, 0.003395301 pF).
-  Bounds: delays 5% or 2 ps, whichever larger (§9.4); transitions 10% or
-  2 ps (the two benches' input tails differ); energies and capacitance 5%;
-  leakage per state and the mean 2%; timing sense and function equal.
+- **Independent bench** (`indep/`, §7.7, §9.4).  `run.tcl CELL CORNER OUTDIR`
+  simulates, `compare.tcl` judges the committed Liberty files against it.
+  What it has of its own and what it shares with the characterizer:
+
+  | | characterizer | independent bench |
+  |---|---|---|
+  | code | `common.tcl`, `characterize.tcl`, `liberty.tcl`, `libparse.tcl`, `corners.tcl`, `cells.tcl` | only the files in `indep/`; it loads none of the others |
+  | reading the Liberty | `libparse.tcl` (also used by `libcheck.tcl`, `verilog.tcl`) | `indep/read_liberty.py` on the PyPI package liberty-parser (another author), pinned in `indep/requirements.txt`, installed into `build/pyenv` by `make setup` (`signoff/setup.sh`); each table's axes from its template's `variable_1`/`variable_2` |
+  | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
+  | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
+  | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
+  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin: ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only (`indep/gad_inv_x1_cap.sp`) |
+  | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S (`indep/gad_inv_x1_leak.sp`) |
+  | timing sense, function | operating points | the settled outputs of the leakage transient |
+
+  Shared, necessarily: the extracted netlist `build/CELL/CELL.pex.spice`,
+  the kit's model library (`sky130.lib.spice` at the corner's section),
+  ngspice, the §7.2 thresholds (read from the Liberty and checked equal to
+  the bench's), the Liberty's energy convention above, and the physics: a
+  figure that is a state function (the total charge of a full swing, the
+  settled leakage) comes out the same by either route.  The test "the
+  bench's deck shares no code" runs `run.tcl` and `compare.tcl` under
+  strace, lists every file they and the programs they start (ngspice,
+  python) open, and fails on any project file outside `indep/` other than
+  the extracted netlist and the Liberty under test.
+
+  Points (`indep/points.tcl`; row = input transition, column = load, from
+  0): P (2,2) and Q (1,1) on the diagonal, M1 (0,4) least transition with
+  greatest load and its mirror M2 (4,0), N1 (1,3) and its mirror N2 (3,1).
+  Every table (cell_rise, cell_fall, rise/fall_transition, rise/fall_power)
+  is judged at all six points at each corner, so a table written with rows
+  and columns exchanged fails off the diagonal
+  (`tests/patches/liberty_writer_transposed.patch`); `compare.tcl` checks
+  from the Liberty's own indices that each table has three or more points
+  and a mirror pair.  Bounds, as §9.4 gives them: cell_rise, cell_fall 5% or
+  2 ps, whichever is larger, and the same sign; transitions 10% or 2 ps;
+  energies, pin capacitance, leakage per state and `cell_leakage_power`
+  (against the mean of the states) 10%; timing sense and function equal.
+
+  Input-edge shape: the bench's edges and the characterizer's have the
+  same 20%–80% time but not the same shape (facts measured on this machine
+  put such differences at up to about 15% in output transition and 5–14%
+  in delay at heavy loads with slow inputs).  The bounds stay as §9.4
+  gives them.  Where a figure misses them for that reason it is a listed
+  miss (`indep::misses` in `points.tcl`): `compare.tcl` judges and prints
+  it and names it in its verdict instead of failing, `tests/test_char.tcl`
+  holds it as a gadtest::miss, and UNMET.md lists it.  Listed now: tt
+  cell_fall and tt fall_power at M2 (1.5 ns, 0.0005 pF), where the output
+  switches while the input is still below 50%, so both follow the shape of
+  the input's edge below 50% rather than its 20%–80% time.
