@@ -763,15 +763,54 @@ proc benchtest::damaged {name text} {
     gadtest::write $f $text
     return [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $f build/char/indep/gad_inv_x1_tt.res]
 }
-gadtest::case "bench: a delay template naming the load as variable_1 is read by its axes: the tables then fail off the diagonal" {
+# benchtest::axes_swap text transpose -> the Liberty with its delay template
+# naming the load as variable_1 and the transition as variable_2, each delay
+# table's index_1 and index_2 exchanged, and its values transposed to match
+# (transpose 1) or left as they were (transpose 0)
+proc benchtest::axes_swap {text transpose} {
+    set lines [split $text \n]
+    set out {}
+    set n 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        lappend out $l
+        if {![regexp {^\s*(lu_table_template|cell_rise|cell_fall|rise_transition|fall_transition) \(gad_delay_5x5\) \{$} $l -> kind]} continue
+        incr n
+        if {$kind eq "lu_table_template"} {
+            lappend out [string map {input_net_transition total_output_net_capacitance} [lindex $lines [incr i]]]
+            lappend out [string map {total_output_net_capacitance input_net_transition} [lindex $lines [incr i]]]
+        }
+        set i1 [lindex $lines [incr i]]; set i2 [lindex $lines [incr i]]
+        if {![regexp {index_1 \("([^"]*)"\)} $i1 -> a] || ![regexp {index_2 \("([^"]*)"\)} $i2 -> b]} { error "no index lines after '$l'" }
+        lappend out [string map [list $a $b] $i1] [string map [list $b $a] $i2]
+        if {$kind eq "lu_table_template"} continue
+        set vl {}; set rows {}
+        for {set k 0} {$k < 5} {incr k} {
+            set x [lindex $lines [incr i]]
+            if {![regexp {"([^"]*)"} $x -> r]} { error "no values row in '$x'" }
+            lappend vl $x; lappend rows [split [string map {" " ""} $r] ,]
+        }
+        if {$transpose} {
+            set t {}
+            for {set j 0} {$j < 5} {incr j} { lappend t [lmap r $rows {lindex $r $j}] }
+            set rows $t
+        }
+        foreach x $vl r $rows { lappend out [regsub {"[^"]*"} $x "\"[join $r {, }]\""] }
+    }
+    if {$n != 5} { error "$n delay template and tables changed, not 5" }
+    return [join $out \n]
+}
+gadtest::case "bench: a delay template naming the load as variable_1 is read by its axes: values written to match pass, values left as they were fail off the diagonal" {
     set t [gadtest::read $chartest::tt]
-    set a "  lu_table_template (gad_delay_5x5) \{\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;"
-    set b "  lu_table_template (gad_delay_5x5) \{\n    variable_1 : total_output_net_capacitance ;\n    variable_2 : input_net_transition ;"
-    gadtest::expect {[string first $a $t] >= 0} "template not found"
-    lassign [benchtest::damaged axes [string map [list $a $b] $t]] rc out
+    lassign [benchtest::damaged axes_ok [benchtest::axes_swap $t 1]] rc out
+    gadtest::expect {$rc == 0 && [string match "indep\tgad_inv_x1\tpass\t*" $out]} $out
+    lassign [benchtest::damaged axes_bad [benchtest::axes_swap $t 0]] rc out
     set line [lindex [split $out \n] 0]
     gadtest::expect {$rc == 1 && [string first "tt cell_rise at M1 (" $line] >= 0 && ![regexp {tt cell_\S+ at [PQ] } $line]} $out
-    lassign [benchtest::damaged axes2 [string map [list $a [string map {input_net_transition input_voltage} $a]] $t]] rc out
+    gadtest::expect {![regexp {_power at} $line]} "a power table failed: $line"
+    set a "    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;"
+    gadtest::expect {[string first $a $t] >= 0} "template not found"
+    lassign [benchtest::damaged axes_unknown [string map [list $a [string map {input_net_transition input_voltage} $a]] $t]] rc out
     gadtest::expect {$rc == 2 && [string match "*cannot run*axes*not understood*" $out]} $out
 }
 gadtest::case "bench: a garbled, truncated or empty Liberty, or other thresholds, cannot be judged" {
@@ -814,6 +853,7 @@ foreach {what from to reason} {
     "an output not settled at the window's end" {\nm1_f_yend (\S+)} "\nm1_f_yend 1.7" "not settled"
     "a leakage current 2% apart in its two windows" {\nl1_vdd_a (\S+)} "\nl1_vdd_a -2.92e-12" "not settled"
     "a pin voltage not settled after the step" {\ncap_a_end1 (\S+)} "\ncap_a_end1 1.79" "not settled"
+    "a leakage whose sources do not add to zero" {\nl0_vgnd_b (\S+)} "\nl0_vgnd_b 6.93e-13" "do not add to zero"
 } {
     gadtest::case "bench: a result with $what cannot be judged" [list apply {{from to reason} {
         set r [benchtest::res gad_inv_x1 tt]
@@ -949,7 +989,7 @@ gadtest::case "bench: the bench's deck shares no code: every file run.tcl and co
     }
     gadtest::expect {[dict get $d netlist] eq [list $root/build/gad_inv_x1/gad_inv_x1.pex.spice]} [dict get $d netlist]
     gadtest::expect {[lsearch -glob [dict get $d kit] */libs.tech/combined/sky130.lib.spice] >= 0} "the kit's model library not opened"
-    gadtest::expect {[lsearch -glob [dict get $d reader] */site-packages/liberty/parser.py] >= 0} "liberty-parser not loaded"
+    gadtest::expect {[lsearch -glob [dict get $d reader] */site-packages/liberty/*parser*] >= 0} "liberty-parser not loaded"
     gadtest::expect {[lsearch -glob [dict get $d work] */gad_inv_x1_tt/gad_inv_x1_timing.sp] >= 0} "the timing deck not opened"
     # and the traced run gave the result make signoff-char's run gave
     gadtest::expect {[gadtest::read $out/gad_inv_x1_tt.res] eq [benchtest::res gad_inv_x1 tt]} "the bench's result is not repeatable"

@@ -5,8 +5,9 @@
 * the parameter "supply", the .include of build/gad_inv_x1/gad_inv_x1.pex.spice).
 *
 * Method: a 1 ps step of VDD, then back to 0 V, drives pin A through a
-* 6 kOhm resistor (time constant near 40 ps, so the pin's 20%-80% time is
-* near the §7.6 point's 0.0531329 ns); the cell's Y is loaded by
+* 6 kOhm resistor (with the committed tt Liberty's 0.006466778 pF, a time
+* constant of 39 ps and a 20%-80% time of 54 ps, near the §7.6 point's
+* 0.0531329 ns; the deck measures the pin's own); the cell's Y is loaded by
 * 0.003395301 pF (the §7.6 point) and has its own supplies.  The voltage
 * area between the source and the pin, integrated over each edge until it
 * has settled (5 ns), is R times the charge the pin took, so
