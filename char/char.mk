@@ -62,12 +62,20 @@ $(CB)/$(1)/sim.txt: $(foreach k,$(CHAR_CORNERS),$(CB)/$(1)/sim/sim_$(k).res) cha
 	  || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }
 	@mv $$@.tmp $$@; cat $$@
 $(CB)/indep/$(1).txt: $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k)) $(CB)/indep/$(1)_$(k).res) \
-		char/indep/compare.tcl char/indep/points.tcl char/indep/read_liberty.py
+		char/indep/compare.tcl char/indep/points.tcl char/indep/read_liberty.py $(B)/pyenv/requirements.txt
 	$(TCLSH) char/indep/compare.tcl $(1) $(foreach k,$(CHAR_CORNERS),lib/$(LIBNAME_$(k)) $(CB)/indep/$(1)_$(k).res) > $$@.tmp \
 	  || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }
 	@mv $$@.tmp $$@; head -1 $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CHAR_CELL,$(c))))
+
+# ---- the independent bench's Liberty reader: build/pyenv, the packages
+# pinned in char/indep/requirements.txt (signoff/setup.sh pyenv); part of
+# `make setup`, and made before any bench verdict, whatever order make
+# runs the steps in
+$(B)/pyenv/requirements.txt: char/indep/requirements.txt
+	bash signoff/setup.sh pyenv
+setup: $(B)/pyenv/requirements.txt
 
 # ---- the library: regenerated Liberty per corner, and its checks
 define CHAR_CORNER

@@ -1015,3 +1015,16 @@ gadtest::case "bench: the file check names a characterizer file, a writer file o
     gadtest::expect {[dict get $d forbidden] eq [list $r/build/char/gad_inv_x1/work_tt/sweep_tt.sp $r/char/corners.tcl $r/char/liberty.tcl]} [dict get $d forbidden]
     gadtest::expect {[dict get $d own] eq [list $r/char/indep/run.tcl] && [llength [dict get $d tool]] == 1} $d
 }
+gadtest::case "bench: the reader's venv (build/pyenv) holds exactly the packages pinned in char/indep/requirements.txt" {
+    set want {}
+    foreach line [split [gadtest::read char/indep/requirements.txt] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        gadtest::expect {[regexp {^[A-Za-z0-9_.-]+==[0-9][0-9A-Za-z.]*$} $line]} "not pinned: $line"
+        lappend want [string tolower $line]
+    }
+    lassign [gadtest::run build/pyenv/bin/pip freeze --disable-pip-version-check] rc out
+    gadtest::expect {$rc == 0} $out
+    set have [lsort [lmap l [split [string trim $out] \n] {string tolower [string trim $l]}]]
+    gadtest::expect {$have eq [lsort $want]} "venv: $have; pinned: [lsort $want]"
+}

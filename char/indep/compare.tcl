@@ -3,7 +3,8 @@
 # §7.7, §9.4).
 #   tclsh char/indep/compare.tcl CELL LIBERTY RESULT [LIBERTY RESULT ...]
 # one Liberty file and one char/indep/run.tcl result per corner.  Prints
-# "indep<TAB>CELL<TAB>pass|fail<TAB>reason", then one line per figure.
+# "indep<TAB>CELL<TAB>pass|fail<TAB>reason", a line saying that total-dose
+# behaviour was not simulated, then one line per figure.
 #
 # The Liberty is read by char/indep/read_liberty.py (the PyPI package
 # liberty-parser, in build/pyenv), not by the characterizer's or the
@@ -430,8 +431,10 @@ if {[info script] eq $argv0} {
         puts "indep\t$cell\tfail\tcannot run: $err"
         exit 2
     }
+    set note "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
     if {[llength $indep::problems]} {
         puts "indep\t$cell\tfail\t[join $indep::problems {; }]"
+        puts $note
         puts [join $indep::detail \n]
         exit 1
     }
@@ -439,5 +442,6 @@ if {[info script] eq $argv0} {
     set tail ""
     if {[llength $indep::listed]} { set tail "; [llength $indep::listed] listed miss(es), not met (UNMET.md): [join $indep::listed {; }]" }
     puts "indep\t$cell\tpass\t[expr {$indep::checked - [llength $indep::listed]}] of $indep::checked figures agree with the independent bench$tail"
+    puts $note
     puts [join $indep::detail \n]
 }

@@ -86,7 +86,7 @@ simulated.
   | | characterizer | independent bench |
   |---|---|---|
   | code | `common.tcl`, `characterize.tcl`, `liberty.tcl`, `libparse.tcl`, `corners.tcl`, `cells.tcl` | only the files in `indep/`; it loads none of the others |
-  | reading the Liberty | `libparse.tcl` (also used by `libcheck.tcl`, `verilog.tcl`) | `indep/read_liberty.py` on the PyPI package liberty-parser (another author), pinned in `indep/requirements.txt`, installed into `build/pyenv` by `make setup` (`signoff/setup.sh`); each table's axes from its template's `variable_1`/`variable_2` |
+  | reading the Liberty | `libparse.tcl` (also used by `libcheck.tcl`, `verilog.tcl`) | `indep/read_liberty.py` on the PyPI package liberty-parser (another author), pinned in `indep/requirements.txt`, installed into `build/pyenv` by `make setup` (`signoff/setup.sh pyenv`, also made before any bench verdict); each table's axes from its template's `variable_1`/`variable_2` |
   | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
   | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
   | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
@@ -119,10 +119,10 @@ simulated.
   (against the mean of the states) 10%; timing sense and function equal.
 
   Input-edge shape: the bench's edges and the characterizer's have the
-  same 20%–80% time but not the same shape (facts measured on this machine
-  put such differences at up to about 15% in output transition and 5–14%
-  in delay at heavy loads with slow inputs).  The bounds stay as §9.4
-  gives them.  Where a figure misses them for that reason it is a listed
+  same 20%–80% time but not the same shape, and facts measured on this
+  machine say that two right benches with such edges can differ by several
+  percent in output transition, and in delay at heavy loads with slow
+  inputs.  The bounds stay as §9.4 gives them.  Where a figure misses them for that reason it is a listed
   miss (`indep::misses` in `points.tcl`): `compare.tcl` judges and prints
   it and names it in its verdict instead of failing, `tests/test_char.tcl`
   holds it as a gadtest::miss, and UNMET.md lists it.  Listed now: tt
