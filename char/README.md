@@ -102,8 +102,11 @@ simulated.
   settled leakage) comes out the same by either route.  The test "the
   bench's deck shares no code" runs `run.tcl` and `compare.tcl` under
   strace, lists every file they and the programs they start (ngspice,
-  python) open, and fails on any project file outside `indep/` other than
-  the extracted netlist and the Liberty under test.
+  python) open (`build/char/tests/bench_files.txt`), and fails on any
+  project file other than `indep/`'s own, the extracted netlist, the
+  Liberty under test, the reader's venv `build/pyenv` and the bench's own
+  work folder; a planted compare.tcl that loads `libparse.tcl`
+  (`tests/patches/indep_reads_libparse.patch`) fails it.
 
   Points (`indep/points.tcl`; row = input transition, column = load, from
   0): P (2,2) and Q (1,1) on the diagonal, M1 (0,4) least transition with
@@ -122,10 +125,15 @@ simulated.
   same 20%–80% time but not the same shape, and facts measured on this
   machine say that two right benches with such edges can differ by several
   percent in output transition, and in delay at heavy loads with slow
-  inputs.  The bounds stay as §9.4 gives them.  Where a figure misses them for that reason it is a listed
-  miss (`indep::misses` in `points.tcl`): `compare.tcl` judges and prints
-  it and names it in its verdict instead of failing, `tests/test_char.tcl`
-  holds it as a gadtest::miss, and UNMET.md lists it.  Listed now: tt
-  cell_fall and tt fall_power at M2 (1.5 ns, 0.0005 pF), where the output
-  switches while the input is still below 50%, so both follow the shape of
-  the input's edge below 50% rather than its 20%–80% time.
+  inputs.  The bounds stay as §9.4 gives them.  Where a figure misses them
+  for that reason it is a listed miss (`indep::misses` in `points.tcl`):
+  `compare.tcl` judges and prints it and names it in its verdict instead
+  of failing, `tests/test_char.tcl` holds it as a gadtest::miss, and
+  UNMET.md lists it.  Listed now, both at M2 (1.5 ns, 0.0005 pF) at tt,
+  where the output switches while the input is still below 50%: cell_fall,
+  which there is the time between the input's switching level and its 50%
+  level and so follows the shape of the edge below 50% rather than its
+  20%–80% time (negative in both benches); and fall_power, the supply
+  energy less 0.5·C·V² of a 0.5 fF load, a difference of two nearly equal
+  energies, whose short-circuit part follows the edge's shape.  The sign
+  of the delay is still judged there.
