@@ -828,6 +828,13 @@ gadtest::case "bench: a garbled, truncated or empty Liberty, or other thresholds
     lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 lib/no_such.lib build/char/indep/gad_inv_x1_tt.res] rc out
     gadtest::expect {$rc == 2 && [string match "*cannot run*missing*" $out]} $out
 }
+gadtest::case "bench: a reader line the bench does not know, a number that is not one, or a cell not opened fails" {
+    gadtest::expect {[catch {indep::parse "library\tx\nbogus\t1"} e] && [string match "*not understood*" $e]} $e
+    gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tcell_rise\t0.01\t0.0005\tabc"} e] && [string match "*not a number*" $e]} $e
+    gadtest::expect {[catch {indep::parse "library\tx\npin\tc\tA\tinput\t0.1"} e] && [string match "*not opened*" $e]} $e
+    gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\ncell\tc"} e] && [string match "*twice*" $e]} $e
+    gadtest::expect {[catch {indep::parse ""} e] && [string match "*no library*" $e]} $e
+}
 gadtest::case "bench: without its Liberty reader (a copy with no build/pyenv) the bench cannot judge" {
     set dst [gadtest::copy bench_noreader]
     lassign [gadtest::run -dir $dst tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt [file normalize build/char/indep/gad_inv_x1_tt.res]] rc out

@@ -80,6 +80,7 @@ proc indep::readlib {file} {
 # parcs {{REL OUT} ...}, points {"REL OUT TABLE" {{SLEW LOAD VALUE} ...}}
 proc indep::parse {text} {
     set L [dict create name "" attrs {} cells {}]
+    if {[string trim $text] eq ""} { error "the reader gave no library" }
     set n 0
     foreach line [split [string trimright $text \n] \n] {
         incr n
