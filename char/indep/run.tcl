@@ -12,8 +12,8 @@
 # .spiceinit, runs ngspice on each deck and keeps every "name = number"
 # line ngspice printed.  Decks:
 #   gad_gr.sp              hand-written: the rails are not joined
-#   gad_inv_x1_cap.sp      hand-written: input capacitance matched by the
-#                          delay of a driver (see the deck)
+#   gad_inv_x1_cap.sp      hand-written: input capacitance through a known
+#                          series resistor (see the deck)
 #   gad_inv_x1_leak.sp     hand-written: leakage from a power-up transient
 #   gad_inv_x1 timing      written here, one copy of the cell per table
 #                          point and input edge, each with its own driver
@@ -32,7 +32,8 @@ namespace eval indeprun {
 
     proc fail {msg} { puts "indep\t-\tfail\tcannot run: $msg"; exit 2 }
 
-    # indep_corner corner -> {section temp volt} from char/indep/corners.txt
+    # indep_corner file corner -> {section temp volt} of a corner in the
+    # bench's corner list (char/indep/corners.txt)
     proc indep_corner {file corner} {
         if {![file exists $file]} { error "no corner list $file" }
         set h [open $file]; set t [read $h]; close $h
@@ -96,11 +97,12 @@ namespace eval indeprun {
     #                              by runs of the deck so that the cell's
     #                              input has the point's 20%-80% time
     #                              within 0.2%
-    # Every copy's input edge comes at 0.5 ns (the drivers' ramps: 0.1 ns, at
-    # 0.5 ns; the ideal ramps at 0.8 ns), from the operating point at 0 s;
-    # the run ends at 6.5 ns, with time steps of at most 20 ps, and every
-    # figure of a copy is taken over 0.3-6.3 ns.  Each copy has its own VVDD and VDD sources (its energy is its
-    # own) and its load capacitor behind a 0 V source VL (the load's energy).
+    # The drivers' 0.1 ns ramps start at 0.5 ns, the ideal ramps at 0.8 ns,
+    # from the operating point at 0 s (each copy's input at its starting
+    # rail); the run ends at 6.5 ns, with time steps of at most 20 ps, and
+    # every figure of a copy is taken over 0.3-6.3 ns.  Each copy has its
+    # own VVDD and VDD sources (its energy is its own) and its load
+    # capacitor behind a 0 V source VL (the load's energy).
     variable t_edge 0.5e-9
     variable t_end 6.5e-9
     variable ramp_s 0.03e-9   ;# input transitions below this use the ideal ramp
