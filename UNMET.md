@@ -6,7 +6,7 @@ CI prints this file on every run.  No release is cut while it holds a row.
 
 | item | section | reason |
 |---|---|---|
-| poly.11 in gad_inv_x1: Magic's drc(full) draws 10 "No bends in transistors (poly.11)" errors on each instance's closed poly ring and exit arm (10 with the cell between two gad_gr, 100 on the abutment array of 10 inverters, 340 in the routed block of 34) | §5.4, §9.1 | the sky130A rule set forbids bent gates, and an enclosed gate is bent by nature; not waived: signoff/drc_expected.txt holds the count per cell and the DRC verdict fails on any other count or any other error |
+| poly.11 in gad_inv_x1: Magic's drc(full) draws 10 "No bends in transistors (poly.11)" errors on each instance's closed poly ring and exit arm (10 with the cell between two gad_gr, 400 on the abutment array of 40 inverters in N, FN, FS and S, 340 in the routed block of 34) | §5.4, §9.1 | the sky130A rule set forbids bent gates, and an enclosed gate is bent by nature; not waived: signoff/drc_expected.txt holds the count per cell, and the DRC verdict fails on any other count per instance, on any poly.11 box that lies on no ELT ring (signoff/drc_rings.py), or on any other error |
 | gad_ha_x1 half adder | §4 | not drawn yet (central cell) |
 | gad_fa_x1 mirror full adder | §4 | not drawn yet (central cell) |
 | gad_cmp42_x1 4:2 compressor | §4 | not drawn yet (central cell) |
@@ -24,7 +24,11 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | F1 (CIN swapped with X4 on gad_cmp42_x1) | §13.1 | gad_cmp42_x1 not drawn yet |
 | F2 (the full adder's inner carry node cut) | §13.1 | gad_fa_x1 not drawn yet |
 | F4 (the header gate tied to its on state) | §13.1 | gad_hdr_x4 not drawn yet |
-| cells flipped left to right (LEF SYMMETRY Y, FN placement) | §2.5, §10 | not analysed and not DRC-checked on an abutment array, so the LEF allows only SYMMETRY X (rows mirrored about the x axis) |
-| independent bench at every table point | §7.7, §9.4 | the independent bench (char/indep/) covers every Liberty entry type, but at two table points per corner (P and the §7.6 point), not at every entry |
+| independent bench at every table point | §7.7, §9.4 | every Liberty entry type is judged at 6 of the 25 points of each table and corner (P and Q on the diagonal; two mirror pairs off it), not at every entry |
+| tt cell_fall of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 5% or 2 ps of the independent bench | §9.4 | a listed miss: the two benches' 1.5 ns input edges have the same 20%-80% time but not the same shape (bench: a heavily loaded gad_inv_x1; characterizer: a rescaled gate edge), and there the output switches before the input reaches 50%; Liberty -0.0635 ns, bench -0.0678 ns, bound 0.0034 ns, negative in both (`make -j2 signoff-char` on branch h-indep, commit b11586f) |
+| tt fall_power of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 10% of the independent bench | §9.4 | a listed miss for the same edge-shape reason; the figure is a difference of two nearly equal energies: Liberty 0.000173 pJ, bench 0.000343 pJ (same run) |
 | n-well and substrate diodes in simulation and leakage | §7.5, §9.3 | Magic's extraction gives no well or substrate diode, so junction leakage is in no simulation and in no leakage figure |
 | non-unate arcs in the characterizer | §4, §7 | the characterizer handles unate arcs only and stops on a non-unate one; the XOR outputs of gad_ha_x1 and gad_fa_x1 will need them |
+| total-dose statement in every verdict report | §1.3 | stated in the LEF, Liberty and Verilog files, the LEF check, DRC gate, LVS, simulation, Liberty-read, XOR, independent-bench, radiation-hardening and block reports and the test summary; not in the figures, views-agree and corner-check outputs, which are single verdict lines; tests/cases/spec_items.txt keeps this as an item until each is changed |
+| field solve against Magic's W for each drawn ELT (the CDL carries Magic's W where they differ by more than 3%, the characterization says which W it simulates, each datasheet gives the delay change) | §5.6 | not built: the aspect-ratio procedure follows Magic's extraction (corner constant Kc = 1) and no field solve has been run in the project (the ELT-model issue) |
+| RH.1-RH.4 check on bit slices and the macro | §5.5 | no slice or macro is drawn yet; signoff/rhbd.py runs on any GDS and is run on every cell, the abutment array and the routed block by `make signoff-rhbd` |
