@@ -20,8 +20,12 @@ simulated, and nothing here has been fabricated.
     make test       # the tests (what .ci/run runs); ends with "N passed, N failed"
 
 Both first run `signoff/setup.sh`, which installs the Debian packages the
-scripts call when they are missing (tcl, patch, git, diffutils) and fails
-clearly when a tool or the kit is missing.  `.ci/run` installs `make` when it
+scripts call when they are missing (tcl, patch, git, diffutils, strace)
+and, through `bash signoff/setup.sh pyenv`, the independent bench's Liberty
+reader: the PyPI package pinned in `char/indep/requirements.txt`
+(liberty-parser, by another author than the project's own reader), in a
+venv `build/pyenv` of the system's python3, with no pip cache and nothing in
+HOME.  It fails clearly when a tool or the kit is missing.  `.ci/run` installs `make` when it
 is missing, prints the unmet list and runs `make test`.
 
 ## Tools and where they come from
@@ -33,10 +37,14 @@ lie; none of their files, nor any kit file, is copied into the repository.
 |---|---|
 | Magic 8.3 (`magic`), kit tech `sky130A` | painting cells from Tcl, DRC `drc(full)`, extraction with R and C, LEF |
 | Netgen 1.5 (`netgen`), kit setup `sky130A_setup.tcl` | LVS |
-| KLayout 0.30 (`klayout`, and the `klayout` module of `$PYTHON_EXE`) | the kit's DRC deck `sky130A_mr.drc`, XOR against the kit's cells, figure measurement, block merge |
+| KLayout 0.30 (`klayout`, and the `klayout` module of `$PYTHON_EXE`) | the kit's DRC deck `sky130A_mr.drc`, XOR against the kit's cells, figure measurement, the poly.11 ring locator, the RH.1-RH.4 geometry check, block merge |
 | ngspice 45, kit models `libs.tech/combined/sky130.lib.spice` | simulation and characterization |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the Verilog model in the simulation check |
-| OpenROAD and OpenSTA (`openroad`, `sta`) | the routed block and its timing |
+| OpenROAD and OpenSTA (`openroad`, `sta`) | the routed block, its timing and `report_power`; reading the Liberty files (§9.6) |
+| Yosys (`yosys`) | reading the Liberty files (`read_liberty -lib`, §9.6) |
+| Verilator (`verilator`) | lint and a simulation of the Verilog model without power pins, in the tests |
+| liberty-parser (PyPI, pinned) | the independent bench's Liberty reader (§9.4) |
+| strace (Debian) | the test that lists every file the independent bench opens |
 | tclsh 8.6 (Debian `tcl`) | glue, tests, Liberty writer |
 
 The kit is `$PDK_ROOT/sky130A` (`/opt/pdk` here).
@@ -49,7 +57,7 @@ The kit is `$PDK_ROOT/sky130A` (`/opt/pdk` here).
 | `elt/elt.tcl` | the ELT aspect-ratio procedure (§5) and its inverse |
 | `cells/draw.tcl` | drawing procedures shared by the cell scripts (rails, guard ring, well tap, contacts) |
 | `cells/<cell>/` | one Magic Tcl script per cell and its hand-written CDL |
-| `signoff/` | build, extraction, LVS, DRC, figure measurement and the XOR check |
+| `signoff/` | build, extraction, LVS, DRC, figure measurement, the XOR check and the RH.1-RH.4 radiation-hardening geometry check (`signoff/RHBD.md`) |
 | `char/` | simulation, characterization, Liberty and Verilog writers |
 | `views/` | the LEF writer and its check |
 | `block/` | the routed block (OpenROAD) and its sign-off |
@@ -62,13 +70,15 @@ Everything built goes to `build/` and is never committed.
 ## Steps, one cell at a time
 
     make CELL=gad_inv_x1 layout    # build/gad_inv_x1/gad_inv_x1.mag and .gds
-    make CELL=gad_inv_x1 figures   # §3 figures measured on the drawing
+    make CELL=gad_inv_x1 figures   # §3 figures measured on the drawing, and §2.3: no areaid.standardc
     make CELL=gad_inv_x1 drc       # Magic drc(full) and the kit's KLayout deck, cell between two gad_gr
     make CELL=gad_inv_x1 lvs       # Magic extraction + netgen against the hand-written CDL
     make CELL=gad_inv_x1 pex       # extraction with R and C for simulation
     make CELL=gad_inv_x1 sim       # ngspice at tt and ss against the Verilog model
     make CELL=gad_inv_x1 lib       # characterization and Liberty
     make CELL=gad_inv_x1 lef       # LEF
+    make CELL=gad_inv_x1 rhbd      # RH.1-RH.4 radiation-hardening geometry check (§5.5)
+    make signoff-rhbd              # the same on every cell, the abutment array and the routed block
     make unmet                     # print the unmet list
 
 Each check prints one line `step<TAB>cell<TAB>pass|fail<TAB>reason` and fails
@@ -78,8 +88,8 @@ the build on anything but a pass; a check that cannot run fails too.
 
 | cell | size (um) | what it is |
 |---|---|---|
-| `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, W 1.725 um from `elt/elt.tcl`) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.26 um with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge |
-| `gad_gr` | 0.46 x 4.76 (1 site) | guard-ring and tap cell: p+ tap to VGND joining the neighbours' rings, n+ tap to VDD; the block's well tap and filler |
+| `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, W 1.725 um from `elt/elt.tcl`) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.26 um with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge; the guard ring is contacted to VGND on all four sides (RH.3), and A and Y cross its top strip on met1, where their pins are |
+| `gad_gr` | 0.46 x 4.76 (1 site) | guard-ring and tap cell: p+ tap to VGND joining the neighbours' rings and their top-strip li1, n+ tap to VDD; the block's well tap and filler |
 
 Power: VGND and VVDD are met1 rails on the bottom and top edges, shared
 with the mirrored rows; VDD is a met2 strip inside the cell (y 3.40 to
@@ -92,25 +102,30 @@ The height, rails, ELT, guard-ring, pin and track figures are in
 `tech/figures.tcl`, each with its reason, and `make CELL=<cell> figures`
 measures them on the drawing.  Guard-ring strips are centred on the cell's
 left, right and bottom edges, so neighbours share them; shapes therefore
-stand 0.145 um past the cell outline.  Cells may be mirrored about the x
-axis (alternate rows) but not left to right (LEF `SYMMETRY X`).
+stand 0.145 um past the cell outline.  The ring's top strip is contacted
+from 0.28 um in from each edge, at most 0.35 um apart (`gr_top_inset`,
+`gr_top_pitch`); signal pins are on met1 (`pin_layer`).  Cells may be
+mirrored about the x axis and flipped left to right (LEF `SYMMETRY X Y`):
+the abutment array of `make signoff-drc` places every cell beside each
+other cell in N, FN, FS and S, and the block flow checks every placed
+orientation against the LEF (`block/orient_check.tcl`).
 
 ## Figures and the runs that made them
 
 Liberty figures of `gad_inv_x1`, read from `lib/` as written by
-`make -j4 lib-update` on the tree of commit 63cfbfe (Magic-extracted
-netlist with R and C, ngspice 45, kit models `sky130.lib.spice`); P is the
-table point 0.1224745 ns / 0.008847744 pF, Q the §7.6 point 0.0531329 ns /
-0.003395301 pF.
+`make -j4 lib-update` on the tree of commit 2e06951 and committed in
+17386b9 (Magic-extracted netlist with R and C, ngspice 45, kit models
+`sky130.lib.spice`); P is the table point 0.1224745 ns / 0.008847744 pF, Q
+the §7.6 point 0.0531329 ns / 0.003395301 pF.
 
 | figure | tt (25 C, 1.80 V) | ss (100 C, 1.60 V) |
 |---|---|---|
-| cell_rise / cell_fall at P (ns) | 0.1052 / 0.0504 | 0.1316 / 0.0724 |
-| cell_rise / cell_fall at Q (ns), the Verilog specify delays at tt | 0.0541 / 0.0273 | 0.0685 / 0.0385 |
-| rise_transition / fall_transition at P (ns) | 0.0727 / 0.0397 | 0.0889 / 0.0480 |
-| rise_power / fall_power at P (pJ, internal: supply energy less 0.5 C V^2 per edge) | 0.0296 / -0.0186 | 0.0236 / -0.0143 |
-| pin A capacitance (pF) | 0.00647 | 0.00634 |
-| leakage A=0 / A=1 / cell mean (nW) | 0.00122 / 0.00516 / 0.00319 | 0.01575 / 0.00337 / 0.00956 |
+| cell_rise / cell_fall at P (ns) | 0.1057 / 0.0510 | 0.1321 / 0.0731 |
+| cell_rise / cell_fall at Q (ns), the Verilog specify delays at tt | 0.0546 / 0.0279 | 0.0691 / 0.0391 |
+| rise_transition / fall_transition at P (ns) | 0.0726 / 0.0400 | 0.0890 / 0.0483 |
+| rise_power / fall_power at P (pJ, internal: supply energy less 0.5 C V^2 per edge) | 0.0304 / -0.0186 | 0.0242 / -0.0143 |
+| pin A capacitance (pF) | 0.00673 | 0.00660 |
+| leakage A=0 / A=1 / cell mean (nW) | 0.00123 / 0.00516 / 0.00319 | 0.01575 / 0.00337 / 0.00956 |
 | area (um^2) | 10.948 | 10.948 |
 
 The fall is faster than the rise: the ELT's W/L (11.5) is larger than the
@@ -118,9 +133,13 @@ two hvt fingers' (2 x 8.4) can match; the pull-up/pull-down ratio of §4.2
 has not been computed yet (see `UNMET.md`).  Leakage holds only what the
 device models give on the extracted netlist: Magic extracts no well or
 substrate diode.  Methods: `char/README.md`.  The routed block (34
-`gad_inv_x1`, 190 `gad_gr`, §8 constraints) met timing at tt and ss with
-worst setup slack 5.536 ns (ss) and worst hold slack 4.195 ns (tt), from
-`make block-signoff` on the tree of commit 63cfbfe (`block/README.md`).
+`gad_inv_x1`, 190 `gad_gr`, §8 constraints; cells flipped left to right
+where OpenROAD's `optimize_mirroring` chose to) met timing at tt and ss
+with worst setup slack 5.552 ns (ss) and worst hold slack 4.196 ns (tt);
+OpenSTA's `report_power`, with input activity 0.1 toggles per 10 ns clock
+period and duty 0.5 on every input, gave 6.75 uW at tt and 5.41 uW at ss;
+both from `make -j4 block-signoff` on the tree of commit 11f9b31
+(`block/README.md`).
 
 The area, delay, energy and leakage of these cells have not yet been
 compared with the kit's sky130_fd_sc_hd cells (on the unmet list).
