@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Fails clearly when a tool or kit file that the project uses is missing.
 set missing {}
-foreach tool {magic netgen klayout ngspice openroad sta yosys iverilog vvp tclsh} {
+foreach tool {magic netgen klayout ngspice openroad sta yosys iverilog vvp verilator strace tclsh} {
     if {[auto_execok $tool] eq ""} { lappend missing "tool $tool (not on PATH)" }
 }
 if {![info exists env(PDK_ROOT)]} { lappend missing "PDK_ROOT (not set)" } else {
