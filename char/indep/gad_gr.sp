@@ -1,5 +1,5 @@
 * Independent bench for gad_gr (Gaddra specification §7.7, §9.4).
-* Written by hand; char/sim.tcl's §9.3 DC test of the tap is a separate
+* A hand-written deck, not generated; char/sim.tcl's §9.3 DC test of the tap is a separate
 * deck of the characterizer's side.  The tap cell has no timing
 * and no devices; its Liberty holds area and pg_pins only, and this bench
 * checks the one electrical claim behind them: the three rails are not

@@ -1,6 +1,6 @@
 * Independent bench for gad_inv_x1: input capacitance of pin A through a
-* known series resistor (Gaddra specification §7.5, §7.7, §9.4).  Written
-* by hand; run by char/indep/run.tcl, which writes beside it models.inc
+* known series resistor (Gaddra specification §7.5, §7.7, §9.4).
+* A hand-written deck, not generated; run by char/indep/run.tcl, which writes beside it models.inc
 * (the kit's model library at the corner's section) and corner.inc (.temp,
 * the parameter "supply", the .include of build/gad_inv_x1/gad_inv_x1.pex.spice).
 *

@@ -1,6 +1,6 @@
 * Independent bench for gad_inv_x1: leakage per input state, timing sense
 * and function from a power-up transient (Gaddra specification §7.5, §7.7,
-* §9.4).  Written by hand; run by char/indep/run.tcl, which writes beside
+* §9.4).  A hand-written deck, not generated; run by char/indep/run.tcl, which writes beside
 * it models.inc and corner.inc (see gad_inv_x1_cap.sp).
 *
 * Method: no operating point.  The transient starts with every node at
