@@ -59,7 +59,7 @@ $(B)/$(1)/lvs.txt: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl signoff/lvs.tcl 
 	@mv $$@.tmp $$@; cat $$@
 
 # Figures (§3) measured on the drawn cell
-$(B)/$(1)/figures.txt: $(B)/$(1)/$(1).gds signoff/measure.py signoff/figures_check.tcl tech/figures.tcl
+$(B)/$(1)/figures.txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl signoff/measure.py signoff/figures_check.tcl tech/figures.tcl
 	$(PYTHON_EXE) signoff/measure.py $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).mag > $(B)/$(1)/measured.txt
 	$(TCLSH) signoff/figures_check.tcl $(1) $(B)/$(1)/measured.txt > $$@.tmp \
 	  || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }

@@ -28,8 +28,10 @@ target of its own (see `block/block.mk`).  Everything is written under
 DRC uses the project's sign-off scripts (`signoff/drc_magic.tcl`,
 `signoff/drc_klayout.tcl`, `signoff/drc_verdict.tcl` with
 `signoff/drc_expected.txt`): Magic drc(full) must show exactly the listed
-poly.11 count per `gad_inv_x1` instance and nothing else, and the kit's
-KLayout deck no item.
+poly.11 count per `gad_inv_x1` instance, each box on an ELT ring's gate
+(`signoff/drc_rings.py`, rings.txt), and nothing else, and the kit's
+KLayout deck no item.  The RH.1-RH.4 check (`signoff/rhbd.py`) runs on the
+merged GDS through `make signoff-rhbd`.
 
 Parasitics: timing uses OpenRCX extraction of the routed block with the
 kit's calibre RC rules of each corner; no wire-RC estimate (`set_wire_rc`)
