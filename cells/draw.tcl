@@ -80,6 +80,22 @@ proc draw::m1_jumper {cx y1 y2} {
     return $b
 }
 
+# draw::elt_square cx cy din L -- the closed poly ring of a square ELT
+# centred on (cx, cy): inner edge din, ring width (gate length) L, as four
+# poly boxes.  The caller paints the diffusion under it and any exit arm.
+# Returns the ring's outer half-side.
+proc draw::elt_square {cx cy din L} {
+    elt::check_positive din $din
+    elt::check_positive L $L
+    set ri [expr {$din / 2.0}]
+    set ro [expr {$ri + $L}]
+    rect poly [expr {$cx - $ro}] [expr {$cy - $ro}] [expr {$cx + $ro}] [expr {$cy - $ri}]
+    rect poly [expr {$cx - $ro}] [expr {$cy + $ri}] [expr {$cx + $ro}] [expr {$cy + $ro}]
+    rect poly [expr {$cx - $ro}] [expr {$cy - $ro}] [expr {$cx - $ri}] [expr {$cy + $ro}]
+    rect poly [expr {$cx + $ri}] [expr {$cy - $ro}] [expr {$cx + $ro}] [expr {$cy + $ro}]
+    return $ro
+}
+
 # draw::pin name layer x1 y1 x2 y2 index class use -- label a port on a shape
 proc draw::pin {name layer x1 y1 x2 y2 index {class {}} {use {}}} {
     set saved [box values]

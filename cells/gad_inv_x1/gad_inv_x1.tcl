@@ -51,10 +51,7 @@ proc gad_inv_x1::draw {outdir} {
     set dx2   [expr {$cx + $half}]
     set dy2   [expr {$cy + $half}]
     draw::rect ndiff $dx1 $dy1 $dx2 $dy2
-    draw::rect poly [expr {$cx - $ro}] [expr {$cy - $ro}] [expr {$cx + $ro}] [expr {$cy - $ri}]
-    draw::rect poly [expr {$cx - $ro}] [expr {$cy + $ri}] [expr {$cx + $ro}] [expr {$cy + $ro}]
-    draw::rect poly [expr {$cx - $ro}] [expr {$cy - $ro}] [expr {$cx - $ri}] [expr {$cy + $ro}]
-    draw::rect poly [expr {$cx + $ri}] [expr {$cy - $ro}] [expr {$cx + $ro}] [expr {$cy + $ro}]
+    draw::elt_square $cx $cy $din $L
     # exit arm: the ring's left side carried up across the source to a pad
     # whose licon is 0.19 um clear of the diffusion (licon.14)
     set pcy [expr {$dy2 + 0.19 + 0.085}]
