@@ -3,6 +3,7 @@
 #   make test               run the test suite (what .ci/run runs)
 #   make CELL=gad_inv_x1 layout|drc|lvs|pex|sim|lib|lef|rhbd    one step, one cell
 #   make unmet              print the unmet list (UNMET.md)
+#   make sizing             logical-effort sizing rerun and compared with sizing/report.md
 # Every step writes under build/ (never committed).
 
 SHELL       := /bin/bash
@@ -79,6 +80,7 @@ include views/views.mk
 include block/block.mk
 include signoff/rhbd.mk
 include tests/tests.mk
+include sizing/sizing.mk
 
 # every view names the same pins (LEF, CDL, Verilog, Liberty)
 LIBERTY_FILES := lib/gaddra__tt_025C_1v80.lib lib/gaddra__ss_100C_1v60.lib

@@ -1,0 +1,38 @@
+# The sizing plan (Gaddra specification §4.2): which test devices
+# sizing/devices.tcl draws and which points sizing/sizing.tcl simulates.
+# Sourced by both (Magic Tcl and plain tclsh).  Lengths in microns.
+namespace eval plan {
+    # the inverter's ELT, as gad_inv_x1 draws it (tech/figures.tcl):
+    # inner opening, gate length and exit arm
+    variable elt_din 0.30
+    # the P/N sweep: pfets of nf fingers of gad_inv_x1's finger W
+    # (cell_pfet_finger, 1.26 um, which its cell height allows), so that
+    # P/N = nf x 1.26 / 1.725 (pfet W over the ELT's Magic-extracted W)
+    variable pfet_nf {1 2 3 4 6 8 10 12 14}
+    # the finger count of the reference inverter (the unit of the
+    # logical-effort measurements and the pull-ups of the stacks): one of
+    # pfet_nf
+    variable nf_ref 3
+    # gad_inv_x1's pfet finger (it draws 2 x 1.26 um); the cell itself is
+    # also measured
+    variable cell_pfet_finger 1.26
+    # fanouts (copies of the reference inverter) of the delay-versus-effort
+    # fits
+    variable fanouts {1 2 4}
+    # middle diffusion between nested rings (no contact), as in facts.md
+    variable nest_gap 0.30
+    # drive: two load capacitors (fF) on the single device, ideal gate step
+    variable drive_loads {20 60}
+}
+
+# plan::snap v -- to the 0.005 um drawing grid
+proc plan::snap {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+# plan::pfet_name nf finger -- cell name of a pfet test device
+proc plan::pfet_name {nf finger} { return "sz_pfet${nf}_[string map {. p} [format %.3f $finger]]" }
+
+# plan::elt_mean_w din L a -- the mean perimeter of a square ring less the
+# arm's share, 4 (din + L) - a/2: what Magic's extraction gives for the ring
+# (the report checks it against the extracted W); used only to place the
+# P/N points
+proc plan::elt_mean_w {din L a} { return [expr {4.0 * ($din + $L) - $a / 2.0}] }
