@@ -1,0 +1,339 @@
+# Logical effort for SKY130 ELTs (Gaddra specification §4.2)
+
+Made by `make sizing-update` on the tree of commit 3ad3a61,
+with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
+Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
+(`cells/draw.tcl`) and extracted with R and C by `signoff/extract.tcl` (mode pex), as the
+cells are; `gad_inv_x1` is its own extraction (`make CELL=gad_inv_x1 pex`).  Method, and
+what was and was not simulated: `sizing/README.md`.  `make sizing` reruns this and compares
+every figure below with this file within 1.0% (`sizing/sizing.tcl check`).
+
+No radiation or silicon results are claimed: total-dose behaviour was not simulated.
+
+## Devices as extracted
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `w_elt_magic` | 1.725 | um | ELT nfet_01v8 (square ring, inner opening 0.30 um, L 0.15 um, exit arm 0.15 um, as gad_inv_x1 draws it): W as Magic extracts it |
+| `w_elt_proc` | 1.725 | um | the same ring's W from the ELT procedure `elt::square_w` of `elt/elt.tcl` at this commit (corner constant Kc = 1.0) |
+| `wl_elt_magic` | 11.5 | - | ELT W/L, Magic's W |
+| `wl_elt_proc` | 11.5 | - | ELT W/L, the procedure's W |
+| `w_pfet_finger` | 1.26 | um | pfet_01v8_hvt finger W (L 0.15 um), gad_inv_x1's; every pfet here is nf such fingers |
+| `w_nrect` | 1.725 | um | rectangular nfet_01v8 of the ELT's Magic W and L (gate-capacitance comparison only) |
+| `w_sep2_1` | 1.725 | um | 2-high stack, separate rings: ring W as Magic extracts it, W no. 1 counting from the least |
+| `w_sep2_2` | 1.725 | um | 2-high stack, separate rings: ring W as Magic extracts it, W no. 2 counting from the least |
+| `w_sep3_1` | 1.725 | um | 3-high stack, separate rings: ring W as Magic extracts it, W no. 1 counting from the least |
+| `w_sep3_2` | 1.725 | um | 3-high stack, separate rings: ring W as Magic extracts it, W no. 2 counting from the least |
+| `w_sep3_3` | 1.725 | um | 3-high stack, separate rings: ring W as Magic extracts it, W no. 3 counting from the least |
+| `w_nest2_1` | 1.8 | um | 2-high stack, nested rings: ring W as Magic extracts it, W no. 1 counting from the least |
+| `w_nest2_2` | 5.325 | um | 2-high stack, nested rings: ring W as Magic extracts it, W no. 2 counting from the least |
+| `w_nest3_1` | 1.8 | um | 3-high stack, nested rings: ring W as Magic extracts it, W no. 1 counting from the least |
+| `w_nest3_2` | 5.4 | um | 3-high stack, nested rings: ring W as Magic extracts it, W no. 2 counting from the least |
+| `w_nest3_3` | 8.925 | um | 3-high stack, nested rings: ring W as Magic extracts it, W no. 3 counting from the least |
+
+## Drive per unit W/L
+
+R_eff: one device switches a load capacitor of 20 60 fF from the rail after an
+ideal 10 ps gate step; R_eff = (t50 at 60 fF - t50 at 20 fF) / (ln 2 x 40 fF),
+so the device's own capacitance drops out.  R_eff x W/L is the resistance of one square (less is
+stronger).  I_on: |VGS| = |VDS| = 1.80 V.  Falling edge: the nfet pulls its drain down; rising edge:
+the pfet pulls its drain up (the 2-finger pfet, W 2.52 um).  "inner drain": the ELT's drain is
+the diffusion inside the ring, as in the cells; "outer drain": the same ELT with drain and source swapped.
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `reff_n_x_wl_magic` | 19.89 | kohm | ELT, inner drain, falling edge: R_eff x W/L, Magic's W |
+| `reff_n_x_wl_proc` | 19.89 | kohm | ELT, inner drain, falling edge: R_eff x W/L, the procedure's W |
+| `reff_no_x_wl_magic` | 23.01 | kohm | ELT, outer drain, falling edge: R_eff x W/L, Magic's W |
+| `reff_no_x_wl_proc` | 23.01 | kohm | ELT, outer drain, falling edge: R_eff x W/L, the procedure's W |
+| `reff_r_x_wl_magic` | 20.24 | kohm | rectangular nfet, falling edge: R_eff x W/L |
+| `reff_p_x_wl_magic` | 77.64 | kohm | hvt pfet, rising edge: R_eff x W/L |
+| `ion_n_per_wl_magic` | 69.01 | uA | ELT, inner drain: I_on / (W/L), Magic's W |
+| `ion_n_per_wl_proc` | 69.01 | uA | ELT, inner drain: I_on / (W/L), the procedure's W |
+| `ion_no_per_wl_magic` | 59.56 | uA | ELT, outer drain: I_on / (W/L), Magic's W |
+| `ion_no_per_wl_proc` | 59.56 | uA | ELT, outer drain: I_on / (W/L), the procedure's W |
+| `ion_r_per_wl_magic` | 67.8 | uA | rectangular nfet: I_on / (W/L) |
+| `ion_p_per_wl_magic` | 18.29 | uA | hvt pfet: I_on / (W/L) |
+| `drive_ratio` | 3.904 | - | pfet R_eff x W/L over the ELT's (inner drain), Magic's W: the pfet W per unit of ELT W that gives equal R_eff |
+| `drive_ratio_proc` | 3.904 | - | the same with the procedure's W for the ELT |
+
+## Gate capacitance
+
+Charge into the gate as it ramps from off to on (0.2 ns), drain, source and body at rest (0 V for
+the nfets, VDD for the pfet), over 1.80 V.  It holds the BSIM model's gate charge, which the model
+computes from the extracted W and L, and the extracted poly's own capacitance (ring, exit arm, pad).
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `cg_n` | 2.436 | fF | ELT gate |
+| `cg_r` | 2.401 | fF | rectangular nfet gate of the same Magic W and L |
+| `cg_n_per_w_magic` | 1.412 | fF/um | ELT gate per um of Magic's W |
+| `cg_n_per_w_proc` | 1.412 | fF/um | ELT gate per um of the procedure's W |
+| `cg_r_per_w` | 1.392 | fF/um | rectangular gate per um of W |
+| `cg_n_over_r` | 1.015 | - | ELT ring over the rectangular gate of the same W |
+| `cg_p` | 3.183 | fF | hvt pfet gate, 2 fingers |
+| `cg_p_per_w` | 1.263 | fF/um | hvt pfet gate per um of W |
+
+## Inverter: parasitic delay and gamma
+
+Delay model d = tau (g h + p).  The reference inverter is the ELT with a pfet of 3 fingers
+(3.78 um, P/N 2.191).  A chain: an ideal 50 ps ramp drives a driver inverter,
+which drives the inverter under test, which drives h copies of itself; each copy's output carries h
+times a copy's static gate capacitance (ELT plus pfet), standing for the next stage.  Delay 50%-50%
+from the input of the inverter under test, for h = 1 2 4; a least-squares line through the mean
+of the rise and fall delays gives tau (its slope) and p (its intercept over tau).  gamma is defined here
+as the ratio of the inverter's output (diffusion) capacitance to its input (gate) capacitance, the
+usual meaning in logical-effort work, where p_inv = gamma in the plain RC model; the P/N width ratio,
+which some texts also call gamma, is the next section's.  Output capacitance: charge into the output
+node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its
+edges in the chain at h = 1.  gad_inv_x1 (the cell, 2 x 1.26 um pfet, with its own wiring) is
+measured on the same bench.
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `tau_ref` | 13.31 | ps | tau: slope of the mean delay against h |
+| `p_inv_ref` | 1.892 | - | p_inv: parasitic delay of the reference inverter (mean of rise and fall) |
+| `p_inv_fall_ref` | 1.808 | - | the same, falling output alone, in units of tau |
+| `p_inv_rise_ref` | 1.976 | - | the same, rising output alone, in units of tau |
+| `g_fall_inv` | 0.649 | - | the reference inverter's falling-output slope over tau |
+| `g_rise_inv` | 1.351 | - | the reference inverter's rising-output slope over tau |
+| `cin_ref` | 7.964 | fF | input capacitance of the reference inverter |
+| `cout_ref` | 3.519 | fF | output capacitance of the reference inverter |
+| `gamma_ref` | 0.4418 | - | gamma = output over input capacitance, reference inverter |
+| `cd_n` | 0.9139 | fF | ELT drain (inner) capacitance, device off |
+| `cd_no` | 2.248 | fF | ELT outer diffusion (as drain) capacitance, device off |
+| `cd_r` | 1.608 | fF | rectangular nfet drain capacitance, device off |
+| `cd_p` | 1.464 | fF | hvt pfet drain capacitance (2 fingers, shared drain), device off |
+| `cd_n_over_cg_n` | 0.3751 | - | ELT: drain over gate capacitance |
+| `cd_p_over_cg_p` | 0.4599 | - | hvt pfet: drain over gate capacitance |
+| `tau_cell` | 14.26 | ps | gad_inv_x1: tau on the same bench |
+| `p_inv_cell` | 1.699 | - | gad_inv_x1: parasitic delay, in its own tau |
+| `cin_cell` | 6.73 | fF | gad_inv_x1: input capacitance |
+| `fo4_fall_cell` | 54.98 | ps | gad_inv_x1: fanout-4 falling-output delay on this bench |
+| `fo4_rise_cell` | 107.3 | ps | gad_inv_x1: fanout-4 rising-output delay on this bench |
+| `fo4_avg_cell` | 81.16 | ps | gad_inv_x1: fanout-4 mean delay on this bench |
+| `fo4_avg_nf2` | 76.25 | ps | the same devices without the cell's wiring (ELT + 2 x 1.26 um pfet), fanout-4 mean delay |
+
+## P/N ratio
+
+P/N = pfet W / ELT W, with N the ELT's Magic W (1.725 um; the procedure's W is
+1.725 um, and the `_proc` rows give P/N over it).  Inverters of the ELT and a pfet of nf
+fingers of 1.26 um, nf = 1 2 3 4 6 8 10 12 14, each in a fanout-4 chain of its own kind (driver, inverter
+under test, four loads, as above).  The least mean delay: a parabola through the least point and its two
+neighbours, its vertex.  Equal rise and fall: where rise minus fall crosses zero, linear between
+points.
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `pn_nf1` | 0.7304 | - | P/N of nf = 1 (1.26 um) |
+| `fo4_fall_nf1` | 49.86 | ps | nf = 1: fanout-4 falling-output delay |
+| `fo4_rise_nf1` | 135.7 | ps | nf = 1: fanout-4 rising-output delay |
+| `fo4_avg_nf1` | 92.79 | ps | nf = 1: fanout-4 mean delay |
+| `cin_nf1` | 4.679 | fF | nf = 1: input capacitance |
+| `gamma_nf1` | 0.4275 | - | nf = 1: gamma (output over input capacitance) |
+| `pn_nf2` | 1.461 | - | P/N of nf = 2 (2.52 um) |
+| `fo4_fall_nf2` | 50.98 | ps | nf = 2: fanout-4 falling-output delay |
+| `fo4_rise_nf2` | 101.5 | ps | nf = 2: fanout-4 rising-output delay |
+| `fo4_avg_nf2` | 76.25 | ps | nf = 2: fanout-4 mean delay |
+| `cin_nf2` | 6.3 | fF | nf = 2: input capacitance |
+| `gamma_nf2` | 0.3775 | - | nf = 2: gamma (output over input capacitance) |
+| `pn_nf3` | 2.191 | - | P/N of nf = 3 (3.78 um) |
+| `fo4_fall_nf3` | 58.46 | ps | nf = 3: fanout-4 falling-output delay |
+| `fo4_rise_nf3` | 98.17 | ps | nf = 3: fanout-4 rising-output delay |
+| `fo4_avg_nf3` | 78.31 | ps | nf = 3: fanout-4 mean delay |
+| `cin_nf3` | 7.964 | fF | nf = 3: input capacitance |
+| `gamma_nf3` | 0.4419 | - | nf = 3: gamma (output over input capacitance) |
+| `pn_nf4` | 2.922 | - | P/N of nf = 4 (5.04 um) |
+| `fo4_fall_nf4` | 63.88 | ps | nf = 4: fanout-4 falling-output delay |
+| `fo4_rise_nf4` | 94.53 | ps | nf = 4: fanout-4 rising-output delay |
+| `fo4_avg_nf4` | 79.21 | ps | nf = 4: fanout-4 mean delay |
+| `cin_nf4` | 9.585 | fF | nf = 4: input capacitance |
+| `gamma_nf4` | 0.4068 | - | nf = 4: gamma (output over input capacitance) |
+| `pn_nf6` | 4.383 | - | P/N of nf = 6 (7.56 um) |
+| `fo4_fall_nf6` | 78.53 | ps | nf = 6: fanout-4 falling-output delay |
+| `fo4_rise_nf6` | 98.61 | ps | nf = 6: fanout-4 rising-output delay |
+| `fo4_avg_nf6` | 88.57 | ps | nf = 6: fanout-4 mean delay |
+| `cin_nf6` | 12.87 | fF | nf = 6: input capacitance |
+| `gamma_nf6` | 0.4212 | - | nf = 6: gamma (output over input capacitance) |
+| `pn_nf8` | 5.843 | - | P/N of nf = 8 (10.08 um) |
+| `fo4_fall_nf8` | 93.89 | ps | nf = 8: fanout-4 falling-output delay |
+| `fo4_rise_nf8` | 106.1 | ps | nf = 8: fanout-4 rising-output delay |
+| `fo4_avg_nf8` | 100 | ps | nf = 8: fanout-4 mean delay |
+| `cin_nf8` | 16.15 | fF | nf = 8: input capacitance |
+| `gamma_nf8` | 0.4299 | - | nf = 8: gamma (output over input capacitance) |
+| `pn_nf10` | 7.304 | - | P/N of nf = 10 (12.60 um) |
+| `fo4_fall_nf10` | 109.6 | ps | nf = 10: fanout-4 falling-output delay |
+| `fo4_rise_nf10` | 115.3 | ps | nf = 10: fanout-4 rising-output delay |
+| `fo4_avg_nf10` | 112.4 | ps | nf = 10: fanout-4 mean delay |
+| `cin_nf10` | 19.41 | fF | nf = 10: input capacitance |
+| `gamma_nf10` | 0.436 | - | nf = 10: gamma (output over input capacitance) |
+| `pn_nf12` | 8.765 | - | P/N of nf = 12 (15.12 um) |
+| `fo4_fall_nf12` | 125.4 | ps | nf = 12: fanout-4 falling-output delay |
+| `fo4_rise_nf12` | 125.5 | ps | nf = 12: fanout-4 rising-output delay |
+| `fo4_avg_nf12` | 125.5 | ps | nf = 12: fanout-4 mean delay |
+| `cin_nf12` | 22.65 | fF | nf = 12: input capacitance |
+| `gamma_nf12` | 0.4409 | - | nf = 12: gamma (output over input capacitance) |
+| `pn_nf14` | 10.23 | - | P/N of nf = 14 (17.64 um) |
+| `fo4_fall_nf14` | 141.2 | ps | nf = 14: fanout-4 falling-output delay |
+| `fo4_rise_nf14` | 136.4 | ps | nf = 14: fanout-4 rising-output delay |
+| `fo4_avg_nf14` | 138.8 | ps | nf = 14: fanout-4 mean delay |
+| `cin_nf14` | 25.84 | fF | nf = 14: input capacitance |
+| `gamma_nf14` | 0.4453 | - | nf = 14: gamma (output over input capacitance) |
+| `pn_least_avg` | 1.745 | - | P/N of least mean fanout-4 delay (Magic's ELT W) |
+| `pn_least_avg_proc` | 1.745 | - | the same over the procedure's ELT W |
+| `wp_least_avg` | 3.01 | um | pfet W of least mean delay |
+| `fo4_avg_least` | 77.05 | ps | mean fanout-4 delay there (linear between the points) |
+| `pn_equal` | 8.796 | - | P/N of equal rise and fall delay (Magic's ELT W) |
+| `pn_equal_proc` | 8.796 | - | the same over the procedure's ELT W |
+| `wp_equal` | 15.17 | um | pfet W of equal rise and fall |
+| `pn_cell` | 1.461 | - | gad_inv_x1 as drawn (2 x 1.26 um over Magic's ELT W) |
+
+## Logical effort of ELT stacks
+
+NAND-type gates: a 2- or 3-high ELT stack pulls down, and one pfet of 3 x 1.26 um per input (the
+reference inverter's) pulls up, in parallel.  Separate rings: each ELT is gad_inv_x1's, on an island of
+its own; the outer source of one is linked on li1 to the inner drain of the next; the first one's inner
+drain is the output, the last one's outer diffusion is VGND.  Nested rings: concentric rings on one
+island, the innermost around the output drain (opening 0.30 um), 0.30 um of uncontacted
+diffusion between rings, VGND outside; only the outermost ring has an exit arm.  Input 1 is the ring
+next to the output (g1), input k the one next to VGND.  One input switches, the others sit at VDD.  With
+h = n C_in(ref) / C_in(input) for n reference-inverter loads, g = slope of the delay against n x C_in(input) / (C_in(ref) tau),
+and p = intercept / tau.  g_fall and g_rise use the falling or rising output's delay alone; the
+reference inverter's own are in the section above (for equal rings the plain RC model gives a k-high
+stack's g_fall = k x the inverter's, g_rise = the inverter's).
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `g_sep2_g1` | 1.225 | - | 2-high, separate rings, input 1: logical effort (mean of rise and fall) |
+| `g_fall_sep2_g1` | 1.114 | - | 2-high, separate rings, input 1: g, falling output |
+| `g_rise_sep2_g1` | 1.337 | - | 2-high, separate rings, input 1: g, rising output |
+| `p_sep2_g1` | 2.732 | - | 2-high, separate rings, input 1: parasitic delay |
+| `cin_sep2_g1` | 7.93 | fF | 2-high, separate rings, input 1: input capacitance |
+| `g_sep2_g2` | 1.191 | - | 2-high, separate rings, input 2: logical effort (mean of rise and fall) |
+| `g_fall_sep2_g2` | 1.078 | - | 2-high, separate rings, input 2: g, falling output |
+| `g_rise_sep2_g2` | 1.303 | - | 2-high, separate rings, input 2: g, rising output |
+| `p_sep2_g2` | 3.139 | - | 2-high, separate rings, input 2: parasitic delay |
+| `cin_sep2_g2` | 7.762 | fF | 2-high, separate rings, input 2: input capacitance |
+| `g_sep3_g1` | 1.473 | - | 3-high, separate rings, input 1: logical effort (mean of rise and fall) |
+| `g_fall_sep3_g1` | 1.618 | - | 3-high, separate rings, input 1: g, falling output |
+| `g_rise_sep3_g1` | 1.328 | - | 3-high, separate rings, input 1: g, rising output |
+| `p_sep3_g1` | 3.612 | - | 3-high, separate rings, input 1: parasitic delay |
+| `cin_sep3_g1` | 7.929 | fF | 3-high, separate rings, input 1: input capacitance |
+| `g_sep3_g2` | 1.438 | - | 3-high, separate rings, input 2: logical effort (mean of rise and fall) |
+| `g_fall_sep3_g2` | 1.579 | - | 3-high, separate rings, input 2: g, falling output |
+| `g_rise_sep3_g2` | 1.297 | - | 3-high, separate rings, input 2: g, rising output |
+| `p_sep3_g2` | 4.303 | - | 3-high, separate rings, input 2: parasitic delay |
+| `cin_sep3_g2` | 7.753 | fF | 3-high, separate rings, input 2: input capacitance |
+| `g_sep3_g3` | 1.449 | - | 3-high, separate rings, input 3: logical effort (mean of rise and fall) |
+| `g_fall_sep3_g3` | 1.575 | - | 3-high, separate rings, input 3: g, falling output |
+| `g_rise_sep3_g3` | 1.323 | - | 3-high, separate rings, input 3: g, rising output |
+| `p_sep3_g3` | 4.644 | - | 3-high, separate rings, input 3: parasitic delay |
+| `cin_sep3_g3` | 7.744 | fF | 3-high, separate rings, input 3: input capacitance |
+| `g_nest2_g1` | 1.005 | - | 2-high, nested rings, input 1: logical effort (mean of rise and fall) |
+| `g_fall_nest2_g1` | 0.6811 | - | 2-high, nested rings, input 1: g, falling output |
+| `g_rise_nest2_g1` | 1.328 | - | 2-high, nested rings, input 1: g, rising output |
+| `p_nest2_g1` | 2.316 | - | 2-high, nested rings, input 1: parasitic delay |
+| `cin_nest2_g1` | 7.874 | fF | 2-high, nested rings, input 1: input capacitance |
+| `g_nest2_g2` | 1.673 | - | 2-high, nested rings, input 2: logical effort (mean of rise and fall) |
+| `g_fall_nest2_g2` | 1.105 | - | 2-high, nested rings, input 2: g, falling output |
+| `g_rise_nest2_g2` | 2.241 | - | 2-high, nested rings, input 2: g, rising output |
+| `p_nest2_g2` | 3.108 | - | 2-high, nested rings, input 2: parasitic delay |
+| `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
+| `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
+| `g_fall_nest3_g1` | 0.7144 | - | 3-high, nested rings, input 1: g, falling output |
+| `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
+| `p_nest3_g1` | 2.761 | - | 3-high, nested rings, input 1: parasitic delay |
+| `cin_nest3_g1` | 7.86 | fF | 3-high, nested rings, input 1: input capacitance |
+| `g_nest3_g2` | 1.689 | - | 3-high, nested rings, input 2: logical effort (mean of rise and fall) |
+| `g_fall_nest3_g2` | 1.173 | - | 3-high, nested rings, input 2: g, falling output |
+| `g_rise_nest3_g2` | 2.205 | - | 3-high, nested rings, input 2: g, rising output |
+| `p_nest3_g2` | 3.497 | - | 3-high, nested rings, input 2: parasitic delay |
+| `cin_nest3_g2` | 12.88 | fF | 3-high, nested rings, input 2: input capacitance |
+| `g_nest3_g3` | 2.476 | - | 3-high, nested rings, input 3: logical effort (mean of rise and fall) |
+| `g_fall_nest3_g3` | 1.66 | - | 3-high, nested rings, input 3: g, falling output |
+| `g_rise_nest3_g3` | 3.291 | - | 3-high, nested rings, input 3: g, rising output |
+| `p_nest3_g3` | 4.969 | - | 3-high, nested rings, input 3: parasitic delay |
+| `cin_nest3_g3` | 18.05 | fF | 3-high, nested rings, input 3: input capacitance |
+
+## Output stages
+
+An inverter chain from a unit inverter (the ELT and a pfet of the least-mean-delay P/N, input
+capacitance interpolated on the sweep) to each load of Gaddra specification §7.4, with the measured
+tau and p_inv: path effort H = C_load / C_in(unit) (inverters, G = 1), stage count N of least
+N H^(1/N) + N p_inv (1 to 12 stages), stage effort f = H^(1/N), delay (N f + N p_inv) tau.  The adder
+and compressor outputs (SUM and COUT of gad_ha_x1 and gad_fa_x1; SUM, CARRY and COUT of gad_cmp42_x1)
+all face this load range; none of these cells is drawn yet, so the chain starts at the unit inverter
+that the cell's internal gate drives, and that gate's own logical effort is not in H.  A mirror adder's
+carry and sum gates give the complement, so an odd stage count restores the polarity: the `_odd` rows
+give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit
+inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the least-mean-delay P/N).  The
+`chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters
+in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `cin_unit` | 6.947 | fF | input capacitance of the unit inverter at the least-mean-delay P/N |
+| `rho_best` | 4.245 | - | stage effort of least delay for an inverter chain with this p_inv: rho (ln rho - 1) = p_inv |
+| `out_0p5000ff_h` | 0.07198 | - | load 0.0005 pF: path effort H |
+| `out_0p5000ff_n` | 1 | - | load 0.0005 pF: stages N of least delay |
+| `out_0p5000ff_f` | 0.07198 | - | load 0.0005 pF: stage effort at that N |
+| `out_0p5000ff_delay` | 26.14 | ps | load 0.0005 pF: chain delay at that N (estimate) |
+| `out_0p5000ff_n_odd` | 1 | - | load 0.0005 pF: best odd N |
+| `out_0p5000ff_f_odd` | 0.07198 | - | load 0.0005 pF: stage effort at the best odd N |
+| `out_0p5000ff_delay_odd` | 26.14 | ps | load 0.0005 pF: chain delay at the best odd N (estimate) |
+| `out_3p3953ff_h` | 0.4888 | - | load 0.003395301 pF: path effort H |
+| `out_3p3953ff_n` | 1 | - | load 0.003395301 pF: stages N of least delay |
+| `out_3p3953ff_f` | 0.4888 | - | load 0.003395301 pF: stage effort at that N |
+| `out_3p3953ff_delay` | 31.68 | ps | load 0.003395301 pF: chain delay at that N (estimate) |
+| `out_3p3953ff_n_odd` | 1 | - | load 0.003395301 pF: best odd N |
+| `out_3p3953ff_f_odd` | 0.4888 | - | load 0.003395301 pF: stage effort at the best odd N |
+| `out_3p3953ff_delay_odd` | 31.68 | ps | load 0.003395301 pF: chain delay at the best odd N (estimate) |
+| `out_8p8477ff_h` | 1.274 | - | load 0.008847744 pF: path effort H |
+| `out_8p8477ff_n` | 1 | - | load 0.008847744 pF: stages N of least delay |
+| `out_8p8477ff_f` | 1.274 | - | load 0.008847744 pF: stage effort at that N |
+| `out_8p8477ff_delay` | 42.13 | ps | load 0.008847744 pF: chain delay at that N (estimate) |
+| `out_8p8477ff_n_odd` | 1 | - | load 0.008847744 pF: best odd N |
+| `out_8p8477ff_f_odd` | 1.274 | - | load 0.008847744 pF: stage effort at the best odd N |
+| `out_8p8477ff_delay_odd` | 42.13 | ps | load 0.008847744 pF: chain delay at the best odd N (estimate) |
+| `out_23p0561ff_h` | 3.319 | - | load 0.02305614 pF: path effort H |
+| `out_23p0561ff_n` | 1 | - | load 0.02305614 pF: stages N of least delay |
+| `out_23p0561ff_f` | 3.319 | - | load 0.02305614 pF: stage effort at that N |
+| `out_23p0561ff_delay` | 69.35 | ps | load 0.02305614 pF: chain delay at that N (estimate) |
+| `out_23p0561ff_n_odd` | 1 | - | load 0.02305614 pF: best odd N |
+| `out_23p0561ff_f_odd` | 3.319 | - | load 0.02305614 pF: stage effort at the best odd N |
+| `out_23p0561ff_delay_odd` | 69.35 | ps | load 0.02305614 pF: chain delay at the best odd N (estimate) |
+| `out_156p5651ff_h` | 22.54 | - | load 0.1565651 pF: path effort H |
+| `out_156p5651ff_n` | 2 | - | load 0.1565651 pF: stages N of least delay |
+| `out_156p5651ff_f` | 4.747 | - | load 0.1565651 pF: stage effort at that N |
+| `out_156p5651ff_delay` | 176.7 | ps | load 0.1565651 pF: chain delay at that N (estimate) |
+| `out_156p5651ff_n_odd` | 3 | - | load 0.1565651 pF: best odd N |
+| `out_156p5651ff_f_odd` | 2.825 | - | load 0.1565651 pF: stage effort at the best odd N |
+| `out_156p5651ff_delay_odd` | 188.3 | ps | load 0.1565651 pF: chain delay at the best odd N (estimate) |
+| `buf_s1` | 1 | - | odd chain into 0.1565651 pF: stage 1 size, times the unit inverter |
+| `buf_wn1` | 1.725 | um | stage 1: ELT W (Magic's) |
+| `buf_wp1` | 3.01 | um | stage 1: pfet W |
+| `buf_s2` | 2.825 | - | odd chain into 0.1565651 pF: stage 2 size, times the unit inverter |
+| `buf_wn2` | 4.873 | um | stage 2: ELT W (Magic's) |
+| `buf_wp2` | 8.503 | um | stage 2: pfet W |
+| `buf_s3` | 7.979 | - | odd chain into 0.1565651 pF: stage 3 size, times the unit inverter |
+| `buf_wn3` | 13.76 | um | stage 3: ELT W (Magic's) |
+| `buf_wp3` | 24.02 | um | stage 3: pfet W |
+| `chk_size2` | 3 | - | check chain: stage 2, reference inverters in parallel |
+| `chk_size3` | 8 | - | check chain: stage 3, reference inverters in parallel |
+| `chk_delay_sim` | 220.6 | ps | check chain: simulated mean delay into 0.1565651 pF |
+| `chk_delay_le` | 183.6 | ps | check chain: the logical-effort estimate |
+| `chk_le_over_sim` | 0.8324 | - | estimate over simulation |
+
+## Recommendation for gad_inv_x1
+
+At its current ELT (Magic's W 1.725 um), the least mean fanout-4 delay on this bench
+comes at a pfet of 3.01 um in all (P/N 1.745), against the
+2 x 1.26 um drawn now (P/N 1.461).  With fingers no longer than 1.26 um (the
+cell height's), that is 3 fingers of 1.003 um.  The mean delay is flat near there:
+see the sweep above.  Equal rise and fall would need a pfet of 15.17 um.
+
+| figure | value | unit | what |
+|---|---|---|---|
+| `wp_least_avg` | 3.01 | um | recommended pfet total W for gad_inv_x1 (least mean delay) |
+| `nf_least_avg` | 3 | - | fingers of at most 1.26 um for it |
