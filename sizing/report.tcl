@@ -92,7 +92,7 @@ proc sz::report {F meta} {
     append t "which some texts also call gamma, is the next section's.  Output capacitance: charge into the output\n"
     append t "node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its\n"
     append t "edges in the chain at h = [lindex $plan::fanouts 0].  gad_inv_x1 (the cell, 2 x $fw um pfet, with its own wiring) is\n"
-    append t "measured on the same bench.\n\n$head"
+    append t "measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.\n\n$head"
     append t [{*}$row $F tau_ref ps "tau: slope of the mean delay against h"]
     append t [{*}$row $F p_inv_ref - "p_inv: parasitic delay of the reference inverter (mean of rise and fall)"]
     append t [{*}$row $F p_inv_fall_ref - "the same, falling output alone, in units of tau"]
@@ -114,7 +114,6 @@ proc sz::report {F meta} {
     append t [{*}$row $F fo4_fall_cell ps "gad_inv_x1: fanout-4 falling-output delay on this bench"]
     append t [{*}$row $F fo4_rise_cell ps "gad_inv_x1: fanout-4 rising-output delay on this bench"]
     append t [{*}$row $F fo4_avg_cell ps "gad_inv_x1: fanout-4 mean delay on this bench"]
-    append t [{*}$row $F fo4_avg_nf2 ps "the same devices without the cell's wiring (ELT + 2 x $fw um pfet), fanout-4 mean delay"]
 
     append t "\n## P/N ratio\n\n"
     append t "P/N = pfet W / ELT W, with N the ELT's Magic W ([sz::fmtv x [dict get $F w_elt_magic]] um; the procedure's W is\n"

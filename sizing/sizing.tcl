@@ -580,7 +580,13 @@ if {[info script] eq $argv0} {
         set f [open $out/figures.txt w]
         dict for {k v} $F { puts $f "$k\t$v" }
         close $f
-        if {[catch {char::writefile $out/report.md [sz::report $F [sz::meta]]} err]} {
+        if {[catch {
+            set text [sz::report $F [sz::meta]]
+            # the report must read back: every section, no repeated figure
+            set p [sz::compare $text $text]
+            if {[llength $p]} { error "the report does not read back: [join $p {; }]" }
+            char::writefile $out/report.md $text
+        } err]} {
             puts stderr "sizing: report: $err\n$::errorInfo"; exit 1
         }
         puts "sizing: [dict size $F] figures; report $out/report.md"
