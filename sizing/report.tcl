@@ -5,7 +5,7 @@
 
 # sz::fmtv key value -- integers for counts, else four significant digits
 proc sz::fmtv {key v} {
-    if {[regexp {^out_.*_n(_odd)?$|^nf_least_avg$|^chk_size[0-9]$} $key]} { return [format %d [expr {int(round($v))}]] }
+    if {[regexp {^out_.*_n(_odd)?$|^nf_least_avg$|^rec_pfet_nf_inv_x1$|^chk_size[0-9]$} $key]} { return [format %d [expr {int(round($v))}]] }
     return [format %.4g $v]
 }
 
@@ -207,7 +207,9 @@ proc sz::report {F meta} {
     append t "2 x $fw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]).  With fingers no longer than $fw um (the\n"
     append t "cell height's), that is $nf fingers of [format %.3f [expr {$wp / $nf}]] um.  The mean delay is flat near there:\n"
     append t "see the sweep above.  Equal rise and fall would need a pfet of [sz::fmtv x [dict get $F wp_equal]] um.\n\n$head"
-    append t [{*}$row $F wp_least_avg um "recommended pfet total W for gad_inv_x1 (least mean delay)"]
-    append t [{*}$row $F nf_least_avg - "fingers of at most $fw um for it"]
+    dict set F rec_pfet_w_inv_x1 $wp
+    dict set F rec_pfet_nf_inv_x1 $nf
+    append t [{*}$row $F rec_pfet_w_inv_x1 um "recommended pfet total W for gad_inv_x1 at its current ELT (least mean delay)"]
+    append t [{*}$row $F rec_pfet_nf_inv_x1 - "fingers of at most $fw um for it"]
     return $t
 }
