@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit 3ad3a61,
+Made by `make sizing-update` on the tree of commit 8746190,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -88,7 +88,7 @@ usual meaning in logical-effort work, where p_inv = gamma in the plain RC model;
 which some texts also call gamma, is the next section's.  Output capacitance: charge into the output
 node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its
 edges in the chain at h = 1.  gad_inv_x1 (the cell, 2 x 1.26 um pfet, with its own wiring) is
-measured on the same bench.
+measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.
 
 | figure | value | unit | what |
 |---|---|---|---|
@@ -113,7 +113,6 @@ measured on the same bench.
 | `fo4_fall_cell` | 54.98 | ps | gad_inv_x1: fanout-4 falling-output delay on this bench |
 | `fo4_rise_cell` | 107.3 | ps | gad_inv_x1: fanout-4 rising-output delay on this bench |
 | `fo4_avg_cell` | 81.16 | ps | gad_inv_x1: fanout-4 mean delay on this bench |
-| `fo4_avg_nf2` | 76.25 | ps | the same devices without the cell's wiring (ELT + 2 x 1.26 um pfet), fanout-4 mean delay |
 
 ## P/N ratio
 
@@ -335,5 +334,5 @@ see the sweep above.  Equal rise and fall would need a pfet of 15.17 um.
 
 | figure | value | unit | what |
 |---|---|---|---|
-| `wp_least_avg` | 3.01 | um | recommended pfet total W for gad_inv_x1 (least mean delay) |
-| `nf_least_avg` | 3 | - | fingers of at most 1.26 um for it |
+| `rec_pfet_w_inv_x1` | 3.01 | um | recommended pfet total W for gad_inv_x1 at its current ELT (least mean delay) |
+| `rec_pfet_nf_inv_x1` | 3 | - | fingers of at most 1.26 um for it |
