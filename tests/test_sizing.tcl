@@ -83,8 +83,8 @@ gadtest::case "sizing compare: a figure missing from one side fails; an empty or
     set v [sizetest::value $r cin_ref]
     set line [lindex [regexp -inline -line "^\\| `cin_ref` \\|.*$" $r] 0]
     set gone [string map [list "$line\n" ""] $r]
-    gadtest::expect {[sz::compare $gone $r] eq {figure cin_ref: missing from the committed report}} [sz::compare $gone $r]
-    gadtest::expect {[sz::compare $r $gone] eq {figure cin_ref: in the committed report but not regenerated}} [sz::compare $r $gone]
+    gadtest::expect {[sz::compare $gone $r] eq [list "figure cin_ref: missing from the committed report"]} [sz::compare $gone $r]
+    gadtest::expect {[sz::compare $r $gone] eq [list "figure cin_ref: in the committed report but not regenerated"]} [sz::compare $r $gone]
     set p [sz::compare "" $r]
     gadtest::expect {[llength $p] > 0} "empty committed report"
     set p [sz::compare $r ""]
