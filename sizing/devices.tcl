@@ -304,6 +304,12 @@ if {[catch {
     sz::elt_single
     sz::nrect $wn
     foreach nf $plan::pfet_nf { sz::pfet $nf $plan::cell_pfet_finger }
+    foreach {nf fs} $plan::refinements {
+        foreach f $fs {
+            if {$nf in $plan::pfet_nf && $f == $plan::cell_pfet_finger} continue
+            sz::pfet $nf $f
+        }
+    }
     foreach k {2 3} { sz::stack_sep $k; sz::stack_nest $k }
     set f [open [file join $out cells.txt] w]
     foreach c $sz::cells {

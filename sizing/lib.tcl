@@ -59,6 +59,19 @@ proc sz::least_parabola {xs ys} {
     return [expr {$x2 - 0.5 * $num / $den}]
 }
 
+# sz::least_of items -> the item {name ... value} of least last element;
+# an empty list or a non-numeric value fails
+proc sz::least_of {items} {
+    if {[llength $items] == 0} { error "sz::least_of: nothing to choose from" }
+    set best {}
+    foreach it $items {
+        set v [lindex $it end]
+        if {![string is double -strict $v]} { error "sz::least_of: '$v' is not a number" }
+        if {$best eq {} || $v < [lindex $best end]} { set best $it }
+    }
+    return $best
+}
+
 # sz::crossing xs ys -> x where y (linear between points, in x order)
 # first crosses zero; fails when it never does
 proc sz::crossing {xs ys} {

@@ -13,6 +13,15 @@ namespace eval plan {
     # logical-effort measurements and the pull-ups of the stacks): one of
     # pfet_nf
     variable nf_ref 3
+    # the refinements near the least mean delay: for each finger count nf
+    # (even: each drain column is shared by two fingers, as in
+    # gad_inv_x1's two; an odd count leaves one drain column unshared),
+    # pfets of nf fingers of each W (um), each in a fanout-4 chain.  The
+    # first one, gad_inv_x1's two fingers, gives the P/N for least mean
+    # delay; its longer fingers do not fit the cell's height (fit_finger)
+    variable refinements {2 {1.05 1.26 1.47 1.68 1.89} 4 {0.84 0.945 1.05 1.155 1.26}}
+    # the longest pfet finger that gad_inv_x1's height allows
+    variable fit_finger 1.26
     # gad_inv_x1's pfet finger (it draws 2 x 1.26 um); the cell itself is
     # also measured
     variable cell_pfet_finger 1.26

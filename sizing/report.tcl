@@ -5,7 +5,7 @@
 
 # sz::fmtv key value -- integers for counts, else four significant digits
 proc sz::fmtv {key v} {
-    if {[regexp {^out_.*_n(_odd)?$|^nf_least_avg$|^rec_pfet_nf_inv_x1$|^chk_size[0-9]$} $key]} { return [format %d [expr {int(round($v))}]] }
+    if {[regexp {^out_.*_n(_odd)?$|^fit_pfet_nf$|^chk_size[0-9]$} $key]} { return [format %d [expr {int(round($v))}]] }
     return [format %.4g $v]
 }
 
@@ -121,7 +121,15 @@ proc sz::report {F meta} {
     append t "fingers of $fw um, nf = $plan::pfet_nf, each in a fanout-4 chain of its own kind (driver, inverter\n"
     append t "under test, four loads, as above).  The least mean delay: a parabola through the least point and its two\n"
     append t "neighbours, its vertex.  Equal rise and fall: where rise minus fall crosses zero, linear between\n"
-    append t "points.\n\n$head"
+    append t "points.  The finger steps of that sweep are coarse near the least mean delay, and its odd finger\n"
+    append t "counts leave one drain column unshared (more output capacitance: compare nf = 2 and 3), so two\n"
+    append t "refinements sweep one even finger count each, the same way:"
+    foreach {nf fs} $plan::refinements { append t " $nf fingers of [join $fs {, }] um;" }
+    append t "\nevery drain column is shared by two fingers at every point, as in gad_inv_x1's two.  The first\n"
+    append t "refinement (gad_inv_x1's two fingers) gives the P/N for least mean delay and the output stages' unit\n"
+    append t "inverter.  Fingers longer than $plan::fit_finger um do not fit gad_inv_x1's height, so the best that fits\n"
+    append t "is also given (the `fit_` rows: over both refinements, the least point or, past it, the longest\n"
+    append t "finger that fits).\n\n$head"
     foreach nf $plan::pfet_nf {
         append t [{*}$row $F pn_nf$nf - "P/N of nf = $nf ([format %.2f [expr {$nf * $fw}]] um)"]
         append t [{*}$row $F fo4_fall_nf$nf ps "nf = $nf: fanout-4 falling-output delay"]
@@ -130,11 +138,32 @@ proc sz::report {F meta} {
         append t [{*}$row $F cin_nf$nf fF "nf = $nf: input capacitance"]
         append t [{*}$row $F gamma_nf$nf - "nf = $nf: gamma (output over input capacitance)"]
     }
-    append t [{*}$row $F pn_least_avg - "P/N of least mean fanout-4 delay (Magic's ELT W)"]
+    append t [{*}$row $F pn_least_avg_coarse - "P/N of least mean fanout-4 delay on that sweep (odd and even finger counts mixed)"]
+    append t [{*}$row $F fo4_avg_least_coarse ps "mean fanout-4 delay there (linear between the points)"]
+    foreach {nf fs} $plan::refinements {
+        set j 0
+        foreach f $fs {
+            incr j
+            set r r${nf}_$j
+            append t [{*}$row $F pn_$r - "refinement: P/N of $nf x $f um"]
+            append t [{*}$row $F fo4_fall_$r ps "$nf x $f um: fanout-4 falling-output delay"]
+            append t [{*}$row $F fo4_rise_$r ps "$nf x $f um: fanout-4 rising-output delay"]
+            append t [{*}$row $F fo4_avg_$r ps "$nf x $f um: fanout-4 mean delay"]
+            append t [{*}$row $F cin_$r fF "$nf x $f um: input capacitance"]
+        }
+        append t [{*}$row $F pn_least_avg_nf$nf - "$nf fingers: P/N of least mean delay (Magic's ELT W)"]
+        append t [{*}$row $F wp_least_avg_nf$nf um "$nf fingers: pfet W of least mean delay"]
+        append t [{*}$row $F finger_least_avg_nf$nf um "$nf fingers: its finger W"]
+        append t [{*}$row $F fo4_avg_least_nf$nf ps "$nf fingers: mean fanout-4 delay there (linear between the points)"]
+    }
+    set nf1 [lindex $plan::refinements 0]
+    append t [{*}$row $F pn_least_avg - "P/N for least mean delay ($nf1 fingers, as gad_inv_x1; N = Magic's ELT W)"]
     append t [{*}$row $F pn_least_avg_proc - "the same over the procedure's ELT W"]
-    append t [{*}$row $F wp_least_avg um "pfet W of least mean delay"]
-    append t [{*}$row $F fo4_avg_least ps "mean fanout-4 delay there (linear between the points)"]
-    append t [{*}$row $F pn_equal - "P/N of equal rise and fall delay (Magic's ELT W)"]
+    append t [{*}$row $F wp_least_avg um "its pfet W"]
+    append t [{*}$row $F fit_pfet_w um "the best that fits gad_inv_x1's height (fingers of at most $plan::fit_finger um): pfet W"]
+    append t [{*}$row $F fit_pfet_nf - "its finger count"]
+    append t [{*}$row $F fit_fo4_avg ps "its mean fanout-4 delay (linear between the points)"]
+    append t [{*}$row $F pn_equal - "P/N of equal rise and fall delay, on the sweep of $fw um fingers (Magic's ELT W)"]
     append t [{*}$row $F pn_equal_proc - "the same over the procedure's ELT W"]
     append t [{*}$row $F wp_equal um "pfet W of equal rise and fall"]
     append t [{*}$row $F pn_cell - "gad_inv_x1 as drawn (2 x $fw um over Magic's ELT W)"]
@@ -163,8 +192,8 @@ proc sz::report {F meta} {
     }
 
     append t "\n## Output stages\n\n"
-    append t "An inverter chain from a unit inverter (the ELT and a pfet of the least-mean-delay P/N, input\n"
-    append t "capacitance interpolated on the sweep) to each load of Gaddra specification §7.4, with the measured\n"
+    append t "An inverter chain from a unit inverter (the ELT and a pfet at the P/N for least mean delay, as\n"
+    append t "two fingers; input capacitance interpolated on that refinement) to each load of Gaddra specification §7.4, with the measured\n"
     append t "tau and p_inv: path effort H = C_load / C_in(unit) (inverters, G = 1), stage count N of least\n"
     append t "N H^(1/N) + N p_inv (1 to 12 stages), stage effort f = H^(1/N), delay (N f + N p_inv) tau.  The adder\n"
     append t "and compressor outputs (SUM and COUT of gad_ha_x1 and gad_fa_x1; SUM, CARRY and COUT of gad_cmp42_x1)\n"
@@ -172,10 +201,10 @@ proc sz::report {F meta} {
     append t "that the cell's internal gate drives, and that gate's own logical effort is not in H.  A mirror adder's\n"
     append t "carry and sum gates give the complement, so an odd stage count restores the polarity: the `_odd` rows\n"
     append t "give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit\n"
-    append t "inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the least-mean-delay P/N).  The\n"
+    append t "inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the P/N for least mean delay).  The\n"
     append t "`chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters\n"
     append t "in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).\n\n$head"
-    append t [{*}$row $F cin_unit fF "input capacitance of the unit inverter at the least-mean-delay P/N"]
+    append t [{*}$row $F cin_unit fF "input capacitance of the unit inverter at the P/N for least mean delay"]
     append t [{*}$row $F rho_best - "stage effort of least delay for an inverter chain with this p_inv: rho (ln rho - 1) = p_inv"]
     foreach cl $sz::loads {
         set k [sz::ltag $cl]
@@ -201,15 +230,23 @@ proc sz::report {F meta} {
 
     append t "\n## Recommendation for gad_inv_x1\n\n"
     set wp [dict get $F wp_least_avg]
-    set nf [dict get $F nf_least_avg]
-    append t "At its current ELT (Magic's W [sz::fmtv x [dict get $F w_elt_magic]] um), the least mean fanout-4 delay on this bench\n"
-    append t "comes at a pfet of [sz::fmtv x $wp] um in all (P/N [sz::fmtv x [dict get $F pn_least_avg]]), against the\n"
-    append t "2 x $fw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]).  With fingers no longer than $fw um (the\n"
-    append t "cell height's), that is $nf fingers of [format %.3f [expr {$wp / $nf}]] um.  The mean delay is flat near there:\n"
-    append t "see the sweep above.  Equal rise and fall would need a pfet of [sz::fmtv x [dict get $F wp_equal]] um.\n\n$head"
+    set nf1 [lindex $plan::refinements 0]
+    set fwp [expr {$wp / $nf1}]
     dict set F rec_pfet_w_inv_x1 $wp
-    dict set F rec_pfet_nf_inv_x1 $nf
-    append t [{*}$row $F rec_pfet_w_inv_x1 um "recommended pfet total W for gad_inv_x1 at its current ELT (least mean delay)"]
-    append t [{*}$row $F rec_pfet_nf_inv_x1 - "fingers of at most $fw um for it"]
+    dict set F rec_pfet_w_fit_inv_x1 [dict get $F fit_pfet_w]
+    append t "At its current ELT (Magic's W [sz::fmtv x [dict get $F w_elt_magic]] um), the least mean fanout-4 delay on this bench\n"
+    append t "comes at a pfet of [sz::fmtv x $wp] um in all, as $nf1 fingers of [format %.3f $fwp] um (P/N [sz::fmtv x [dict get $F pn_least_avg]]; [sz::fmtv x [dict get $F pn_least_avg_proc]]\n"
+    append t "over the procedure's ELT W), against the 2 x $fw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]):\n"
+    append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps.\n"
+    if {$fwp > $plan::fit_finger} {
+        append t "Those fingers are longer than the $plan::fit_finger um that the cell's height allows.  "
+    }
+    append t "Within that height, the least\n"
+    append t "mean delay of the refinements is [sz::fmtv x [dict get $F fit_fo4_avg]] ps, at [sz::fmtv x [dict get $F fit_pfet_w]] um in [sz::fmtv x [dict get $F fit_pfet_nf]] fingers: more,\n"
+    append t "shorter fingers at the same total W were slower on this bench (each finger adds gate and\n"
+    append t "diffusion capacitance; compare the refinements).  Equal rise and fall would need a pfet of\n"
+    append t "[sz::fmtv x [dict get $F wp_equal]] um.\n\n$head"
+    append t [{*}$row $F rec_pfet_w_inv_x1 um "recommended pfet total W for gad_inv_x1 at its current ELT: least mean delay, $nf1 fingers"]
+    append t [{*}$row $F rec_pfet_w_fit_inv_x1 um "the pfet total W of least mean delay within the cell's height (fingers of at most $plan::fit_finger um)"]
     return $t
 }

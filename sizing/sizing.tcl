@@ -263,6 +263,18 @@ proc sz::run {out} {
         if {abs([sz::w $c] - $nf * $fw) > 1e-6} { error "$c: extracted W [sz::w $c], not $nf x $fw" }
     }
     if {$plan::nf_ref ni $plan::pfet_nf || 2 ni $plan::pfet_nf} { error "plan: nf_ref and 2 must be among pfet_nf" }
+    # the refinements' pfets, under keys r<nf>_1 r<nf>_2 ...
+    set rkeys {}
+    foreach {nf fs} $plan::refinements {
+        set j 0
+        foreach f $fs {
+            incr j
+            set c [plan::pfet_name $nf $f]
+            if {abs([sz::w $c] - $nf * $f) > 1e-6} { error "$c: extracted W [sz::w $c], not $nf x $f" }
+            dict set pf r${nf}_$j $c
+            lappend rkeys r${nf}_$j
+        }
+    }
     set F [dict create]
     dict set F w_elt_magic $wn_magic
     dict set F w_elt_proc $wn_proc
@@ -312,7 +324,7 @@ proc sz::run {out} {
     }
     # gate charge: gate from off to on, the other terminals at their rail
     set gq [list n sz_elt {D 0 S 0 B 0} 0 r sz_nrect {D 0 S 0 B 0} 0]
-    foreach nf $plan::pfet_nf { lappend gq pf$nf [dict get $pf $nf] {D vdd S vdd B vdd SUB 0} $V }
+    foreach nf [concat $plan::pfet_nf $rkeys] { lappend gq pf$nf [dict get $pf $nf] {D vdd S vdd B vdd SUB 0} $V }
     foreach {t cell map from} $gq {
         set to [expr {$V - $from}]
         append d "Vq$t q$t 0 PWL(0 $from 0.3n $from 0.5n $to)\n[sz::X q$t $cell [dict merge $map [list G q$t]]]\n"
@@ -369,7 +381,7 @@ proc sz::run {out} {
     # the capacitance standing for the next stage on each load's output:
     # the load's own static gate capacitance (ELT plus pfet)
     set cgate [dict create]
-    foreach nf $plan::pfet_nf { dict set cgate $nf [expr {[dict get $cg n] + [dict get $cg pf$nf]}] }
+    foreach nf [concat $plan::pfet_nf $rkeys] { dict set cgate $nf [expr {[dict get $cg n] + [dict get $cg pf$nf]}] }
 
     # ---- 3. inverters (fanout fits of the reference inverter and of
     # gad_inv_x1 itself; the P/N sweep at fanout 4) and 4. the ELT stacks
@@ -377,7 +389,7 @@ proc sz::run {out} {
     set cref [dict get $cgate $plan::nf_ref]
     set d [sz::header "inverters: fanout fits and the P/N sweep"]
     append d [sz::chain_source]
-    foreach nf $plan::pfet_nf { append d [sz::inv_subckt inv$nf [dict get $pf $nf]] }
+    foreach nf [concat $plan::pfet_nf $rkeys] { append d [sz::inv_subckt inv$nf [dict get $pf $nf]] }
     append d ".subckt cellinv in out vdd\n[sz::X c gad_inv_x1 {A in Y out VGND 0 VVDD vdd VDD vdd}]\n.ends\n"
     foreach n $plan::fanouts {
         append d [sz::chain ref$n $ref $ref $ref $n [expr {$n * $cref}]]
@@ -385,6 +397,9 @@ proc sz::run {out} {
     }
     foreach nf $plan::pfet_nf {
         if {$nf != $plan::nf_ref} { append d [sz::chain pn$nf inv$nf inv$nf inv$nf 4 [expr {4 * [dict get $cgate $nf]}]] }
+    }
+    foreach r $rkeys {
+        if {[dict get $pf $r] ne [dict get $pf $plan::nf_ref]} { append d [sz::chain pn$r inv$r inv$r inv$r 4 [expr {4 * [dict get $cgate $r]}]] }
     }
     append d [sz::chain_tran]
     char::writefile $out/decks/inverters.sp $d
@@ -464,16 +479,54 @@ proc sz::run {out} {
     }
     set pn_best [sz::least_parabola $pns $avgs]
     set pn_eq [sz::crossing $pns $diffs]
-    dict set F pn_least_avg $pn_best
-    dict set F pn_least_avg_proc [expr {$pn_best * $wn_magic / $wn_proc}]
-    dict set F wp_least_avg [expr {$pn_best * $wn_magic}]
-    dict set F fo4_avg_least [expr {[sz::interp $pns $avgs $pn_best] * 1e12}]
+    dict set F pn_least_avg_coarse $pn_best
+    dict set F fo4_avg_least_coarse [expr {[sz::interp $pns $avgs $pn_best] * 1e12}]
     dict set F pn_equal $pn_eq
     dict set F pn_equal_proc [expr {$pn_eq * $wn_magic / $wn_proc}]
     dict set F wp_equal [expr {$pn_eq * $wn_magic}]
     dict set F pn_cell [expr {2.0 * $fw / $wn_magic}]
-    set wp_best [expr {$pn_best * $wn_magic}]
-    dict set F nf_least_avg [expr {int(ceil($wp_best / $fw - 1e-9))}]
+    # the refinements: nf fingers of each W; the least mean delay of each
+    set fits {}
+    foreach {nf fs} $plan::refinements {
+        set rpns {}; set ravgs {}; set rcins {}
+        set j 0
+        foreach f $fs {
+            incr j
+            set r r${nf}_$j
+            set c [expr {[dict get $pf $r] eq [dict get $pf $plan::nf_ref] ? $fo4(ref) : [sz::chain_figs $m pn$r]}]
+            set pn [expr {$nf * $f / $wn_magic}]
+            lappend rpns $pn; lappend ravgs [dict get $c avg]; lappend rcins [dict get $c cin]
+            dict set F pn_$r $pn
+            dict set F fo4_fall_$r [expr {[dict get $c hl] * 1e12}]
+            dict set F fo4_rise_$r [expr {[dict get $c lh] * 1e12}]
+            dict set F fo4_avg_$r [expr {[dict get $c avg] * 1e12}]
+            dict set F cin_$r [expr {[dict get $c cin] * 1e15}]
+        }
+        set b [sz::least_parabola $rpns $ravgs]
+        dict set F pn_least_avg_nf$nf $b
+        dict set F wp_least_avg_nf$nf [expr {$b * $wn_magic}]
+        dict set F finger_least_avg_nf$nf [expr {$b * $wn_magic / $nf}]
+        dict set F fo4_avg_least_nf$nf [expr {[sz::interp $rpns $ravgs $b] * 1e12}]
+        # within the cell's height: the least point, or the longest finger
+        # that fits (the curve has one least, so that is the best that fits)
+        set ffit [expr {min($b * $wn_magic / $nf, $plan::fit_finger)}]
+        set pfit [expr {$nf * $ffit / $wn_magic}]
+        lappend fits [list $nf [expr {$nf * $ffit}] [sz::interp $rpns $ravgs $pfit]]
+        if {![info exists rbest]} {
+            # the first refinement (gad_inv_x1's finger count) gives the
+            # P/N for least mean delay and the output stages' unit
+            set rbest $b
+            set cunit [expr {[sz::interp $rpns $rcins $b] * 1e15}]
+            dict set F pn_least_avg $b
+            dict set F pn_least_avg_proc [expr {$b * $wn_magic / $wn_proc}]
+            dict set F wp_least_avg [expr {$b * $wn_magic}]
+        }
+    }
+    # the best that fits the cell's height, over the refinements
+    lassign [sz::least_of $fits] nf w dly
+    dict set F fit_pfet_w $w
+    dict set F fit_pfet_nf $nf
+    dict set F fit_fo4_avg [expr {$dly * 1e12}]
 
     # ELT stacks: g from the slope of delay against fanout
     set m [dict get $res stacks]
@@ -511,9 +564,8 @@ proc sz::run {out} {
     dict set F chk_le_over_sim [expr {$ble / $bsim}]
 
     # ---- 5. output stages: inverter chains from a unit inverter at the
-    # least-average-delay P/N (input capacitance interpolated on the sweep)
-    # to each §7.4 load
-    set cunit [expr {[sz::interp $pns $cins $pn_best] * 1e15}]
+    # least-average-delay P/N (input capacitance interpolated on the first
+    # refinement) to each §7.4 load
     dict set F cin_unit $cunit
     dict set F rho_best [sz::best_rho $p_inv]
     foreach cl $sz::loads {
@@ -538,7 +590,7 @@ proc sz::run {out} {
         set sz [expr {pow($fo, $i - 1)}]
         dict set F buf_s$i $sz
         dict set F buf_wn$i [expr {$sz * $wn_magic}]
-        dict set F buf_wp$i [expr {$sz * $wp_best}]
+        dict set F buf_wp$i [expr {$sz * $rbest * $wn_magic}]
     }
     return $F
 }

@@ -46,7 +46,7 @@ gadtest::case "sizing: the committed report has every section, and names its run
 }
 
 # ---------------------------------------------------------------- the tolerance, both sides, one figure per section
-foreach key {w_elt_proc reff_n_x_wl_magic cg_n_over_r p_inv_ref gamma_ref pn_least_avg pn_equal g_sep2_g1 g_nest3_g3 out_156p5651ff_delay wp_least_avg} {
+foreach key {w_elt_proc reff_n_x_wl_magic cg_n_over_r p_inv_ref gamma_ref pn_least_avg pn_equal fit_pfet_w g_sep2_g1 g_nest3_g3 out_156p5651ff_delay rec_pfet_w_inv_x1} {
     gadtest::case "sizing compare: $key changed just past 1% fails (up and down), just inside passes" [list apply {{key} {
         set r $sizetest::report
         foreach f {1.0102 0.9898} {
@@ -125,6 +125,11 @@ proc sizetest::least_checks {} {
         set got [lindex [sz::best_stages $H $p $par] 0]
         if {$got != $n} { error "best_stages $H $p $par gave $got, not $n" }
     }
+    # the least of several choices, given in either order
+    foreach items [list {{2 2.52 76.25} {4 4.34 78.38}} {{4 4.34 78.38} {2 2.52 76.25}}] {
+        set got [sz::least_of $items]
+        if {$got ne {2 2.52 76.25}} { error "least_of gave $got" }
+    }
     # the first sign change of rise minus fall, in either order
     foreach {a b} [list {1 2 4 8} {30 20 5 -10} {8 4 2 1} {-10 5 20 30}] {
         set v [sz::crossing $a $b]
@@ -132,7 +137,7 @@ proc sizetest::least_checks {} {
     }
     return ok
 }
-gadtest::case "sizing lib: least mean delay, stage count, crossing on unequal inputs in both orders" {
+gadtest::case "sizing lib: least mean delay, stage count, least of several, crossing on unequal inputs in both orders" {
     sizetest::least_checks
 }
 gadtest::case "sizing lib: the least-delay check fails on a copy that picks the greatest (sizing_least_is_greatest.patch)" {

@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit 8746190,
+Made by `make sizing-update` on the tree of commit fc2ac73 with uncommitted changes to izing/devices.tcl, sizing/lib.tcl, sizing/plan.tcl, sizing/report.md, sizing/report.tcl, sizing/sizing.tcl,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -93,14 +93,14 @@ measured on the same bench; the same devices without the cell's wiring are the s
 | figure | value | unit | what |
 |---|---|---|---|
 | `tau_ref` | 13.31 | ps | tau: slope of the mean delay against h |
-| `p_inv_ref` | 1.892 | - | p_inv: parasitic delay of the reference inverter (mean of rise and fall) |
-| `p_inv_fall_ref` | 1.808 | - | the same, falling output alone, in units of tau |
+| `p_inv_ref` | 1.893 | - | p_inv: parasitic delay of the reference inverter (mean of rise and fall) |
+| `p_inv_fall_ref` | 1.809 | - | the same, falling output alone, in units of tau |
 | `p_inv_rise_ref` | 1.976 | - | the same, rising output alone, in units of tau |
-| `g_fall_inv` | 0.649 | - | the reference inverter's falling-output slope over tau |
+| `g_fall_inv` | 0.6489 | - | the reference inverter's falling-output slope over tau |
 | `g_rise_inv` | 1.351 | - | the reference inverter's rising-output slope over tau |
-| `cin_ref` | 7.964 | fF | input capacitance of the reference inverter |
+| `cin_ref` | 7.963 | fF | input capacitance of the reference inverter |
 | `cout_ref` | 3.519 | fF | output capacitance of the reference inverter |
-| `gamma_ref` | 0.4418 | - | gamma = output over input capacitance, reference inverter |
+| `gamma_ref` | 0.4419 | - | gamma = output over input capacitance, reference inverter |
 | `cd_n` | 0.9139 | fF | ELT drain (inner) capacitance, device off |
 | `cd_no` | 2.248 | fF | ELT outer diffusion (as drain) capacitance, device off |
 | `cd_r` | 1.608 | fF | rectangular nfet drain capacitance, device off |
@@ -108,11 +108,11 @@ measured on the same bench; the same devices without the cell's wiring are the s
 | `cd_n_over_cg_n` | 0.3751 | - | ELT: drain over gate capacitance |
 | `cd_p_over_cg_p` | 0.4599 | - | hvt pfet: drain over gate capacitance |
 | `tau_cell` | 14.26 | ps | gad_inv_x1: tau on the same bench |
-| `p_inv_cell` | 1.699 | - | gad_inv_x1: parasitic delay, in its own tau |
-| `cin_cell` | 6.73 | fF | gad_inv_x1: input capacitance |
-| `fo4_fall_cell` | 54.98 | ps | gad_inv_x1: fanout-4 falling-output delay on this bench |
+| `p_inv_cell` | 1.7 | - | gad_inv_x1: parasitic delay, in its own tau |
+| `cin_cell` | 6.729 | fF | gad_inv_x1: input capacitance |
+| `fo4_fall_cell` | 54.99 | ps | gad_inv_x1: fanout-4 falling-output delay on this bench |
 | `fo4_rise_cell` | 107.3 | ps | gad_inv_x1: fanout-4 rising-output delay on this bench |
-| `fo4_avg_cell` | 81.16 | ps | gad_inv_x1: fanout-4 mean delay on this bench |
+| `fo4_avg_cell` | 81.17 | ps | gad_inv_x1: fanout-4 mean delay on this bench |
 
 ## P/N ratio
 
@@ -121,50 +121,57 @@ P/N = pfet W / ELT W, with N the ELT's Magic W (1.725 um; the procedure's W is
 fingers of 1.26 um, nf = 1 2 3 4 6 8 10 12 14, each in a fanout-4 chain of its own kind (driver, inverter
 under test, four loads, as above).  The least mean delay: a parabola through the least point and its two
 neighbours, its vertex.  Equal rise and fall: where rise minus fall crosses zero, linear between
-points.
+points.  The finger steps of that sweep are coarse near the least mean delay, and its odd finger
+counts leave one drain column unshared (more output capacitance: compare nf = 2 and 3), so two
+refinements sweep one even finger count each, the same way: 2 fingers of 1.05, 1.26, 1.47, 1.68, 1.89 um; 4 fingers of 0.84, 0.945, 1.05, 1.155, 1.26 um;
+every drain column is shared by two fingers at every point, as in gad_inv_x1's two.  The first
+refinement (gad_inv_x1's two fingers) gives the P/N for least mean delay and the output stages' unit
+inverter.  Fingers longer than 1.26 um do not fit gad_inv_x1's height, so the best that fits
+is also given (the `fit_` rows: over both refinements, the least point or, past it, the longest
+finger that fits).
 
 | figure | value | unit | what |
 |---|---|---|---|
 | `pn_nf1` | 0.7304 | - | P/N of nf = 1 (1.26 um) |
 | `fo4_fall_nf1` | 49.86 | ps | nf = 1: fanout-4 falling-output delay |
 | `fo4_rise_nf1` | 135.7 | ps | nf = 1: fanout-4 rising-output delay |
-| `fo4_avg_nf1` | 92.79 | ps | nf = 1: fanout-4 mean delay |
+| `fo4_avg_nf1` | 92.78 | ps | nf = 1: fanout-4 mean delay |
 | `cin_nf1` | 4.679 | fF | nf = 1: input capacitance |
 | `gamma_nf1` | 0.4275 | - | nf = 1: gamma (output over input capacitance) |
 | `pn_nf2` | 1.461 | - | P/N of nf = 2 (2.52 um) |
-| `fo4_fall_nf2` | 50.98 | ps | nf = 2: fanout-4 falling-output delay |
+| `fo4_fall_nf2` | 50.99 | ps | nf = 2: fanout-4 falling-output delay |
 | `fo4_rise_nf2` | 101.5 | ps | nf = 2: fanout-4 rising-output delay |
 | `fo4_avg_nf2` | 76.25 | ps | nf = 2: fanout-4 mean delay |
-| `cin_nf2` | 6.3 | fF | nf = 2: input capacitance |
+| `cin_nf2` | 6.299 | fF | nf = 2: input capacitance |
 | `gamma_nf2` | 0.3775 | - | nf = 2: gamma (output over input capacitance) |
 | `pn_nf3` | 2.191 | - | P/N of nf = 3 (3.78 um) |
-| `fo4_fall_nf3` | 58.46 | ps | nf = 3: fanout-4 falling-output delay |
-| `fo4_rise_nf3` | 98.17 | ps | nf = 3: fanout-4 rising-output delay |
-| `fo4_avg_nf3` | 78.31 | ps | nf = 3: fanout-4 mean delay |
-| `cin_nf3` | 7.964 | fF | nf = 3: input capacitance |
+| `fo4_fall_nf3` | 58.47 | ps | nf = 3: fanout-4 falling-output delay |
+| `fo4_rise_nf3` | 98.16 | ps | nf = 3: fanout-4 rising-output delay |
+| `fo4_avg_nf3` | 78.32 | ps | nf = 3: fanout-4 mean delay |
+| `cin_nf3` | 7.963 | fF | nf = 3: input capacitance |
 | `gamma_nf3` | 0.4419 | - | nf = 3: gamma (output over input capacitance) |
 | `pn_nf4` | 2.922 | - | P/N of nf = 4 (5.04 um) |
-| `fo4_fall_nf4` | 63.88 | ps | nf = 4: fanout-4 falling-output delay |
+| `fo4_fall_nf4` | 63.89 | ps | nf = 4: fanout-4 falling-output delay |
 | `fo4_rise_nf4` | 94.53 | ps | nf = 4: fanout-4 rising-output delay |
 | `fo4_avg_nf4` | 79.21 | ps | nf = 4: fanout-4 mean delay |
-| `cin_nf4` | 9.585 | fF | nf = 4: input capacitance |
+| `cin_nf4` | 9.584 | fF | nf = 4: input capacitance |
 | `gamma_nf4` | 0.4068 | - | nf = 4: gamma (output over input capacitance) |
 | `pn_nf6` | 4.383 | - | P/N of nf = 6 (7.56 um) |
-| `fo4_fall_nf6` | 78.53 | ps | nf = 6: fanout-4 falling-output delay |
+| `fo4_fall_nf6` | 78.55 | ps | nf = 6: fanout-4 falling-output delay |
 | `fo4_rise_nf6` | 98.61 | ps | nf = 6: fanout-4 rising-output delay |
-| `fo4_avg_nf6` | 88.57 | ps | nf = 6: fanout-4 mean delay |
+| `fo4_avg_nf6` | 88.58 | ps | nf = 6: fanout-4 mean delay |
 | `cin_nf6` | 12.87 | fF | nf = 6: input capacitance |
 | `gamma_nf6` | 0.4212 | - | nf = 6: gamma (output over input capacitance) |
 | `pn_nf8` | 5.843 | - | P/N of nf = 8 (10.08 um) |
-| `fo4_fall_nf8` | 93.89 | ps | nf = 8: fanout-4 falling-output delay |
+| `fo4_fall_nf8` | 93.9 | ps | nf = 8: fanout-4 falling-output delay |
 | `fo4_rise_nf8` | 106.1 | ps | nf = 8: fanout-4 rising-output delay |
 | `fo4_avg_nf8` | 100 | ps | nf = 8: fanout-4 mean delay |
 | `cin_nf8` | 16.15 | fF | nf = 8: input capacitance |
 | `gamma_nf8` | 0.4299 | - | nf = 8: gamma (output over input capacitance) |
 | `pn_nf10` | 7.304 | - | P/N of nf = 10 (12.60 um) |
 | `fo4_fall_nf10` | 109.6 | ps | nf = 10: fanout-4 falling-output delay |
-| `fo4_rise_nf10` | 115.3 | ps | nf = 10: fanout-4 rising-output delay |
-| `fo4_avg_nf10` | 112.4 | ps | nf = 10: fanout-4 mean delay |
+| `fo4_rise_nf10` | 115.4 | ps | nf = 10: fanout-4 rising-output delay |
+| `fo4_avg_nf10` | 112.5 | ps | nf = 10: fanout-4 mean delay |
 | `cin_nf10` | 19.41 | fF | nf = 10: input capacitance |
 | `gamma_nf10` | 0.436 | - | nf = 10: gamma (output over input capacitance) |
 | `pn_nf12` | 8.765 | - | P/N of nf = 12 (15.12 um) |
@@ -179,13 +186,75 @@ points.
 | `fo4_avg_nf14` | 138.8 | ps | nf = 14: fanout-4 mean delay |
 | `cin_nf14` | 25.84 | fF | nf = 14: input capacitance |
 | `gamma_nf14` | 0.4453 | - | nf = 14: gamma (output over input capacitance) |
-| `pn_least_avg` | 1.745 | - | P/N of least mean fanout-4 delay (Magic's ELT W) |
-| `pn_least_avg_proc` | 1.745 | - | the same over the procedure's ELT W |
-| `wp_least_avg` | 3.01 | um | pfet W of least mean delay |
-| `fo4_avg_least` | 77.05 | ps | mean fanout-4 delay there (linear between the points) |
-| `pn_equal` | 8.796 | - | P/N of equal rise and fall delay (Magic's ELT W) |
-| `pn_equal_proc` | 8.796 | - | the same over the procedure's ELT W |
-| `wp_equal` | 15.17 | um | pfet W of equal rise and fall |
+| `pn_least_avg_coarse` | 1.745 | - | P/N of least mean fanout-4 delay on that sweep (odd and even finger counts mixed) |
+| `fo4_avg_least_coarse` | 77.06 | ps | mean fanout-4 delay there (linear between the points) |
+| `pn_r2_1` | 1.217 | - | refinement: P/N of 2 x 1.05 um |
+| `fo4_fall_r2_1` | 50.17 | ps | 2 x 1.05 um: fanout-4 falling-output delay |
+| `fo4_rise_r2_1` | 107.8 | ps | 2 x 1.05 um: fanout-4 rising-output delay |
+| `fo4_avg_r2_1` | 78.99 | ps | 2 x 1.05 um: fanout-4 mean delay |
+| `cin_r2_1` | 5.834 | fF | 2 x 1.05 um: input capacitance |
+| `pn_r2_2` | 1.461 | - | refinement: P/N of 2 x 1.26 um |
+| `fo4_fall_r2_2` | 50.99 | ps | 2 x 1.26 um: fanout-4 falling-output delay |
+| `fo4_rise_r2_2` | 101.5 | ps | 2 x 1.26 um: fanout-4 rising-output delay |
+| `fo4_avg_r2_2` | 76.25 | ps | 2 x 1.26 um: fanout-4 mean delay |
+| `cin_r2_2` | 6.299 | fF | 2 x 1.26 um: input capacitance |
+| `pn_r2_3` | 1.704 | - | refinement: P/N of 2 x 1.47 um |
+| `fo4_fall_r2_3` | 51.82 | ps | 2 x 1.47 um: fanout-4 falling-output delay |
+| `fo4_rise_r2_3` | 95.83 | ps | 2 x 1.47 um: fanout-4 rising-output delay |
+| `fo4_avg_r2_3` | 73.83 | ps | 2 x 1.47 um: fanout-4 mean delay |
+| `cin_r2_3` | 6.764 | fF | 2 x 1.47 um: input capacitance |
+| `pn_r2_4` | 1.948 | - | refinement: P/N of 2 x 1.68 um |
+| `fo4_fall_r2_4` | 52.91 | ps | 2 x 1.68 um: fanout-4 falling-output delay |
+| `fo4_rise_r2_4` | 92.07 | ps | 2 x 1.68 um: fanout-4 rising-output delay |
+| `fo4_avg_r2_4` | 72.49 | ps | 2 x 1.68 um: fanout-4 mean delay |
+| `cin_r2_4` | 7.228 | fF | 2 x 1.68 um: input capacitance |
+| `pn_r2_5` | 2.191 | - | refinement: P/N of 2 x 1.89 um |
+| `fo4_fall_r2_5` | 54.5 | ps | 2 x 1.89 um: fanout-4 falling-output delay |
+| `fo4_rise_r2_5` | 90.68 | ps | 2 x 1.89 um: fanout-4 rising-output delay |
+| `fo4_avg_r2_5` | 72.59 | ps | 2 x 1.89 um: fanout-4 mean delay |
+| `cin_r2_5` | 7.692 | fF | 2 x 1.89 um: input capacitance |
+| `pn_least_avg_nf2` | 2.052 | - | 2 fingers: P/N of least mean delay (Magic's ELT W) |
+| `wp_least_avg_nf2` | 3.54 | um | 2 fingers: pfet W of least mean delay |
+| `finger_least_avg_nf2` | 1.77 | um | 2 fingers: its finger W |
+| `fo4_avg_least_nf2` | 72.53 | ps | 2 fingers: mean fanout-4 delay there (linear between the points) |
+| `pn_r4_1` | 1.948 | - | refinement: P/N of 4 x 0.84 um |
+| `fo4_fall_r4_1` | 58.16 | ps | 4 x 0.84 um: fanout-4 falling-output delay |
+| `fo4_rise_r4_1` | 101.9 | ps | 4 x 0.84 um: fanout-4 rising-output delay |
+| `fo4_avg_r4_1` | 80.05 | ps | 4 x 0.84 um: fanout-4 mean delay |
+| `cin_r4_1` | 7.729 | fF | 4 x 0.84 um: input capacitance |
+| `pn_r4_2` | 2.191 | - | refinement: P/N of 4 x 0.945 um |
+| `fo4_fall_r4_2` | 59.65 | ps | 4 x 0.945 um: fanout-4 falling-output delay |
+| `fo4_rise_r4_2` | 100.2 | ps | 4 x 0.945 um: fanout-4 rising-output delay |
+| `fo4_avg_r4_2` | 79.94 | ps | 4 x 0.945 um: fanout-4 mean delay |
+| `cin_r4_2` | 8.19 | fF | 4 x 0.945 um: input capacitance |
+| `pn_r4_3` | 2.435 | - | refinement: P/N of 4 x 1.05 um |
+| `fo4_fall_r4_3` | 60.49 | ps | 4 x 1.05 um: fanout-4 falling-output delay |
+| `fo4_rise_r4_3` | 96.04 | ps | 4 x 1.05 um: fanout-4 rising-output delay |
+| `fo4_avg_r4_3` | 78.27 | ps | 4 x 1.05 um: fanout-4 mean delay |
+| `cin_r4_3` | 8.653 | fF | 4 x 1.05 um: input capacitance |
+| `pn_r4_4` | 2.678 | - | refinement: P/N of 4 x 1.155 um |
+| `fo4_fall_r4_4` | 62.15 | ps | 4 x 1.155 um: fanout-4 falling-output delay |
+| `fo4_rise_r4_4` | 95.05 | ps | 4 x 1.155 um: fanout-4 rising-output delay |
+| `fo4_avg_r4_4` | 78.6 | ps | 4 x 1.155 um: fanout-4 mean delay |
+| `cin_r4_4` | 9.119 | fF | 4 x 1.155 um: input capacitance |
+| `pn_r4_5` | 2.922 | - | refinement: P/N of 4 x 1.26 um |
+| `fo4_fall_r4_5` | 63.89 | ps | 4 x 1.26 um: fanout-4 falling-output delay |
+| `fo4_rise_r4_5` | 94.53 | ps | 4 x 1.26 um: fanout-4 rising-output delay |
+| `fo4_avg_r4_5` | 79.21 | ps | 4 x 1.26 um: fanout-4 mean delay |
+| `cin_r4_5` | 9.584 | fF | 4 x 1.26 um: input capacitance |
+| `pn_least_avg_nf4` | 2.516 | - | 4 fingers: P/N of least mean delay (Magic's ELT W) |
+| `wp_least_avg_nf4` | 4.34 | um | 4 fingers: pfet W of least mean delay |
+| `finger_least_avg_nf4` | 1.085 | um | 4 fingers: its finger W |
+| `fo4_avg_least_nf4` | 78.38 | ps | 4 fingers: mean fanout-4 delay there (linear between the points) |
+| `pn_least_avg` | 2.052 | - | P/N for least mean delay (2 fingers, as gad_inv_x1; N = Magic's ELT W) |
+| `pn_least_avg_proc` | 2.052 | - | the same over the procedure's ELT W |
+| `wp_least_avg` | 3.54 | um | its pfet W |
+| `fit_pfet_w` | 2.52 | um | the best that fits gad_inv_x1's height (fingers of at most 1.26 um): pfet W |
+| `fit_pfet_nf` | 2 | - | its finger count |
+| `fit_fo4_avg` | 76.25 | ps | its mean fanout-4 delay (linear between the points) |
+| `pn_equal` | 8.79 | - | P/N of equal rise and fall delay, on the sweep of 1.26 um fingers (Magic's ELT W) |
+| `pn_equal_proc` | 8.79 | - | the same over the procedure's ELT W |
+| `wp_equal` | 15.16 | um | pfet W of equal rise and fall |
 | `pn_cell` | 1.461 | - | gad_inv_x1 as drawn (2 x 1.26 um over Magic's ELT W) |
 
 ## Logical effort of ELT stacks
@@ -204,25 +273,25 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 
 | figure | value | unit | what |
 |---|---|---|---|
-| `g_sep2_g1` | 1.225 | - | 2-high, separate rings, input 1: logical effort (mean of rise and fall) |
+| `g_sep2_g1` | 1.226 | - | 2-high, separate rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_sep2_g1` | 1.114 | - | 2-high, separate rings, input 1: g, falling output |
 | `g_rise_sep2_g1` | 1.337 | - | 2-high, separate rings, input 1: g, rising output |
 | `p_sep2_g1` | 2.732 | - | 2-high, separate rings, input 1: parasitic delay |
 | `cin_sep2_g1` | 7.93 | fF | 2-high, separate rings, input 1: input capacitance |
 | `g_sep2_g2` | 1.191 | - | 2-high, separate rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_sep2_g2` | 1.078 | - | 2-high, separate rings, input 2: g, falling output |
-| `g_rise_sep2_g2` | 1.303 | - | 2-high, separate rings, input 2: g, rising output |
-| `p_sep2_g2` | 3.139 | - | 2-high, separate rings, input 2: parasitic delay |
+| `g_rise_sep2_g2` | 1.304 | - | 2-high, separate rings, input 2: g, rising output |
+| `p_sep2_g2` | 3.14 | - | 2-high, separate rings, input 2: parasitic delay |
 | `cin_sep2_g2` | 7.762 | fF | 2-high, separate rings, input 2: input capacitance |
-| `g_sep3_g1` | 1.473 | - | 3-high, separate rings, input 1: logical effort (mean of rise and fall) |
-| `g_fall_sep3_g1` | 1.618 | - | 3-high, separate rings, input 1: g, falling output |
-| `g_rise_sep3_g1` | 1.328 | - | 3-high, separate rings, input 1: g, rising output |
+| `g_sep3_g1` | 1.474 | - | 3-high, separate rings, input 1: logical effort (mean of rise and fall) |
+| `g_fall_sep3_g1` | 1.619 | - | 3-high, separate rings, input 1: g, falling output |
+| `g_rise_sep3_g1` | 1.329 | - | 3-high, separate rings, input 1: g, rising output |
 | `p_sep3_g1` | 3.612 | - | 3-high, separate rings, input 1: parasitic delay |
 | `cin_sep3_g1` | 7.929 | fF | 3-high, separate rings, input 1: input capacitance |
 | `g_sep3_g2` | 1.438 | - | 3-high, separate rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_sep3_g2` | 1.579 | - | 3-high, separate rings, input 2: g, falling output |
 | `g_rise_sep3_g2` | 1.297 | - | 3-high, separate rings, input 2: g, rising output |
-| `p_sep3_g2` | 4.303 | - | 3-high, separate rings, input 2: parasitic delay |
+| `p_sep3_g2` | 4.304 | - | 3-high, separate rings, input 2: parasitic delay |
 | `cin_sep3_g2` | 7.753 | fF | 3-high, separate rings, input 2: input capacitance |
 | `g_sep3_g3` | 1.449 | - | 3-high, separate rings, input 3: logical effort (mean of rise and fall) |
 | `g_fall_sep3_g3` | 1.575 | - | 3-high, separate rings, input 3: g, falling output |
@@ -232,7 +301,7 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `g_nest2_g1` | 1.005 | - | 2-high, nested rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_nest2_g1` | 0.6811 | - | 2-high, nested rings, input 1: g, falling output |
 | `g_rise_nest2_g1` | 1.328 | - | 2-high, nested rings, input 1: g, rising output |
-| `p_nest2_g1` | 2.316 | - | 2-high, nested rings, input 1: parasitic delay |
+| `p_nest2_g1` | 2.317 | - | 2-high, nested rings, input 1: parasitic delay |
 | `cin_nest2_g1` | 7.874 | fF | 2-high, nested rings, input 1: input capacitance |
 | `g_nest2_g2` | 1.673 | - | 2-high, nested rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_nest2_g2` | 1.105 | - | 2-high, nested rings, input 2: g, falling output |
@@ -240,25 +309,25 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `p_nest2_g2` | 3.108 | - | 2-high, nested rings, input 2: parasitic delay |
 | `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
 | `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
-| `g_fall_nest3_g1` | 0.7144 | - | 3-high, nested rings, input 1: g, falling output |
+| `g_fall_nest3_g1` | 0.7145 | - | 3-high, nested rings, input 1: g, falling output |
 | `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
 | `p_nest3_g1` | 2.761 | - | 3-high, nested rings, input 1: parasitic delay |
 | `cin_nest3_g1` | 7.86 | fF | 3-high, nested rings, input 1: input capacitance |
 | `g_nest3_g2` | 1.689 | - | 3-high, nested rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_nest3_g2` | 1.173 | - | 3-high, nested rings, input 2: g, falling output |
-| `g_rise_nest3_g2` | 2.205 | - | 3-high, nested rings, input 2: g, rising output |
+| `g_rise_nest3_g2` | 2.206 | - | 3-high, nested rings, input 2: g, rising output |
 | `p_nest3_g2` | 3.497 | - | 3-high, nested rings, input 2: parasitic delay |
 | `cin_nest3_g2` | 12.88 | fF | 3-high, nested rings, input 2: input capacitance |
 | `g_nest3_g3` | 2.476 | - | 3-high, nested rings, input 3: logical effort (mean of rise and fall) |
 | `g_fall_nest3_g3` | 1.66 | - | 3-high, nested rings, input 3: g, falling output |
-| `g_rise_nest3_g3` | 3.291 | - | 3-high, nested rings, input 3: g, rising output |
+| `g_rise_nest3_g3` | 3.292 | - | 3-high, nested rings, input 3: g, rising output |
 | `p_nest3_g3` | 4.969 | - | 3-high, nested rings, input 3: parasitic delay |
 | `cin_nest3_g3` | 18.05 | fF | 3-high, nested rings, input 3: input capacitance |
 
 ## Output stages
 
-An inverter chain from a unit inverter (the ELT and a pfet of the least-mean-delay P/N, input
-capacitance interpolated on the sweep) to each load of Gaddra specification §7.4, with the measured
+An inverter chain from a unit inverter (the ELT and a pfet of the refined least-mean-delay P/N,
+input capacitance interpolated on the refinement) to each load of Gaddra specification §7.4, with the measured
 tau and p_inv: path effort H = C_load / C_in(unit) (inverters, G = 1), stage count N of least
 N H^(1/N) + N p_inv (1 to 12 stages), stage effort f = H^(1/N), delay (N f + N p_inv) tau.  The adder
 and compressor outputs (SUM and COUT of gad_ha_x1 and gad_fa_x1; SUM, CARRY and COUT of gad_cmp42_x1)
@@ -266,73 +335,77 @@ all face this load range; none of these cells is drawn yet, so the chain starts 
 that the cell's internal gate drives, and that gate's own logical effort is not in H.  A mirror adder's
 carry and sum gates give the complement, so an odd stage count restores the polarity: the `_odd` rows
 give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit
-inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the least-mean-delay P/N).  The
+inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the refined least-mean-delay P/N).  The
 `chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters
 in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).
 
 | figure | value | unit | what |
 |---|---|---|---|
-| `cin_unit` | 6.947 | fF | input capacitance of the unit inverter at the least-mean-delay P/N |
+| `cin_unit` | 7.428 | fF | input capacitance of the unit inverter at the refined least-mean-delay P/N |
 | `rho_best` | 4.245 | - | stage effort of least delay for an inverter chain with this p_inv: rho (ln rho - 1) = p_inv |
-| `out_0p5000ff_h` | 0.07198 | - | load 0.0005 pF: path effort H |
+| `out_0p5000ff_h` | 0.06732 | - | load 0.0005 pF: path effort H |
 | `out_0p5000ff_n` | 1 | - | load 0.0005 pF: stages N of least delay |
-| `out_0p5000ff_f` | 0.07198 | - | load 0.0005 pF: stage effort at that N |
-| `out_0p5000ff_delay` | 26.14 | ps | load 0.0005 pF: chain delay at that N (estimate) |
+| `out_0p5000ff_f` | 0.06732 | - | load 0.0005 pF: stage effort at that N |
+| `out_0p5000ff_delay` | 26.08 | ps | load 0.0005 pF: chain delay at that N (estimate) |
 | `out_0p5000ff_n_odd` | 1 | - | load 0.0005 pF: best odd N |
-| `out_0p5000ff_f_odd` | 0.07198 | - | load 0.0005 pF: stage effort at the best odd N |
-| `out_0p5000ff_delay_odd` | 26.14 | ps | load 0.0005 pF: chain delay at the best odd N (estimate) |
-| `out_3p3953ff_h` | 0.4888 | - | load 0.003395301 pF: path effort H |
+| `out_0p5000ff_f_odd` | 0.06732 | - | load 0.0005 pF: stage effort at the best odd N |
+| `out_0p5000ff_delay_odd` | 26.08 | ps | load 0.0005 pF: chain delay at the best odd N (estimate) |
+| `out_3p3953ff_h` | 0.4571 | - | load 0.003395301 pF: path effort H |
 | `out_3p3953ff_n` | 1 | - | load 0.003395301 pF: stages N of least delay |
-| `out_3p3953ff_f` | 0.4888 | - | load 0.003395301 pF: stage effort at that N |
-| `out_3p3953ff_delay` | 31.68 | ps | load 0.003395301 pF: chain delay at that N (estimate) |
+| `out_3p3953ff_f` | 0.4571 | - | load 0.003395301 pF: stage effort at that N |
+| `out_3p3953ff_delay` | 31.27 | ps | load 0.003395301 pF: chain delay at that N (estimate) |
 | `out_3p3953ff_n_odd` | 1 | - | load 0.003395301 pF: best odd N |
-| `out_3p3953ff_f_odd` | 0.4888 | - | load 0.003395301 pF: stage effort at the best odd N |
-| `out_3p3953ff_delay_odd` | 31.68 | ps | load 0.003395301 pF: chain delay at the best odd N (estimate) |
-| `out_8p8477ff_h` | 1.274 | - | load 0.008847744 pF: path effort H |
+| `out_3p3953ff_f_odd` | 0.4571 | - | load 0.003395301 pF: stage effort at the best odd N |
+| `out_3p3953ff_delay_odd` | 31.27 | ps | load 0.003395301 pF: chain delay at the best odd N (estimate) |
+| `out_8p8477ff_h` | 1.191 | - | load 0.008847744 pF: path effort H |
 | `out_8p8477ff_n` | 1 | - | load 0.008847744 pF: stages N of least delay |
-| `out_8p8477ff_f` | 1.274 | - | load 0.008847744 pF: stage effort at that N |
-| `out_8p8477ff_delay` | 42.13 | ps | load 0.008847744 pF: chain delay at that N (estimate) |
+| `out_8p8477ff_f` | 1.191 | - | load 0.008847744 pF: stage effort at that N |
+| `out_8p8477ff_delay` | 41.03 | ps | load 0.008847744 pF: chain delay at that N (estimate) |
 | `out_8p8477ff_n_odd` | 1 | - | load 0.008847744 pF: best odd N |
-| `out_8p8477ff_f_odd` | 1.274 | - | load 0.008847744 pF: stage effort at the best odd N |
-| `out_8p8477ff_delay_odd` | 42.13 | ps | load 0.008847744 pF: chain delay at the best odd N (estimate) |
-| `out_23p0561ff_h` | 3.319 | - | load 0.02305614 pF: path effort H |
+| `out_8p8477ff_f_odd` | 1.191 | - | load 0.008847744 pF: stage effort at the best odd N |
+| `out_8p8477ff_delay_odd` | 41.03 | ps | load 0.008847744 pF: chain delay at the best odd N (estimate) |
+| `out_23p0561ff_h` | 3.104 | - | load 0.02305614 pF: path effort H |
 | `out_23p0561ff_n` | 1 | - | load 0.02305614 pF: stages N of least delay |
-| `out_23p0561ff_f` | 3.319 | - | load 0.02305614 pF: stage effort at that N |
-| `out_23p0561ff_delay` | 69.35 | ps | load 0.02305614 pF: chain delay at that N (estimate) |
+| `out_23p0561ff_f` | 3.104 | - | load 0.02305614 pF: stage effort at that N |
+| `out_23p0561ff_delay` | 66.49 | ps | load 0.02305614 pF: chain delay at that N (estimate) |
 | `out_23p0561ff_n_odd` | 1 | - | load 0.02305614 pF: best odd N |
-| `out_23p0561ff_f_odd` | 3.319 | - | load 0.02305614 pF: stage effort at the best odd N |
-| `out_23p0561ff_delay_odd` | 69.35 | ps | load 0.02305614 pF: chain delay at the best odd N (estimate) |
-| `out_156p5651ff_h` | 22.54 | - | load 0.1565651 pF: path effort H |
+| `out_23p0561ff_f_odd` | 3.104 | - | load 0.02305614 pF: stage effort at the best odd N |
+| `out_23p0561ff_delay_odd` | 66.49 | ps | load 0.02305614 pF: chain delay at the best odd N (estimate) |
+| `out_156p5651ff_h` | 21.08 | - | load 0.1565651 pF: path effort H |
 | `out_156p5651ff_n` | 2 | - | load 0.1565651 pF: stages N of least delay |
-| `out_156p5651ff_f` | 4.747 | - | load 0.1565651 pF: stage effort at that N |
-| `out_156p5651ff_delay` | 176.7 | ps | load 0.1565651 pF: chain delay at that N (estimate) |
+| `out_156p5651ff_f` | 4.591 | - | load 0.1565651 pF: stage effort at that N |
+| `out_156p5651ff_delay` | 172.6 | ps | load 0.1565651 pF: chain delay at that N (estimate) |
 | `out_156p5651ff_n_odd` | 3 | - | load 0.1565651 pF: best odd N |
-| `out_156p5651ff_f_odd` | 2.825 | - | load 0.1565651 pF: stage effort at the best odd N |
-| `out_156p5651ff_delay_odd` | 188.3 | ps | load 0.1565651 pF: chain delay at the best odd N (estimate) |
+| `out_156p5651ff_f_odd` | 2.762 | - | load 0.1565651 pF: stage effort at the best odd N |
+| `out_156p5651ff_delay_odd` | 185.8 | ps | load 0.1565651 pF: chain delay at the best odd N (estimate) |
 | `buf_s1` | 1 | - | odd chain into 0.1565651 pF: stage 1 size, times the unit inverter |
 | `buf_wn1` | 1.725 | um | stage 1: ELT W (Magic's) |
-| `buf_wp1` | 3.01 | um | stage 1: pfet W |
-| `buf_s2` | 2.825 | - | odd chain into 0.1565651 pF: stage 2 size, times the unit inverter |
-| `buf_wn2` | 4.873 | um | stage 2: ELT W (Magic's) |
-| `buf_wp2` | 8.503 | um | stage 2: pfet W |
-| `buf_s3` | 7.979 | - | odd chain into 0.1565651 pF: stage 3 size, times the unit inverter |
-| `buf_wn3` | 13.76 | um | stage 3: ELT W (Magic's) |
-| `buf_wp3` | 24.02 | um | stage 3: pfet W |
+| `buf_wp1` | 3.54 | um | stage 1: pfet W |
+| `buf_s2` | 2.762 | - | odd chain into 0.1565651 pF: stage 2 size, times the unit inverter |
+| `buf_wn2` | 4.765 | um | stage 2: ELT W (Magic's) |
+| `buf_wp2` | 9.78 | um | stage 2: pfet W |
+| `buf_s3` | 7.631 | - | odd chain into 0.1565651 pF: stage 3 size, times the unit inverter |
+| `buf_wn3` | 13.16 | um | stage 3: ELT W (Magic's) |
+| `buf_wp3` | 27.02 | um | stage 3: pfet W |
 | `chk_size2` | 3 | - | check chain: stage 2, reference inverters in parallel |
 | `chk_size3` | 8 | - | check chain: stage 3, reference inverters in parallel |
 | `chk_delay_sim` | 220.6 | ps | check chain: simulated mean delay into 0.1565651 pF |
-| `chk_delay_le` | 183.6 | ps | check chain: the logical-effort estimate |
+| `chk_delay_le` | 183.7 | ps | check chain: the logical-effort estimate |
 | `chk_le_over_sim` | 0.8324 | - | estimate over simulation |
 
 ## Recommendation for gad_inv_x1
 
 At its current ELT (Magic's W 1.725 um), the least mean fanout-4 delay on this bench
-comes at a pfet of 3.01 um in all (P/N 1.745), against the
-2 x 1.26 um drawn now (P/N 1.461).  With fingers no longer than 1.26 um (the
-cell height's), that is 3 fingers of 1.003 um.  The mean delay is flat near there:
-see the sweep above.  Equal rise and fall would need a pfet of 15.17 um.
+comes at a pfet of 3.54 um in all, as 2 fingers of 1.770 um (P/N 2.052; 2.052
+over the procedure's ELT W), against the 2 x 1.26 um drawn now (P/N 1.461):
+72.53 ps against 76.25 ps.
+Those fingers are longer than the 1.26 um that the cell's height allows.  Within that height, the least
+mean delay of the refinements is 76.25 ps, at 2.52 um in 2 fingers: more,
+shorter fingers at the same total W were slower on this bench (each finger adds gate and
+diffusion capacitance; compare the refinements).  Equal rise and fall would need a pfet of
+15.16 um.
 
 | figure | value | unit | what |
 |---|---|---|---|
-| `rec_pfet_w_inv_x1` | 3.01 | um | recommended pfet total W for gad_inv_x1 at its current ELT (least mean delay) |
-| `rec_pfet_nf_inv_x1` | 3 | - | fingers of at most 1.26 um for it |
+| `rec_pfet_w_inv_x1` | 3.54 | um | recommended pfet total W for gad_inv_x1 at its current ELT: least mean delay, 2 fingers |
+| `rec_pfet_w_fit_inv_x1` | 2.52 | um | the pfet total W of least mean delay within the cell's height (fingers of at most 1.26 um) |
