@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit fc2ac73 with uncommitted changes to izing/devices.tcl, sizing/lib.tcl, sizing/plan.tcl, sizing/report.md, sizing/report.tcl, sizing/sizing.tcl,
+Made by `make sizing-update` on the tree of commit fcc5f9e,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -326,8 +326,8 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 
 ## Output stages
 
-An inverter chain from a unit inverter (the ELT and a pfet of the refined least-mean-delay P/N,
-input capacitance interpolated on the refinement) to each load of Gaddra specification §7.4, with the measured
+An inverter chain from a unit inverter (the ELT and a pfet at the P/N for least mean delay, as
+two fingers; input capacitance interpolated on that refinement) to each load of Gaddra specification §7.4, with the measured
 tau and p_inv: path effort H = C_load / C_in(unit) (inverters, G = 1), stage count N of least
 N H^(1/N) + N p_inv (1 to 12 stages), stage effort f = H^(1/N), delay (N f + N p_inv) tau.  The adder
 and compressor outputs (SUM and COUT of gad_ha_x1 and gad_fa_x1; SUM, CARRY and COUT of gad_cmp42_x1)
@@ -335,13 +335,13 @@ all face this load range; none of these cells is drawn yet, so the chain starts 
 that the cell's internal gate drives, and that gate's own logical effort is not in H.  A mirror adder's
 carry and sum gates give the complement, so an odd stage count restores the polarity: the `_odd` rows
 give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit
-inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the refined least-mean-delay P/N).  The
+inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the P/N for least mean delay).  The
 `chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters
 in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).
 
 | figure | value | unit | what |
 |---|---|---|---|
-| `cin_unit` | 7.428 | fF | input capacitance of the unit inverter at the refined least-mean-delay P/N |
+| `cin_unit` | 7.428 | fF | input capacitance of the unit inverter at the P/N for least mean delay |
 | `rho_best` | 4.245 | - | stage effort of least delay for an inverter chain with this p_inv: rho (ln rho - 1) = p_inv |
 | `out_0p5000ff_h` | 0.06732 | - | load 0.0005 pF: path effort H |
 | `out_0p5000ff_n` | 1 | - | load 0.0005 pF: stages N of least delay |
