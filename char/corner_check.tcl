@@ -54,6 +54,11 @@ if {[info script] eq $argv0} {
             if {![file exists [char::rc_file $c]]} { lappend p "corner $c: no kit RC rules [char::rc_file $c]" }
         }
     } err]} { puts "corners\t-\tfail\tcannot run: $err"; exit 2 }
-    if {[llength $p]} { puts "corners\t-\tfail\t[join $p {; }]"; exit 1 }
+    if {[llength $p]} {
+        puts "corners\t-\tfail\t[join $p {; }]"
+        puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
+        exit 1
+    }
     puts "corners\t-\tpass\t[dict size $char::corners] corners equal to §6, each with its kit RC rules file"
+    puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
 }

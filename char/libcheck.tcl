@@ -86,12 +86,14 @@ if {[info script] eq $argv0} {
     lassign [dict get $r worst] wk ws
     if {[llength $p]} {
         puts "libcheck\t[file tail $old]\tfail\t[llength $p] figure(s) off: [join [lrange $p 0 9] {; }]"
+        puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
         exit 1
     }
-    if {[dict get $r n] == 0} { puts "libcheck\t[file tail $old]\tfail\tno figure compared"; exit 1 }
+    if {[dict get $r n] == 0} { puts "libcheck\t[file tail $old]\tfail\tno figure compared"; puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."; exit 1 }
     if {$ws <= 0} {
         puts "libcheck\t[file tail $old]\tpass\t[dict get $r n] figures, every one equal to the regenerated one"
     } else {
         puts "libcheck\t[file tail $old]\tpass\t[dict get $r n] figures within 1% or 0.5 ps; worst [format %.3f $ws] of its bound: $wk"
     }
+    puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
 }

@@ -20,7 +20,9 @@ set h [open $regen]; set b [split [read $h] \n]; close $h
 for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
     if {[lindex $a $i] ne [lindex $b $i]} {
         puts "verilog\t[file tail $committed]\tfail\tline [expr {$i + 1}] differs from the model written from [file tail $lib]: '[lindex $a $i]' against '[lindex $b $i]'"
+        puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
         exit 1
     }
 }
 puts "verilog\t[file tail $committed]\tpass\tequal to char/verilog.tcl's model from [file tail $lib] ([llength $a] lines)"
+puts "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."

@@ -164,8 +164,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv cell file
     if {![file exists $file]} { gad::fail figures "$cell: no measurement file $file" }
     set f [open $file]; set text [read $f]; close $f
-    if {[catch {figcheck::parse $text} m]} { gad::verdict figures $cell fail $m }
+    if {[catch {figcheck::parse $text} m]} { gad::verdict_report figures $cell fail $m }
     set p [figcheck::compare $cell $m]
-    if {[llength $p]} { gad::verdict figures $cell fail [join $p "; "] }
-    gad::verdict figures $cell pass "[dict size $m] measurements read; every check against tech/figures.tcl passes"
+    if {[llength $p]} { gad::verdict_report figures $cell fail [join $p "; "] }
+    gad::verdict_report figures $cell pass "[dict size $m] measurements read; every check against tech/figures.tcl passes"
 }

@@ -8,6 +8,18 @@ proc gad::verdict {step cell result reason} {
     exit [expr {$result eq "pass" ? 0 : 1}]
 }
 
+# gad::dose -- the §1.3 statement, the second line of a report whose
+# first line is its verdict (figures, views-agree, corners)
+variable gad::dose "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
+
+# gad::verdict_report step cell pass|fail reason -- gad::verdict for a
+# report that a person reads: the verdict line, then the §1.3 statement
+proc gad::verdict_report {step cell result reason} {
+    puts "$step\t$cell\t$result\t$reason"
+    puts $gad::dose
+    exit [expr {$result eq "pass" ? 0 : 1}]
+}
+
 # gad::fail step reason -- a check that cannot run fails (exit 2)
 proc gad::fail {step reason} {
     puts "$step\t-\tfail\tcannot run: $reason"

@@ -24,6 +24,7 @@ foreach cell {gad_inv_x1 gad_gr} {
         lassign [gadtest::run make CELL=@CELL@ figures] rc out
         gadtest::expect {$rc == 0} $out
         gadtest::expect {[string match "figures\t@CELL@\tpass*" [gadtest::read build/@CELL@/figures.txt]]} "verdict"
+        gadtest::expect {[lindex [split [gadtest::read build/@CELL@/figures.txt] \n] 1] eq "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."} "second line: the §1.3 statement"
     }]
 }
 

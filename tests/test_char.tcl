@@ -31,7 +31,7 @@ gadtest::case "char: make signoff-char passes (sim, Liberty, Verilog, bench, cor
     }
     # the reports (not each verdict line) say what was not simulated
     set note "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
-    foreach lf {gad_inv_x1/sim.txt gad_gr/sim.txt libread.txt} {
+    foreach lf {gad_inv_x1/sim.txt gad_gr/sim.txt libread.txt corners.txt libcheck_tt.txt libcheck_ss.txt verilog.txt} {
         gadtest::expect {[lindex [split [gadtest::read build/char/$lf] \n] 1] eq $note} "build/char/$lf: second line"
     }
     gadtest::expect {[string match "*signoff-char: total-dose behaviour was not simulated; no radiation or silicon results are claimed.*" $out]} $out

@@ -21,6 +21,7 @@ gadtest::case "views agree: the committed views name the same pins" {
     lassign [gadtest::run make views-agree] rc out
     gadtest::expect {$rc == 0} $out
     gadtest::expect {[string match "agree\tviews\tpass*" [gadtest::read build/views/agree.txt]]} "verdict"
+    gadtest::expect {[lindex [split [gadtest::read build/views/agree.txt] \n] 1] eq "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."} "second line: the §1.3 statement"
 }
 foreach {name file from to} {
     verilog_port_renamed  gaddra.v                    "module gad_inv_x1 (A, Y,"  "module gad_inv_x1 (A, Z,"

@@ -88,5 +88,5 @@ foreach cell $cells {
         }
     } err]} { lappend problems $err }
 }
-if {[llength $problems]} { gad::verdict agree views fail [join $problems "; "] }
-gad::verdict agree views pass "LEF, CDL, Verilog and [llength $libs] Liberty files name the same pins for [llength $cells] cells"
+if {[llength $problems]} { gad::verdict_report agree views fail [join $problems "; "] }
+gad::verdict_report agree views pass "LEF, CDL, Verilog and [llength $libs] Liberty files name the same pins for [llength $cells] cells"

@@ -29,6 +29,5 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | tt fall_power of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 10% of the independent bench | §9.4 | a listed miss for the same edge-shape reason; the figure is a difference of two nearly equal energies: Liberty 0.000173 pJ, bench 0.000343 pJ (same run) |
 | n-well and substrate diodes in simulation and leakage | §7.5, §9.3 | Magic's extraction gives no well or substrate diode, so junction leakage is in no simulation and in no leakage figure |
 | non-unate arcs in the characterizer | §4, §7 | the characterizer handles unate arcs only and stops on a non-unate one; the XOR outputs of gad_ha_x1 and gad_fa_x1 will need them |
-| total-dose statement in every verdict report | §1.3 | stated in the LEF, Liberty and Verilog files, the LEF check, DRC gate, LVS, simulation, Liberty-read, XOR, independent-bench, radiation-hardening and block reports and the test summary; not in the figures, views-agree and corner-check outputs, which are single verdict lines; tests/cases/spec_items.txt keeps this as an item until each is changed |
 | field solve against Magic's W for each drawn ELT (the CDL carries Magic's W where they differ by more than 3%, the characterization says which W it simulates, each datasheet gives the delay change) | §5.6 | not built: the aspect-ratio procedure follows Magic's extraction (corner constant Kc = 1) and no field solve has been run in the project (the ELT-model issue) |
 | RH.1-RH.4 check on bit slices and the macro | §5.5 | no slice or macro is drawn yet; signoff/rhbd.py runs on any GDS and is run on every cell, the abutment array and the routed block by `make signoff-rhbd` |
