@@ -644,13 +644,13 @@ if {[info script] eq $argv0} {
         puts "sizing: [dict size $F] figures; report $out/report.md"
     } elseif {$cmd eq "check" && [llength $argv] == 3} {
         lassign [lrange $argv 1 2] cf gf
-        foreach x [list $cf $gf] { if {![file exists $x]} { gad::verdict sizing report fail "cannot run: no $x" } }
+        foreach x [list $cf $gf] { if {![file exists $x]} { gad::fail sizing "no $x" } }
         set p [sz::compare [char::readfile $cf] [char::readfile $gf]]
         if {[llength $p]} {
             foreach l $p { puts stderr $l }
-            gad::verdict sizing report fail "[llength $p] problems: [lindex $p 0]"
+            gad::verdict_report sizing report fail "[llength $p] problems: [lindex $p 0]"
         }
-        gad::verdict sizing report pass "every figure within [expr {100 * $sz::tol}]% of the committed report"
+        gad::verdict_report sizing report pass "every figure within [expr {100 * $sz::tol}]% of the committed report"
     } else {
         puts stderr "usage: sizing.tcl run OUTDIR | sizing.tcl check COMMITTED REGENERATED"; exit 2
     }

@@ -6,6 +6,7 @@
 # least/greatest choice of sizing/lib.tcl on unequal inputs in both
 # orders, and on a copy patched to choose the greatest
 # (tests/patches/sizing_least_is_greatest.patch).
+source [file join $gadtest::root signoff lib.tcl]
 source [file join $gadtest::root sizing lib.tcl]
 
 namespace eval sizetest {
@@ -32,6 +33,7 @@ gadtest::case "sizing: make sizing reruns the measurement; every figure within 1
     gadtest::expect {$rc == 0} $out
     set v [gadtest::read build/sizing/check.txt]
     gadtest::expect {[string match "sizing\treport\tpass\t*" $v]} $v
+    gadtest::expect {[lindex [split $v \n] 1] eq $gad::dose} "second line: $v"
     set r [gadtest::read build/sizing/report.md]
     gadtest::expect {[string first "No radiation or silicon results are claimed: total-dose behaviour was not simulated." $r] >= 0} "statement"
 }
@@ -92,9 +94,9 @@ gadtest::case "sizing compare: a figure missing from one side fails; an empty or
     set twice [string map [list "$line\n" "$line\n$line\n"] $r]
     gadtest::expect {[string match "*appears twice*" [sz::compare $twice $r]]} "repeated"
 }
-gadtest::case "sizing check: a missing report cannot pass (exit 1, reason named)" {
+gadtest::case "sizing check: a missing report cannot run (exit 2), a report missing a section fails (exit 1), reasons named" {
     lassign [gadtest::run tclsh sizing/sizing.tcl check sizing/report.md build/tests/sizing/none.md] rc out
-    gadtest::expect {$rc == 1 && [string match "*sizing\treport\tfail\tcannot run: no *none.md*" $out]} $out
+    gadtest::expect {$rc == 2 && [string match "*sizing\t-\tfail\tcannot run: no *none.md*" $out]} $out
     file mkdir build/tests/sizing
     gadtest::write build/tests/sizing/cut.md [string map {"## Output stages" "## Output"} $sizetest::report]
     lassign [gadtest::run tclsh sizing/sizing.tcl check build/tests/sizing/cut.md sizing/report.md] rc out
