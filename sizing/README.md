@@ -14,15 +14,15 @@ simulated, and nothing here has been fabricated.
 | `make sizing` | reruns the whole measurement into `build/sizing/report.md` and compares every figure with `sizing/report.md` within 1% (`sz::tol` in `lib.tcl`): `build/sizing/check.txt`, one verdict line |
 | `make sizing-update` | reruns it and writes `sizing/report.md` (then commit it) |
 
-The run takes about a minute and a quarter on this machine: Magic draws and
-extracts 15 devices, then three ngspice decks run, two at a time, each on
-one thread (`GAD_SIZING_JOBS`).
+The run takes about 45 s on this machine: Magic draws and extracts 24
+devices, then three ngspice decks run, two at a time, each on one thread
+(`GAD_SIZING_JOBS`).
 
 ## Files
 
 | file | role |
 |---|---|
-| `plan.tcl` | what is drawn and simulated: the ELT (gad_inv_x1's: opening 0.30 um, L 0.15 um, arm 0.15 um), the pfet finger counts of the P/N sweep, the reference inverter, fanouts, load capacitors |
+| `plan.tcl` | what is drawn and simulated: the ELT (gad_inv_x1's: opening 0.30 um, L 0.15 um, arm 0.15 um), the pfet finger counts of the P/N sweep and its two refinements, the reference inverter, fanouts, load capacitors |
 | `devices.tcl` | Magic Tcl: paints the test devices with `cells/draw.tcl`'s procedures (`draw::rect`, `draw::cut`, `draw::elt_square`, `draw::contacts_v/h`, `draw::li_pad`, `draw::pin`); nothing was added to `draw.tcl` |
 | `sizing.tcl` | the driver: draws (Magic), extracts each device with `signoff/extract.tcl` in pex mode (R and C, as the cells), writes the decks into `build/sizing/decks/`, runs ngspice, computes the figures, writes the report; `check` compares two reports |
 | `lib.tcl` | the plain computations (least-squares line, least-delay parabola, zero crossing, stage count, report reader and comparer), tested in `tests/test_sizing.tcl` |
@@ -41,8 +41,9 @@ one thread per run, on netlists that Magic extracted with R and C.
   contacted along its bottom strip; one rectangular nfet of the same Magic
   W and L, also in a guard ring, for the gate-capacitance comparison only
   (a test structure, not a library device); pfet_01v8_hvt of 1 to 14
-  fingers of 1.26 um (gad_inv_x1's finger) in an n-well with an n+ tap,
-  and a p+ substrate tap beside the well; 2- and 3-high ELT stacks, drawn
+  fingers of 1.26 um (gad_inv_x1's finger), of 2 fingers of 1.05 to
+  2.10 um and of 4 fingers of 0.84 to 1.26 um, each in an n-well with an
+  n+ tap and a p+ substrate tap beside the well; 2- and 3-high ELT stacks, drawn
   as separate rings (each ELT its own island, the outer source of one
   linked on li1 to the inner drain of the next) and as nested concentric
   rings (0.30 um of uncontacted diffusion between rings).  Ports are li1
@@ -64,9 +65,14 @@ one thread per run, on netlists that Magic extracted with R and C.
   a least-squares line of the mean delay over h = 1, 2, 4; logical effort
   of a stack input from the slope of its delay against its electrical
   effort, over tau.
-- **P/N.**  The same fanout-4 chain for each pfet finger count; the least
-  mean delay from a parabola through the least point and its neighbours,
-  equal rise and fall from the zero crossing of rise minus fall.
+- **P/N.**  The same fanout-4 chain for each pfet; the least mean delay
+  from a parabola through the least point and its neighbours, equal rise
+  and fall from the zero crossing of rise minus fall.  The sweep of
+  1.26 um fingers (1 to 14) gives the shape and equal rise and fall; two
+  refinements of one even finger count each (2 and 4 fingers, every drain
+  column shared by two fingers) give the least mean delay: gad_inv_x1's
+  two fingers give the P/N for least mean delay, and the best that fits
+  the cell's height (fingers of at most 1.26 um) is taken over both.
 - **Output stages.**  Computed from the measured tau and p_inv, not drawn;
   one three-stage chain of parallel reference inverters into the greatest
   §7.4 load is simulated to check the estimate (the report gives both).
