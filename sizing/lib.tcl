@@ -72,6 +72,43 @@ proc sz::least_of {items} {
     return $best
 }
 
+# sz::quad_least xs ys -> {x y a}: the least of the least-squares
+# parabola y = a x^2 + b x + c through all the points (four or more): its
+# vertex x, its value there and its curvature a.  Fails when the parabola
+# has no least (a <= 0) or its least lies outside the points' x range.
+proc sz::quad_least {xs ys} {
+    set n [llength $xs]
+    if {$n < 4 || $n != [llength $ys]} { error "sz::quad_least: need four or more points" }
+    # normal equations of the fit, solved by Cramer's rule
+    foreach k {0 1 2 3 4} { set S($k) 0.0 }
+    foreach k {0 1 2} { set T($k) 0.0 }
+    foreach x $xs y $ys {
+        foreach k {0 1 2 3 4} { set S($k) [expr {$S($k) + $x ** $k}] }
+        foreach k {0 1 2} { set T($k) [expr {$T($k) + $y * $x ** $k}] }
+    }
+    set m [list [list $S(4) $S(3) $S(2)] [list $S(3) $S(2) $S(1)] [list $S(2) $S(1) $S(0)]]
+    set r [list $T(2) $T(1) $T(0)]
+    set det [sz::det3 $m]
+    if {abs($det) < 1e-30} { error "sz::quad_least: the x values do not fix a parabola" }
+    set abc {}
+    foreach col {0 1 2} {
+        set mc {}
+        foreach row $m v $r { lappend mc [lreplace $row $col $col $v] }
+        lappend abc [expr {[sz::det3 $mc] / $det}]
+    }
+    lassign $abc a b c
+    if {$a <= 0} { error "sz::quad_least: the fitted parabola has no least (curvature $a)" }
+    set xv [expr {-$b / (2.0 * $a)}]
+    set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+    if {$xv < $lo || $xv > $hi} { error "sz::quad_least: the fitted least lies at x = $xv, outside $lo .. $hi; widen the range" }
+    return [list $xv [expr {$a * $xv * $xv + $b * $xv + $c}] $a]
+}
+proc sz::det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
 # sz::crossing xs ys -> x where y (linear between points, in x order)
 # first crosses zero; fails when it never does
 proc sz::crossing {xs ys} {

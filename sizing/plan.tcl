@@ -19,7 +19,7 @@ namespace eval plan {
     # pfets of nf fingers of each W (um), each in a fanout-4 chain.  The
     # first one, gad_inv_x1's two fingers, gives the P/N for least mean
     # delay; its longer fingers do not fit the cell's height (fit_finger)
-    variable refinements {2 {1.05 1.26 1.47 1.68 1.89 2.10} 4 {0.84 0.945 1.05 1.155 1.26}}
+    variable refinements {2 {1.05 1.26 1.47 1.68 1.89 2.10 2.31 2.52} 4 {0.84 0.945 1.05 1.155 1.26 1.365}}
     # the longest pfet finger that gad_inv_x1's height allows
     variable fit_finger 1.26
     # gad_inv_x1's pfet finger (it draws 2 x 1.26 um); the cell itself is

@@ -119,8 +119,10 @@ proc sz::report {F meta} {
     append t "P/N = pfet W / ELT W, with N the ELT's Magic W ([sz::fmtv x [dict get $F w_elt_magic]] um; the procedure's W is\n"
     append t "[sz::fmtv x [dict get $F w_elt_proc]] um, and the `_proc` rows give P/N over it).  Inverters of the ELT and a pfet of nf\n"
     append t "fingers of $fw um, nf = $plan::pfet_nf, each in a fanout-4 chain of its own kind (driver, inverter\n"
-    append t "under test, four loads, as above).  The least mean delay: a parabola through the least point and its two\n"
-    append t "neighbours, its vertex.  Equal rise and fall: where rise minus fall crosses zero, linear between\n"
+    append t "under test, four loads, as above).  The least mean delay on that sweep: a parabola through the least\n"
+    append t "point and its two neighbours, its vertex; on the refinements below: the least of a least-squares\n"
+    append t "parabola through all their points (the curve is flat near its least, where neighbouring points differ\n"
+    append t "by less than their scatter about it).  Equal rise and fall: where rise minus fall crosses zero, linear between\n"
     append t "points.  The finger steps of that sweep are coarse near the least mean delay, and its odd finger\n"
     append t "counts leave one drain column unshared (more output capacitance: compare nf = 2 and 3), so two\n"
     append t "refinements sweep one even finger count each, the same way:"
@@ -154,7 +156,9 @@ proc sz::report {F meta} {
         append t [{*}$row $F pn_least_avg_nf$nf - "$nf fingers: P/N of least mean delay (Magic's ELT W)"]
         append t [{*}$row $F wp_least_avg_nf$nf um "$nf fingers: pfet W of least mean delay"]
         append t [{*}$row $F finger_least_avg_nf$nf um "$nf fingers: its finger W"]
-        append t [{*}$row $F fo4_avg_least_nf$nf ps "$nf fingers: mean fanout-4 delay there (linear between the points)"]
+        append t [{*}$row $F fo4_avg_least_nf$nf ps "$nf fingers: mean fanout-4 delay there (on the fitted parabola)"]
+        append t [{*}$row $F wp_within1pct_lo_nf$nf um "$nf fingers: least pfet W at which the fitted mean delay is within 1% of its least"]
+        append t [{*}$row $F wp_within1pct_hi_nf$nf um "$nf fingers: greatest such pfet W"]
     }
     set nf1 [lindex $plan::refinements 0]
     append t [{*}$row $F pn_least_avg - "P/N for least mean delay ($nf1 fingers, as gad_inv_x1; N = Magic's ELT W)"]
@@ -162,7 +166,7 @@ proc sz::report {F meta} {
     append t [{*}$row $F wp_least_avg um "its pfet W"]
     append t [{*}$row $F fit_pfet_w um "the best that fits gad_inv_x1's height (fingers of at most $plan::fit_finger um): pfet W"]
     append t [{*}$row $F fit_pfet_nf - "its finger count"]
-    append t [{*}$row $F fit_fo4_avg ps "its mean fanout-4 delay (linear between the points)"]
+    append t [{*}$row $F fit_fo4_avg ps "its mean fanout-4 delay (on the fitted parabola)"]
     append t [{*}$row $F pn_equal - "P/N of equal rise and fall delay, on the sweep of $fw um fingers (Magic's ELT W)"]
     append t [{*}$row $F pn_equal_proc - "the same over the procedure's ELT W"]
     append t [{*}$row $F wp_equal um "pfet W of equal rise and fall"]
@@ -237,7 +241,8 @@ proc sz::report {F meta} {
     append t "At its current ELT (Magic's W [sz::fmtv x [dict get $F w_elt_magic]] um), the least mean fanout-4 delay on this bench\n"
     append t "comes at a pfet of [sz::fmtv x $wp] um in all, as $nf1 fingers of [format %.3f $fwp] um (P/N [sz::fmtv x [dict get $F pn_least_avg]]; [sz::fmtv x [dict get $F pn_least_avg_proc]]\n"
     append t "over the procedure's ELT W), against the 2 x $fw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]):\n"
-    append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps.\n"
+    append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps (fitted) against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps.  The fitted mean delay stays within 1% of its least\n"
+    append t "from [sz::fmtv x [dict get $F wp_within1pct_lo_nf$nf1]] to [sz::fmtv x [dict get $F wp_within1pct_hi_nf$nf1]] um ($nf1 fingers).\n"
     if {$fwp > $plan::fit_finger} {
         append t "Those fingers are longer than the $plan::fit_finger um that the cell's height allows.  "
     }

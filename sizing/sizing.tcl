@@ -502,16 +502,25 @@ proc sz::run {out} {
             dict set F fo4_avg_$r [expr {[dict get $c avg] * 1e12}]
             dict set F cin_$r [expr {[dict get $c cin] * 1e15}]
         }
-        set b [sz::least_parabola $rpns $ravgs]
+        # the least of a least-squares parabola through every point: the
+        # curve is flat near its least, where single points differ by less
+        # than the fit's scatter
+        lassign [sz::quad_least $rpns $ravgs] b ybest qa
         dict set F pn_least_avg_nf$nf $b
         dict set F wp_least_avg_nf$nf [expr {$b * $wn_magic}]
         dict set F finger_least_avg_nf$nf [expr {$b * $wn_magic / $nf}]
-        dict set F fo4_avg_least_nf$nf [expr {[sz::interp $rpns $ravgs $b] * 1e12}]
-        # within the cell's height: the least point, or the longest finger
-        # that fits (the curve has one least, so that is the best that fits)
+        dict set F fo4_avg_least_nf$nf [expr {$ybest * 1e12}]
+        # where the fitted mean delay is within 1% of its least
+        set half [expr {sqrt(0.01 * $ybest / $qa)}]
+        dict set F wp_within1pct_lo_nf$nf [expr {($b - $half) * $wn_magic}]
+        dict set F wp_within1pct_hi_nf$nf [expr {($b + $half) * $wn_magic}]
+        # within the cell's height: the least, or past it the longest
+        # finger that fits (the fitted curve has one least), its delay on
+        # the fitted curve
         set ffit [expr {min($b * $wn_magic / $nf, $plan::fit_finger)}]
         set pfit [expr {$nf * $ffit / $wn_magic}]
-        lappend fits [list $nf [expr {$nf * $ffit}] [sz::interp $rpns $ravgs $pfit]]
+        set yfit [expr {$ybest + $qa * ($pfit - $b) ** 2}]
+        lappend fits [list $nf [expr {$nf * $ffit}] $yfit]
         if {![info exists rbest]} {
             # the first refinement (gad_inv_x1's finger count) gives the
             # P/N for least mean delay and the output stages' unit

@@ -127,6 +127,16 @@ proc sizetest::least_checks {} {
         set got [lindex [sz::best_stages $H $p $par] 0]
         if {$got != $n} { error "best_stages $H $p $par gave $got, not $n" }
     }
+    # the least-squares parabola's least: unequal points in either order;
+    # a curve with a greatest and no least is refused
+    set xs {1.0 1.5 2.0 2.5 3.0}
+    set ys [lmap x $xs {expr {2.0 * ($x - 2.2) ** 2 + 70.0}}]
+    foreach {a b} [list $xs $ys [lreverse $xs] [lreverse $ys]] {
+        lassign [sz::quad_least $a $b] xv yv qa
+        if {abs($xv - 2.2) > 1e-9 || abs($yv - 70.0) > 1e-9 || abs($qa - 2.0) > 1e-9} { error "quad_least gave $xv $yv $qa" }
+    }
+    set neg [lmap y $ys {expr {140.0 - $y}}]
+    if {![catch {sz::quad_least $xs $neg} err] || ![string match "*no least*" $err]} { error "quad_least took a greatest: $err" }
     # the least of several choices, given in either order
     foreach items [list {{2 2.52 76.25} {4 4.34 78.38}} {{4 4.34 78.38} {2 2.52 76.25}}] {
         set got [sz::least_of $items]
