@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit a020924 with uncommitted changes to izing/lib.tcl, sizing/plan.tcl, sizing/report.tcl, sizing/sizing.tcl, tests/test_sizing.tcl,
+Made by `make sizing-update` on the tree of commit 9fc5508,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
