@@ -46,7 +46,7 @@ proc sz::report {F meta} {
     }
 
     append t "\n## Drive per unit W/L\n\n"
-    append t "R_eff: one device switches a load capacitor of $plan::drive_loads fF from the rail after an\n"
+    append t "R_eff: one device switches a load capacitor of [join $plan::drive_loads { and }] fF from the rail after an\n"
     append t "ideal 10 ps gate step; R_eff = (t50 at [lindex $plan::drive_loads 1] fF - t50 at [lindex $plan::drive_loads 0] fF) / (ln 2 x [expr {[lindex $plan::drive_loads 1] - [lindex $plan::drive_loads 0]}] fF),\n"
     append t "so the device's own capacitance drops out.  R_eff x W/L is the resistance of one square (less is\n"
     append t "stronger).  I_on: |VGS| = |VDS| = 1.80 V.  Falling edge: the nfet pulls its drain down; rising edge:\n"
@@ -207,7 +207,8 @@ proc sz::report {F meta} {
     append t "give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit\n"
     append t "inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the P/N for least mean delay).  The\n"
     append t "`chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters\n"
-    append t "in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).\n\n$head"
+    append t "in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv), where tau and p_inv\n"
+    append t "are the reference inverter's, fitted at fanouts $plan::fanouts.\n\n$head"
     append t [{*}$row $F cin_unit fF "input capacitance of the unit inverter at the P/N for least mean delay"]
     append t [{*}$row $F rho_best - "stage effort of least delay for an inverter chain with this p_inv: rho (ln rho - 1) = p_inv"]
     foreach cl $sz::loads {
@@ -247,10 +248,28 @@ proc sz::report {F meta} {
         append t "Those fingers are longer than the $plan::fit_finger um that the cell's height allows.  "
     }
     append t "Within that height, the least\n"
-    append t "mean delay of the refinements is [sz::fmtv x [dict get $F fit_fo4_avg]] ps, at [sz::fmtv x [dict get $F fit_pfet_w]] um in [sz::fmtv x [dict get $F fit_pfet_nf]] fingers: more,\n"
-    append t "shorter fingers at the same total W were slower on this bench (each finger adds gate and\n"
-    append t "diffusion capacitance; compare the refinements).  Equal rise and fall would need a pfet of\n"
-    append t "[sz::fmtv x [dict get $F wp_equal]] um.\n\n$head"
+    append t "mean delay of the refinements is [sz::fmtv x [dict get $F fit_fo4_avg]] ps, at [sz::fmtv x [dict get $F fit_pfet_w]] um in [sz::fmtv x [dict get $F fit_pfet_nf]] fingers.\n"
+    # the total widths that both refinements swept: fewer or more fingers
+    set same {}
+    lassign $plan::refinements na fa nb fb
+    set ja 0
+    foreach f1 $fa {
+        incr ja
+        set jb 0
+        foreach f2 $fb {
+            incr jb
+            if {abs($na * $f1 - $nb * $f2) < 1e-6} {
+                lappend same [list [expr {$na * $f1}] [dict get $F fo4_avg_r${na}_$ja] [dict get $F fo4_avg_r${nb}_$jb]]
+            }
+        }
+    }
+    if {[llength $same]} {
+        append t "At the total widths that both refinements swept ("
+        append t "[join [lmap x $same {format %.2f [lindex $x 0]}] {, }] um), $nb fingers gave "
+        append t "[join [lmap x $same {sz::fmtv x [lindex $x 2]}] {, }] ps against $na fingers' "
+        append t "[join [lmap x $same {sz::fmtv x [lindex $x 1]}] {, }] ps.\n"
+    }
+    append t "Equal rise and fall would need a pfet of [sz::fmtv x [dict get $F wp_equal]] um.\n\n$head"
     append t [{*}$row $F rec_pfet_w_inv_x1 um "recommended pfet total W for gad_inv_x1 at its current ELT: least mean delay, $nf1 fingers"]
     append t [{*}$row $F rec_pfet_w_fit_inv_x1 um "the pfet total W of least mean delay within the cell's height (fingers of at most $plan::fit_finger um)"]
     return $t
