@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit 9fc5508,
+Made by `make sizing-update` on the tree of commit f038d96,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -34,7 +34,7 @@ No radiation or silicon results are claimed: total-dose behaviour was not simula
 
 ## Drive per unit W/L
 
-R_eff: one device switches a load capacitor of 20 60 fF from the rail after an
+R_eff: one device switches a load capacitor of 20 and 60 fF from the rail after an
 ideal 10 ps gate step; R_eff = (t50 at 60 fF - t50 at 20 fF) / (ln 2 x 40 fF),
 so the device's own capacitance drops out.  R_eff x W/L is the resistance of one square (less is
 stronger).  I_on: |VGS| = |VDS| = 1.80 V.  Falling edge: the nfet pulls its drain down; rising edge:
@@ -363,7 +363,8 @@ carry and sum gates give the complement, so an odd stage count restores the pola
 give the best odd N.  The `buf_` rows size that odd chain for the greatest load (stage 1 is the unit
 inverter; ELT W as Magic's W, drawn as one or more rings; pfet W at the P/N for least mean delay).  The
 `chk_` rows check the model: a chain of 1, then `chk_size2`, then `chk_size3` whole reference inverters
-in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv).
+in parallel into the greatest load, simulated, against d = tau sum (h_i + p_inv), where tau and p_inv
+are the reference inverter's, fitted at fanouts 1 2 4.
 
 | figure | value | unit | what |
 |---|---|---|---|
@@ -427,10 +428,9 @@ over the procedure's ELT W), against the 2 x 1.26 um drawn now (P/N 1.461):
 72.1 ps (fitted) against 76.24 ps.  The fitted mean delay stays within 1% of its least
 from 3.399 to 4.673 um (2 fingers).
 Those fingers are longer than the 1.26 um that the cell's height allows.  Within that height, the least
-mean delay of the refinements is 76.18 ps, at 2.52 um in 2 fingers: more,
-shorter fingers at the same total W were slower on this bench (each finger adds gate and
-diffusion capacitance; compare the refinements).  Equal rise and fall would need a pfet of
-15.18 um.
+mean delay of the refinements is 76.18 ps, at 2.52 um in 2 fingers.
+At the total widths that both refinements swept (3.36, 3.78, 4.20, 4.62, 5.04 um), 4 fingers gave 80.04, 79.93, 78.26, 78.59, 79.2 ps against 2 fingers' 72.48, 72.58, 72.34, 73.15, 73.46 ps.
+Equal rise and fall would need a pfet of 15.18 um.
 
 | figure | value | unit | what |
 |---|---|---|---|
