@@ -19,7 +19,7 @@ $(B)/sizing/report.md: $(B)/gad_inv_x1/gad_inv_x1.pex.spice $(SIZING_SRC)
 	  || { tail -30 $(B)/sizing/run.log; exit 1; }
 	@test -s $@
 
-$(B)/sizing/check.txt: $(B)/sizing/report.md sizing/report.md sizing/lib.tcl
+$(B)/sizing/check.txt: $(B)/sizing/report.md sizing/report.md sizing/lib.tcl sizing/sizing.tcl signoff/lib.tcl
 	$(TCLSH) sizing/sizing.tcl check sizing/report.md $(B)/sizing/report.md > $@.tmp 2> $(B)/sizing/check.err \
 	  || { cat $@.tmp $(B)/sizing/check.err; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@; cat $@

@@ -11,8 +11,15 @@ simulated, and nothing here has been fabricated.
 
 | make target | what it does |
 |---|---|
-| `make sizing` | reruns the whole measurement into `build/sizing/report.md` and compares every figure with `sizing/report.md` within 1% (`sz::tol` in `lib.tcl`): `build/sizing/check.txt`, one verdict line |
+| `make sizing` | reruns the whole measurement into `build/sizing/report.md` and compares every figure with `sizing/report.md` within 1% (`sz::tol` in `lib.tcl`): `build/sizing/check.txt`, the verdict line `sizing<TAB>report<TAB>pass\|fail<TAB>reason`, then the §1.3 statement; a missing report cannot run (exit 2), a missing section, a figure on one side only, a figure that does not read as a number or one past 1% fails |
 | `make sizing-update` | reruns it and writes `sizing/report.md` (then commit it) |
+
+`tests/test_sizing.tcl` runs `make sizing` and tests the comparer on
+copies of the committed report changed in one place (each figure tested
+just past and just inside 1%, up and down; a section removed; a figure
+garbled, missing or repeated) and each least or greatest choice of
+`lib.tcl` on unequal inputs in both orders, also on a copy patched to
+choose the greatest (`tests/patches/sizing_least_is_greatest.patch`).
 
 The run takes about 45 s on this machine: Magic draws and extracts 24
 devices, then three ngspice decks run, two at a time, each on one thread
