@@ -8,7 +8,8 @@
 # abutment box, no DRC run on them.  Every nfet is a square ELT (or, for
 # the gate-capacitance comparison only, one rectangular nfet) inside a p+
 # guard ring contacted along its bottom strip; every pfet is a pfet_01v8_hvt of
-# two or more fingers as gad_inv_x1 draws its two, in an n-well with an n+ tap.
+# one or more fingers, drawn as gad_inv_x1 draws its two, in an n-well with
+# an n+ tap and a p+ substrate tap beside the well.
 # Ports are labels on li1 (on poly for the inner rings of a nested stack,
 # which have no exit arm): the decks wire the devices together.
 locking disable
@@ -97,9 +98,9 @@ proc sz::elt {cx cy din sides} {
         left $sl right $sr top [expr {$pcy + 0.135}]]
 }
 
-# sz::ring_box cx cy half top -- the guard ring's hole around an island of
-# half-side HALF whose topmost shape ends at TOP: gr_diff_space from the
-# diffusion (difftap.3), 0.30 um above the gate pad
+# sz::ring_hole x1 y1 x2 y2 top -- the guard ring's hole around the
+# diffusion box (x1 y1 x2 y2) whose topmost shape ends at TOP: 0.03 um more
+# than gr_diff_space from the diffusion (difftap.3), 0.30 um above TOP
 proc sz::ring_hole {x1 y1 x2 y2 top} {
     set s [expr {[gad::F gr_diff_space] + 0.03}]
     return [list [expr {$x1 - $s}] [expr {$y1 - $s}] [expr {$x2 + $s}] [expr {max($y2 + $s, $top + 0.30)}]]

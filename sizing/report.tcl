@@ -92,7 +92,9 @@ proc sz::report {F meta} {
     append t "which some texts also call gamma, is the next section's.  Output capacitance: charge into the output\n"
     append t "node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its\n"
     append t "edges in the chain at h = [lindex $plan::fanouts 0].  gad_inv_x1 (the cell, 2 x $fw um pfet, with its own wiring) is\n"
-    append t "measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.\n\n$head"
+    append t "measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.\n"
+    append t "p_inv comes out about [format %.0f [expr {[dict get $F p_inv_ref] / [dict get $F gamma_ref]}]] times gamma: the measured delay also holds the time the input edge\n"
+    append t "takes to turn the devices on, which the plain RC model leaves out.\n\n$head"
     append t [{*}$row $F tau_ref ps "tau: slope of the mean delay against h"]
     append t [{*}$row $F p_inv_ref - "p_inv: parasitic delay of the reference inverter (mean of rise and fall)"]
     append t [{*}$row $F p_inv_fall_ref - "the same, falling output alone, in units of tau"]
