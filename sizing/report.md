@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit f038d96,
+Made by `make sizing-update` on the tree of commit bfff043,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -89,6 +89,8 @@ which some texts also call gamma, is the next section's.  Output capacitance: ch
 node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its
 edges in the chain at h = 1.  gad_inv_x1 (the cell, 2 x 1.26 um pfet, with its own wiring) is
 measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.
+p_inv comes out about 4 times gamma: the measured delay also holds the time the input edge
+takes to turn the devices on, which the plain RC model leaves out.
 
 | figure | value | unit | what |
 |---|---|---|---|
@@ -335,7 +337,7 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `p_nest2_g2` | 3.109 | - | 2-high, nested rings, input 2: parasitic delay |
 | `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
 | `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
-| `g_fall_nest3_g1` | 0.7146 | - | 3-high, nested rings, input 1: g, falling output |
+| `g_fall_nest3_g1` | 0.7145 | - | 3-high, nested rings, input 1: g, falling output |
 | `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
 | `p_nest3_g1` | 2.762 | - | 3-high, nested rings, input 1: parasitic delay |
 | `cin_nest3_g1` | 7.86 | fF | 3-high, nested rings, input 1: input capacitance |
