@@ -259,3 +259,73 @@ proc draw::finish {dir name} {
     gds write [file join $dir $name.gds]
     save [file join $dir $name]
 }
+
+# draw::elt_annular cx cy din L -- the closed poly ring of an annular
+# (octagonal) ELT centred on (cx, cy), the 45-degree ring that Magic can
+# paint: inner octagon din across its flats with 45-degree corner cuts of
+# leg ci, outer octagon din + 2 L across with cuts of leg co, both from
+# elt::annular_geom (which snaps them to the 0.005 um grid).  Painted as
+# the outer octagon (Magic's `polygon`, which makes split tiles on the
+# 45-degree edges), then the inner octagon erased from it: two crossed
+# boxes and four corner triangles (`spliterase` of the half of each
+# ci x ci corner box that faces the centre).  The caller paints the
+# diffusion under it first (poly erased from nmos leaves ndiff) and any
+# exit arm (draw::elt_arm).  Non-Manhattan poly fails x.2 in Magic and in
+# the kit's KLayout deck (Gaddra specification §5.4): sweep geometries
+# only, not cells.  Returns the ring's outer half-width.
+proc draw::elt_annular {cx cy din L} {
+    set g [elt::annular_geom $din $L]
+    set ri [dict get $g ri]; set ci [dict get $g ci]
+    set ro [dict get $g ro]; set co [dict get $g co]
+    set saved [box values]
+    set pts {}
+    foreach {x y} [list [expr {-$ro + $co}] [expr {-$ro}]  [expr {$ro - $co}] [expr {-$ro}] \
+                        $ro [expr {-$ro + $co}]  $ro [expr {$ro - $co}] \
+                        [expr {$ro - $co}] $ro  [expr {-$ro + $co}] $ro \
+                        [expr {-$ro}] [expr {$ro - $co}]  [expr {-$ro}] [expr {-$ro + $co}]] {
+        lappend pts [um [expr {$cx + $x}]] [um [expr {$cy + $y}]]
+    }
+    polygon poly {*}$pts
+    foreach {x1 y1 x2 y2} [list [expr {-$ri + $ci}] [expr {-$ri}] [expr {$ri - $ci}] $ri \
+                                [expr {-$ri}] [expr {-$ri + $ci}] $ri [expr {$ri - $ci}]] {
+        box [um [expr {$cx + $x1}]] [um [expr {$cy + $y1}]] [um [expr {$cx + $x2}]] [um [expr {$cy + $y2}]]
+        erase poly
+    }
+    # each corner box: the half towards the centre is the hole
+    foreach {sx sy dir} {-1 -1 ne  1 -1 nw  -1 1 se  1 1 sw} {
+        set xa [expr {$cx + $sx * $ri}]; set xb [expr {$cx + $sx * ($ri - $ci)}]
+        set ya [expr {$cy + $sy * $ri}]; set yb [expr {$cy + $sy * ($ri - $ci)}]
+        box [um [expr {min($xa, $xb)}]] [um [expr {min($ya, $yb)}]] [um [expr {max($xa, $xb)}]] [um [expr {max($ya, $yb)}]]
+        spliterase $dir poly
+    }
+    box values {*}$saved
+    return $ro
+}
+
+# draw::elt_arm shape cx cy din L a y2 -- the gate's exit arm: a poly strip
+# a wide from the ring's outer top edge up to y2 (across the source
+# diffusion, which the caller paints).  square: flush with the ring's
+# left outer edge, as gad_inv_x1 draws it; annular: centred on the
+# octagon's top side.  Returns the arm's {x1 x2}.
+proc draw::elt_arm {shape cx cy din L a y2} {
+    elt::check_positive a $a
+    switch -- $shape {
+        square {
+            set ro [expr {$din / 2.0 + $L}]
+            set x1 [expr {$cx - $ro}]
+            set x2 [expr {$x1 + $a}]
+        }
+        annular {
+            set g [elt::annular_geom $din $L]
+            set ro [dict get $g ro]
+            if {$a > 2.0 * ($ro - [dict get $g co]) + 1e-9} {
+                error "draw::elt_arm: a $a um arm is wider than the octagon's top side"
+            }
+            set x1 [expr {$cx - $a / 2.0}]
+            set x2 [expr {$cx + $a / 2.0}]
+        }
+        default { error "draw::elt_arm: shape must be square or annular, got '$shape'" }
+    }
+    rect poly $x1 [expr {$cy + $ro}] $x2 $y2
+    return [list $x1 $x2]
+}

@@ -31,9 +31,10 @@ gad::fig vdd_m2_width    0.30  um "met2 VDD strip width: wide enough for a via1 
 gad::fig elt_l           0.15  um "ELT gate length: poly ring width, the nfet_01v8 minimum (poly.1a)"
 gad::fig elt_din_min     0.28  um "smallest inner-diffusion opening: one 0.17 um licon plus 0.055 um to the gate on each side (licon.1, licon.11)"
 gad::fig elt_src         0.29  um "outer source ring width: 0.055 um licon-to-gate, 0.17 um licon, 0.065 um diffusion enclosure (licon.11, licon.5a)"
-gad::fig elt_din_x1      0.30  um "inner edge of gad_inv_x1's ELT: what elt::square_din gives for its W of 1.725 um at L 0.15 um and arm 0.15 um"
+gad::fig elt_din_x1      0.30  um "inner edge of gad_inv_x1's ELT: what elt::square_din gives for its W of 1.53 um (the procedure's field-solve form) at L 0.15 um and arm 0.15 um; its CDL carries Magic's W of this ring, 1.725 um (elt::magic_w, §5.6)"
 gad::fig elt_ring_x1     0.60  um "outer edge of gad_inv_x1's poly ring: elt_din_x1 plus twice elt_l"
-gad::fig elt_arm         0.15  um "gate exit arm width, equal to the gate length so that Magic extracts W as the mean ring perimeter"
+gad::fig elt_arm         0.15  um "gate exit arm width: the poly minimum (poly.1a), equal to the gate length, inside the range (arm no wider than L) on which elt/elt.tcl's arm term was fitted"
+gad::fig elt_licon       0.17  um "licon side, the ELT drain contact (licon.1); with elt_din_min it sets the annular ring's least opening (elt::annular_din_min)"
 # §3.4 guard ring
 gad::fig gr_width        0.29  um "p+ tap width of the guard ring: a 0.17 um licon with 0.06 um tap on each side (licon.1, licon.5a)"
 gad::fig gr_pitch        0.34  um "guard-ring contact pitch up the side strips: 0.17 um licon plus 0.17 um licon spacing (licon.2); the bottom strip uses the site pitch so that mirrored rows share its contacts"

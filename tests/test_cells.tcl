@@ -264,44 +264,31 @@ gadtest::case "figures: a missing measurement file fails the check" {
 }
 
 # ---------------------------------------------------------------- ELT procedure
-gadtest::case "ELT: W of the inverter's ELT (din 0.30, L 0.15, arm 0.15) is 1.725 um" {
-    gadtest::expect {abs([elt::square_w 0.30 0.15 0.15] - 1.725) < 1e-9} [elt::square_w 0.30 0.15 0.15]
-}
-gadtest::case "ELT: the inverse of gad_inv_x1's W gives the elt_din_x1 figure" {
-    set cdl [gadtest::read cells/gad_inv_x1/gad_inv_x1.cdl]
-    gadtest::expect {[regexp {sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)} $cdl -> w l]} "no nfet in the CDL"
-    set din [elt::square_din $w $l [gad::F elt_arm] [gad::F elt_din_min]]
+# (the procedure's own tests are in tests/test_elt.tcl; these tie it to gad_inv_x1)
+namespace eval gad_inv_x1 {}
+source [file join $gadtest::root cells gad_inv_x1 gad_inv_x1.tcl]
+gadtest::case "ELT: gad_inv_x1's W through the procedure's inverse gives the elt_din_x1 figure" {
+    set din [elt::square_din $gad_inv_x1::elt_w [gad::F elt_l] [gad::F elt_arm] [gad::F elt_din_min]]
     gadtest::expect {abs($din - [gad::F elt_din_x1]) < 1e-9} "inverse gives $din, figure [gad::F elt_din_x1]"
     gadtest::expect {abs([gad::F elt_ring_x1] - [gad::F elt_din_x1] - 2 * [gad::F elt_l]) < 1e-9} "ring figure"
+    # the W asked for is what the procedure gives for that ring, to within half a grid step (4 x 0.005 um)
+    set w [elt::square_w $din [gad::F elt_l] [gad::F elt_arm]]
+    gadtest::expect {abs($w - $gad_inv_x1::elt_w) <= 0.02} "elt_w $gad_inv_x1::elt_w, the ring gives $w"
 }
-gadtest::case "ELT: the inverse gives back din for several W and L" {
-    foreach din {0.28 0.30 0.45 0.80 1.20} {
-        foreach L {0.15 0.18 0.30 0.50} {
-            set W [elt::square_w $din $L 0.15]
-            set back [elt::square_din $W $L 0.15]
-            gadtest::expect {abs($back - $din) < 1e-6} "din $din L $L -> W $W -> $back"
-        }
-    }
+gadtest::case "ELT (§5.6): the CDL's nfet W is elt::magic_w of the drawn ring (din and arm measured on the layout)" {
+    set cdl [gadtest::read cells/gad_inv_x1/gad_inv_x1.cdl]
+    gadtest::expect {[regexp {sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)} $cdl -> w l]} "no nfet in the CDL"
+    set want [elt::magic_w square [dict get $measured elt_din] [dict get $measured elt_l] [dict get $measured elt_arm]]
+    gadtest::expect {abs($w - $want) < 1e-6} "CDL w $w, elt::magic_w of the drawn ring $want"
+    gadtest::expect {abs($l - [dict get $measured elt_l]) < 1e-6} "CDL l $l, drawn L [dict get $measured elt_l]"
 }
-gadtest::case "ELT: W grows with din and falls with the arm width" {
-    gadtest::expect {[elt::square_w 0.31 0.15 0.15] > [elt::square_w 0.30 0.15 0.15]} "din"
-    gadtest::expect {[elt::square_w 0.30 0.15 0.20] < [elt::square_w 0.30 0.15 0.15]} "arm"
-}
-gadtest::case "ELT: bad input fails loudly" {
-    foreach args {{-1 0.15 0.15} {0.3 0 0.15} {abc 0.15 0.15} {0.3 0.15 {}}} {
-        gadtest::expect {[catch {elt::square_w {*}$args}]} "accepted $args"
-    }
-    gadtest::expect {[catch {elt::square_din 1.5 0.15 0.15 0.28} e] && [string match "*below the least opening*" $e]} \
-        "a W below the least opening was accepted"
-}
-gadtest::case "ELT: the procedure's W equals Magic's extracted W of the inverter's nfet" {
+gadtest::case "ELT (§5.6): elt::magic_w of the drawn ring equals Magic's extracted W of the inverter's nfet" {
     lassign [gadtest::run make CELL=gad_inv_x1 lvs] rc out
     gadtest::expect {$rc == 0} $out
     set net [gadtest::read build/gad_inv_x1/gad_inv_x1.lvs.spice]
     gadtest::expect {[regexp {sky130_fd_pr__nfet_01v8 [^\n]*w=([0-9.]+) l=([0-9.]+)} $net -> w l]} "no nfet in the netlist"
-    set din [dict get $measured elt_din]
-    set want [elt::square_w $din $l [dict get $measured elt_arm]]
-    gadtest::expect {abs($w - $want) / $want < 0.005} "Magic W $w, procedure W $want for din $din"
+    set want [elt::magic_w square [dict get $measured elt_din] $l [dict get $measured elt_arm]]
+    gadtest::expect {abs($w - $want) < 1e-6} "Magic W $w, elt::magic_w $want for din [dict get $measured elt_din]"
 }
 
 # ---------------------------------------------------------------- LVS

@@ -18,7 +18,7 @@
 
 namespace eval gad_inv_x1 {
     variable width   2.30   ;# 5 sites
-    variable elt_w   1.725  ;# ELT effective W (um), as in the CDL
+    variable elt_w   1.53   ;# ELT W (um) by the procedure's field-solve form; the CDL carries Magic's W (§5.6)
     variable pfet_w  1.26   ;# W of each of the two pfet fingers (um), as in the CDL; hvtp (0.18 um
                             ;# past the gate) then ends 0.195 um below the cell top, so a row
                             ;# mirrored across VVDD keeps hvtp.2 and psdm.1 spacing (0.38 um)
@@ -55,8 +55,8 @@ proc gad_inv_x1::draw {outdir} {
     # exit arm: the ring's left side carried up across the source to a pad
     # whose licon is 0.19 um clear of the diffusion (licon.14)
     set pcy [expr {$dy2 + 0.19 + 0.085}]
-    set armx2 [expr {$cx - $ro + [gad::F elt_arm]}]
-    draw::rect poly [expr {$cx - $ro}] [expr {$cy + $ro}] $armx2 $pcy
+    # the arm flush with the ring's left outer edge (draw::elt_arm, as the ELT sweep draws it)
+    set armx2 [lindex [draw::elt_arm square $cx $cy $din $L [gad::F elt_arm] $pcy] 1]
     draw::rect poly [expr {$acol_x - 0.165}] [expr {$pcy - 0.135}] [expr {max($acol_x + 0.165, $armx2)}] [expr {$pcy + 0.135}]
     draw::cut pc $acol_x $pcy
     draw::cut ndc $cx $cy
