@@ -3,6 +3,7 @@
 #   make test               run the test suite (what .ci/run runs)
 #   make CELL=gad_inv_x1 layout|drc|lvs|pex|sim|lib|lef|rhbd    one step, one cell
 #   make unmet              print the unmet list (UNMET.md)
+#   make sweep              the ELT sweep (elt/elt.mk, elt/README.md)
 # Every step writes under build/ (never committed).
 
 SHELL       := /bin/bash
@@ -78,6 +79,7 @@ include char/char.mk
 include views/views.mk
 include block/block.mk
 include signoff/rhbd.mk
+include elt/elt.mk
 include tests/tests.mk
 
 # every view names the same pins (LEF, CDL, Verilog, Liberty)
