@@ -8,11 +8,12 @@
 # one potential, no flux through the channel's other edges: W/L is the
 # conductance of the channel in squares, W = (W/L) * L.
 #
-# Square ring, inner side din (the decomposition into straight gate
-# edges and corner regions that the reference paper's cited works use:
-# Giraldo et al. 2000, "Aspect ratio calculation in n-channel MOSFETs
-# with a gate-enclosed layout"; Vaz et al. 2015, "Techniques for square
-# ELT simulation: a comparative study"):
+# Square ring, inner side din: straight gate edges plus corner regions,
+# the decomposition Gaddra specification §5.2 names for the reference
+# paper's cited works (titles only at hand: Giraldo et al. 2000, "Aspect
+# ratio calculation in n-channel MOSFETs with a gate-enclosed layout";
+# Vaz et al. 2015, "Techniques for square ELT simulation: a comparative
+# study"; the form is derived here, not taken from their text):
 #
 #   W/L = 4 din / L  +  4 Kc  -  ka_sq (a / L)^pa_sq
 #
@@ -23,9 +24,10 @@
 #
 # Annular ring: the 45-degree (octagonal) ring that Magic can paint,
 # elt::annular_geom gives its drawn shape.  The logarithmic annulus (the
-# annular form named in the works cited by the reference paper, e.g.
-# Lopez et al. 2009, "A 2D model for radiation-hard CMOS annular
-# transistors") with each side's equivalent radii: each side i of the
+# annular form that Gaddra specification §5.2 names; the cited works on
+# annular transistors, e.g. Lopez et al. 2009, "A 2D model for
+# radiation-hard CMOS annular transistors", are at hand by title only)
+# with each side's equivalent radii, derived in elt/README.md: each side i of the
 # inner octagon and the wedge it spans from the centre conduct as a
 # sector of a logarithmic annulus whose radii are that side's inner and
 # outer apothems a1_i, a2_i (distances from the centre to the side's

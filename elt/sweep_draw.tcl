@@ -60,7 +60,8 @@ if {[catch {
     set sl [expr {$dx1 + $src / 2.0}]
     set sr [expr {$dx2 - $src / 2.0}]
     set sb [expr {$dy1 + $src / 2.0}]
-    set stop [expr {$dy2 - $src / 2.0}]
+    # the columns stop where gad_inv_x1's do: their li1 clear of the arm pad's (li.3)
+    set stop [expr {$pcy - 0.165 - 0.17 - 0.165}]
     draw::contacts_v ndc $sl $sb $stop $p
     draw::contacts_v ndc $sr $sb $stop $p
     if {$sr - $sl >= 2 * $p - 1e-9} {
