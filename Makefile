@@ -3,6 +3,7 @@
 #   make test               run the test suite (what .ci/run runs)
 #   make CELL=gad_inv_x1 layout|drc|lvs|pex|sim|lib|lef|rhbd    one step, one cell
 #   make unmet              print the unmet list (UNMET.md)
+#   make sweep              the ELT sweep (elt/elt.mk, elt/README.md)
 #   make sizing             logical-effort sizing rerun and compared with sizing/report.md
 # Every step writes under build/ (never committed).
 
@@ -79,6 +80,7 @@ include char/char.mk
 include views/views.mk
 include block/block.mk
 include signoff/rhbd.mk
+include elt/elt.mk
 include tests/tests.mk
 include sizing/sizing.mk
 
