@@ -51,7 +51,10 @@ proc sz::report {F meta} {
     append t "so the device's own capacitance drops out.  R_eff x W/L is the resistance of one square (less is\n"
     append t "stronger).  I_on: |VGS| = |VDS| = 1.80 V.  Falling edge: the nfet pulls its drain down; rising edge:\n"
     append t "the pfet pulls its drain up (the 2-finger pfet, W [expr {2 * $fw}] um).  \"inner drain\": the ELT's drain is\n"
-    append t "the diffusion inside the ring, as in the cells; \"outer drain\": the same ELT with drain and source swapped.\n\n$head"
+    append t "the diffusion inside the ring, as in the cells; \"outer drain\": the same ELT with drain and source swapped.\n"
+    append t "Every simulation here runs the extracted netlist, whose ELT carries Magic's W; the rows \"the\n"
+    append t "procedure's W\" divide the same simulated figures by the procedure's W/L instead: no device of the\n"
+    append t "procedure's W was simulated.\n\n$head"
     append t [{*}$row $F reff_n_x_wl_magic kohm "ELT, inner drain, falling edge: R_eff x W/L, Magic's W"]
     append t [{*}$row $F reff_n_x_wl_proc kohm "ELT, inner drain, falling edge: R_eff x W/L, the procedure's W"]
     append t [{*}$row $F reff_no_x_wl_magic kohm "ELT, outer drain, falling edge: R_eff x W/L, Magic's W"]

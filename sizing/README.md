@@ -107,9 +107,12 @@ one thread per run, on netlists that Magic extracted with R and C.
 ## The ELT's W
 
 Magic extracts the ring's W as its mean perimeter less the exit arm's share
-(1.725 um for gad_inv_x1's ring).  The procedure's W is whatever
-`elt::square_w` gives at the report's commit (the report says which Kc it
-used).  The devices and the simulations do not depend on it: only the rows
-marked "the procedure's W" (drive per W/L, gate capacitance per W, P/N over
-the procedure's W) change with it, and `make sizing-update` must be rerun
-when `elt/elt.tcl` changes.
+(1.725 um for gad_inv_x1's ring), and the extracted netlist that every
+simulation here runs carries that W into the device model.  The
+procedure's W is whatever `elt::square_w` gives at the report's commit (the
+report says which Kc it used; 1.532 um for this ring with Kc = 0.559).  The
+devices and the simulations do not depend on it: the rows marked "the
+procedure's W" (drive per W/L, gate capacitance per W, P/N over the
+procedure's W) divide the same simulated figures by the procedure's W or
+W/L, and change with it; no device of the procedure's W was simulated.
+`make sizing-update` must be rerun when `elt/elt.tcl` changes.
