@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit c7c7830,
+Made by `make sizing-update` on the tree of commit c6d7a70,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -40,6 +40,9 @@ so the device's own capacitance drops out.  R_eff x W/L is the resistance of one
 stronger).  I_on: |VGS| = |VDS| = 1.80 V.  Falling edge: the nfet pulls its drain down; rising edge:
 the pfet pulls its drain up (the 2-finger pfet, W 2.52 um).  "inner drain": the ELT's drain is
 the diffusion inside the ring, as in the cells; "outer drain": the same ELT with drain and source swapped.
+Every simulation here runs the extracted netlist, whose ELT carries Magic's W; the rows "the
+procedure's W" divide the same simulated figures by the procedure's W/L instead: no device of the
+procedure's W was simulated.
 
 | figure | value | unit | what |
 |---|---|---|---|
@@ -337,7 +340,7 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `p_nest2_g2` | 3.109 | - | 2-high, nested rings, input 2: parasitic delay |
 | `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
 | `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
-| `g_fall_nest3_g1` | 0.7146 | - | 3-high, nested rings, input 1: g, falling output |
+| `g_fall_nest3_g1` | 0.7145 | - | 3-high, nested rings, input 1: g, falling output |
 | `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
 | `p_nest3_g1` | 2.762 | - | 3-high, nested rings, input 1: parasitic delay |
 | `cin_nest3_g1` | 7.86 | fF | 3-high, nested rings, input 1: input capacitance |
