@@ -110,7 +110,7 @@ Magic extracts the ring's W as its mean perimeter less the exit arm's share
 (1.725 um for gad_inv_x1's ring), and the extracted netlist that every
 simulation here runs carries that W into the device model.  The
 procedure's W is whatever `elt::square_w` gives at the report's commit (the
-report says which Kc it used; 1.532 um for this ring with Kc = 0.559).  The
+report gives that W and the Kc it used).  The
 devices and the simulations do not depend on it: the rows marked "the
 procedure's W" (drive per W/L, gate capacitance per W, P/N over the
 procedure's W) divide the same simulated figures by the procedure's W or
