@@ -195,6 +195,7 @@ proc sz::report {F meta} {
             append t [{*}$row $F g_$g - "$k-high, $what, input $i: logical effort (mean of rise and fall)"]
             append t [{*}$row $F g_fall_$g - "$k-high, $what, input $i: g, falling output"]
             append t [{*}$row $F g_rise_$g - "$k-high, $what, input $i: g, rising output"]
+            append t [{*}$row $F gn_fall_$g - "$k-high, $what, input $i: g, falling output, over the reference inverter's (plain RC model for equal rings: $k)"]
             append t [{*}$row $F p_$g - "$k-high, $what, input $i: parasitic delay"]
             append t [{*}$row $F cin_$g fF "$k-high, $what, input $i: input capacitance"]
         }

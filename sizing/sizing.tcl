@@ -555,6 +555,7 @@ proc sz::run {out} {
         dict set F g_${g} [expr {$s0 * $k2}]
         dict set F g_fall_${g} [expr {$s1 * $k2}]
         dict set F g_rise_${g} [expr {$s2 * $k2}]
+        dict set F gn_fall_${g} [expr {$s1 * $k2 / ([dict get $fit(ref) shl] / $tau)}]
         dict set F p_${g} [expr {$i0 / $tau}]
         dict set F cin_${g} [expr {$cgi * 1e15}]
     }
