@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit c6d7a70,
+Made by `make sizing-update` on the tree of commit 3497c63,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -307,51 +307,61 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `g_sep2_g1` | 1.226 | - | 2-high, separate rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_sep2_g1` | 1.114 | - | 2-high, separate rings, input 1: g, falling output |
 | `g_rise_sep2_g1` | 1.337 | - | 2-high, separate rings, input 1: g, rising output |
+| `gn_fall_sep2_g1` | 1.717 | - | 2-high, separate rings, input 1: g, falling output, over the reference inverter's (plain RC model for equal rings: 2) |
 | `p_sep2_g1` | 2.733 | - | 2-high, separate rings, input 1: parasitic delay |
 | `cin_sep2_g1` | 7.93 | fF | 2-high, separate rings, input 1: input capacitance |
 | `g_sep2_g2` | 1.191 | - | 2-high, separate rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_sep2_g2` | 1.078 | - | 2-high, separate rings, input 2: g, falling output |
 | `g_rise_sep2_g2` | 1.304 | - | 2-high, separate rings, input 2: g, rising output |
+| `gn_fall_sep2_g2` | 1.661 | - | 2-high, separate rings, input 2: g, falling output, over the reference inverter's (plain RC model for equal rings: 2) |
 | `p_sep2_g2` | 3.141 | - | 2-high, separate rings, input 2: parasitic delay |
 | `cin_sep2_g2` | 7.762 | fF | 2-high, separate rings, input 2: input capacitance |
 | `g_sep3_g1` | 1.474 | - | 3-high, separate rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_sep3_g1` | 1.619 | - | 3-high, separate rings, input 1: g, falling output |
 | `g_rise_sep3_g1` | 1.329 | - | 3-high, separate rings, input 1: g, rising output |
+| `gn_fall_sep3_g1` | 2.494 | - | 3-high, separate rings, input 1: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_sep3_g1` | 3.613 | - | 3-high, separate rings, input 1: parasitic delay |
 | `cin_sep3_g1` | 7.93 | fF | 3-high, separate rings, input 1: input capacitance |
 | `g_sep3_g2` | 1.438 | - | 3-high, separate rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_sep3_g2` | 1.579 | - | 3-high, separate rings, input 2: g, falling output |
 | `g_rise_sep3_g2` | 1.298 | - | 3-high, separate rings, input 2: g, rising output |
+| `gn_fall_sep3_g2` | 2.433 | - | 3-high, separate rings, input 2: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_sep3_g2` | 4.305 | - | 3-high, separate rings, input 2: parasitic delay |
 | `cin_sep3_g2` | 7.753 | fF | 3-high, separate rings, input 2: input capacitance |
 | `g_sep3_g3` | 1.449 | - | 3-high, separate rings, input 3: logical effort (mean of rise and fall) |
 | `g_fall_sep3_g3` | 1.575 | - | 3-high, separate rings, input 3: g, falling output |
 | `g_rise_sep3_g3` | 1.323 | - | 3-high, separate rings, input 3: g, rising output |
+| `gn_fall_sep3_g3` | 2.426 | - | 3-high, separate rings, input 3: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_sep3_g3` | 4.645 | - | 3-high, separate rings, input 3: parasitic delay |
 | `cin_sep3_g3` | 7.744 | fF | 3-high, separate rings, input 3: input capacitance |
 | `g_nest2_g1` | 1.005 | - | 2-high, nested rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_nest2_g1` | 0.6812 | - | 2-high, nested rings, input 1: g, falling output |
 | `g_rise_nest2_g1` | 1.329 | - | 2-high, nested rings, input 1: g, rising output |
+| `gn_fall_nest2_g1` | 1.049 | - | 2-high, nested rings, input 1: g, falling output, over the reference inverter's (plain RC model for equal rings: 2) |
 | `p_nest2_g1` | 2.317 | - | 2-high, nested rings, input 1: parasitic delay |
 | `cin_nest2_g1` | 7.874 | fF | 2-high, nested rings, input 1: input capacitance |
 | `g_nest2_g2` | 1.673 | - | 2-high, nested rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_nest2_g2` | 1.106 | - | 2-high, nested rings, input 2: g, falling output |
 | `g_rise_nest2_g2` | 2.241 | - | 2-high, nested rings, input 2: g, rising output |
+| `gn_fall_nest2_g2` | 1.703 | - | 2-high, nested rings, input 2: g, falling output, over the reference inverter's (plain RC model for equal rings: 2) |
 | `p_nest2_g2` | 3.109 | - | 2-high, nested rings, input 2: parasitic delay |
 | `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
 | `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
 | `g_fall_nest3_g1` | 0.7145 | - | 3-high, nested rings, input 1: g, falling output |
 | `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
+| `gn_fall_nest3_g1` | 1.101 | - | 3-high, nested rings, input 1: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_nest3_g1` | 2.762 | - | 3-high, nested rings, input 1: parasitic delay |
 | `cin_nest3_g1` | 7.86 | fF | 3-high, nested rings, input 1: input capacitance |
 | `g_nest3_g2` | 1.69 | - | 3-high, nested rings, input 2: logical effort (mean of rise and fall) |
 | `g_fall_nest3_g2` | 1.173 | - | 3-high, nested rings, input 2: g, falling output |
 | `g_rise_nest3_g2` | 2.206 | - | 3-high, nested rings, input 2: g, rising output |
+| `gn_fall_nest3_g2` | 1.808 | - | 3-high, nested rings, input 2: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_nest3_g2` | 3.498 | - | 3-high, nested rings, input 2: parasitic delay |
 | `cin_nest3_g2` | 12.88 | fF | 3-high, nested rings, input 2: input capacitance |
 | `g_nest3_g3` | 2.477 | - | 3-high, nested rings, input 3: logical effort (mean of rise and fall) |
 | `g_fall_nest3_g3` | 1.661 | - | 3-high, nested rings, input 3: g, falling output |
 | `g_rise_nest3_g3` | 3.292 | - | 3-high, nested rings, input 3: g, rising output |
+| `gn_fall_nest3_g3` | 2.558 | - | 3-high, nested rings, input 3: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_nest3_g3` | 4.971 | - | 3-high, nested rings, input 3: parasitic delay |
 | `cin_nest3_g3` | 18.05 | fF | 3-high, nested rings, input 3: input capacitance |
 
