@@ -191,8 +191,21 @@ def channel(ly, cell, straight):
         source = rest.not_inside(rings[0])
         if source.is_empty():
             raise Refused(f"no source: no diffusion outside the ring in {where}")
+        # the ring's channel: the gate piece that borders the enclosed drain;
+        # gate pieces of other transistors of the cell (not touching this
+        # drain) are left out and named on stderr
+        ring_gate = gate.interacting(drain)
+        others = gate.count() - ring_gate.count()
+        if ring_gate.count() > 1:
+            raise Refused(f"the gate bordering the drain is {ring_gate.count()} separate pieces in {where}")
+        if ring_gate.is_empty():
+            raise Refused(f"the drain does not border the gate in {where}")
+        if others:
+            print(f"laplace: note: {others} other gate piece(s) in {where} (other transistors) are not solved",
+                  file=sys.stderr)
+        gate = ring_gate
     if gate.count() > 1:
-        raise Refused(f"the gate region (poly AND diffusion) is {gate.count()} separate pieces in {where}; one transistor expected")
+        raise Refused(f"the gate region (poly AND diffusion) is {gate.count()} separate pieces in {where}; a straight gate has one")
     if not drain.interacting(source).is_empty():
         raise Refused(f"the drain touches the source (diffusion not under poly) in {where}")
     g = next(gate.each())
