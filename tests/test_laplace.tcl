@@ -304,3 +304,45 @@ gadtest::case "laplace: the file check names elt/elt.tcl when a copy of laplace.
     gadtest::expect {$rc == 0} $out
     gadtest::expect {[dict get $d forbidden] eq [list $dst/elt/elt.tcl]} "forbidden: [dict get $d forbidden]"
 }
+gadtest::case "make setup installs build/eltenv when elt/requirements.txt changes (signoff/setup.sh eltenv)" {
+    lassign [gadtest::run make -n -W elt/requirements.txt setup] rc out
+    gadtest::expect {$rc == 0 && [lsearch -exact [split $out \n] "bash signoff/setup.sh eltenv"] >= 0} $out
+}
+# the extrapolation's own gates (measured order in [0.5, 4], monotone grids),
+# each just inside and just past, called on laplace.py's function directly
+gadtest::case "laplace: the extrapolation refuses an order just past 4 and just below 0.5, and grids that do not fall; takes those just inside" {
+    set prog {
+import sys
+sys.path.insert(0, "elt")
+import laplace
+def run(ws):
+    try:
+        w, p = laplace.extrapolate(ws)
+        print("ok", repr(float(w)), "none" if p is None else repr(float(p)))
+    except laplace.Refused as e:
+        print("refused", e)
+for p in (0.49, 0.51, 3.99, 4.01):
+    d2 = 0.01
+    print(p, end=" "); run([1.0 + d2 * 2 ** p + d2, 1.0 + d2, 1.0])
+print("rise", end=" "); run([1.0, 1.02, 1.01])
+print("flat", end=" "); run([1.1, 1.0, 1.0])
+print("exact", end=" "); run([1.0 + 0.04 + 0.02, 1.02, 1.0])
+}
+    lassign [gadtest::run $lptest::py -c $prog] rc out
+    gadtest::expect {$rc == 0} $out
+    set r [dict create]
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^(\S+) (.*)$} $line -> k v]} { error "unparsed line: $line" }
+        dict set r $k $v
+    }
+    foreach k {0.49 4.01} {
+        gadtest::expect {[string match "refused the measured order * lies outside \\\[0.5, 4\\\]: grids*" [dict get $r $k]]} "$k: [dict get $r $k]"
+    }
+    foreach k {0.51 3.99} {
+        gadtest::expect {[lindex [dict get $r $k] 0] eq "ok" && abs([lindex [dict get $r $k] 2] - $k) < 1e-9} "$k: [dict get $r $k]"
+    }
+    gadtest::expect {[string match "refused the grids do not converge monotonically*" [dict get $r rise]]} [dict get $r rise]
+    gadtest::expect {[dict get $r flat] eq "ok 1.0 none"} [dict get $r flat]
+    # order 1: W = 1 - 0.02 * (1 / (2 - 1)) = 0.98
+    gadtest::expect {[lindex [dict get $r exact] 0] eq "ok" && abs([lindex [dict get $r exact] 1] - 0.98) < 1e-12} [dict get $r exact]
+}
