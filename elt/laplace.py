@@ -8,6 +8,9 @@ Reads the cell (the GDS's one top cell, or --cell NAME), flattened, and takes
     drain  = the diffusion not under poly that lies inside the hole of the
              one closed poly ring (an enclosed-layout transistor), and
     source = the rest of the diffusion not under poly.
+The channel solved is the gate piece that borders that drain; gate pieces of
+other transistors in the cell (not touching this drain) are named on stderr
+and left out.
 With --straight (a two-edge gate: poly across a diffusion strip, no ring) the
 diffusion not under poly must be exactly two pieces beside the gate; the
 smaller of the two is called the drain.  W/L does not depend on which side
@@ -35,7 +38,8 @@ edges (a square ring's inner corner: 270 degrees) limits p to about 4/3;
 a smooth channel (annulus) gives p near 2.  When the last two grids agree to
 1e-9 (a straight gate, whose exact solution is linear) no extrapolation is
 made.  If the grids do not fall monotonically or p lies outside [0.5, 4],
-the solve is refused as not converged.
+the solve is refused as not converged.  On each grid the energy is checked
+against the current summed at the drain nodes (they must agree to 1e-6).
 
 Output (stdout): one line `grid <h_um> wl <W/L>` per grid, coarsest first,
 then `wl <extrapolated W/L>`.  Any bad input exits with status 2 and a line
@@ -409,6 +413,10 @@ def main(argv):
         uniq, _, _ = mesh_edges(tri)
         h = float(np.sqrt(((xy[uniq[:, 0]] - xy[uniq[:, 1]]) ** 2).sum(axis=1)).max())
         w, idr = solve(xy, tri, bed, lab)
+        # two readings of one current: the Dirichlet energy and the sum of
+        # the residuals at the drain nodes; they differ only by round-off
+        if not abs(w - idr) <= 1e-6 * abs(w):
+            raise Refused(f"grid {k}: the energy {w!r} and the drain current {idr!r} disagree")
         ws.append(w)
         out.append(f"grid {h:.6g} wl {w:.8g}")
         if a.verbose:
