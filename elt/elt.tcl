@@ -57,15 +57,18 @@
 # procedure corrects a value and carries on.
 
 namespace eval elt {
+    # The constants below are elt/fit.md's (`make -j2 elt-fit`, the run
+    # and commit named there), fitted to elt/laplace.py's solves of the
+    # geometries of elt/fit.txt; tests/test_elt.tcl checks that they agree.
     # square corner constant: per corner, in squares
-    variable Kc     0.559
+    variable Kc     0.5586
     # annular (octagonal) corner excess of the wedge sum, per corner, at a1/a2 = 1
-    variable d8     0.092
+    variable d8     0.0922
     # exit-arm term: ka (a/L)^pa, per shape
-    variable ka_sq  0.025
-    variable pa_sq  4.0
-    variable ka_an  0.11
-    variable pa_an  2.0
+    variable ka_sq  0.0220
+    variable pa_sq  3.14
+    variable ka_an  0.1498
+    variable pa_an  2.30
     # din is snapped to 0.01 um so that din/2 lies on the 0.005 um drawing grid
     variable grid   0.01
     variable dgrid  0.005

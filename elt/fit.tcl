@@ -47,10 +47,12 @@ if {[catch {
     }
     # Kc
     set kcs {}
+    set ratios {}
     foreach g $gs {
         dict with g {}
         if {$shape ne "square" || $arm != 0 || $din / $L < 1.0 - 1e-9} continue
         lappend kcs [expr {([dict get $wl $name] - 4.0 * $din / $L) / 4.0}]
+        lappend ratios [expr {$din / $L}]
     }
     if {[llength $kcs] < 3} { error "[llength $kcs] square rings without an arm at din/L >= 1, want 3 or more" }
     set Kc [expr {[tcl::mathop::+ {*}$kcs] / [llength $kcs]}]
@@ -102,8 +104,9 @@ if {[catch {
     puts ""
     puts "| constant | value | from |"
     puts "|---|---|---|"
-    puts [format "| Kc | %s | mean of (W/L - 4 din/L)/4 over %d square rings without an arm, din/L 1 to 10.7; least %.4f, greatest %.4f |" \
-              [dict get $consts Kc] [llength $kcs] [tcl::mathfunc::min {*}$kcs] [tcl::mathfunc::max {*}$kcs]]
+    puts [format "| Kc | %s | mean of (W/L - 4 din/L)/4 over %d square rings without an arm, din/L %.2f to %.2f; least %.4f, greatest %.4f |" \
+              [dict get $consts Kc] [llength $kcs] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] \
+              [tcl::mathfunc::min {*}$kcs] [tcl::mathfunc::max {*}$kcs]]
     puts [format "| d8 | %s | least squares of (wedge sum - W/L) = 8 d8 a1/a2 over %d annular rings without an arm |" [dict get $consts d8] $nan]
     foreach {shape k p} {square ka_sq pa_sq annular ka_an pa_an} {
         set pts [join [lmap q $arm_pts($shape) {format "a/L %.3f: dG %.5f" {*}$q}] "; "]
