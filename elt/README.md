@@ -129,4 +129,45 @@ miss stands on UNMET.md in a row whose item column holds
 `ELT sweep miss sq_d030_l015_a015 proc/magic`) and whose section column
 cites §5.3; a row naming a miss that is no longer one fails too.
 
-RESULTS_PLACEHOLDER
+## Results (elt/sweep.md: `make -j2 sweep` at commit 788181c; elt/fit.md: `make -j2 elt-fit` at commit 788181c)
+
+The constants (`fit.md`, 28 geometries, none of them in the sweep):
+Kc = 0.5586 (9 square rings without an arm, din/L 1.60 to 10.67; least
+0.5581, greatest 0.5588), d8 = 0.0922 (10 annular rings without an arm),
+square arm 0.0220 (a/L)^3.14, annular arm 0.1498 (a/L)^2.30.  On the fit's
+own geometries the forms lie within 0.05% of the solve from din/L 1.6 up
+and within 0.7% at din/L 0.8.
+
+The sweep (16 geometries, `sweep.md`):
+
+- procedure against the Laplace solve: every geometry within 0.6% but
+  one, sq_d028_l050_a000 (din/L 0.56) at +1.85%; no miss beyond 3%.
+- procedure against Magic: 15 of the 16 miss beyond 3%, all of them
+  below Magic (every square ring, from -3.1% at din 2.0, L 0.15 to -28.3%
+  at din 0.28, L 0.5; every annular ring but an_d200_l015_a015, which is
+  -2.5%).  Magic's W is the ring's mean perimeter, which counts each
+  square corner as a whole square (Kc = 1 against the solve's 0.5586).
+  These misses are the result that Gaddra specification §5.6 answers: the
+  CDL carries Magic's W.  Each stands on UNMET.md.
+- DRC (written beside each geometry, not waived): Magic drc(full) shows
+  poly.11 ("No bends in transistors") on every ring, 8 per ring without an
+  arm and 10-12 with one, and x.2 ("Only 90 degree angles permitted on
+  poly") on every annular ring, 12-28 per ring; nothing else.  The kit's
+  KLayout deck (sky130A_mr.drc with the front-end, back-end and
+  off-grid/angle groups) gave no error on any sweep geometry, annular
+  rings included: its poly angle check (`poly.with_angle(0 .. 90)`, "x.2")
+  gave no item on the octagons' 135-degree corners.  (The project's facts
+  file says 45-degree rings fail x.2 in the KLayout deck too; these
+  octagons did not.)
+
+Time: `make -j2 sweep` from an empty build/sweep took 64 s on this
+machine (16 geometries: Magic drawing, extraction and DRC, the Laplace
+solve, and the KLayout deck, which is the longest step at 4-10 s each);
+tests/test_elt.tcl's rerun takes the same.
+
+What was run and what was not: the sweep and the fit were run as named
+above; Magic's extraction of the annular rings with an arm was also run by
+hand on extra geometries while building `magic_w` (not kept).  No
+electrical simulation of any sweep geometry was run: W here is geometry
+only.  Total-dose behaviour was not simulated; no radiation or silicon
+results are claimed.
