@@ -1,6 +1,6 @@
 # Logical effort for SKY130 ELTs (Gaddra specification §4.2)
 
-Made by `make sizing-update` on the tree of commit 3497c63,
+Made by `make sizing-update` on the tree of commit ad7ae47,
 with ngspice-45 (one thread per run) and Magic 8.3.629, kit models
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` section tt, 25 C, 1.80 V.
 Every device was painted by `sizing/devices.tcl` with the cells' drawing procedures
@@ -16,7 +16,7 @@ No radiation or silicon results are claimed: total-dose behaviour was not simula
 | figure | value | unit | what |
 |---|---|---|---|
 | `w_elt_magic` | 1.725 | um | ELT nfet_01v8 (square ring, inner opening 0.30 um, L 0.15 um, exit arm 0.15 um, as gad_inv_x1 draws it): W as Magic extracts it |
-| `w_elt_proc` | 1.532 | um | the same ring's W from the ELT procedure `elt::square_w` of `elt/elt.tcl` at this commit (corner constant Kc = 0.559) |
+| `w_elt_proc` | 1.532 | um | the same ring's W from the ELT procedure `elt::square_w` of `elt/elt.tcl` at this commit (corner constant Kc = 0.5586) |
 | `wl_elt_magic` | 11.5 | - | ELT W/L, Magic's W |
 | `wl_elt_proc` | 10.21 | - | ELT W/L, the procedure's W |
 | `w_pfet_finger` | 1.26 | um | pfet_01v8_hvt finger W (L 0.15 um), gad_inv_x1's; every pfet here is nf such fingers |
@@ -49,17 +49,17 @@ procedure's W was simulated.
 | `reff_n_x_wl_magic` | 19.89 | kohm | ELT, inner drain, falling edge: R_eff x W/L, Magic's W |
 | `reff_n_x_wl_proc` | 17.66 | kohm | ELT, inner drain, falling edge: R_eff x W/L, the procedure's W |
 | `reff_no_x_wl_magic` | 23.01 | kohm | ELT, outer drain, falling edge: R_eff x W/L, Magic's W |
-| `reff_no_x_wl_proc` | 20.43 | kohm | ELT, outer drain, falling edge: R_eff x W/L, the procedure's W |
+| `reff_no_x_wl_proc` | 20.44 | kohm | ELT, outer drain, falling edge: R_eff x W/L, the procedure's W |
 | `reff_r_x_wl_magic` | 20.24 | kohm | rectangular nfet, falling edge: R_eff x W/L |
 | `reff_p_x_wl_magic` | 77.64 | kohm | hvt pfet, rising edge: R_eff x W/L |
 | `ion_n_per_wl_magic` | 69.01 | uA | ELT, inner drain: I_on / (W/L), Magic's W |
-| `ion_n_per_wl_proc` | 77.72 | uA | ELT, inner drain: I_on / (W/L), the procedure's W |
+| `ion_n_per_wl_proc` | 77.71 | uA | ELT, inner drain: I_on / (W/L), the procedure's W |
 | `ion_no_per_wl_magic` | 59.56 | uA | ELT, outer drain: I_on / (W/L), Magic's W |
 | `ion_no_per_wl_proc` | 67.07 | uA | ELT, outer drain: I_on / (W/L), the procedure's W |
 | `ion_r_per_wl_magic` | 67.8 | uA | rectangular nfet: I_on / (W/L) |
 | `ion_p_per_wl_magic` | 18.29 | uA | hvt pfet: I_on / (W/L) |
 | `drive_ratio` | 3.904 | - | pfet R_eff x W/L over the ELT's (inner drain), Magic's W: the pfet W per unit of ELT W that gives equal R_eff |
-| `drive_ratio_proc` | 4.397 | - | the same with the procedure's W for the ELT |
+| `drive_ratio_proc` | 4.396 | - | the same with the procedure's W for the ELT |
 
 ## Gate capacitance
 
@@ -72,7 +72,7 @@ computes from the extracted W and L, and the extracted poly's own capacitance (r
 | `cg_n` | 2.436 | fF | ELT gate |
 | `cg_r` | 2.401 | fF | rectangular nfet gate of the same Magic W and L |
 | `cg_n_per_w_magic` | 1.412 | fF/um | ELT gate per um of Magic's W |
-| `cg_n_per_w_proc` | 1.591 | fF/um | ELT gate per um of the procedure's W |
+| `cg_n_per_w_proc` | 1.59 | fF/um | ELT gate per um of the procedure's W |
 | `cg_r_per_w` | 1.392 | fF/um | rectangular gate per um of W |
 | `cg_n_over_r` | 1.015 | - | ELT ring over the rectangular gate of the same W |
 | `cg_p` | 3.183 | fF | hvt pfet gate, 2 fingers |
@@ -284,7 +284,7 @@ finger that fits).
 | `fit_pfet_nf` | 2 | - | its finger count |
 | `fit_fo4_avg` | 76.18 | ps | its mean fanout-4 delay (on the fitted parabola) |
 | `pn_equal` | 8.801 | - | P/N of equal rise and fall delay, on the sweep of 1.26 um fingers (Magic's ELT W) |
-| `pn_equal_proc` | 9.912 | - | the same over the procedure's ELT W |
+| `pn_equal_proc` | 9.911 | - | the same over the procedure's ELT W |
 | `wp_equal` | 15.18 | um | pfet W of equal rise and fall |
 | `pn_cell` | 1.461 | - | gad_inv_x1 as drawn (2 x 1.26 um over Magic's ELT W) |
 
@@ -347,7 +347,7 @@ stack's g_fall = k x the inverter's, g_rise = the inverter's).
 | `p_nest2_g2` | 3.109 | - | 2-high, nested rings, input 2: parasitic delay |
 | `cin_nest2_g2` | 13.02 | fF | 2-high, nested rings, input 2: input capacitance |
 | `g_nest3_g1` | 1.017 | - | 3-high, nested rings, input 1: logical effort (mean of rise and fall) |
-| `g_fall_nest3_g1` | 0.7145 | - | 3-high, nested rings, input 1: g, falling output |
+| `g_fall_nest3_g1` | 0.7146 | - | 3-high, nested rings, input 1: g, falling output |
 | `g_rise_nest3_g1` | 1.32 | - | 3-high, nested rings, input 1: g, rising output |
 | `gn_fall_nest3_g1` | 1.101 | - | 3-high, nested rings, input 1: g, falling output, over the reference inverter's (plain RC model for equal rings: 3) |
 | `p_nest3_g1` | 2.762 | - | 3-high, nested rings, input 1: parasitic delay |
