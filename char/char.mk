@@ -126,3 +126,6 @@ lib-update: $(foreach k,$(CHAR_CORNERS),$(CB)/lib/$(LIBNAME_$(k)))
 	@test -n "$(LIBNAME_tt)" || { echo "lib-update: no tt Liberty name"; exit 1; }
 	$(foreach k,$(CHAR_CORNERS),cp $(CB)/lib/$(LIBNAME_$(k)) lib/$(LIBNAME_$(k));)
 	$(TCLSH) char/verilog.tcl lib/$(LIBNAME_tt) lib/gaddra.v
+
+# the FO4 bench beside the kit inverter, and the §5.6 what-if of the ELT W
+include char/fo4/fo4.mk
