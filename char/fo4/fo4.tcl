@@ -115,7 +115,7 @@ proc fo4::figures {m V} {
     set qf [expr {-[dict get $m qin_f]}]
     set qr [dict get $m qin_r]
     if {$qf <= 0 || $qr <= 0} { error "input charge of X4 is $qf C falling, $qr C rising: not both positive" }
-    if {abs($qf - $qr) > $qagree * max($qf, $qr)} { error "input charge of X4: $qf C falling, $qr C rising, not within [expr {100 * $qagree}]%" }
+    if {abs($qf - $qr) > $qagree * max($qf, $qr)} { error "input charge of X4: $qf C falling, $qr C rising, not within [expr {round(100 * $qagree)}]%" }
     set fall [expr {[dict get $m fall] * 1e12}]
     set rise [expr {[dict get $m rise] * 1e12}]
     if {$fall <= 0 || $rise <= 0} { error "stage delays fall $fall ps, rise $rise ps: not both positive" }
@@ -159,7 +159,7 @@ proc fo4::report {g k {note {}}} {
     foreach r [list $g $k] want [list $gad $kit] {
         if {[dict get $r cell] ne $want} { error "report: result of [dict get $r cell] where $want was due" }
     }
-    dict set g charge_ratio [expr {[dict get $g charge_fC] / [dict get $k charge_fC]}]
+    dict set g charge_ratio [expr {double([dict get $g charge_fC]) / [dict get $k charge_fC]}]
     dict set k charge_ratio 1.0
     set commit unknown
     catch {set commit [exec git -C $root rev-parse --short HEAD]}

@@ -1,0 +1,273 @@
+# The FO4 bench (char/fo4/, Gaddra specification §7.1): gad_inv_x1 beside the
+# kit's sky130_fd_sc_hd__inv_1 on the same bench and models.  The bench is
+# rerun from scratch (both extractions and both transients) and compared with
+# the committed char/fo4/report.md within fo4::tol (1%); the comparison, the
+# report's reader, the edge checks and the check of where Magic read the kit
+# cell are each tried on planted inputs; and no kit file may be in the
+# repository.
+source [file join $gadtest::root char fo4 fo4.tcl]
+
+namespace eval fo4test {
+    variable dir build/tests/fo4
+    variable committed char/fo4/report.md
+    variable regen build/fo4/report.md
+}
+file mkdir $fo4test::dir
+
+# fo4test::with text inv col value -> the report text with one figure of one
+# row replaced
+proc fo4test::with {text inv col value} {
+    set icol [lsearch -exact $fo4::cols $col]
+    if {$icol < 1} { error "no column $col" }
+    set out {}
+    set done 0
+    foreach line [split $text \n] {
+        if {[string match "| $inv |*" $line]} {
+            set cells [lmap c [split [string range $line 1 end-1] |] {string trim $c}]
+            lset cells $icol $value
+            set line "| [join $cells { | }] |"
+            incr done
+        }
+        lappend out $line
+    }
+    if {$done != 1} { error "row $inv found $done times" }
+    return [join $out \n]
+}
+
+# fo4test::check committed regenerated -> {exit-code output} of the command-line check
+proc fo4test::check {a b} {
+    variable dir
+    gadtest::write $dir/a.md $a
+    gadtest::write $dir/b.md $b
+    return [gadtest::run tclsh char/fo4/fo4.tcl check $dir/a.md $dir/b.md]
+}
+
+# ---------------------------------------------------------------- the rerun
+gadtest::case "fo4: make fo4 reruns the kit cell's extraction and the bench on both; each figure within 1% of char/fo4/report.md" {
+    file delete -force build/fo4
+    lassign [gadtest::run make -j2 fo4] rc out
+    gadtest::expect {$rc == 0} $out
+    set v [gadtest::read build/fo4/check.txt]
+    gadtest::expect {[string match "fo4\t-\tpass\t*" $v]} $v
+    # the figures of the rerun, read back, are the ones the report holds
+    set r [fo4::parse [gadtest::read $fo4test::regen]]
+    foreach inv [list $fo4::gad $fo4::kit] {
+        set res [gadtest::read build/fo4/$inv.res]
+        foreach c {fall_ps rise_ps mean_ps charge_fC cin_fF} {
+            gadtest::expect {abs([dict get $r $inv $c] - [dict get $res $c]) <= 0.0051 * [dict get $res $c]} "$inv $c"
+        }
+    }
+}
+
+gadtest::case "fo4: the kit's inv_1 was read by Magic from \$PDK_ROOT and extracted by signoff/extract.tcl (pex)" {
+    set want [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]
+    gadtest::expect {[fo4::read_from build/fo4/kit/ext_pex.log $fo4::kit] eq $want} "read from"
+    gadtest::expect {[dict get [gadtest::read build/fo4/$fo4::kit.res] read_from] eq $want} "result's read_from"
+    set log [gadtest::read build/fo4/kit/ext_pex.log]
+    gadtest::expect {[string match "*Loading \"signoff/extract.tcl\" from command line.*" $log]} "the extraction script"
+    set net [gadtest::read build/fo4/kit/$fo4::kit.pex.spice]
+    gadtest::expect {[string match "* NGSPICE file created from $fo4::kit.ext - technology: sky130A*" $net]} "netlist header"
+    # R and C, as the project's cells: resistors and capacitors in the netlist
+    gadtest::expect {[regexp -line {^R\d+ } $net] && [regexp -line {^C\d+ } $net]} "R and C in the kit cell's netlist"
+    # the deck ran the kit's cell from that netlist, and gad_inv_x1 from its own
+    set deck [gadtest::read build/fo4/$fo4::kit.sp]
+    gadtest::expect {[string match "*.include [file normalize build/fo4/kit/$fo4::kit.pex.spice]*" $deck]} "kit deck include"
+    gadtest::expect {[string match "*Xc a 0 0 vdd vdd y $fo4::kit*" $deck]} "kit pins"
+    set deck [gadtest::read build/fo4/$fo4::gad.sp]
+    gadtest::expect {[string match "*Xc a y 0 vdd vdd $fo4::gad*" $deck]} "gad pins: VVDD tied to VDD"
+    gadtest::expect {[string match "*.lib [file normalize $::env(PDK_ROOT)]/sky130A/libs.tech/combined/sky130.lib.spice tt*" $deck]} "models"
+}
+
+gadtest::case "fo4: a kit cell read from anywhere but \$PDK_ROOT, or a log without the line, fails" {
+    set log $fo4test::dir/ext.log
+    gadtest::write $log "Cell $fo4::kit read from path [file normalize build/fo4/kit]\n"
+    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    gadtest::expect {$rc && [string match "*was read from*" $e]} $e
+    gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hs/mag]\n"
+    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    gadtest::expect {$rc && [string match "*was read from*" $e]} $e
+    gadtest::write $log "Extracting $fo4::kit\n"
+    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    gadtest::expect {$rc && [string match "*0 lines*" $e]} $e
+    # the right line passes
+    gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
+    gadtest::expect {[fo4::check_source $fo4::kit $log] ne ""} "right path"
+    # and the project's cell must come from build/, not from the kit
+    gadtest::write $log "Cell $fo4::gad read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
+    set rc [catch {fo4::check_source $fo4::gad $log} e]
+    gadtest::expect {$rc && [string match "*was read from*" $e]} $e
+}
+
+# fo4test::kit_files root files -> the files among FILES (relative to ROOT)
+# that are kit files: named like a kit cell or model file, or equal byte for
+# byte to one of the kit inverter's files under libs.ref
+proc fo4test::kit_files {root files} {
+    set kitfiles [glob -nocomplain [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd * sky130_fd_sc_hd__inv_1*]]
+    if {[llength $kitfiles] < 3} { error "the kit's inv_1 files are not where they should be: $kitfiles" }
+    set sizes [dict create]
+    foreach k $kitfiles { dict lappend sizes [file size $k] $k }
+    set bad {}
+    foreach f $files {
+        set p [file join $root $f]
+        set same {}
+        if {[file isfile $p] && [dict exists $sizes [file size $p]]} {
+            foreach k [dict get $sizes [file size $p]] {
+                set h [open $p rb]; set a [read $h]; close $h
+                set h [open $k rb]; set b [read $h]; close $h
+                if {$a eq $b} { lappend same $k }
+            }
+        }
+        if {[llength $same]} {
+            lappend bad "$f (equal to [join $same {, }])"
+        } elseif {[string match -nocase sky130_fd_* [file tail $f]]} {
+            lappend bad "$f (named like a kit file)"
+        }
+    }
+    return $bad
+}
+gadtest::case "fo4: no kit file is in the repository (by name, and by content against the kit's inv_1 files)" {
+    set files [split [string trim [exec git -C $gadtest::root ls-files]] \n]
+    gadtest::expect {[llength $files] > 50} "git ls-files gave [llength $files] files"
+    set bad [fo4test::kit_files $gadtest::root $files]
+    gadtest::expect {[llength $bad] == 0} $bad
+}
+gadtest::case "fo4: the kit-file check finds a kit file by content and by name" {
+    # by content: the kit's own inv_1.mag, named where it lies (nothing copied)
+    set kmag [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag]
+    set bad [fo4test::kit_files / [list [string range $kmag 1 end]]]
+    gadtest::expect {[llength $bad] == 1 && [string match "*equal to*" [lindex $bad 0]]} $bad
+    # by name: a self-written file named like a kit cell
+    gadtest::write $fo4test::dir/named/sky130_fd_sc_hd__inv_1.spice "* written by tests/test_fo4.tcl\n"
+    set bad [fo4test::kit_files $fo4test::dir named/sky130_fd_sc_hd__inv_1.spice]
+    gadtest::expect {[llength $bad] == 1 && [string match "*named like a kit file*" [lindex $bad 0]]} $bad
+    # a project file passes
+    gadtest::expect {[llength [fo4test::kit_files $gadtest::root char/fo4/fo4.sp]] == 0} "char/fo4/fo4.sp"
+}
+
+# ---------------------------------------------------------------- the 1% gate
+gadtest::case "fo4: the rerun's report against itself passes" {
+    set t [gadtest::read $fo4test::regen]
+    lassign [fo4test::check $t $t] rc out
+    gadtest::expect {$rc == 0 && [string match "fo4\t-\tpass\t*" $out]} $out
+}
+foreach inv {gad_inv_x1 sky130_fd_sc_hd__inv_1} {
+    foreach col {fall_ps rise_ps mean_ps charge_fC charge_ratio cin_fF} {
+        if {$inv eq "sky130_fd_sc_hd__inv_1" && $col eq "charge_ratio"} continue
+        gadtest::case "fo4: $inv $col just past 1% (above and below) fails alone; just inside passes" [list apply {{inv col} {
+            set t [gadtest::read $fo4test::regen]
+            set y [dict get [fo4::parse $t] $inv $col]
+            foreach f {1.011 0.989} {
+                set c [fo4test::with $t $inv $col [format %.6g [expr {$y * $f}]]]
+                set p [fo4::compare $c $t]
+                gadtest::expect {[llength $p] == 1 && [string match "$inv $col: *" [lindex $p 0]]} "x$f: $p"
+                lassign [fo4test::check $c $t] rc out
+                gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t$inv $col: *" $out]} "x$f: $out"
+            }
+            foreach f {1.009 0.991} {
+                set c [fo4test::with $t $inv $col [format %.6g [expr {$y * $f}]]]
+                gadtest::expect {[llength [fo4::compare $c $t]] == 0} "x$f"
+                lassign [fo4test::check $c $t] rc out
+                gadtest::expect {$rc == 0} "x$f: $out"
+            }
+        }} $inv $col]
+    }
+}
+
+# ---------------------------------------------------------------- a garbled report
+foreach {what from to reason} {
+    "a figure that is not a number"  "| gad_inv_x1 | "       "| gad_inv_x1 | n/a x"  "is not a positive number"
+    "a column renamed"               "| fall_ps |"           "| fall |"              "table header"
+    "a row renamed"                  "| gad_inv_x1 |"        "| sky130_fd_sc_hd__inv_2 |" "where gad_inv_x1 was due"
+    "no line naming the run"         "Run: `"                "Ran: `"                "no 'Run:' line"
+    "a row cut short"                " | 1.000 | "           " | "                   "cells, want"
+} {
+    gadtest::case "fo4: a garbled report fails ($what)" [list apply {{from to reason} {
+        set t [gadtest::read $fo4test::regen]
+        set n [string first $from $t]
+        gadtest::expect {$n >= 0} "'$from' not in the report"
+        set g [string replace $t $n [expr {$n + [string length $from] - 1}] $to]
+        foreach {a b} [list $g $t $t $g] {
+            lassign [fo4test::check $a $b] rc out
+            gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t*$reason*" $out]} $out
+        }
+    }} $from $to $reason]
+}
+gadtest::case "fo4: a report with its two rows exchanged fails" {
+    set t [gadtest::read $fo4test::regen]
+    set lines [split $t \n]
+    set i [lsearch -glob $lines "| gad_inv_x1 |*"]
+    set j [lsearch -glob $lines "| sky130_fd_sc_hd__inv_1 |*"]
+    gadtest::expect {$i > 0 && $j == $i + 1} "rows at $i, $j"
+    set a [lindex $lines $i]
+    lset lines $i [lindex $lines $j]
+    lset lines $j $a
+    lassign [fo4test::check [join $lines \n] $t] rc out
+    gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t*where gad_inv_x1 was due*" $out]} $out
+}
+gadtest::case "fo4: an empty, a missing or a one-row report fails" {
+    set t [gadtest::read $fo4test::regen]
+    lassign [fo4test::check "" $t] rc out
+    gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t*" $out]} $out
+    lassign [gadtest::run tclsh char/fo4/fo4.tcl check $fo4test::dir/none.md $fo4test::regen] rc out
+    gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t*no file*" $out]} $out
+    set one [join [lsearch -all -inline -not -glob [split $t \n] "| sky130_fd_sc_hd__inv_1 |*"] \n]
+    lassign [fo4test::check $one $t] rc out
+    gadtest::expect {$rc == 1 && [string match "fo4\t-\tfail\t*3 table lines*" $out]} $out
+}
+gadtest::case "fo4: the kit row's charge_ratio must be 1.000" {
+    set t [gadtest::read $fo4test::regen]
+    set c [fo4test::with $t sky130_fd_sc_hd__inv_1 charge_ratio 1.005]
+    set rc [catch {fo4::parse $c} e]
+    gadtest::expect {$rc && [string match "*charge_ratio*want 1.000*" $e]} $e
+}
+
+# ---------------------------------------------------------------- the figures and the report writer
+# a measurement dict of the bench (values in ngspice's units) that passes
+proc fo4test::meas {args} {
+    set V 1.8
+    set m [dict create fall 80e-12 rise 130e-12 qsup -1e-12 qin_f -1.2e-14 qin_r 1.2e-14 \
+        vn1_a 0 vn2_a $V vn3_a 0 vn4_a $V vleaf_a 0 vn1_b $V vn2_b 0 vn3_b $V vn4_b 0 vleaf_b $V]
+    foreach {k v} $args { dict set m $k $v }
+    return $m
+}
+gadtest::case "fo4: the figures from the measurements (mean, charge, input capacitance)" {
+    set f [fo4::figures [fo4test::meas] 1.8]
+    gadtest::expect {abs([dict get $f mean_ps] - 105.0) < 1e-9} $f
+    gadtest::expect {abs([dict get $f charge_fC] - 1000.0) < 1e-9} $f
+    gadtest::expect {abs([dict get $f cin_fF] - 12.0 / 1.8) < 1e-9} $f
+    # fall and rise kept apart (unequal, both orders)
+    set f [fo4::figures [fo4test::meas fall 130e-12 rise 80e-12] 1.8]
+    gadtest::expect {abs([dict get $f fall_ps] - 130.0) < 1e-9 && abs([dict get $f rise_ps] - 80.0) < 1e-9} $f
+}
+foreach {what args reason} {
+    "a chain node short of its rail at a window's end"  {vn3_a 0.05}        "not whole in its window"
+    "a leaf short of its rail at a window's end"        {vleaf_b 1.75}      "not whole in its window"
+    "the input charges of the two edges 1.1% apart"     {qin_r 1.2132e-14}  "not within 1%"
+    "the supply charge of the wrong sign"               {qsup 1e-12}        "not positive"
+    "a negative stage delay"                            {rise -1e-12}       "not both positive"
+} {
+    gadtest::case "fo4: the bench's figures fail on $what" [list apply {{args reason} {
+        set rc [catch {fo4::figures [fo4test::meas {*}$args] 1.8} e]
+        gadtest::expect {$rc && [string match "*$reason*" $e]} $e
+    }} $args $reason]
+}
+gadtest::case "fo4: the input charges 0.9% apart pass" {
+    fo4::figures [fo4test::meas qin_r 1.2108e-14] 1.8
+}
+gadtest::case "fo4: the charge ratio is the project's over the kit's, and the rows cannot be exchanged" {
+    set g [dict create cell gad_inv_x1 fall_ps 80 rise_ps 130 mean_ps 105 charge_fC 900 cin_fF 6]
+    set k [dict create cell sky130_fd_sc_hd__inv_1 fall_ps 90 rise_ps 140 mean_ps 115 charge_fC 400 cin_fF 2.5]
+    set r [fo4::parse [fo4::report $g $k]]
+    gadtest::expect {[dict get $r gad_inv_x1 charge_ratio] == 2.25} $r
+    set r [fo4::parse [fo4::report [dict replace $g charge_fC 300] $k]]
+    gadtest::expect {[dict get $r gad_inv_x1 charge_ratio] == 0.75} $r
+    set rc [catch {fo4::report $k $g} e]
+    gadtest::expect {$rc && [string match "*where gad_inv_x1 was due*" $e]} $e
+}
+gadtest::case "fo4: a cell port with no place on the bench fails" {
+    gadtest::expect {[fo4::pins x {A Y VGND VNB VPB VPWR}] eq {a y 0 0 vdd vdd}} "kit order"
+    set rc [catch {fo4::pins x {A Y VGND VVDD SLEEP}} e]
+    gadtest::expect {$rc && [string match "*port 'SLEEP'*" $e]} $e
+    set rc [catch {fo4::pins x {A VGND VVDD}} e]
+    gadtest::expect {$rc && [string match "*no port maps to 'y'*" $e]} $e
+}
