@@ -1,6 +1,7 @@
 # The FO4 bench (char/fo4/, Gaddra specification §7.1): gad_inv_x1 beside the
 # kit's sky130_fd_sc_hd__inv_1 on the same bench and models.  The bench is
-# rerun from scratch (both extractions and both transients) and compared with
+# rerun (the kit cell's extraction and both transients from scratch;
+# gad_inv_x1's extraction remade by make when out of date) and compared with
 # the committed char/fo4/report.md within fo4::tol (1%); the comparison, the
 # report's reader, the edge checks and the check of where Magic read the kit
 # cell are each tried on planted inputs; and no kit file may be in the
@@ -270,4 +271,78 @@ gadtest::case "fo4: a cell port with no place on the bench fails" {
     gadtest::expect {$rc && [string match "*port 'SLEEP'*" $e]} $e
     set rc [catch {fo4::pins x {A VGND VVDD}} e]
     gadtest::expect {$rc && [string match "*no port maps to 'y'*" $e]} $e
+}
+
+# ---------------------------------------------------------------- §5.6 what-if of the ELT's W
+# char/fo4/whatif.tcl: the copy of gad_inv_x1's extracted netlist with the
+# ELT procedure's W.  The runs themselves (make fo4-whatif, about a minute)
+# are not made here; the copy, its label and its refusals are.
+source [file join $gadtest::root char fo4 whatif.tcl]
+gadtest::case "fo4 what-if: the copy differs from Magic's netlist in the ELT's w alone, set to elt::square_w of the drawn ring, and says it is a what-if" {
+    set pex build/gad_inv_x1/gad_inv_x1.pex.spice
+    set out $fo4test::dir/whatif.spice
+    lassign [gadtest::run tclsh char/fo4/whatif.tcl netlist $pex $out] rc msg
+    gadtest::expect {$rc == 0 && [string match "whatif\tgad_inv_x1\tpass\t*" $msg]} $msg
+    set a [split [gadtest::read $pex] \n]
+    set b [split [gadtest::read $out] \n]
+    set head [lrange $b 0 3]
+    gadtest::expect {[string match "* WHAT-IF COPY, NOT A PROJECT NETLIST: *" [lindex $head 0]]} [lindex $head 0]
+    gadtest::expect {[string match "*Never fed to LVS or to the Liberty.*" [join $head]]} $head
+    set b [lrange $b 4 end]
+    gadtest::expect {[llength $a] == [llength $b]} "line counts [llength $a], [llength $b]"
+    set d [dict create din [gad::F elt_din_x1] L [gad::F elt_l] arm [gad::F elt_arm]]
+    set W [elt::square_w [dict get $d din] [dict get $d L] [dict get $d arm]]
+    set ndiff 0
+    foreach x $a y $b {
+        if {$x eq $y} continue
+        incr ndiff
+        gadtest::expect {[string match "*sky130_fd_pr__nfet_01v8 *" $y]} $y
+        regexp {\mw=([0-9.]+)} $x -> wx
+        regexp {\mw=([0-9.]+)} $y -> wy
+        gadtest::expect {abs($wx - [whatif::cdl_nfet_w]) < 1e-9 && abs($wy - $W) < 1e-4} "$wx $wy $W"
+        gadtest::expect {[regsub {\mw=[0-9.]+} $x w=X] eq [regsub {\mw=[0-9.]+} $y w=X]} "$x | $y"
+    }
+    gadtest::expect {$ndiff <= 1} "$ndiff lines differ"
+}
+# fo4test::nfet_edit field delta text -> the netlist TEXT with the one nfet_01v8
+# line's w or l moved by delta (um)
+proc fo4test::nfet_edit {field delta text} {
+    set lines [split $text \n]
+    set i [lsearch -regexp $lines {sky130_fd_pr__nfet_01v8 }]
+    if {$i < 0} { error "no nfet_01v8 line" }
+    set line [lindex $lines $i]
+    if {![regexp "\\m$field=(\[0-9.\]+)" $line -> v]} { error "no $field= in $line" }
+    regsub "\\m$field=\[0-9.\]+" $line "$field=[format %.4f [expr {$v + $delta}]]" line
+    lset lines $i $line
+    return [join $lines \n]
+}
+foreach {what edit reason} {
+    "a second nfet_01v8"          {string map {sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__nfet_01v8}}  "nfet_01v8 lines in the netlist, want one"
+    "no nfet_01v8"                {string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}}  "0 nfet_01v8 lines"
+    "an ELT w 1 nm off the CDL's" {fo4test::nfet_edit w 0.001}   "the CDL's (Magic's W)"
+    "an ELT l other than elt_l"   {fo4test::nfet_edit l 0.03}    "the figure elt_l"
+} {
+    gadtest::case "fo4 what-if: the copy is refused for $what" [list apply {{edit reason} {
+        set pex [gadtest::read build/gad_inv_x1/gad_inv_x1.pex.spice]
+        set planted [{*}$edit $pex]
+        gadtest::expect {$planted ne $pex} "the edit changed nothing"
+        set bad $fo4test::dir/whatif_bad.spice
+        gadtest::write $bad $planted
+        file delete -force $fo4test::dir/whatif_out.spice
+        lassign [gadtest::run tclsh char/fo4/whatif.tcl netlist $bad $fo4test::dir/whatif_out.spice] rc msg
+        gadtest::expect {$rc == 1 && [string match "whatif\tgad_inv_x1\tfail\t*$reason*" $msg]} $msg
+        gadtest::expect {![file exists $fo4test::dir/whatif_out.spice]} "an output was written"
+    }} $edit $reason]
+}
+gadtest::case "fo4 what-if: the sweep refuses a netlist that is not labelled a what-if" {
+    lassign [gadtest::run tclsh char/fo4/whatif.tcl lib build/gad_inv_x1/gad_inv_x1.pex.spice build/char/shape_tt.data $fo4test::dir/w.data] rc msg
+    gadtest::expect {$rc == 1 && [string match "*is not a what-if netlist*" $msg]} $msg
+}
+gadtest::case "fo4 what-if: no file outside char/fo4, char/README.md and this test names the what-if (no LVS or Liberty rule reads it)" {
+    set hits [split [string trim [lindex [gadtest::run git grep -l -i whatif] 1]] \n]
+    foreach h $hits {
+        gadtest::expect {[string match char/fo4/* $h] || $h in {char/README.md char/char.mk tests/test_fo4.tcl}} $h
+    }
+    set mk [gadtest::read char/char.mk]
+    gadtest::expect {[regexp -all -nocase {whatif} $mk] <= 1} "char/char.mk names the what-if more than in its include comment"
 }

@@ -42,3 +42,22 @@ fo4: $(FO4)/check.txt
 
 fo4-update: $(FO4)/gad_inv_x1.res $(FO4)/$(FO4_KIT).res
 	$(TCLSH) char/fo4/fo4.tcl report $^ char/fo4/report.md "make fo4-update"
+
+# ---- §5.6 what-if: gad_inv_x1 with the ELT procedure's W (build/fo4/whatif/)
+FO4W := $(FO4)/whatif
+$(FO4W)/gad_inv_x1.whatif.spice: $(B)/gad_inv_x1/gad_inv_x1.pex.spice char/fo4/whatif.tcl char/fo4/fo4.tcl \
+		elt/elt.tcl tech/figures.tcl cells/gad_inv_x1/gad_inv_x1.cdl
+	@mkdir -p $(FO4W)
+	$(TCLSH) char/fo4/whatif.tcl netlist $< $@
+$(FO4W)/fo4/gad_inv_x1.res: $(FO4W)/gad_inv_x1.whatif.spice $(FO4_SRC)
+	@mkdir -p $(FO4W)/fo4
+	$(TCLSH) char/fo4/fo4.tcl run gad_inv_x1 $< $(B)/gad_inv_x1/ext_pex.log $@
+$(FO4W)/tt.data: $(FO4W)/gad_inv_x1.whatif.spice $(CB)/shape_tt.data char/fo4/whatif.tcl char/characterize.tcl $(CHAR_COMMON)
+	$(TCLSH) char/fo4/whatif.tcl lib $< $(CB)/shape_tt.data $@
+FO4W_IN := $(FO4)/gad_inv_x1.res $(FO4W)/fo4/gad_inv_x1.res $(CB)/gad_inv_x1/tt.data $(FO4W)/tt.data $(FO4W)/gad_inv_x1.whatif.spice
+$(FO4W)/whatif.md: $(FO4W_IN) char/fo4/whatif.tcl
+	$(TCLSH) char/fo4/whatif.tcl report $(FO4W_IN) $@ "make fo4-whatif"
+fo4-whatif: $(FO4W)/whatif.md
+	@cat $<
+fo4-whatif-update: $(FO4W_IN) char/fo4/whatif.tcl
+	$(TCLSH) char/fo4/whatif.tcl report $(FO4W_IN) char/fo4/whatif.md "make fo4-whatif-update"
