@@ -177,7 +177,7 @@ proc fo4::report {g k {note {}}} {
     append t "  its VVDD is tied to VDD (no header yet).\n"
     append t "- $kit: read by Magic from `\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`, the kit's own\n"
     append t "  layout where it lies; extraction output in `build/fo4/kit/`; no kit file is in the repository.\n\n"
-    append t "The bench: a chain of four inverters driven by an ideal 50 ps ramp; the third is the stage\n"
+    append t "The bench: a chain of four inverters driven by an ideal ramp (0 to 100% in 50 ps); the third is the stage\n"
     append t "under test.  Every chain inverter and every side load drives exactly four copies of the\n"
     append t "same cell: the stage under test drives the fourth chain inverter and three side loads,\n"
     append t "each of which drives four more (outputs open); its input edge comes from two FO4 stages.\n"

@@ -15,6 +15,9 @@ simulated.
 | `make CELL=x lib` | characterize x at tt and ss → `build/char/x/x__<corner>.lib` |
 | `make signoff-char` | every cell: sim; Liberty regenerated and the committed one checked against it; each committed Liberty read by `sta`, `openroad` and `yosys` with `report_power` in `sta` (`build/char/libread.txt`); `lib/gaddra.v` checked against the committed tt Liberty; independent bench; corners against §6 |
 | `make lib-update` | regenerate the committed `lib/gaddra__tt_025C_1v80.lib`, `lib/gaddra__ss_100C_1v60.lib` and `lib/gaddra.v`; then run `tclsh char/d4_patches.tcl` so the test bugs in `tests/patches/d4_*.patch` match them |
+| `make fo4` | the FO4 bench (below) on gad_inv_x1 and on the kit's sky130_fd_sc_hd__inv_1 at tt → `build/fo4/report.md`, checked against the committed `char/fo4/report.md` (each figure within 1%) → `build/fo4/check.txt` |
+| `make fo4-update` | the same run, written to `char/fo4/report.md` |
+| `make fo4-whatif` | §5.6 what-if: gad_inv_x1 with the ELT procedure's W in place of Magic's, on the FO4 bench and at the tt arc's §7.6 point → `build/fo4/whatif/whatif.md`; `make fo4-whatif-update` writes `char/fo4/whatif.md` |
 
 ## Files
 
@@ -33,6 +36,7 @@ simulated.
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
 | `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
+| `fo4/` | the FO4 bench: `fo4.tcl` (driver, report, check), `fo4.sp` (the hand-written deck template), `fo4.mk` (make rules, included from `char.mk`), `report.md` (committed figures); the §5.6 what-if `whatif.tcl` and its report `whatif.md` |
 
 ## Methods
 
@@ -142,3 +146,53 @@ simulated.
   energy less 0.5·C·V² of a 0.5 fF load, a difference of two nearly equal
   energies, whose short-circuit part follows the edge's shape.  The sign
   of the delay is still judged there.
+
+## FO4 bench beside the kit's inverter (`fo4/`, §7.1)
+
+gad_inv_x1 and the kit's `sky130_fd_sc_hd__inv_1` on one bench with one set
+of models (§7.1), each on its own Magic extraction with R and C by the same
+commands: `signoff/extract.tcl` in pex mode.  Magic reads the kit's cell
+where the kit keeps it (`addpath $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`,
+`load sky130_fd_sc_hd__inv_1`, which is what `extract.tcl` does for a `.mag`
+path); the extraction output goes to `build/fo4/kit/` only, and no kit file
+is in the repository.  `fo4.tcl` reads Magic's log line "Cell ... read from
+path ..." and fails unless the kit's cell came from that kit folder and
+gad_inv_x1 from `build/gad_inv_x1`.
+
+- **Topology** (`fo4.sp`, 53 copies of one cell).  A chain of four inverters
+  X1–X4 driven by an ideal ramp (0 to 100% in 50 ps); X3 is the stage
+  under test, so its input edge is shaped by two FO4 stages.  Every chain
+  inverter and every side load drives exactly four copies: X1, X2 and X3
+  each drive the next chain inverter and three side loads; a side load
+  drives four leaves; X4 drives four leaves; leaves have open outputs.  So
+  each of X3's four loads itself drives four copies.
+- **Conditions.** tt section of `sky130.lib.spice`, 25 C, 1.8 V, one
+  ngspice thread (`char::ngspice`), reltol 1e-4, steps of at most 2 ps.
+  gad_inv_x1's VVDD and VDD are tied to the one supply (no header yet);
+  the kit cell's VPWR and VPB to it, VGND and VNB to ground.
+- **Figures.** fall and rise: X3's delay from 50% of its input to 50% of its
+  output; their mean; the charge drawn from the supply over one full input
+  cycle by all 53 copies, and its ratio to the kit's; input capacitance:
+  the charge into X4's input over its rising and over its falling edge
+  (Miller charge included, X4 loaded by four), over V, mean of the two.
+  Checks: each chain node and a leaf within 1% of V of its rail at each
+  window's end; the rising- and falling-edge input charges within 1%.
+- **Figures of the committed report** (`char/fo4/report.md`, which names
+  the run: `make fo4-update` and its commit):
+
+  | inverter | fall (ps) | rise (ps) | mean (ps) | supply charge per cycle | input capacitance (fF) |
+  |---|---|---|---|---|---|
+  | gad_inv_x1 | 82.15 | 134.85 | 108.50 | 962.2 fC, 2.22 times inv_1's | 6.73 |
+  | sky130_fd_sc_hd__inv_1 | 91.79 | 137.88 | 114.83 | 433.8 fC | 2.61 |
+
+  These differ by a few percent from the figures in issue 6 (86/138 ps and
+  99/143 ps, 2.1 times the charge), which came from another FO4 bench whose
+  topology and input edge are not recorded; the table above is this bench's.
+- **Gate.** `tests/test_fo4.tcl` reruns `make fo4` (the kit cell's
+  extraction and both transients from scratch, about half a minute on
+  two cores) and fails unless each figure is within 1% of the committed
+  report; it also tries the check on reports with one figure just past and
+  just inside 1% (each side), on garbled reports, on a kit cell read from
+  anywhere else, and checks that no tracked file is named like a kit file
+  or equals one of the kit inverter's files.  After a change of
+  gad_inv_x1, `make fo4-update` rewrites the report in one command.
