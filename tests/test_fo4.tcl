@@ -334,6 +334,16 @@ foreach {what edit reason} {
         gadtest::expect {![file exists $fo4test::dir/whatif_out.spice]} "an output was written"
     }} $edit $reason]
 }
+gadtest::case "fo4 what-if: the copy is refused when the ring's figures do not give Magic's extracted W (elt::magic_w)" {
+    # in this test process only: elt_din_x1 one grid step off the drawn ring
+    set was [dict get $gad::figs elt_din_x1]
+    gad::fig elt_din_x1 [format %.2f [expr {[gad::F elt_din_x1] + 0.01}]] um "a planted value of tests/test_fo4.tcl"
+    set rc [catch {whatif::write_netlist build/gad_inv_x1/gad_inv_x1.pex.spice $fo4test::dir/whatif_fig.spice} e]
+    dict set gad::figs elt_din_x1 $was
+    gadtest::expect {$rc && [string match "*elt::magic_w square*do not describe the drawn ring*" $e]} $e
+    # the figure as drawn passes
+    whatif::write_netlist build/gad_inv_x1/gad_inv_x1.pex.spice $fo4test::dir/whatif_fig.spice
+}
 gadtest::case "fo4 what-if: the sweep refuses a netlist that is not labelled a what-if" {
     lassign [gadtest::run tclsh char/fo4/whatif.tcl lib build/gad_inv_x1/gad_inv_x1.pex.spice build/char/shape_tt.data $fo4test::dir/w.data] rc msg
     gadtest::expect {$rc == 1 && [string match "*is not a what-if netlist*" $msg]} $msg

@@ -9,7 +9,8 @@
 #       which the one nfet_01v8 (the ELT) has w = elt::square_w(din, L, arm),
 #       din, L and arm being the drawn ring's figures in tech/figures.tcl
 #       (elt_din_x1, elt_l, elt_arm); every other line is PEX's.  PEX's w
-#       must equal the hand CDL's (Magic's W), its l the figure elt_l.
+#       must equal the hand CDL's (Magic's W) and elt::magic_w of the same
+#       figures, its l the figure elt_l.
 #   tclsh char/fo4/whatif.tcl lib NETLIST SHAPE OUT
 #       the tt characterization sweep of char/characterize.tcl (the same
 #       procedures, the same input shape SHAPE) on NETLIST in place of
@@ -74,6 +75,10 @@ proc whatif::write_netlist {pex out} {
     set wc [cdl_nfet_w]
     if {abs($wm - $wc) > 1e-6} { error "$pex: the ELT's w is $wm um, the CDL's (Magic's W) $wc um" }
     set dr [drawn]; dict with dr {}
+    # the figures describe the drawn ring: Magic's extracted W is what
+    # elt::magic_w gives for them
+    set wk [elt::magic_w square $din $L $arm]
+    if {abs($wm - $wk) > 5e-4} { error "$pex: the ELT's w is $wm um, elt::magic_w square $din $L $arm gives $wk um: the figures do not describe the drawn ring" }
     set head "* $label: written by char/fo4/whatif.tcl from $pex\n"
     append head "* (Gaddra specification §5.6).  The ELT nfet_01v8's w is the ELT procedure's,\n"
     append head "* elt::square_w $din $L $arm = [format %.4f $W] um, in place of Magic's $wm um;\n"
