@@ -196,3 +196,45 @@ gad_inv_x1 from `build/gad_inv_x1`.
   anywhere else, and checks that no tracked file is named like a kit file
   or equals one of the kit inverter's files.  After a change of
   gad_inv_x1, `make fo4-update` rewrites the report in one command.
+
+## Which W of the ELT the characterization simulates (§5.6)
+
+Every figure of `char/` (the Liberty, the §9.3 bench, the independent bench
+and the FO4 bench) runs on the Magic-extracted netlist, so it simulates
+**Magic's W** of each ELT: the mean of the ring's inner and outer
+perimeters less half the exit arm's width, which the hand CDL also carries
+and LVS compares.  For gad_inv_x1 (inner opening 0.30 um, L 0.15 um, arm
+0.15 um) that is 1.725 um (`elt::magic_w square 0.30 0.15 0.15`).  The
+ELT procedure, which follows the field solve, gives a smaller W for the
+same ring (`elt::square_w 0.30 0.15 0.15`, 1.5316 um with the constants of
+`elt/elt.tcl` at the run below, 11.2% less).
+
+The delay change that the procedure's W makes was run once, as a what-if:
+`make fo4-whatif` copies the extracted netlist to
+`build/fo4/whatif/gad_inv_x1.whatif.spice` with only the ELT's `w` set to
+`elt::square_w` of the drawn ring's figures (the copy is labelled a what-if
+and is never fed to LVS or to the Liberty; junction areas, perimeters and
+parasitics stay as extracted), then runs the FO4 bench with every copy at
+that W and the tt characterization sweep of `characterize.tcl` (same input
+shape) on it.  The committed `char/fo4/whatif.md` names the run
+(`make fo4-whatif-update` and its commit); its figures:
+
+| figure | Magic's W (1.725 um) | procedure's W (1.5316 um) | change |
+|---|---|---|---|
+| tt cell_fall at the §7.6 point (ns) | 0.02788 | 0.02969 | +6.5% |
+| tt cell_rise at the §7.6 point (ns) | 0.05461 | 0.05409 | -0.9% |
+| tt pin A capacitance (pF) | 0.006731 | 0.006437 | -4.4% |
+| FO4 fall (ps) | 82.15 | 84.26 | +2.6% |
+| FO4 rise (ps) | 134.85 | 132.79 | -1.5% |
+| FO4 mean of rise and fall (ps) | 108.50 | 108.52 | +0.0% |
+
+At the fixed §7.6 load the weaker pull-down of the smaller W slows the fall
+by 6.5%; the rise changes by less than 1% (the smaller gate capacitance of
+the ELT lowers the Miller charge).  In the FO4 chain every copy's input
+capacitance falls with W as well, so the fall slows by 2.6% and the rise
+speeds up by 1.5%.  The device models are binned by W and L, so a change of
+W also moves the model's bin parameters.  Which W the silicon follows is
+not known from these runs: no silicon result is claimed.  The what-if is
+not rerun by CI; after a change of gad_inv_x1 or of the procedure's
+constants, `make fo4-whatif-update` rewrites `char/fo4/whatif.md` (about a
+minute on two cores).
