@@ -229,10 +229,9 @@ shape) on it.  The committed `char/fo4/whatif.md` names the run
 | FO4 mean of rise and fall (ps) | 108.50 | 108.52 | +0.0% |
 
 At the fixed §7.6 load the weaker pull-down of the smaller W slows the fall
-by 6.5%; the rise changes by less than 1% (the smaller gate capacitance of
-the ELT lowers the Miller charge).  In the FO4 chain every copy's input
-capacitance falls with W as well, so the fall slows by 2.6% and the rise
-speeds up by 1.5%.  The device models are binned by W and L, so a change of
+by 6.5%; the rise changes by less than 1%.  In the FO4 chain every copy's
+input capacitance falls with W as well (6.73 to 6.43 fF on that bench), and
+there the fall slows by 2.6% and the rise speeds up by 1.5%.  The device models are binned by W and L, so a change of
 W also moves the model's bin parameters.  Which W the silicon follows is
 not known from these runs: no silicon result is claimed.  The what-if is
 not rerun by CI; after a change of gad_inv_x1 or of the procedure's
