@@ -161,13 +161,10 @@ proc fo4::report {g k {note {}}} {
     }
     dict set g charge_ratio [expr {double([dict get $g charge_fC]) / [dict get $k charge_fC]}]
     dict set k charge_ratio 1.0
-    set commit unknown
-    catch {set commit [exec git -C $root rev-parse --short HEAD]}
-    set dirty {}
-    catch {if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} { set dirty " with uncommitted changes" }}
+    set tree [tree]
     set V [char::cv $corner volt]
     set t "# FO4 bench: $gad beside the kit's $kit\n\n"
-    append t "Run: `[expr {$note eq {} ? {make fo4} : $note}]` on the tree of commit $commit$dirty\n"
+    append t "Run: `[expr {$note eq {} ? {make fo4} : $note}]` on the tree of commit $tree\n"
     append t "(ngspice [ngspice_version], one thread; written by `char/fo4/fo4.tcl`).\n\n"
     append t "Both inverters on the same bench, `char/fo4/fo4.sp`, with the same models: the kit's\n"
     append t "`libs.tech/combined/sky130.lib.spice`, section [char::cv $corner section], [char::cv $corner temp] C, [char::fmt $V] V.\n"
@@ -200,6 +197,17 @@ proc fo4::report {g k {note {}}} {
     append t "`make fo4-update` rewrites this file.\n\n"
     append t "Total-dose behaviour was not simulated; no radiation or silicon results are claimed.\n"
     return $t
+}
+
+# fo4::tree -> the commit the run is made on, and "with uncommitted changes"
+# when a tracked file other than the two reports this folder writes differs
+# from it
+proc fo4::tree {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { return "unknown (not a git tree)" }
+    set st [exec git -C $root status --porcelain --untracked-files=no -- . \
+        :(exclude)char/fo4/report.md :(exclude)char/fo4/whatif.md]
+    return [expr {$st eq "" ? $commit : "$commit with uncommitted changes"}]
 }
 
 proc fo4::ngspice_version {} {

@@ -137,13 +137,9 @@ proc whatif::report {mf wf md wd wnet {note {}}} {
     if {[dict get $F1 netlist] eq [dict get $F2 netlist]} { error "both FO4 results come from one netlist" }
     set A1 [arc [char::readfile $md]]; set A2 [arc [char::readfile $wd]]
     set dr [drawn]; dict with dr {}
-    set commit unknown
-    catch {set commit [exec git -C $fo4::root rev-parse --short HEAD]}
-    set dirty {}
-    catch {if {[exec git -C $fo4::root status --porcelain --untracked-files=no] ne ""} { set dirty " with uncommitted changes" }}
     set t "# What-if (Gaddra specification §5.6): $cell with the ELT procedure's W\n\n"
     append t "A WHAT-IF, NOT A CHARACTERIZATION: the netlist below is never fed to LVS or to the Liberty.\n\n"
-    append t "Run: `[expr {$note eq {} ? {make fo4-whatif} : $note}]` on the tree of commit $commit$dirty\n"
+    append t "Run: `[expr {$note eq {} ? {make fo4-whatif} : $note}]` on the tree of commit [fo4::tree]\n"
     append t "(ngspice [fo4::ngspice_version], one thread; written by `char/fo4/whatif.tcl`).\n\n"
     append t "The drawn ELT: inner opening $din um, L $L um, exit arm $arm um (`tech/figures.tcl`).\n"
     append t "Magic's W, which the hand CDL carries and the characterization simulates: $wm um.\n"
