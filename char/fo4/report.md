@@ -1,6 +1,6 @@
 # FO4 bench: gad_inv_x1 beside the kit's sky130_fd_sc_hd__inv_1
 
-Run: `make fo4-update` on the tree of commit 8bb14bb with uncommitted changes
+Run: `make fo4-update` on the tree of commit 5845ca0
 (ngspice 45, one thread; written by `char/fo4/fo4.tcl`).
 
 Both inverters on the same bench, `char/fo4/fo4.sp`, with the same models: the kit's
@@ -13,7 +13,7 @@ Each netlist is a Magic extraction with R and C by `signoff/extract.tcl` in pex 
 - sky130_fd_sc_hd__inv_1: read by Magic from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`, the kit's own
   layout where it lies; extraction output in `build/fo4/kit/`; no kit file is in the repository.
 
-The bench: a chain of four inverters driven by an ideal 50 ps ramp; the third is the stage
+The bench: a chain of four inverters driven by an ideal ramp (0 to 100% in 50 ps); the third is the stage
 under test.  Every chain inverter and every side load drives exactly four copies of the
 same cell: the stage under test drives the fourth chain inverter and three side loads,
 each of which drives four more (outputs open); its input edge comes from two FO4 stages.
