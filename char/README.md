@@ -177,8 +177,9 @@ gad_inv_x1 from `build/gad_inv_x1`.
   (Miller charge included, X4 loaded by four), over V, mean of the two.
   Checks: each chain node and a leaf within 1% of V of its rail at each
   window's end; the rising- and falling-edge input charges within 1%.
-- **Figures of the committed report** (`char/fo4/report.md`, which names
-  the run: `make fo4-update` and its commit):
+- **Figures of the committed report** (`char/fo4/report.md`, written by
+  `make -j2 fo4-update` on the tree of commit 5845ca0 and committed in
+  2b74fd9):
 
   | inverter | fall (ps) | rise (ps) | mean (ps) | supply charge per cycle | input capacitance (fF) |
   |---|---|---|---|---|---|
@@ -216,8 +217,9 @@ The delay change that the procedure's W makes was run once, as a what-if:
 and is never fed to LVS or to the Liberty; junction areas, perimeters and
 parasitics stay as extracted), then runs the FO4 bench with every copy at
 that W and the tt characterization sweep of `characterize.tcl` (same input
-shape) on it.  The committed `char/fo4/whatif.md` names the run
-(`make fo4-whatif-update` and its commit); its figures:
+shape) on it.  Its figures, from `char/fo4/whatif.md`, written by
+`make -j2 fo4-whatif-update` on the tree of commit 5845ca0 (elt/elt.tcl as
+merged from branch h-eltproc at 3511889) and committed in 2b74fd9:
 
 | figure | Magic's W (1.725 um) | procedure's W (1.5316 um) | change |
 |---|---|---|---|
