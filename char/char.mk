@@ -133,3 +133,6 @@ lib-update: $(foreach k,$(CHAR_CORNERS),$(CB)/lib/$(LIBNAME_$(k)))
 $(B)/eltenv/requirements.txt: elt/requirements.txt signoff/setup.sh
 	bash signoff/setup.sh eltenv
 setup: $(B)/eltenv/requirements.txt
+
+# the FO4 bench beside the kit inverter, and the §5.6 what-if of the ELT W
+include char/fo4/fo4.mk
