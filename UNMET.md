@@ -12,12 +12,12 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | gad_cmp42_x1 4:2 compressor | §4 | not drawn yet (central cell) |
 | gad_hdr_x4 sleep header, with its VVDD droop and off-state leakage test | §4, §9.3 | not drawn yet (central cell); until then VVDD is a supply pin of its own in every bench and in the block |
 | gad_inv_x2, gad_inv_x4, gad_buf_x4, gad_ha_x2, gad_fa_x2 drive variants | §4 | next release; not drawn |
-| logical-effort sizing script and report for pull-up/pull-down ratios and buffers | §4.2 | not built; gad_inv_x1's pfet width (2 x 1.26 um) was chosen to fit the cell, not computed |
+| output buffers of gad_ha_x1, gad_fa_x1 and gad_cmp42_x1 (SUM, COUT, CARRY) | §4.2 | sized in sizing/report.md (an odd chain of 1, 2.70 and 7.28 units for 0.1565651 pF), not drawn: the cells are not drawn yet |
 | annular ELT form of the aspect-ratio procedure | §5.1, §5.2 | only the square form is built |
 | ten-geometry ELT sweep against Magic's extraction and a numpy Laplace solve, within 3% | §5.3 | not built; the square form's corner constant (Kc = 1) follows Magic's extraction and has not been compared with a Laplace solve |
 | ff corner Liberty gaddra__ff_n40C_1v95.lib | §6 | next release |
 | ff125 leakage report by a make target | §6, §11.3 | not built: the ff models at 125 C have not been run |
-| comparison of area, delay, energy and leakage with the kit's sky130_fd_sc_hd cells on their own Magic extraction | §7.1 | not built: the kit cells have not been extracted or simulated with the project's bench |
+| comparison with the kit's sky130_fd_sc_hd cells: area and leakage of gad_inv_x1, and every cell other than gad_inv_x1 | §7.1 | partly built: gad_inv_x1 beside sky130_fd_sc_hd__inv_1 on one FO4 bench, each on its own Magic extraction with R and C (delay, supply charge per cycle, input capacitance; char/fo4/report.md, tests/test_fo4.tcl); area and leakage not compared, and no other cell is drawn |
 | one-page datasheet per cell | §1.1 | comes in a later issue |
 | 8-bit four-operand carry-save macro, its views and acceptance tests | §11 | not built: needs gad_cmp42_x1, gad_fa_x1 and gad_hdr_x4 |
 | ELT test structures | §12 | next release |
