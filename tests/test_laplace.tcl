@@ -88,6 +88,7 @@ proc lptest::order {d} {
 set lptest::exact [dict create \
     annulus_r15 [lptest::annulus 0.50 0.75] \
     annulus_r30 [lptest::annulus 0.30 0.90] \
+    half_annulus_r15 [expr {[lptest::annulus 0.50 0.75] / 2.0}] \
     straight_w100_l015 [expr {1.00 / 0.15}] \
     straight_w042_l050 [expr {0.42 / 0.50}]]
 set lptest::opts [dict create straight_w100_l015 --straight straight_w042_l050 --straight straight_w042_l050_mirror --straight]
@@ -129,6 +130,13 @@ foreach {name r1 r2} {annulus_r15 0.50 0.75 annulus_r30 0.30 0.90} {
         puts [format "      %s: W/L %.6f, exact %.6f, %+.4f%%" $name $got $want [expr {100.0 * ($got / $want - 1)}]]
         gadtest::expect {[lptest::agree $got $want $lptest::tol]} "W/L $got, exact $want"
     }} $name]
+}
+gadtest::case "laplace: half annulus R1 0.50 R2 0.75 (the diffusion cut along a diameter: no-flux edges) within 0.5% of pi / ln(R2/R1)" {
+    set d [lptest::result half_annulus_r15]
+    set want [dict get $lptest::exact half_annulus_r15]
+    set got [dict get $d wl]
+    puts [format "      half_annulus_r15: W/L %.6f, exact %.6f, %+.4f%%" $got $want [expr {100.0 * ($got / $want - 1)}]]
+    gadtest::expect {[lptest::agree $got $want $lptest::tol]} "W/L $got, exact $want"
 }
 foreach {name w l} {straight_w100_l015 1.00 0.15 straight_w042_l050 0.42 0.50} {
     gadtest::case "laplace: straight gate W $w L $l (--straight) within 0.5% of W/L" [list apply {{name} {
@@ -172,7 +180,7 @@ gadtest::case "laplace: the square ring turned by 45 degrees (four 45-degree edg
     gadtest::expect {[lptest::agree $b $a 0.001]} "turned $b, axis-aligned $a"
 }
 gadtest::case "laplace: every solvable case: $lptest::levels grids, h halving, W/L falling, extrapolated value within 0.5% of the finest grid" {
-    foreach name {annulus_r15 annulus_r30 square_d030_l015 square_d200_l015 diamond_a030_a060 octagon_a030_l015 octagon_a100_l025 arm_right} {
+    foreach name {annulus_r15 annulus_r30 half_annulus_r15 square_d030_l015 square_d200_l015 diamond_a030_a060 octagon_a030_l015 octagon_a100_l025 arm_right} {
         set d [lptest::result $name]
         set g [dict get $d grids]
         gadtest::expect {[llength $g] == $lptest::levels} "$name: [llength $g] grids"
@@ -215,28 +223,31 @@ gadtest::case "laplace: a ring in a subcell is read through the top cell (flatte
     set c [dict get [lptest::solve hier --cell hier_top] wl]
     gadtest::expect {$c == $b} "--cell hier_top $c, flat $b"
 }
-gadtest::case "laplace: every bad input is refused (exit 2) with its reason" {
-    lptest::make
-    set d $lptest::dir
-    foreach {file glob opts} [list \
-        $d/no_such.gds "no such file: *no_such.gds" {} \
-        $d "not a file: *" {} \
-        $d/bad_text.gds "not a GDSII stream*" {} \
-        $d/bad_truncated.gds "cannot read the GDS *Unexpected end-of-file*" {} \
-        $d/bad_no_poly.gds "no poly (66/20) in cell bad_no_poly" {} \
-        $d/bad_no_overlap.gds "no poly over diffusion*" {} \
-        $d/bad_open_ring.gds "no enclosed drain: no closed poly ring holds diffusion*" {} \
-        $d/straight_w100_l015.gds "no enclosed drain: *a straight gate needs --straight*" {} \
-        $d/bad_kissing_ring.gds "no enclosed drain*" {} \
-        $d/bad_two_rings.gds "more than one ring: 2 closed poly rings*" {} \
-        $d/bad_nested_rings.gds "more than one ring: 2 closed poly rings*" {} \
-        $d/bad_straight_short.gds "the drain touches the source: the diffusion beside the gate is one piece*" --straight \
-        $d/square_d030_l015.gds "--straight given, but the poly closes a ring*" --straight \
-        $d/bad_two_tops.gds "2 top cells in * (top_a top_b); name one with --cell" {} \
-        $d/hier.gds "no cell named nokit in *" {--cell nokit} \
-        $d/square_d030_l015.gds "--levels 2: the extrapolation needs at least 3 grids" {--levels 2}] {
-        lptest::refused $file $glob {*}$opts
-    }
+# each bad input: WHAT | CASE (a file of build/tests/laplace, or a path) |
+# the reason (a glob of the refusal line) | options
+foreach {what file glob opts} {
+    "a missing file" no_such.gds "no such file: *no_such.gds" {}
+    "a folder" . "not a file: *" {}
+    "a text file" bad_text.gds "not a GDSII stream*" {}
+    "a GDS cut short" bad_truncated.gds "cannot read the GDS *Unexpected end-of-file*" {}
+    "no poly" bad_no_poly.gds "no poly (66/20) in cell bad_no_poly" {}
+    "no poly over diffusion" bad_no_overlap.gds "no poly over diffusion*" {}
+    "an open (C-shaped) ring" bad_open_ring.gds "no enclosed drain: no closed poly ring holds diffusion*" {}
+    "a straight gate without --straight" straight_w100_l015.gds "no enclosed drain: *a straight gate needs --straight*" {}
+    "four bars meeting only at corner points" bad_kissing_ring.gds "no enclosed drain*" {}
+    "two rings side by side" bad_two_rings.gds "more than one ring: 2 closed poly rings*" {}
+    "two nested rings" bad_nested_rings.gds "more than one ring: 2 closed poly rings*" {}
+    "--straight with one diffusion piece (drain touches source)" bad_straight_short.gds "the drain touches the source: the diffusion beside the gate is one piece*" --straight
+    "--straight on a ring" square_d030_l015.gds "--straight given, but the poly closes a ring*" --straight
+    "two top cells without --cell" bad_two_tops.gds "2 top cells in * (top_a top_b); name one with --cell" {}
+    "an unknown --cell" hier.gds "no cell named nokit in *" {--cell nokit}
+    "--levels 2" square_d030_l015.gds "--levels 2: the extrapolation needs at least 3 grids" {--levels 2}
+} {
+    gadtest::case "laplace: refuses $what (exit 2, reason asserted)" \
+        [list apply {{file glob opts} {
+            lptest::make
+            lptest::refused [file normalize [file join $lptest::dir $file]] $glob {*}$opts
+        }} $file $glob $opts]
 }
 gadtest::case "laplace: laplace.py imports only numpy, scipy, klayout and the standard library" {
     set allowed {os sys argparse time numpy scipy klayout}

@@ -101,6 +101,11 @@ def main(out):
     big = box(-3, -3, 3, 3)
     for name, (r1, r2) in ANNULI.items():
         one(f"{out}/{name}.gds", [ring(circle(r2, N_CIRCLE), circle(r1, N_CIRCLE))], [big])
+    # the same annulus over a diffusion that covers only y >= 0: the cut
+    # y = 0 is a line of symmetry of the full annulus, so with no flux
+    # through it the exact W/L is pi / ln(R2/R1)
+    r1, r2 = ANNULI["annulus_r15"]
+    one(f"{out}/half_annulus_r15.gds", [ring(circle(r2, N_CIRCLE), circle(r1, N_CIRCLE))], [box(-3, 0, 3, 3)])
     for name, (w, l, side) in STRAIGHT.items():
         # poly across a diffusion strip; the drain (the smaller piece) on `side`
         small, large = 0.30, 0.60
