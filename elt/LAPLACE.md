@@ -103,7 +103,7 @@ are claimed.
   corner is 270 degrees, which gives 4/3 in theory. The octagon's inner
   corner is 225 degrees, which gives 1.6. A smooth channel (the annulus)
   gives 2. The measured values in the table below are 1.30–1.37 for square
-  rings, 1.55–1.58 for octagons and 1.92–1.97 for annuli.
+  rings, 1.55–1.58 for octagons and 1.92–1.97 for annuli, whole or half.
 - **When there is no extrapolation.** If the last two grids agree to 1e-9,
   no extrapolation is made. This happens for the straight gate, whose exact
   solution is linear.
@@ -115,8 +115,8 @@ are claimed.
   256-gon annulus of the tests takes about 3–3.5 s.
 
 ## Test results
-Command: `tclsh tests/run.tcl tests/test_laplace.tcl` at commit 3ec7589
-(branch h-laplace). Result: 20 passed, 0 failed. The inputs are written by
+Command: `tclsh tests/run.tcl tests/test_laplace.tcl` at commit 139e60b
+(branch h-laplace; laplace.py as at 3ec7589). Result: 36 passed, 0 failed. The inputs are written by
 `tests/cases/laplace/make_cases.py` from the numbers in that file, with
 database unit 1 nm.
 
@@ -124,6 +124,7 @@ database unit 1 nm.
 |---|---|---|---|
 | annulus R1 0.50 R2 0.75 (256-gon) | 15.498378 | 2π/ln 1.5 = 15.496242 | +0.014% |
 | annulus R1 0.30 R2 0.90 (256-gon) | 5.719036 | 2π/ln 3 = 5.719202 | −0.003% |
+| half annulus R1 0.50 R2 0.75: the diffusion cut along a diameter, no-flux edges | 7.749221 | π/ln 1.5 = 7.748121 | +0.014% |
 | straight W 1.00 L 0.15 | 6.6666667 | 6.6666667 | 0 |
 | straight W 0.42 L 0.50 (drain on either side) | 0.84 | 0.84 | 0 |
 | square ring d 0.30 L 0.15 (d/L 2) | 10.23434 | 4d/L + 4·0.555 = 10.22 | +0.14% (Kc 0.5586) |
