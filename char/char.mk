@@ -79,6 +79,13 @@ $(B)/pyenv/requirements.txt: char/indep/requirements.txt
 	bash signoff/setup.sh pyenv
 setup: $(B)/pyenv/requirements.txt
 
+# ---- the independent Laplace solve of the ELT channel (elt/laplace.py):
+# build/eltenv, the packages pinned in elt/requirements.txt (signoff/setup.sh
+# eltenv); part of `make setup`, so that `make test` on a fresh machine has it
+$(B)/eltenv/requirements.txt: elt/requirements.txt signoff/setup.sh
+	bash signoff/setup.sh eltenv
+setup: $(B)/eltenv/requirements.txt
+
 # ---- the library: regenerated Liberty per corner, and its checks
 define CHAR_CORNER
 $(CB)/lib/$(LIBNAME_$(1)): $(foreach c,$(CELLS),$(CB)/$(c)/$(1).data) char/liberty.tcl
@@ -126,10 +133,3 @@ lib-update: $(foreach k,$(CHAR_CORNERS),$(CB)/lib/$(LIBNAME_$(k)))
 	@test -n "$(LIBNAME_tt)" || { echo "lib-update: no tt Liberty name"; exit 1; }
 	$(foreach k,$(CHAR_CORNERS),cp $(CB)/lib/$(LIBNAME_$(k)) lib/$(LIBNAME_$(k));)
 	$(TCLSH) char/verilog.tcl lib/$(LIBNAME_tt) lib/gaddra.v
-
-# ---- the independent Laplace solve of the ELT channel (elt/laplace.py):
-# build/eltenv, the packages pinned in elt/requirements.txt (signoff/setup.sh
-# eltenv); part of `make setup`, so that `make test` on a fresh machine has it
-$(B)/eltenv/requirements.txt: elt/requirements.txt signoff/setup.sh
-	bash signoff/setup.sh eltenv
-setup: $(B)/eltenv/requirements.txt
