@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Independent 2-D Laplace solve of a drawn MOS channel: its W/L.
 
-    build/eltenv/bin/python elt/laplace.py GDS [--cell NAME] [--straight] [--verbose]
+    build/eltenv/bin/python elt/laplace.py GDS [--cell NAME] [--straight] [--levels N] [--verbose]
 
 Reads the cell (the GDS's one top cell, or --cell NAME), flattened, and takes
     gate   = poly (66/20) AND diffusion (65/20)
