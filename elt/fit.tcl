@@ -105,8 +105,7 @@ if {[catch {
     puts "| constant | value | from |"
     puts "|---|---|---|"
     puts [format "| Kc | %s | mean of (W/L - 4 din/L)/4 over %d square rings without an arm, din/L %.2f to %.2f; least %.4f, greatest %.4f |" \
-              [dict get $consts Kc] [llength $kcs] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] \
-              [tcl::mathfunc::min {*}$kcs] [tcl::mathfunc::max {*}$kcs]]
+              [dict get $consts Kc] [llength $kcs] {*}[sweep::span $ratios] {*}[sweep::span $kcs]]
     puts [format "| d8 | %s | least squares of (wedge sum - W/L) = 8 d8 a1/a2 over %d annular rings without an arm |" [dict get $consts d8] $nan]
     foreach {shape k p} {square ka_sq pa_sq annular ka_an pa_an} {
         set pts [join [lmap q $arm_pts($shape) {format "a/L %.3f: dG %.5f" {*}$q}] "; "]

@@ -15,6 +15,18 @@ namespace eval sweep {
     variable limit 0.03
 }
 
+# sweep::span VALUES -> {least greatest} of a non-empty list of numbers
+proc sweep::span {values} {
+    if {![llength $values]} { error "sweep::span: no value" }
+    set lo [lindex $values 0]; set hi $lo
+    foreach v $values {
+        num "sweep::span" $v
+        if {$v < $lo} { set lo $v }
+        if {$v > $hi} { set hi $v }
+    }
+    return [list $lo $hi]
+}
+
 proc sweep::slurp {file} {
     if {![file isfile $file]} { error "no file $file" }
     set f [open $file]; set t [read $f]; close $f

@@ -122,6 +122,15 @@ gadtest::case "ELT proc: Magic's W of gad_inv_x1's ring (square 0.30, L 0.15, ar
     gadtest::expect {abs([elt::magic_w square 0.30 0.15 0.15] - 1.725) < 1e-9} [elt::magic_w square 0.30 0.15 0.15]
 }
 
+gadtest::case "ELT fit: the least and greatest that elt/fit.md writes (sweep::span) hold in either order of unequal inputs" {
+    foreach {vals want} {{0.5581 0.5588 0.5585} {0.5581 0.5588}  {0.5588 0.5581 0.5585} {0.5581 0.5588}
+                         {10.67 1.6 2.4} {1.6 10.67}  {1.6 10.67 2.4} {1.6 10.67}  {-1 -3} {-3 -1}  {-3 -1} {-3 -1}} {
+        gadtest::expect {[sweep::span $vals] eq $want} "span {$vals} = [sweep::span $vals], want {$want}"
+    }
+    elttest::refused {sweep::span {}} "*no value*"
+    elttest::refused {sweep::span {1 x}} "*not a number*"
+}
+
 # ---------------------------------------------------------------- the constants
 # elttest::fit_consts TEXT -> dict constant -> value, from elt/fit.md's
 # "## Constants" table; fails on a missing section or constant
@@ -343,11 +352,14 @@ gadtest::case "ELT sweep: the square form lies within its stated accuracy of the
     set rows [sweep::parse [gadtest::read $elttest::fresh]]
     set p [elttest::within $rows square]
     gadtest::expect {$p eq {}} [join $p "\n  "]
-    # the check itself: a square row 0.6% off at din/L >= 1 fails, 0.4% passes
-    set name [lindex [dict keys $rows] 1]
-    foreach {v bad} {1.006 1  0.994 1  1.004 0  0.996 0} {
-        set r [dict replace [dict get $rows $name] proc/laplace $v shape square inner_um 0.30 L_um 0.15]
-        gadtest::expect {[llength [elttest::within [dict create $name $r] square]] == $bad} "$v"
+    # the check itself, on the sweep's rows with one square row changed:
+    # 0.6% off at din/L >= 1 fails on that row alone, 0.4% passes; below
+    # din/L 1 the limit is 2.5%
+    foreach {name v bad} {sq_d030_l015_a015 1.006 1  sq_d030_l015_a015 0.994 1  sq_d030_l015_a015 1.004 0  sq_d030_l015_a015 0.996 0
+                          sq_d028_l050_a000 1.026 1  sq_d028_l050_a000 0.974 1  sq_d028_l050_a000 1.024 0  sq_d028_l050_a000 0.976 0} {
+        set planted [dict replace $rows $name [dict replace [dict get $rows $name] proc/laplace $v]]
+        set p [elttest::within $planted square]
+        gadtest::expect {[llength $p] == $bad && (!$bad || [string match "$name:*" [lindex $p 0]])} "$name at $v: $p"
     }
 }
 gadtest::case "ELT sweep: the annular form lies within its stated accuracy of the Laplace solve" {
