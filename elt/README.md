@@ -7,7 +7,7 @@ below names the run that made it.
 | file | what it is |
 |---|---|
 | `elt.tcl` | the procedure: `elt::square_wl/_w/_din`, `elt::annular_geom/_wl/_w/_din`, `elt::annular_din_min`, `elt::magic_w` |
-| `laplace.py` | the independent Laplace solve of a drawn channel (helper "laplace"; shares no code with `elt.tcl`) |
+| `laplace.py` | the independent Laplace solve of a drawn channel (its own tests: tests/test_laplace.tcl; it shares no code with `elt.tcl`) |
 | `sweep.txt`, `sweep_draw.tcl` | the sweep's geometries, and the Magic Tcl script that paints one with `cells/draw.tcl`'s procedures |
 | `elt.mk` | `make sweep`, `make sweep-<NAME>`, `make elt-fit` |
 | `sweep_lib.tcl`, `sweep_report.tcl` | readers of each tool's output; the report `sweep.md` |
@@ -89,9 +89,10 @@ geometries drawn by `elt/sweep_draw.tcl`:
   their true length.  Without an arm it is within 0.3% of Magic's w (Magic
   rounds the 45-degree edges on its 0.005 um grid).  With the arm centred
   on the top side, Magic's w was the same as without the arm for some
-  rings and up to 0.13 um (2.6%) higher for others (extractions run by
-  hand while building this: din 1.0, L 0.25 gave 4.14 um without the arm
-  and 4.24 um with it; din 0.36, L 0.15 gave 1.69 um both ways).  Magic's
+  rings and up to 0.13 um (2.6%) higher for others (extractions of extra
+  geometries drawn by elt/sweep_draw.tcl, run outside the sweep and not
+  kept: din 1.0, L 0.25 gave 4.14 um without the arm and 4.24 um with it;
+  din 0.36, L 0.15 gave 1.69 um both ways).  Magic's
   rule for that case was not worked out; `magic_w` leaves the arm out,
   and tests/test_elt.tcl holds it to 3% of Magic on the sweep's annular
   rows with an arm.  No cell draws an annular ring.
@@ -166,8 +167,9 @@ solve, and the KLayout deck, which is the longest step at 4-10 s each);
 tests/test_elt.tcl's rerun takes the same.
 
 What was run and what was not: the sweep and the fit were run as named
-above; Magic's extraction of the annular rings with an arm was also run by
-hand on extra geometries while building `magic_w` (not kept).  No
+above; Magic's extraction of annular rings with and without an arm was
+also run on extra geometries, outside the sweep, to find `magic_w`'s
+form (their outputs were not kept).  No
 electrical simulation of any sweep geometry was run: W here is geometry
 only.  Total-dose behaviour was not simulated; no radiation or silicon
 results are claimed.
