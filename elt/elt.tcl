@@ -46,8 +46,10 @@
 #   the octagon's top side.
 #
 # The constants Kc, d8, ka_*, pa_* come from the project's own Laplace
-# solve (elt/laplace.py): the fits, the run that made each one and the
-# fit's residuals are in elt/README.md (elt/fit.tcl recomputes them).
+# solve (elt/laplace.py): elt/fit.md holds each fit, the run (command and
+# commit) that made it and the residuals; elt/fit.tcl recomputes them
+# (`make -j2 elt-fit`), and elt/README.md explains them.  The arm term
+# was fitted for a <= L only; a wider arm is refused.
 #
 # Magic's W (elt::magic_w) is a separate procedure: the CDL carries it
 # (§5.6), and it is what Magic's extraction gives for the same drawn
