@@ -13,8 +13,6 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | gad_hdr_x4 sleep header, with its VVDD droop and off-state leakage test | §4, §9.3 | not drawn yet (central cell); until then VVDD is a supply pin of its own in every bench and in the block |
 | gad_inv_x2, gad_inv_x4, gad_buf_x4, gad_ha_x2, gad_fa_x2 drive variants | §4 | next release; not drawn |
 | output buffers of gad_ha_x1, gad_fa_x1 and gad_cmp42_x1 (SUM, COUT, CARRY) | §4.2 | sized in sizing/report.md (an odd chain of 1, 2.70 and 7.28 units for 0.1565651 pF), not drawn: the cells are not drawn yet |
-| annular ELT form of the aspect-ratio procedure | §5.1, §5.2 | only the square form is built |
-| ten-geometry ELT sweep against Magic's extraction and a numpy Laplace solve, within 3% | §5.3 | not built; the square form's corner constant (Kc = 1) follows Magic's extraction and has not been compared with a Laplace solve |
 | ff corner Liberty gaddra__ff_n40C_1v95.lib | §6 | next release |
 | ff125 leakage report by a make target | §6, §11.3 | not built: the ff models at 125 C have not been run |
 | comparison with the kit's sky130_fd_sc_hd cells: area and leakage of gad_inv_x1, and every cell other than gad_inv_x1 | §7.1 | partly built: gad_inv_x1 beside sky130_fd_sc_hd__inv_1 on one FO4 bench, each on its own Magic extraction with R and C (delay, supply charge per cycle, input capacitance; char/fo4/report.md, tests/test_fo4.tcl); area and leakage not compared, and no other cell is drawn |
@@ -29,5 +27,20 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | tt fall_power of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 10% of the independent bench | §9.4 | a listed miss for the same edge-shape reason; the figure is a difference of two nearly equal energies: Liberty 0.000173 pJ, bench 0.000343 pJ (same run) |
 | n-well and substrate diodes in simulation and leakage | §7.5, §9.3 | Magic's extraction gives no well or substrate diode, so junction leakage is in no simulation and in no leakage figure |
 | non-unate arcs in the characterizer | §4, §7 | the characterizer handles unate arcs only and stops on a non-unate one; the XOR outputs of gad_ha_x1 and gad_fa_x1 will need them |
-| field solve against Magic's W for each drawn ELT (the CDL carries Magic's W where they differ by more than 3%, the characterization says which W it simulates, each datasheet gives the delay change) | §5.6 | not built: the aspect-ratio procedure follows Magic's extraction (corner constant Kc = 1) and no field solve has been run in the project (the ELT-model issue) |
+| field solve against Magic's W for each drawn ELT: each datasheet's delay change for the other W | §5.6 | partly built: the procedure follows the field solve (elt/elt.tcl, constants fitted to elt/laplace.py in elt/fit.md); gad_inv_x1's CDL carries Magic's W of its ring (elt::magic_w 1.725 um against the procedure's 1.53 um; tests/test_cells.tcl and LVS); char/README.md says the characterization simulates Magic's W and gives the delay change of the other W (char/fo4/whatif.md, which CI does not rerun); no datasheet is built |
 | RH.1-RH.4 check on bit slices and the macro | §5.5 | no slice or macro is drawn yet; signoff/rhbd.py runs on any GDS and is run on every cell, the abutment array and the routed block by `make signoff-rhbd` |
+| ELT sweep miss sq_d028_l015_a015 proc/magic | §5.3, §5.6 | the procedure's W 1.4519 um against Magic's 1.6450 um (-11.7%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d030_l015_a015 proc/magic | §5.3, §5.6 | the procedure's W 1.5319 um against Magic's 1.7250 um (-11.2%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d030_l015_a000 proc/magic | §5.3, §5.6 | the procedure's W 1.5352 um against Magic's 1.8000 um (-14.7%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d050_l018_a015 proc/magic | §5.3, §5.6 | the procedure's W 2.4000 um against Magic's 2.6450 um (-9.3%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d100_l025_a015 proc/magic | §5.3, §5.6 | the procedure's W 4.5575 um against Magic's 4.9250 um (-7.5%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d200_l015_a000 proc/magic | §5.3, §5.6 | the procedure's W 8.3352 um against Magic's 8.6000 um (-3.1%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d028_l050_a000 proc/magic | §5.3, §5.6 | the procedure's W 2.2372 um against Magic's 3.1200 um (-28.3%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d100_l050_a015 proc/magic | §5.3, §5.6 | the procedure's W 5.1169 um against Magic's 5.9250 um (-13.6%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss sq_d200_l025_a015 proc/magic | §5.3, §5.6 | the procedure's W 8.5575 um against Magic's 8.9250 um (-4.1%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d036_l015_a015 proc/magic | §5.3, §5.6 | the procedure's W 1.5502 um against Magic's 1.6900 um (-8.3%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d036_l015_a000 proc/magic | §5.3, §5.6 | the procedure's W 1.5726 um against Magic's 1.6900 um (-6.9%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d050_l018_a000 proc/magic | §5.3, §5.6 | the procedure's W 2.1245 um against Magic's 2.2600 um (-6.0%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d100_l025_a015 proc/magic | §5.3, §5.6 | the procedure's W 3.9399 um against Magic's 4.2400 um (-7.1%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d036_l050_a015 proc/magic | §5.3, §5.6 | the procedure's W 2.3892 um against Magic's 2.8600 um (-16.5%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| ELT sweep miss an_d100_l050_a000 proc/magic | §5.3, §5.6 | the procedure's W 4.5841 um against Magic's 4.9600 um (-7.6%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
