@@ -44,3 +44,4 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | ELT sweep miss an_d100_l025_a015 proc/magic | §5.3, §5.6 | the procedure's W 3.9399 um against Magic's 4.2400 um (-7.1%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
 | ELT sweep miss an_d036_l050_a015 proc/magic | §5.3, §5.6 | the procedure's W 2.3892 um against Magic's 2.8600 um (-16.5%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
 | ELT sweep miss an_d100_l050_a000 proc/magic | §5.3, §5.6 | the procedure's W 4.5841 um against Magic's 4.9600 um (-7.6%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
+| x.2 on 45-degree rings in the kit's KLayout deck, as §5.4 and the project's facts state it | §5.4 | not seen: the sweep's octagonal rings gave no item in sky130A_mr.drc (elt/sweep.md, DRC section; the deck's poly.with_angle check does not flag their 135-degree corners), while Magic gives x.2 on each; the statement in the facts file (not the project's to edit) stands against this result |
