@@ -348,10 +348,10 @@ gadtest::case "fo4 what-if: the sweep refuses a netlist that is not labelled a w
     lassign [gadtest::run tclsh char/fo4/whatif.tcl lib build/gad_inv_x1/gad_inv_x1.pex.spice build/char/shape_tt.data $fo4test::dir/w.data] rc msg
     gadtest::expect {$rc == 1 && [string match "*is not a what-if netlist*" $msg]} $msg
 }
-gadtest::case "fo4 what-if: no file outside char/fo4, char/README.md and this test names the what-if (no LVS or Liberty rule reads it)" {
+gadtest::case "fo4 what-if: no file but char/fo4, char/char.mk, this test and the Markdown documents names the what-if (no LVS or Liberty rule reads it)" {
     set hits [split [string trim [lindex [gadtest::run git grep -l -i whatif] 1]] \n]
     foreach h $hits {
-        gadtest::expect {[string match char/fo4/* $h] || $h in {char/README.md char/char.mk tests/test_fo4.tcl}} $h
+        gadtest::expect {[string match char/fo4/* $h] || [string match *.md $h] || $h in {char/char.mk tests/test_fo4.tcl}} $h
     }
     set mk [gadtest::read char/char.mk]
     gadtest::expect {[regexp -all -nocase {whatif} $mk] <= 1} "char/char.mk names the what-if more than in its include comment"
