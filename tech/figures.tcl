@@ -45,7 +45,7 @@ gad::fig gr_diff_space   0.27  um "least spacing from ring tap to the ELT diffus
 gad::fig nwell_y         2.615 um "bottom of the n-well: 0.13 um above the guard ring tap"
 # pfet and well tap
 gad::fig pfet_l          0.15  um "pfet_01v8_hvt gate length (poly.1a)"
-gad::fig pdiff_y         3.125 um "bottom of the pfet diffusion: the gate-bar licon sits 0.235 um above the ring tap and 0.235 um below this edge (licon.9 + psdm.5a)"
+gad::fig pdiff_y         2.795 um "bottom of the pfet diffusion: 0.18 um above the n-well's bottom edge nwell_y (diff/tap.8, n-well overlap of p-diffusion); the uncontacted gate bar below it keeps 0.075 um to it (poly.4) and 0.085 um to the ring tap (poly.5, 0.055 um); the gate's licon sits beside the diffusion"
 gad::fig ntap_y          3.30  um "bottom of the n-well tap that ties the well to true VDD"
 gad::fig ntap_h          0.50  um "n-well tap height"
 # §3.5 pins and tracks

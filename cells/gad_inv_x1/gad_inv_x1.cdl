@@ -4,6 +4,6 @@
 * MP1, MP2: the two pfet_01v8_hvt fingers; sources on VVDD, body on true VDD.
 .SUBCKT gad_inv_x1 A Y VGND VVDD VDD
 XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1.725 l=0.15
-XMP1 Y A VVDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
-XMP2 Y A VVDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
+XMP1 Y A VVDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.595 l=0.15
+XMP2 Y A VVDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.595 l=0.15
 .ENDS gad_inv_x1

@@ -5,29 +5,39 @@
 # The n-well is tied to true VDD (met2) by a tap on the left cell edge.
 # Sourced by signoff/build.tcl after cells/draw.tcl.
 #
-# Change for RH.3 (§5.5): the guard ring's top strip, between the ELT and
-# the pfets, is now contacted along its length and covered by VGND li1
-# (draw::guard_ring).  A and Y, which crossed that strip as li1 columns,
-# now cross it on met1 jumpers (an mcon on li1 at each end): Y from the
-# ELT's inner drain up to the pfet drain column, A from the ELT gate pad up
-# to the pfet gate bar's pad.  Poly cannot carry A over the tap (Magic
-# poly.5; the kit's KLayout deck cuts the tap there and reports
-# difftap.3), and poly would block the p+ implant under it, opening the
-# ring.  The ports A and Y are the met1 jumpers (figure pin_layer).  The
-# ELT, the pfet fingers, the cell size and every device are unchanged.
+# RH.3 (§5.5): the guard ring's top strip, between the ELT and the pfets,
+# is contacted along its length and covered by VGND li1
+# (draw::guard_ring).  A and Y cross that strip on met1 (an mcon on li1 at
+# each end): Y from the ELT's inner drain up to the pfet drain column, A
+# from the ELT gate pad up to the pfet gate pad's row and left to that pad.
+# Poly cannot carry A over the tap (Magic poly.5; the kit's KLayout deck
+# cuts the tap there and reports difftap.3), and poly would block the p+
+# implant under it, opening the ring.  The ports A and Y are these met1
+# shapes (figure pin_layer).
+#
+# Sizing (§4.2, sizing/report.md): the pfet fingers are as tall as the
+# cell allows, toward the P/N for least mean fanout-4 delay.  The gate bar
+# below the diffusion carries no contact (its licon would need 0.235 um of
+# clearance to both the diffusion and the ring tap, licon.9 + psdm.5a);
+# the gate's licon sits on a pad left of the diffusion instead, so the
+# diffusion starts at pdiff_y, 0.18 um inside the n-well (diff/tap.8), and
+# ends where hvtp keeps its spacing to a row mirrored across VVDD.
 
 namespace eval gad_inv_x1 {
     variable width   2.30   ;# 5 sites
     variable elt_w   1.53   ;# ELT W (um) by the procedure's field-solve form; the CDL carries Magic's W (§5.6)
-    variable pfet_w  1.26   ;# W of each of the two pfet fingers (um), as in the CDL; hvtp (0.18 um
-                            ;# past the gate) then ends 0.195 um below the cell top, so a row
-                            ;# mirrored across VVDD keeps hvtp.2 and psdm.1 spacing (0.38 um)
+    variable pfet_w  1.595  ;# W of each of the two pfet fingers (um), as in the CDL: from pdiff_y up to
+                            ;# where hvtp (0.18 um past the gate) ends 0.19 um below the cell top, so that
+                            ;# a row mirrored across VVDD keeps hvtp.2 spacing (0.38 um)
     variable ycol_x  1.15   ;# centre of the Y jumper (ELT drain up to the pfet drain column), on a vertical track
-    variable acol_x  0.69   ;# centre of the A jumper (ELT gate pad up to the pfet gate pad), on a vertical track
+    variable acol_x  0.69   ;# centre of the A jumper up from the ELT gate pad, on a vertical track
+    variable apad_x  0.25   ;# centre of the pfet gate pad's licon, left of the diffusion: 0.235 um from it
+                            ;# (licon.9 + psdm.5a), its poly 0.23 um from the pad of a cell mirrored
+                            ;# about the left edge (poly.2, 0.21 um)
 }
 
 proc gad_inv_x1::draw {outdir} {
-    variable width; variable elt_w; variable pfet_w; variable ycol_x; variable acol_x
+    variable width; variable elt_w; variable pfet_w; variable ycol_x; variable acol_x; variable apad_x
     set L    [gad::F elt_l]
     set src  [gad::F elt_src]
     set p    [gad::F gr_pitch]
@@ -87,33 +97,48 @@ proc gad_inv_x1::draw {outdir} {
     draw::rect pfethvt $g2x1 $py1 $g2x2 $py2
     draw::rect poly $g1x1 $py2 $g1x2 [expr {$py2 + 0.13}]
     draw::rect poly $g2x1 $py2 $g2x2 [expr {$py2 + 0.13}]
-    # gate bar below the diffusion, with its pad under the A column
-    set bcy [expr {$py1 - 0.235 - 0.085}]
-    draw::rect poly $g1x1 $bcy $g1x2 $py1
-    draw::rect poly $g2x1 $bcy $g2x2 $py1
-    draw::rect poly [expr {$acol_x - 0.165}] [expr {$bcy - 0.135}] $g2x2 [expr {$bcy + 0.135}]
-    draw::cut pc $acol_x $bcy
+    # gate bar below the diffusion, without a contact: 0.075 um below the
+    # diffusion (poly.4), one poly width (poly.1a), 0.055 um or more above
+    # the ring's top strip (poly.5); it runs left to the gate pad
+    set bary2 [expr {$py1 - 0.075}]
+    set bary1 [expr {$bary2 - $pl}]
+    draw::rect poly $g1x1 $bary2 $g1x2 $py1
+    draw::rect poly $g2x1 $bary2 $g2x2 $py1
+    draw::rect poly [expr {$apad_x - 0.135}] $bary1 $g2x2 $bary2
+    # the gate pad beside the diffusion, left of it: its licon 0.235 um from
+    # the diffusion and from the ring's top strip (licon.9 + psdm.5a),
+    # poly 0.05 um past the licon across and 0.08 um along (licon.8, 8a)
+    set apad_y [expr {[gad::F gr_top] + 0.235 + 0.085}]
+    draw::rect poly [expr {$apad_x - 0.135}] [expr {$apad_y - 0.165}] [expr {$apad_x + 0.135}] [expr {$apad_y + 0.165}]
+    draw::cut pc $apad_x $apad_y
     # drain contacts (Y) and source contacts (VVDD, li1 up to the rail)
     set ctop [expr {$py2 - 0.145}]
     set ylast [draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p]
     set s1 [expr {$px1 + $src / 2.0}]
     set s2 [expr {$px2 - $src / 2.0}]
-    set sy1 [expr {$bcy + 0.165 + 0.17 + 0.165}]
+    set sy1 [expr {$py1 + 0.145}]
     draw::contacts_v pdc $s1 $sy1 $ctop $p
     draw::contacts_v pdc $s2 $sy1 $ctop $p
     draw::rect li [expr {$s1 - 0.085}] $sy1 [expr {$s1 + 0.085}] $h
     draw::rect li [expr {$s2 - 0.085}] $sy1 [expr {$s2 + 0.085}] $h
 
     # --- signals: the ring's top strip (li1 on VGND, RH.3) lies between
-    # the ELT and the pfets, so A and Y cross it on met1 jumpers
+    # the ELT and the pfets, so A and Y cross it on met1: Y on a jumper
+    # from the ELT's inner drain up to the pfet drain column, A on a jumper
+    # from the ELT gate pad up to the pfet gate pad's row, then left to it
     set ydrain [expr {$py1 + 0.145}]
     draw::li_pad $ycol_x $cy
     set ym1 [draw::m1_jumper $ycol_x $cy $ydrain]
     draw::li_pad $acol_x $pcy
-    draw::li_pad $acol_x $bcy
-    set am1 [draw::m1_jumper $acol_x $pcy $bcy]
-    # ports on the jumpers (the pin_layer figure): Magic's `lef write
-    # -toplayer` writes a port on its net's topmost layer
+    draw::li_pad $apad_x $apad_y
+    # A's met1: an mcon on the ELT pad's li1 and one on the gate pad's,
+    # met1 0.03 um past each across and 0.06 um along (m1.4, m1.5); no
+    # mcon where A's met1 turns, over the VVDD source column's li1
+    draw::cut mcon $acol_x $pcy
+    draw::cut mcon $apad_x $apad_y
+    set am1 [list [expr {$acol_x - 0.115}] [expr {$pcy - 0.145}] [expr {$acol_x + 0.115}] [expr {$apad_y + 0.145}]]
+    draw::rect m1 {*}$am1
+    draw::rect m1 [expr {$apad_x - 0.115}] [expr {$apad_y - 0.145}] [lindex $am1 2] [expr {$apad_y + 0.145}]
     draw::pin A [gad::F pin_layer] {*}$am1 1 input signal
     draw::pin Y [gad::F pin_layer] {*}$ym1 2 output signal
     draw::rail_pins $width 3
