@@ -31,13 +31,15 @@ namespace eval gad_inv_x1 {
                             ;# a row mirrored across VVDD keeps hvtp.2 spacing (0.38 um)
     variable ycol_x  1.15   ;# centre of the Y jumper (ELT drain up to the pfet drain column), on a vertical track
     variable acol_x  0.69   ;# centre of the A jumper up from the ELT gate pad, on a vertical track
-    variable apad_x  0.25   ;# centre of the pfet gate pad's licon, left of the diffusion: 0.235 um from it
-                            ;# (licon.9 + psdm.5a), its poly 0.23 um from the pad of a cell mirrored
-                            ;# about the left edge (poly.2, 0.21 um)
+    variable apad_x  0.32   ;# centre of the pfet gate pad's licon, left of the diffusion: its npc (0.10 um
+                            ;# past the licon) 0.27 um from the pad's npc of a cell mirrored about the
+                            ;# left edge (npc.2)
+    variable pcol_x  1.22   ;# centre of the pfet drain column: the diffusion 0.235 um right of the gate
+                            ;# pad's licon (licon.9 + psdm.5a); the Y jumper's li1 pad reaches it
 }
 
 proc gad_inv_x1::draw {outdir} {
-    variable width; variable elt_w; variable pfet_w; variable ycol_x; variable acol_x; variable apad_x
+    variable width; variable elt_w; variable pfet_w; variable ycol_x; variable acol_x; variable apad_x; variable pcol_x
     set L    [gad::F elt_l]
     set src  [gad::F elt_src]
     set p    [gad::F gr_pitch]
@@ -86,9 +88,9 @@ proc gad_inv_x1::draw {outdir} {
     set pl  [gad::F pfet_l]
     set py1 [gad::F pdiff_y]
     set py2 [expr {$py1 + $pfet_w}]
-    set g1x2 [expr {$ycol_x - 0.14}]
+    set g1x2 [expr {$pcol_x - 0.14}]
     set g1x1 [expr {$g1x2 - $pl}]
-    set g2x1 [expr {$ycol_x + 0.14}]
+    set g2x1 [expr {$pcol_x + 0.14}]
     set g2x2 [expr {$g2x1 + $pl}]
     set px1 [expr {$g1x1 - $src}]
     set px2 [expr {$g2x2 + $src}]
@@ -113,7 +115,7 @@ proc gad_inv_x1::draw {outdir} {
     draw::cut pc $apad_x $apad_y
     # drain contacts (Y) and source contacts (VVDD, li1 up to the rail)
     set ctop [expr {$py2 - 0.145}]
-    set ylast [draw::contacts_v pdc $ycol_x [expr {$py1 + 0.145}] $ctop $p]
+    set ylast [draw::contacts_v pdc $pcol_x [expr {$py1 + 0.145}] $ctop $p]
     set s1 [expr {$px1 + $src / 2.0}]
     set s2 [expr {$px2 - $src / 2.0}]
     set sy1 [expr {$py1 + 0.145}]
@@ -128,6 +130,7 @@ proc gad_inv_x1::draw {outdir} {
     # from the ELT gate pad up to the pfet gate pad's row, then left to it
     set ydrain [expr {$py1 + 0.145}]
     draw::li_pad $ycol_x $cy
+    draw::li_pad $ycol_x $ydrain
     set ym1 [draw::m1_jumper $ycol_x $cy $ydrain]
     draw::li_pad $acol_x $pcy
     draw::li_pad $apad_x $apad_y
