@@ -304,10 +304,10 @@ if {[catch {
     set wn [plan::elt_mean_w $plan::elt_din [gad::F elt_l] [gad::F elt_arm]]
     sz::elt_single
     sz::nrect $wn
-    foreach nf $plan::pfet_nf { sz::pfet $nf $plan::cell_pfet_finger }
+    foreach nf $plan::pfet_nf { sz::pfet $nf $plan::sweep_finger }
     foreach {nf fs} $plan::refinements {
         foreach f $fs {
-            if {$nf in $plan::pfet_nf && $f == $plan::cell_pfet_finger} continue
+            if {$nf in $plan::pfet_nf && $f == $plan::sweep_finger} continue
             sz::pfet $nf $f
         }
     }

@@ -5,8 +5,8 @@ namespace eval plan {
     # the inverter's ELT, as gad_inv_x1 draws it (tech/figures.tcl):
     # inner opening, gate length and exit arm
     variable elt_din 0.30
-    # the P/N sweep: pfets of nf fingers of gad_inv_x1's finger W
-    # (cell_pfet_finger, 1.26 um, which its cell height allows), so that
+    # the P/N sweep: pfets of nf fingers of sweep_finger (1.26 um, the
+    # finger gad_inv_x1 drew before its resize), so that
     # P/N = nf x 1.26 / 1.725 (pfet W over the ELT's Magic-extracted W)
     variable pfet_nf {1 2 3 4 6 8 10 12 14}
     # the finger count of the reference inverter (the unit of the
@@ -20,11 +20,16 @@ namespace eval plan {
     # first one, gad_inv_x1's two fingers, gives the P/N for least mean
     # delay; its longer fingers do not fit the cell's height (fit_finger)
     variable refinements {2 {1.05 1.26 1.47 1.68 1.89 2.10 2.31 2.52} 4 {0.84 0.945 1.05 1.155 1.26 1.365}}
-    # the longest pfet finger that gad_inv_x1's height allows
-    variable fit_finger 1.26
-    # gad_inv_x1's pfet finger (it draws 2 x 1.26 um); the cell itself is
-    # also measured
-    variable cell_pfet_finger 1.26
+    # the finger W of the P/N sweep (and of the reference inverter and the
+    # stacks' pull-ups)
+    variable sweep_finger 1.26
+    # the longest pfet finger that gad_inv_x1's height allows (its
+    # cells/gad_inv_x1/gad_inv_x1.tcl pfet_w)
+    variable fit_finger 1.595
+    # gad_inv_x1's pfet finger (it draws 2 x 1.595 um); the cell itself is
+    # also measured, and sizing.tcl fails unless its extracted pfets are
+    # two of this W
+    variable cell_pfet_finger 1.595
     # fanouts (copies of the reference inverter) of the delay-versus-effort
     # fits
     variable fanouts {1 2 4}

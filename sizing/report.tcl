@@ -19,6 +19,7 @@ proc sz::report {F meta} {
     set head "| figure | value | unit | what |\n|---|---|---|---|\n"
     set L [gad::F elt_l]
     set fw [dict get $F w_pfet_finger]
+    set cw [dict get $F w_pfet_cell_finger]
     set nfr $plan::nf_ref
     set wref [expr {$nfr * $fw}]
     append t "# Logical effort for SKY130 ELTs (Gaddra specification §4.2)\n\n"
@@ -37,7 +38,8 @@ proc sz::report {F meta} {
     append t [{*}$row $F w_elt_proc um "the same ring's W from the ELT procedure `elt::square_w` of `elt/elt.tcl` at this commit[dict get $meta kc]"]
     append t [{*}$row $F wl_elt_magic - "ELT W/L, Magic's W"]
     append t [{*}$row $F wl_elt_proc - "ELT W/L, the procedure's W"]
-    append t [{*}$row $F w_pfet_finger um "pfet_01v8_hvt finger W (L [gad::F pfet_l] um), gad_inv_x1's; every pfet here is nf such fingers"]
+    append t [{*}$row $F w_pfet_finger um "pfet_01v8_hvt finger W (L [gad::F pfet_l] um) of the P/N sweep, the reference inverter and the stacks' pull-ups: nf such fingers"]
+    append t [{*}$row $F w_pfet_cell_finger um "gad_inv_x1's pfet_01v8_hvt finger W, as extracted from the cell (two fingers)"]
     append t [{*}$row $F w_nrect um "rectangular nfet_01v8 of the ELT's Magic W and L (gate-capacitance comparison only)"]
     foreach {st k what} {sep2 2 "separate rings" sep3 3 "separate rings" nest2 2 "nested rings" nest3 3 "nested rings"} {
         for {set j 1} {$j <= $k} {incr j} {
@@ -94,8 +96,9 @@ proc sz::report {F meta} {
     append t "usual meaning in logical-effort work, where p_inv = gamma in the plain RC model; the P/N width ratio,\n"
     append t "which some texts also call gamma, is the next section's.  Output capacitance: charge into the output\n"
     append t "node ramped 0 to 1.80 V with both devices held off; input capacitance: charge into the input over its\n"
-    append t "edges in the chain at h = [lindex $plan::fanouts 0].  gad_inv_x1 (the cell, 2 x $fw um pfet, with its own wiring) is\n"
-    append t "measured on the same bench; the same devices without the cell's wiring are the sweep's nf = 2 rows below.\n"
+    append t "edges in the chain at h = [lindex $plan::fanouts 0].  gad_inv_x1 (the cell, 2 x $cw um pfet, with its own wiring) is\n"
+    append t "measured on the same bench; the sweep's devices below are drawn without a cell's wiring, and its finger of $cw um\n"
+    append t "lies between the points of the first refinement.\n"
     append t "p_inv comes out about [format %.0f [expr {[dict get $F p_inv_ref] / [dict get $F gamma_ref]}]] times gamma: the measured delay also holds the time the input edge\n"
     append t "takes to turn the devices on, which the plain RC model leaves out.\n\n$head"
     append t [{*}$row $F tau_ref ps "tau: slope of the mean delay against h"]
@@ -175,7 +178,7 @@ proc sz::report {F meta} {
     append t [{*}$row $F pn_equal - "P/N of equal rise and fall delay, on the sweep of $fw um fingers (Magic's ELT W)"]
     append t [{*}$row $F pn_equal_proc - "the same over the procedure's ELT W"]
     append t [{*}$row $F wp_equal um "pfet W of equal rise and fall"]
-    append t [{*}$row $F pn_cell - "gad_inv_x1 as drawn (2 x $fw um over Magic's ELT W)"]
+    append t [{*}$row $F pn_cell - "gad_inv_x1 as drawn (2 x $cw um over Magic's ELT W)"]
 
     append t "\n## Logical effort of ELT stacks\n\n"
     append t "NAND-type gates: a 2- or 3-high ELT stack pulls down, and one pfet of $nfr x $fw um per input (the\n"
@@ -247,7 +250,7 @@ proc sz::report {F meta} {
     dict set F rec_pfet_w_fit_inv_x1 [dict get $F fit_pfet_w]
     append t "At its current ELT (Magic's W [sz::fmtv x [dict get $F w_elt_magic]] um), the least mean fanout-4 delay on this bench\n"
     append t "comes at a pfet of [sz::fmtv x $wp] um in all, as $nf1 fingers of [format %.3f $fwp] um (P/N [sz::fmtv x [dict get $F pn_least_avg]]; [sz::fmtv x [dict get $F pn_least_avg_proc]]\n"
-    append t "over the procedure's ELT W), against the 2 x $fw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]):\n"
+    append t "over the procedure's ELT W), against the 2 x $cw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]):\n"
     append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps (fitted) against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps.  The fitted mean delay stays within 1% of its least\n"
     append t "from [sz::fmtv x [dict get $F wp_within1pct_lo_nf$nf1]] to [sz::fmtv x [dict get $F wp_within1pct_hi_nf$nf1]] um ($nf1 fingers).\n"
     if {$fwp > $plan::fit_finger} {

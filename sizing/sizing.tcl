@@ -255,7 +255,13 @@ proc sz::run {out} {
     set wn_plan [plan::elt_mean_w $din $L $a]
     if {abs($wn_magic - $wn_plan) > 1e-6} { error "sz_elt: Magic's W $wn_magic differs from the mean perimeter less the arm's share $wn_plan" }
     set wn_proc [elt::square_w $din $L $a]
-    set fw $plan::cell_pfet_finger
+    set fw $plan::sweep_finger
+    # the cell as drawn: two pfets of cell_pfet_finger
+    set cw $plan::cell_pfet_finger
+    set cps [lsearch -all -inline -index 0 [dict get $nets gad_inv_x1 devices] sky130_fd_pr__pfet_01v8_hvt]
+    if {[llength $cps] != 2 || [llength [lmap dv $cps {if {abs([lindex $dv 1] - $cw) > 1e-6} {set dv} else continue}]]} {
+        error "gad_inv_x1: extracted pfets [lmap dv $cps {lindex $dv 1}], not two of $cw um (plan::cell_pfet_finger)"
+    }
     set pf [dict create]
     foreach nf $plan::pfet_nf {
         set c [plan::pfet_name $nf $fw]
@@ -281,6 +287,7 @@ proc sz::run {out} {
     dict set F wl_elt_magic [expr {$wn_magic / $L}]
     dict set F wl_elt_proc [expr {$wn_proc / $L}]
     dict set F w_pfet_finger $fw
+    dict set F w_pfet_cell_finger $cw
     dict set F w_nrect [sz::w sz_nrect]
     foreach st {sz_sep2 sz_sep3 sz_nest2 sz_nest3} {
         set ws [lsort -real [lmap dv [dict get $nets $st devices] {lindex $dv 1}]]
@@ -484,7 +491,7 @@ proc sz::run {out} {
     dict set F pn_equal $pn_eq
     dict set F pn_equal_proc [expr {$pn_eq * $wn_magic / $wn_proc}]
     dict set F wp_equal [expr {$pn_eq * $wn_magic}]
-    dict set F pn_cell [expr {2.0 * $fw / $wn_magic}]
+    dict set F pn_cell [expr {2.0 * $cw / $wn_magic}]
     # the refinements: nf fingers of each W; the least mean delay of each
     set fits {}
     foreach {nf fs} $plan::refinements {
