@@ -9,7 +9,7 @@
 # is contacted along its length and covered by VGND li1
 # (draw::guard_ring).  A and Y cross that strip on met1 (an mcon on li1 at
 # each end): Y from the ELT's inner drain up to the pfet drain column, A
-# from the ELT gate pad up to the pfet gate pad's row and left to that pad.
+# from the ELT gate pad up to li1 that runs left to the pfet gate pad.
 # Poly cannot carry A over the tap (Magic poly.5; the kit's KLayout deck
 # cuts the tap there and reports difftap.3), and poly would block the p+
 # implant under it, opening the ring.  The ports A and Y are these met1
@@ -118,30 +118,28 @@ proc gad_inv_x1::draw {outdir} {
     set ylast [draw::contacts_v pdc $pcol_x [expr {$py1 + 0.145}] $ctop $p]
     set s1 [expr {$px1 + $src / 2.0}]
     set s2 [expr {$px2 - $src / 2.0}]
-    set sy1 [expr {$py1 + 0.145}]
+    set sy1 [expr {$apad_y + 0.165 + 0.17 + 0.165}]
+    set sy2 [expr {$py1 + 0.145}]
     draw::contacts_v pdc $s1 $sy1 $ctop $p
-    draw::contacts_v pdc $s2 $sy1 $ctop $p
+    draw::contacts_v pdc $s2 $sy2 $ctop $p
     draw::rect li [expr {$s1 - 0.085}] $sy1 [expr {$s1 + 0.085}] $h
-    draw::rect li [expr {$s2 - 0.085}] $sy1 [expr {$s2 + 0.085}] $h
+    draw::rect li [expr {$s2 - 0.085}] $sy2 [expr {$s2 + 0.085}] $h
 
     # --- signals: the ring's top strip (li1 on VGND, RH.3) lies between
-    # the ELT and the pfets, so A and Y cross it on met1: Y on a jumper
-    # from the ELT's inner drain up to the pfet drain column, A on a jumper
-    # from the ELT gate pad up to the pfet gate pad's row, then left to it
+    # the ELT and the pfets, so A and Y cross it on met1 jumpers: Y from the
+    # ELT's inner drain up to the pfet drain column, A from the ELT gate pad
+    # up to li1 that runs left to the pfet gate pad
     set ydrain [expr {$py1 + 0.145}]
     draw::li_pad $ycol_x $cy
     draw::li_pad $ycol_x $ydrain
     set ym1 [draw::m1_jumper $ycol_x $cy $ydrain]
     draw::li_pad $acol_x $pcy
-    draw::li_pad $apad_x $apad_y
-    # A's met1: an mcon on the ELT pad's li1 and one on the gate pad's,
-    # met1 0.03 um past each across and 0.06 um along (m1.4, m1.5); no
-    # mcon where A's met1 turns, over the VVDD source column's li1
-    draw::cut mcon $acol_x $pcy
-    draw::cut mcon $apad_x $apad_y
-    set am1 [list [expr {$acol_x - 0.115}] [expr {$pcy - 0.145}] [expr {$acol_x + 0.115}] [expr {$apad_y + 0.145}]]
-    draw::rect m1 {*}$am1
-    draw::rect m1 [expr {$apad_x - 0.115}] [expr {$apad_y - 0.145}] [lindex $am1 2] [expr {$apad_y + 0.145}]
+    # A's li1 runs from the gate pad right to the jumper's mcon, under the
+    # left source column, whose contacts start 0.17 um above it (li.3)
+    draw::rect li [expr {$apad_x - 0.085}] [expr {$apad_y - 0.165}] [expr {$acol_x + 0.085}] [expr {$apad_y + 0.165}]
+    set am1 [draw::m1_jumper $acol_x $pcy $apad_y]
+    # ports on the jumpers (the pin_layer figure): Magic's `lef write
+    # -toplayer` writes a port on its net's topmost layer
     draw::pin A [gad::F pin_layer] {*}$am1 1 input signal
     draw::pin Y [gad::F pin_layer] {*}$ym1 2 output signal
     draw::rail_pins $width 3
