@@ -68,7 +68,7 @@ MACRO gad_inv_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.691500 ;
+    ANTENNAGATEAREA 0.792000 ;
     PORT
       LAYER met1 ;
         RECT 0.575 1.730 0.805 2.950 ;
@@ -104,10 +104,10 @@ MACRO gad_inv_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.442800 ;
+    ANTENNADIFFAREA 0.536600 ;
     PORT
       LAYER met1 ;
-        RECT 1.035 0.865 1.265 3.415 ;
+        RECT 1.035 0.865 1.265 3.085 ;
     END
   END Y
   OBS
@@ -123,10 +123,11 @@ MACRO gad_inv_x1
       RECT 1.065 0.845 1.235 1.175 ;
       RECT 0.605 1.710 0.775 2.040 ;
       RECT -0.085 2.255 2.385 2.425 ;
-      RECT 0.605 2.640 0.775 2.970 ;
-      RECT 1.065 3.105 1.235 4.115 ;
-      RECT 0.630 3.140 0.800 4.675 ;
-      RECT 1.500 3.140 1.670 4.675 ;
+      RECT 0.235 2.640 0.775 2.970 ;
+      RECT 1.065 2.775 1.305 3.105 ;
+      RECT 1.570 2.775 1.740 4.675 ;
+      RECT 1.135 3.105 1.305 4.125 ;
+      RECT 0.700 3.140 0.870 4.675 ;
       RECT -0.085 3.385 0.085 3.715 ;
       RECT 0.000 4.675 2.300 4.845 ;
     LAYER met1 ;

@@ -44,7 +44,7 @@ module gad_inv_x1 (A, Y, VGND, VVDD, VDD);
   wire pwr_ok = (VVDD === 1'b1) && (VDD === 1'b1) && (VGND === 1'b0);
   assign Y = pwr_ok ? (~A) : 1'bx;
   specify
-    (A => Y) = (0.05460647, 0.0278754);
+    (A => Y) = (0.05109549, 0.0288695);
   endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module gad_inv_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.05460647, 0.0278754);
+    (A => Y) = (0.05109549, 0.0288695);
   endspecify
 endmodule
 `endcelldefine

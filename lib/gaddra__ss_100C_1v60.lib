@@ -69,14 +69,14 @@ library (gaddra__ss_100C_1v60) {
   }
   cell (gad_inv_x1) {
     area : 10.948 ;
-    cell_leakage_power : 0.00955969 ;
+    cell_leakage_power : 0.009693054 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.01574997 ;
+      value : 0.01574561 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.003369406 ;
+      value : 0.003640496 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -94,7 +94,7 @@ library (gaddra__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.006601219 ;
+      capacitance : 0.007443656 ;
       related_power_pin : VVDD ;
       related_ground_pin : VGND ;
     }
@@ -112,38 +112,38 @@ library (gaddra__ss_100C_1v60) {
         cell_rise (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.03134972, 0.04546695, 0.06998309, 0.1316584, 0.7041939", \
-                  "0.05288416, 0.06914116, 0.09544153, 0.1584211, 0.7321673", \
-                  "0.0785225, 0.1001915, 0.1321433, 0.2008644, 0.7773141", \
-                  "0.121698, 0.1539115, 0.1986059, 0.2850765, 0.8817017", \
-                  "0.314784, 0.3953349, 0.5034015, 0.6930813, 1.582155") ;
+          values ("0.02942765, 0.040687, 0.06011532, 0.1088516, 0.5607584", \
+                  "0.0503125, 0.06393497, 0.08556595, 0.1359926, 0.5889283", \
+                  "0.07453363, 0.09317644, 0.1205184, 0.1775729, 0.6345817", \
+                  "0.1150194, 0.1432847, 0.1825215, 0.2571421, 0.7401076", \
+                  "0.2936145, 0.3652609, 0.4620028, 0.6326752, 1.409771") ;
         }
         cell_fall (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01735769, 0.02310627, 0.0328827, 0.05754902, 0.2876138", \
-                  "0.02971836, 0.03911805, 0.05270114, 0.08108253, 0.3127666", \
-                  "0.03993795, 0.05382624, 0.07306753, 0.1099036, 0.3533778", \
-                  "0.05153447, 0.0732219, 0.1024201, 0.155323, 0.4406916", \
-                  "0.03718504, 0.0952673, 0.1715957, 0.3019199, 0.8579655") ;
+          values ("0.01844025, 0.02426884, 0.03415062, 0.05891518, 0.2890558", \
+                  "0.03123192, 0.0404355, 0.0539879, 0.08241248, 0.3142417", \
+                  "0.04212444, 0.05552587, 0.07450458, 0.1112679, 0.3549108", \
+                  "0.0550299, 0.0758058, 0.1043569, 0.1568258, 0.442271", \
+                  "0.04982438, 0.1045097, 0.177961, 0.3057022, 0.8593454") ;
         }
         rise_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.02148514, 0.03910382, 0.07234698, 0.1588487, 0.9711955", \
-                  "0.02828681, 0.04466148, 0.07586549, 0.159765, 0.971285", \
-                  "0.04017596, 0.05804253, 0.08899426, 0.1687621, 0.9714387", \
-                  "0.06356687, 0.08558812, 0.1207344, 0.2008215, 0.9762348", \
-                  "0.1765403, 0.2272782, 0.2944615, 0.4170246, 1.191514") ;
+          values ("0.01873886, 0.03262597, 0.05891476, 0.127198, 0.7682175", \
+                  "0.02579112, 0.03892171, 0.0633601, 0.1287912, 0.7687429", \
+                  "0.03754077, 0.05224882, 0.07728058, 0.1397094, 0.7684657", \
+                  "0.060666, 0.07935096, 0.1081136, 0.1731839, 0.7771912", \
+                  "0.1728681, 0.2165063, 0.276278, 0.3807646, 1.014155") ;
         }
         fall_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.008828698, 0.01538353, 0.02796318, 0.06117785, 0.3746309", \
-                  "0.01533814, 0.02275629, 0.0352909, 0.06649389, 0.3746875", \
-                  "0.02453815, 0.03377102, 0.0482862, 0.08111134, 0.3783079", \
-                  "0.04199833, 0.0549406, 0.07363599, 0.1121277, 0.4042642", \
-                  "0.136433, 0.1685826, 0.2099474, 0.2818966, 0.6625024") ;
+          values ("0.009408941, 0.01600632, 0.02859514, 0.06183781, 0.375303", \
+                  "0.01597062, 0.02323768, 0.03575893, 0.06705624, 0.3753247", \
+                  "0.02521214, 0.03428755, 0.04871477, 0.08144979, 0.3789694", \
+                  "0.04275455, 0.05547679, 0.07405375, 0.1124587, 0.4050357", \
+                  "0.1364619, 0.167933, 0.2092009, 0.2813821, 0.6628094") ;
         }
       }
       internal_power () {
@@ -151,20 +151,20 @@ library (gaddra__ss_100C_1v60) {
         rise_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01384489, 0.0180341, 0.02533381, 0.04373972, 0.2148005", \
-                  "0.01320739, 0.0172069, 0.02454556, 0.04319383, 0.2146739", \
-                  "0.0130882, 0.01695933, 0.02417324, 0.04276178, 0.2145014", \
-                  "0.0131787, 0.0169279, 0.02400646, 0.04243368, 0.214201", \
-                  "0.01515952, 0.01858629, 0.02528087, 0.04312717, 0.2137082") ;
+          values ("0.0157612, 0.01996165, 0.02726644, 0.04567642, 0.2167463", \
+                  "0.01505837, 0.01907316, 0.02643179, 0.04510305, 0.2166151", \
+                  "0.0149281, 0.01880391, 0.02603303, 0.04464807, 0.2164375", \
+                  "0.01503621, 0.01878365, 0.02586567, 0.04429766, 0.2161245", \
+                  "0.01731686, 0.02071803, 0.02737499, 0.04514816, 0.2156592") ;
         }
         fall_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("-0.003116203, -0.006507648, -0.01332714, -0.03142559, -0.2022626", \
-                  "-0.004003453, -0.007262745, -0.01383045, -0.0316784, -0.2023079", \
-                  "-0.004367739, -0.00774398, -0.01429801, -0.03199118, -0.202373", \
-                  "-0.004451733, -0.008012699, -0.01472327, -0.03242606, -0.2025041", \
-                  "-0.002590515, -0.006586356, -0.01384673, -0.0322859, -0.2028842") ;
+          values ("-0.003894819, -0.007199428, -0.01393734, -0.03197638, -0.2027718", \
+                  "-0.004915232, -0.008140289, -0.01461702, -0.03233784, -0.202837", \
+                  "-0.005316432, -0.008691601, -0.01520313, -0.0327718, -0.2029351", \
+                  "-0.00539739, -0.008966884, -0.01567861, -0.03332863, -0.2031321", \
+                  "-0.003293939, -0.007308051, -0.01459935, -0.03309174, -0.2037045") ;
         }
       }
     }

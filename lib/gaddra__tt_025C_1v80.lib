@@ -69,14 +69,14 @@ library (gaddra__tt_025C_1v80) {
   }
   cell (gad_inv_x1) {
     area : 10.948 ;
-    cell_leakage_power : 0.003194624 ;
+    cell_leakage_power : 0.003036124 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.001225426 ;
+      value : 0.00122059 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.005163822 ;
+      value : 0.004851659 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -94,7 +94,7 @@ library (gaddra__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.006731306 ;
+      capacitance : 0.007586972 ;
       related_power_pin : VVDD ;
       related_ground_pin : VGND ;
     }
@@ -112,38 +112,38 @@ library (gaddra__tt_025C_1v80) {
         cell_rise (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.02359261, 0.03415762, 0.05253465, 0.09854439, 0.5238797", \
-                  "0.04150337, 0.05460647, 0.07515591, 0.1227949, 0.5492883", \
-                  "0.06173667, 0.07966298, 0.1056835, 0.1597548, 0.5903781", \
-                  "0.09581325, 0.1224746, 0.1593365, 0.2297158, 0.6855158", \
-                  "0.270985, 0.3276011, 0.4089729, 0.5595609, 1.280305") ;
+          values ("0.02273089, 0.03130682, 0.04602832, 0.0827594, 0.4217537", \
+                  "0.039883, 0.05109549, 0.06832854, 0.107191, 0.447375", \
+                  "0.05898445, 0.07455941, 0.09712413, 0.1428716, 0.4889895", \
+                  "0.09094566, 0.1144455, 0.14704, 0.2083929, 0.5843196", \
+                  "0.2535513, 0.3039269, 0.3764853, 0.5121283, 1.147948") ;
         }
         cell_fall (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01294854, 0.0172814, 0.02434159, 0.04172551, 0.2031502", \
-                  "0.02006323, 0.0278754, 0.03892025, 0.06095957, 0.2256471", \
-                  "0.02330721, 0.03496287, 0.05098902, 0.08095359, 0.2613529", \
-                  "0.02162875, 0.03946558, 0.06375876, 0.1076989, 0.3315623", \
-                  "-0.06071482, -0.01779922, 0.04031374, 0.1440137, 0.6023535") ;
+          values ("0.01371458, 0.01806957, 0.02519666, 0.04265511, 0.204147", \
+                  "0.02128227, 0.0288695, 0.03981658, 0.06185104, 0.2266371", \
+                  "0.02513675, 0.03634357, 0.05207005, 0.08186334, 0.2623197", \
+                  "0.02464625, 0.04168539, 0.06535711, 0.1087824, 0.3324115", \
+                  "-0.04957884, -0.009128274, 0.04663568, 0.1478663, 0.6030865") ;
         }
         rise_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01589528, 0.02909265, 0.05416806, 0.1195396, 0.7332655", \
-                  "0.02322728, 0.03595531, 0.05913798, 0.1214435, 0.7332941", \
-                  "0.03402172, 0.04853882, 0.07260864, 0.1325383, 0.7335729", \
-                  "0.05356135, 0.07290754, 0.101209, 0.164058, 0.7429773", \
-                  "0.1394872, 0.1813099, 0.2414571, 0.3502393, 0.9680783") ;
+          values ("0.01403753, 0.02450253, 0.0444446, 0.09649245, 0.5848177", \
+                  "0.02145874, 0.03177688, 0.0502888, 0.09933773, 0.5848897", \
+                  "0.0323652, 0.04417994, 0.06375956, 0.1118169, 0.5856763", \
+                  "0.05149598, 0.06757573, 0.09136573, 0.1434101, 0.5991779", \
+                  "0.1386148, 0.1739337, 0.2254701, 0.3209681, 0.8354347") ;
         }
         fall_transition (gad_delay_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.0065197, 0.01109311, 0.01976699, 0.04286731, 0.2626377", \
-                  "0.01286714, 0.01863761, 0.02796011, 0.05007002, 0.2630778", \
-                  "0.0209868, 0.02866254, 0.04004867, 0.06463134, 0.2703134", \
-                  "0.03569026, 0.04707427, 0.06260339, 0.09317492, 0.3029824", \
-                  "0.1134911, 0.1394323, 0.1748703, 0.2374645, 0.5465602") ;
+          values ("0.006888827, 0.01145553, 0.0201589, 0.0432821, 0.2630624", \
+                  "0.01324717, 0.01891178, 0.02819384, 0.05032383, 0.2635136", \
+                  "0.02148019, 0.02898483, 0.04026524, 0.06478432, 0.2709551", \
+                  "0.03616282, 0.04728256, 0.06281049, 0.09327461, 0.3033983", \
+                  "0.1129225, 0.1384856, 0.1736974, 0.2362887, 0.5457582") ;
         }
       }
       internal_power () {
@@ -151,20 +151,20 @@ library (gaddra__tt_025C_1v80) {
         rise_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("0.01710478, 0.02243133, 0.03177167, 0.05518482, 0.2718033", \
-                  "0.01650318, 0.02146601, 0.03068071, 0.05428929, 0.271558", \
-                  "0.01655328, 0.02133736, 0.03035663, 0.05376841, 0.2712502", \
-                  "0.01705873, 0.02167165, 0.03047611, 0.05359068, 0.2707958", \
-                  "0.02320841, 0.02706545, 0.03504828, 0.05697401, 0.2712462") ;
+          values ("0.01954747, 0.02489769, 0.03425105, 0.05767506, 0.2743105", \
+                  "0.01886726, 0.02384843, 0.03308654, 0.0567301, 0.2740559", \
+                  "0.0189126, 0.02370623, 0.03274139, 0.05617996, 0.2737357", \
+                  "0.01947066, 0.02407718, 0.03287813, 0.05599597, 0.2732666", \
+                  "0.02635664, 0.03015048, 0.03804081, 0.05984945, 0.273862") ;
         }
         fall_power (gad_power_5x5) {
           index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5") ;
           index_2 ("0.0005, 0.003395301, 0.008847744, 0.02305614, 0.1565651") ;
-          values ("-0.004445356, -0.00867407, -0.01724344, -0.04010613, -0.2562922", \
-                  "-0.005552156, -0.009733113, -0.01802223, -0.04052725, -0.2563712", \
-                  "-0.00584048, -0.01023635, -0.01861108, -0.04098795, -0.2564804", \
-                  "-0.00559174, -0.01026619, -0.01893081, -0.04148487, -0.2566789", \
-                  "0.0001428408, -0.005454488, -0.0152685, -0.03941679, -0.2566858") ;
+          values ("-0.005553734, -0.009681806, -0.01813352, -0.04089904, -0.2570121", \
+                  "-0.006786005, -0.01095281, -0.019152, -0.04148968, -0.257125", \
+                  "-0.007093876, -0.01150383, -0.0198587, -0.04211151, -0.2572895", \
+                  "-0.006805215, -0.01149672, -0.0201819, -0.04271961, -0.2575898", \
+                  "-0.0004367646, -0.006078612, -0.01596672, -0.04024258, -0.2577387") ;
         }
       }
     }

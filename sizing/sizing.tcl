@@ -623,7 +623,9 @@ proc sz::meta {} {
         set commit [exec git -C $::gad_root rev-parse --short=7 HEAD]
         set ch [exec git -C $::gad_root status --porcelain --untracked-files=no]
         if {[string trim $ch] ne ""} {
-            set files [lmap l [split [string trim $ch] \n] {string range $l 3 end}]
+            # porcelain lines are "XY path": trim only the ends of the whole
+            # text, never a line's leading status column
+            set files [lmap l [split [string trimright $ch] \n] {string range $l 3 end}]
             set dirty " with uncommitted changes to [join $files {, }]"
         }
     }

@@ -320,10 +320,10 @@ gadtest::case "lef pins: one rail pin of several off (gad_gr VVDD up 0.005 um), 
 }
 
 gadtest::case "lef pins: pin A on the shape labelled Y fails" {
-    set text [leftest::replace [leftest::clean] "        RECT 0.575 1.730 0.805 2.950 ;" [list "        RECT 1.035 0.865 1.265 3.415 ;"]]
+    set text [leftest::replace [leftest::clean] "        RECT 0.575 1.730 0.805 2.950 ;" [list "        RECT 1.035 0.865 1.265 3.085 ;"]]
     lassign [leftest::check $text] rc out
     gadtest::expect {$rc == 1} "exit $rc\n$out"
-    leftest::expect_only_fail $out {{gad_inv_x1/pin A met1 1.035 0.865 1.265 3.415} {gad_inv_x1/cover met1}} "A on Y"
+    leftest::expect_only_fail $out {{gad_inv_x1/pin A met1 1.035 0.865 1.265 3.085} {gad_inv_x1/cover met1}} "A on Y"
 }
 
 gadtest::case "lef pins: pin A on li1 (where no A is labelled) fails" {
