@@ -48,8 +48,9 @@ one thread per run, on netlists that Magic extracted with R and C.
   contacted along its bottom strip; one rectangular nfet of the same Magic
   W and L, also in a guard ring, for the gate-capacitance comparison only
   (a test structure, not a library device); pfet_01v8_hvt of 1 to 14
-  fingers of 1.26 um (gad_inv_x1's finger), of 2 fingers of 1.05 to
-  2.10 um and of 4 fingers of 0.84 to 1.26 um, each in an n-well with an
+  fingers of 1.26 um (`plan::sweep_finger`, the finger gad_inv_x1 drew
+  before its resize to 2 x 1.595 um), of 2 fingers of 1.05 to
+  2.52 um and of 4 fingers of 0.84 to 1.365 um, each in an n-well with an
   n+ tap and a p+ substrate tap beside the well; 2- and 3-high ELT stacks, drawn
   as separate rings (each ELT its own island, the outer source of one
   linked on li1 to the inner drain of the next) and as nested concentric
@@ -79,7 +80,10 @@ one thread per run, on netlists that Magic extracted with R and C.
   refinements of one even finger count each (2 and 4 fingers, every drain
   column shared by two fingers) give the least mean delay: gad_inv_x1's
   two fingers give the P/N for least mean delay, and the best that fits
-  the cell's height (fingers of at most 1.26 um) is taken over both.
+  the cell's height (fingers of at most 1.595 um, `plan::fit_finger`) is
+  taken over both.  gad_inv_x1 itself (2 x 1.595 um,
+  `plan::cell_pfet_finger`; the run fails unless the cell's extraction
+  has two pfets of that W) is measured on the same bench.
 - **Output stages.**  Computed from the measured tau and p_inv, not drawn;
   one three-stage chain of parallel reference inverters into the greatest
   §7.4 load is simulated to check the estimate (the report gives both).
