@@ -1,6 +1,6 @@
 # FO4 bench: gad_inv_x1 beside the kit's sky130_fd_sc_hd__inv_1
 
-Run: `make fo4-update` on the tree of commit 5845ca0
+Run: `make fo4-update` on the tree of commit 445acf1
 (ngspice 45, one thread; written by `char/fo4/fo4.tcl`).
 
 Both inverters on the same bench, `char/fo4/fo4.sp`, with the same models: the kit's
@@ -21,7 +21,7 @@ each of which drives four more (outputs open); its input edge comes from two FO4
 
 | inverter | fall_ps | rise_ps | mean_ps | charge_fC | charge_ratio | cin_fF |
 |---|---|---|---|---|---|---|
-| gad_inv_x1 | 82.15 | 134.85 | 108.50 | 962.2 | 2.218 | 6.729 |
+| gad_inv_x1 | 83.40 | 130.03 | 106.72 | 1077.1 | 2.483 | 7.585 |
 | sky130_fd_sc_hd__inv_1 | 91.79 | 137.88 | 114.83 | 433.8 | 1.000 | 2.609 |
 
 Columns: fall and rise, the stage under test's delay from 50% of its input to 50% of its

@@ -2,25 +2,25 @@
 
 A WHAT-IF, NOT A CHARACTERIZATION: the netlist below is never fed to LVS or to the Liberty.
 
-Run: `make fo4-whatif-update` on the tree of commit 5845ca0
+Run: `make fo4-whatif-update` on the tree of commit 445acf1
 (ngspice 45, one thread; written by `char/fo4/whatif.tcl`).
 
 The drawn ELT: inner opening 0.30 um, L 0.15 um, exit arm 0.15 um (`tech/figures.tcl`).
 Magic's W, which the hand CDL carries and the characterization simulates: 1.725 um.
-The ELT procedure's W, `elt::square_w 0.30 0.15 0.15` (`elt/elt.tcl`): 1.5316 um (-11.2%).
+The ELT procedure's W, `elt::square_w 0.30 0.15 0.15` (`elt/elt.tcl`): 1.5319 um (-11.2%).
 The what-if netlist, `build/fo4/whatif/gad_inv_x1.whatif.spice`, is Magic's extraction (R and C)
 with that one w changed; junction areas and perimeters and every parasitic stay as extracted.
 
 | figure | Magic's W | procedure's W | change (%) |
 |---|---|---|---|
-| FO4 fall (ps) | 82.15 | 84.26 | +2.6 |
-| FO4 rise (ps) | 134.85 | 132.79 | -1.5 |
-| FO4 mean of rise and fall (ps) | 108.50 | 108.52 | +0.0 |
-| FO4 supply charge per cycle (fC) | 962.2 | 923.6 | -4.0 |
-| FO4 input capacitance (fF) | 6.729 | 6.434 | -4.4 |
-| tt cell_fall at the §7.6 point (ns) | 0.02788 | 0.02969 | +6.5 |
-| tt cell_rise at the §7.6 point (ns) | 0.05461 | 0.05409 | -0.9 |
-| tt pin A capacitance (pF) | 0.006731 | 0.006437 | -4.4 |
+| FO4 fall (ps) | 83.40 | 85.98 | +3.1 |
+| FO4 rise (ps) | 130.03 | 129.00 | -0.8 |
+| FO4 mean of rise and fall (ps) | 106.72 | 107.49 | +0.7 |
+| FO4 supply charge per cycle (fC) | 1077.1 | 1038.6 | -3.6 |
+| FO4 input capacitance (fF) | 7.585 | 7.291 | -3.9 |
+| tt cell_fall at the §7.6 point (ns) | 0.02887 | 0.03077 | +6.6 |
+| tt cell_rise at the §7.6 point (ns) | 0.05110 | 0.05068 | -0.8 |
+| tt pin A capacitance (pF) | 0.007587 | 0.007293 | -3.9 |
 
 FO4: the bench of `char/fo4/report.md` (`char/fo4/fo4.sp`), every one of its 53 copies with
 the netlist's W, so the load changes with the driver.  tt arc: the sweep of
