@@ -178,17 +178,20 @@ gad_inv_x1 from `build/gad_inv_x1`.
   Checks: each chain node and a leaf within 1% of V of its rail at each
   window's end; the rising- and falling-edge input charges within 1%.
 - **Figures of the committed report** (`char/fo4/report.md`, written by
-  `make -j2 fo4-update` on the tree of commit 5845ca0 and committed in
-  2b74fd9):
+  `make -j2 fo4-update` on the tree of commit 445acf1 and committed in
+  cf17b3e; gad_inv_x1 with its pfet of 2 x 1.595 um):
 
   | inverter | fall (ps) | rise (ps) | mean (ps) | supply charge per cycle | input capacitance (fF) |
   |---|---|---|---|---|---|
-  | gad_inv_x1 | 82.15 | 134.85 | 108.50 | 962.2 fC, 2.22 times inv_1's | 6.73 |
+  | gad_inv_x1 | 83.40 | 130.03 | 106.72 | 1077.1 fC, 2.48 times inv_1's | 7.59 |
   | sky130_fd_sc_hd__inv_1 | 91.79 | 137.88 | 114.83 | 433.8 fC | 2.61 |
 
-  These differ by a few percent from the figures in issue 6 (86/138 ps and
-  99/143 ps, 2.1 times the charge), which came from another FO4 bench whose
-  topology and input edge are not recorded; the table above is this bench's.
+  Before the resize (pfet of 2 x 1.26 um; the same bench, `make -j2
+  fo4-update` on the tree of commit 5845ca0) gad_inv_x1 gave 82.15 / 134.85
+  / 108.50 ps, 962.2 fC (2.22 times inv_1's) and 6.73 fF.  Issue 6 quotes
+  86/138 ps and 99/143 ps (2.1 times the charge) from another FO4 bench
+  whose topology and input edge are not recorded; the table above is this
+  bench's.
 - **Gate.** `tests/test_fo4.tcl` reruns `make fo4` (the kit cell's
   extraction and both transients from scratch, about half a minute on
   two cores) and fails unless each figure is within 1% of the committed
@@ -207,7 +210,7 @@ perimeters less half the exit arm's width, which the hand CDL also carries
 and LVS compares.  For gad_inv_x1 (inner opening 0.30 um, L 0.15 um, arm
 0.15 um) that is 1.725 um (`elt::magic_w square 0.30 0.15 0.15`).  The
 ELT procedure, which follows the field solve, gives a smaller W for the
-same ring (`elt::square_w 0.30 0.15 0.15`, 1.5316 um with the constants of
+same ring (`elt::square_w 0.30 0.15 0.15`, 1.5319 um with the constants of
 `elt/elt.tcl` at the run below, 11.2% less).
 
 The delay change that the procedure's W makes was run once, as a what-if:
@@ -218,22 +221,23 @@ and is never fed to LVS or to the Liberty; junction areas, perimeters and
 parasitics stay as extracted), then runs the FO4 bench with every copy at
 that W and the tt characterization sweep of `characterize.tcl` (same input
 shape) on it.  Its figures, from `char/fo4/whatif.md`, written by
-`make -j2 fo4-whatif-update` on the tree of commit 5845ca0 (elt/elt.tcl as
-merged from branch h-eltproc at 3511889) and committed in 2b74fd9:
+`make -j2 fo4-whatif-update` on the tree of commit 445acf1 (gad_inv_x1 with
+its pfet of 2 x 1.595 um; elt/elt.tcl as on main at that commit) and
+committed in cf17b3e:
 
-| figure | Magic's W (1.725 um) | procedure's W (1.5316 um) | change |
+| figure | Magic's W (1.725 um) | procedure's W (1.5319 um) | change |
 |---|---|---|---|
-| tt cell_fall at the §7.6 point (ns) | 0.02788 | 0.02969 | +6.5% |
-| tt cell_rise at the §7.6 point (ns) | 0.05461 | 0.05409 | -0.9% |
-| tt pin A capacitance (pF) | 0.006731 | 0.006437 | -4.4% |
-| FO4 fall (ps) | 82.15 | 84.26 | +2.6% |
-| FO4 rise (ps) | 134.85 | 132.79 | -1.5% |
-| FO4 mean of rise and fall (ps) | 108.50 | 108.52 | +0.0% |
+| tt cell_fall at the §7.6 point (ns) | 0.02887 | 0.03077 | +6.6% |
+| tt cell_rise at the §7.6 point (ns) | 0.05110 | 0.05068 | -0.8% |
+| tt pin A capacitance (pF) | 0.007587 | 0.007293 | -3.9% |
+| FO4 fall (ps) | 83.40 | 85.98 | +3.1% |
+| FO4 rise (ps) | 130.03 | 129.00 | -0.8% |
+| FO4 mean of rise and fall (ps) | 106.72 | 107.49 | +0.7% |
 
 At the fixed §7.6 load the weaker pull-down of the smaller W slows the fall
-by 6.5%; the rise changes by less than 1%.  In the FO4 chain every copy's
-input capacitance falls with W as well (6.73 to 6.43 fF on that bench), and
-there the fall slows by 2.6% and the rise speeds up by 1.5%.  The device models are binned by W and L, so a change of
+by 6.6%; the rise changes by less than 1%.  In the FO4 chain every copy's
+input capacitance falls with W as well (7.59 to 7.29 fF on that bench), and
+there the fall slows by 3.1% and the rise speeds up by 0.8%.  The device models are binned by W and L, so a change of
 W also moves the model's bin parameters.  Which W the silicon follows is
 not known from these runs: no silicon result is claimed.  The what-if is
 not rerun by CI; after a change of gad_inv_x1 or of the procedure's
