@@ -251,7 +251,7 @@ proc sz::report {F meta} {
     append t "At its current ELT (Magic's W [sz::fmtv x [dict get $F w_elt_magic]] um), the least mean fanout-4 delay on this bench\n"
     append t "comes at a pfet of [sz::fmtv x $wp] um in all, as $nf1 fingers of [format %.3f $fwp] um (P/N [sz::fmtv x [dict get $F pn_least_avg]]; [sz::fmtv x [dict get $F pn_least_avg_proc]]\n"
     append t "over the procedure's ELT W), against the 2 x $cw um drawn now (P/N [sz::fmtv x [dict get $F pn_cell]]):\n"
-    append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps (fitted) against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps.  The fitted mean delay stays within 1% of its least\n"
+    append t "[sz::fmtv x [dict get $F fo4_avg_least_nf$nf1]] ps (fitted) against [sz::fmtv x [dict get $F fo4_avg_nf2]] ps at the sweep's 2 x $fw um (simulated).  The fitted mean delay stays within 1% of its least\n"
     append t "from [sz::fmtv x [dict get $F wp_within1pct_lo_nf$nf1]] to [sz::fmtv x [dict get $F wp_within1pct_hi_nf$nf1]] um ($nf1 fingers).\n"
     if {$fwp > $plan::fit_finger} {
         append t "Those fingers are longer than the $plan::fit_finger um that the cell's height allows.  "
