@@ -220,3 +220,20 @@ proc sz::compare {committed regen {tol {}}} {
     }
     return $out
 }
+
+# sz::cell_pfets devices w -> "" when DEVICES (a list of {type w l}, as
+# sizing.tcl reads them from gad_inv_x1's extraction) holds exactly two
+# pfet_01v8_hvt, each of W w (um, within 1e-6), else what differs.  The run
+# fails on anything but "", so the cell rows of the report are the cell
+# that plan::cell_pfet_finger names.
+proc sz::cell_pfets {devices w} {
+    set ps [lsearch -all -inline -index 0 $devices sky130_fd_pr__pfet_01v8_hvt]
+    set ws [lmap dv $ps {lindex $dv 1}]
+    if {[llength $ps] != 2} { return "gad_inv_x1: [llength $ps] pfet_01v8_hvt extracted (W $ws), not two of $w um (plan::cell_pfet_finger)" }
+    foreach x $ws {
+        if {![string is double -strict $x] || abs($x - $w) > 1e-6} {
+            return "gad_inv_x1: extracted pfets of W $ws, not two of $w um (plan::cell_pfet_finger)"
+        }
+    }
+    return ""
+}

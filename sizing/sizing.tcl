@@ -258,10 +258,8 @@ proc sz::run {out} {
     set fw $plan::sweep_finger
     # the cell as drawn: two pfets of cell_pfet_finger
     set cw $plan::cell_pfet_finger
-    set cps [lsearch -all -inline -index 0 [dict get $nets gad_inv_x1 devices] sky130_fd_pr__pfet_01v8_hvt]
-    if {[llength $cps] != 2 || [llength [lmap dv $cps {if {abs([lindex $dv 1] - $cw) > 1e-6} {set dv} else continue}]]} {
-        error "gad_inv_x1: extracted pfets [lmap dv $cps {lindex $dv 1}], not two of $cw um (plan::cell_pfet_finger)"
-    }
+    set bad [sz::cell_pfets [dict get $nets gad_inv_x1 devices] $cw]
+    if {$bad ne ""} { error $bad }
     set pf [dict create]
     foreach nf $plan::pfet_nf {
         set c [plan::pfet_name $nf $fw]

@@ -173,3 +173,43 @@ gadtest::case "sizing lib: linear fit and interpolation" {
     gadtest::expect {[catch {sz::interp {1 2} {1 2} 3}]} "outside"
     gadtest::expect {[catch {sz::linfit {1 1} {1 2}}]} "equal x"
 }
+
+# ---------------------------------------------------------------- the cell's pfets (plan::cell_pfet_finger)
+# sizing.tcl's run stops unless gad_inv_x1's extraction holds two
+# pfet_01v8_hvt of plan::cell_pfet_finger: device lists as it reads them
+namespace eval sizetest {
+    variable nmos {sky130_fd_pr__nfet_01v8 1.725 0.15}
+    proc pf {w} { return [list sky130_fd_pr__pfet_01v8_hvt $w 0.15] }
+}
+gadtest::case "sizing cell pfets: two of the plan's finger pass; one finger 0.005 um long or short fails, in either place" {
+    set w 1.595
+    gadtest::expect {[sz::cell_pfets [list $sizetest::nmos [sizetest::pf $w] [sizetest::pf $w]] $w] eq ""} "two of $w"
+    foreach d {0.005 -0.005} {
+        set w2 [expr {$w + $d}]
+        foreach devs [list [list $sizetest::nmos [sizetest::pf $w2] [sizetest::pf $w]] [list $sizetest::nmos [sizetest::pf $w] [sizetest::pf $w2]]] {
+            set p [sz::cell_pfets $devs $w]
+            gadtest::expect {[string match "gad_inv_x1: extracted pfets of W * not two of $w um*" $p]} "$w2: $p"
+        }
+    }
+}
+gadtest::case "sizing cell pfets: one, three or no pfet, or a garbled W, fails with its reason" {
+    set w 1.595
+    foreach {devs n} [list [list $sizetest::nmos [sizetest::pf $w]] 1 \
+                           [list $sizetest::nmos [sizetest::pf $w] [sizetest::pf $w] [sizetest::pf $w]] 3 \
+                           [list $sizetest::nmos] 0 {} 0] {
+        set p [sz::cell_pfets $devs $w]
+        gadtest::expect {[string match "gad_inv_x1: $n pfet_01v8_hvt extracted *" $p]} "$n: $p"
+    }
+    set p [sz::cell_pfets [list $sizetest::nmos [sizetest::pf 1.59x] [sizetest::pf $w]] $w]
+    gadtest::expect {[string match "gad_inv_x1: extracted pfets of W 1.59x 1.595, not two*" $p]} "garbled: $p"
+}
+gadtest::case "sizing cell pfets: the plan's finger is the cell's drawn pfet_w and its CDL's W" {
+    namespace eval ::plan {}
+    source [file join $gadtest::root sizing plan.tcl]
+    set t [gadtest::read [file join $gadtest::root cells gad_inv_x1 gad_inv_x1.tcl]]
+    gadtest::expect {[regexp {variable pfet_w\s+([0-9.]+)} $t -> dw] && $dw == $plan::cell_pfet_finger} "pfet_w [expr {[info exists dw] ? $dw : {?}}] plan $plan::cell_pfet_finger"
+    gadtest::expect {$plan::fit_finger == $plan::cell_pfet_finger} "fit_finger $plan::fit_finger"
+    set cdl [gadtest::read [file join $gadtest::root cells gad_inv_x1 gad_inv_x1.cdl]]
+    set ws [regexp -all -inline {pfet_01v8_hvt w=([0-9.]+)} $cdl]
+    gadtest::expect {[llength $ws] == 4 && [lindex $ws 1] == $plan::cell_pfet_finger && [lindex $ws 3] == $plan::cell_pfet_finger} "CDL: $ws"
+}
