@@ -255,7 +255,11 @@ proc sz::run {out} {
     set wn_plan [plan::elt_mean_w $din $L $a]
     if {abs($wn_magic - $wn_plan) > 1e-6} { error "sz_elt: Magic's W $wn_magic differs from the mean perimeter less the arm's share $wn_plan" }
     set wn_proc [elt::square_w $din $L $a]
-    set fw $plan::cell_pfet_finger
+    set fw $plan::sweep_finger
+    # the cell as drawn: two pfets of cell_pfet_finger
+    set cw $plan::cell_pfet_finger
+    set bad [sz::cell_pfets [dict get $nets gad_inv_x1 devices] $cw]
+    if {$bad ne ""} { error $bad }
     set pf [dict create]
     foreach nf $plan::pfet_nf {
         set c [plan::pfet_name $nf $fw]
@@ -281,6 +285,7 @@ proc sz::run {out} {
     dict set F wl_elt_magic [expr {$wn_magic / $L}]
     dict set F wl_elt_proc [expr {$wn_proc / $L}]
     dict set F w_pfet_finger $fw
+    dict set F w_pfet_cell_finger $cw
     dict set F w_nrect [sz::w sz_nrect]
     foreach st {sz_sep2 sz_sep3 sz_nest2 sz_nest3} {
         set ws [lsort -real [lmap dv [dict get $nets $st devices] {lindex $dv 1}]]
@@ -484,7 +489,7 @@ proc sz::run {out} {
     dict set F pn_equal $pn_eq
     dict set F pn_equal_proc [expr {$pn_eq * $wn_magic / $wn_proc}]
     dict set F wp_equal [expr {$pn_eq * $wn_magic}]
-    dict set F pn_cell [expr {2.0 * $fw / $wn_magic}]
+    dict set F pn_cell [expr {2.0 * $cw / $wn_magic}]
     # the refinements: nf fingers of each W; the least mean delay of each
     set fits {}
     foreach {nf fs} $plan::refinements {
@@ -616,7 +621,9 @@ proc sz::meta {} {
         set commit [exec git -C $::gad_root rev-parse --short=7 HEAD]
         set ch [exec git -C $::gad_root status --porcelain --untracked-files=no]
         if {[string trim $ch] ne ""} {
-            set files [lmap l [split [string trim $ch] \n] {string range $l 3 end}]
+            # porcelain lines are "XY path": trim only the ends of the whole
+            # text, never a line's leading status column
+            set files [lmap l [split [string trimright $ch] \n] {string range $l 3 end}]
             set dirty " with uncommitted changes to [join $files {, }]"
         }
     }
