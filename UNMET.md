@@ -45,3 +45,4 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | ELT sweep miss an_d036_l050_a015 proc/magic | §5.3, §5.6 | the procedure's W 2.3892 um against Magic's 2.8600 um (-16.5%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
 | ELT sweep miss an_d100_l050_a000 proc/magic | §5.3, §5.6 | the procedure's W 4.5841 um against Magic's 4.9600 um (-7.6%), elt/sweep.md (`make -j2 sweep` at commit 788181c): Magic's mean perimeter counts each corner as a whole square and exceeds the field solve; a result, not tuned away; where a cell's ELT misses so, its CDL carries Magic's W (§5.6) |
 | x.2 on 45-degree rings in the kit's KLayout deck, as §5.4 and the project's facts state it | §5.4 | not seen: the sweep's octagonal rings gave no item in sky130A_mr.drc (elt/sweep.md, DRC section; the deck's poly.with_angle check does not flag their 135-degree corners), while Magic gives x.2 on each; the statement in the facts file (not the project's to edit) stands against this result |
+| gad_inv_x1 P/N short of the least mean delay | §4.2 | sizing/report.md (`make -j2 sizing-update` on 6611911) gives P/N 2.339 over Magic's ELT W (pfet 4.034 um, 2 x 2.017 um; within 1% of the least from 3.397 to 4.671 um). The 5-site, 4.76 um cell holds at most 2 x 1.595 um = 3.19 um (P/N 1.849): the pfet diffusion starts 0.18 um above the n-well edge (diff/tap.8), which the guard ring's top strip fixes (diff/tap.11), and hvtp ends 0.38 um from the mirrored row (hvtp.2); more fingers of that height are slower on the sizing bench. 73.38 ps against 72.11 ps on the fitted curve (+1.8%); a taller cell or a lower ring strip would be needed |
