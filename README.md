@@ -25,7 +25,9 @@ and, through `bash signoff/setup.sh pyenv`, the independent bench's Liberty
 reader: the PyPI package pinned in `char/indep/requirements.txt`
 (liberty-parser, by another author than the project's own reader), in a
 venv `build/pyenv` of the system's python3, with no pip cache and nothing in
-HOME.  It fails clearly when a tool or the kit is missing.  `.ci/run` installs `make` when it
+HOME; and, through `bash signoff/setup.sh eltenv`, the packages of the
+independent Laplace solve of the ELT channel (numpy, scipy and klayout,
+pinned in `elt/requirements.txt`) in a venv `build/eltenv`, the same way.  It fails clearly when a tool or the kit is missing.  `.ci/run` installs `make` when it
 is missing, prints the unmet list and runs `make test`.
 
 ## Tools and where they come from
@@ -44,7 +46,8 @@ lie; none of their files, nor any kit file, is copied into the repository.
 | Yosys (`yosys`) | reading the Liberty files (`read_liberty -lib`, §9.6) |
 | Verilator (`verilator`) | lint and a simulation of the Verilog model without power pins, in the tests |
 | liberty-parser (PyPI, pinned) | the independent bench's Liberty reader (§9.4) |
-| strace (Debian) | the test that lists every file the independent bench opens |
+| numpy, scipy, klayout (PyPI, pinned in `elt/requirements.txt`, venv `build/eltenv`) | the independent Laplace solve of the ELT channel, `elt/laplace.py` (`elt/LAPLACE.md`) |
+| strace (Debian) | the tests that list every file the independent bench and the Laplace solve open |
 | tclsh 8.6 (Debian `tcl`) | glue, tests, Liberty writer |
 
 The kit is `$PDK_ROOT/sky130A` (`/opt/pdk` here).
@@ -54,11 +57,12 @@ The kit is `$PDK_ROOT/sky130A` (`/opt/pdk` here).
 | folder | concern |
 |---|---|
 | `tech/figures.tcl` | every fixed figure of the library (§3), one per line with unit and reason |
-| `elt/elt.tcl` | the ELT aspect-ratio procedure (§5) and its inverse |
+| `elt/` | the ELT aspect-ratio procedure (§5.1-§5.2, `elt.tcl`: square and annular forms, their inverses, Magic's W), the independent Laplace solve (`laplace.py`), the sweep (`make sweep`, `sweep.md`) and the fit of the procedure's constants (`make elt-fit`, `fit.md`); see `elt/README.md` |
+| `sizing/` | logical effort for SKY130 ELTs (§4.2): drive, gate capacitance, parasitic delay, P/N ratios, stacks, output stages (`make sizing`, `sizing/report.md`) |
 | `cells/draw.tcl` | drawing procedures shared by the cell scripts (rails, guard ring, well tap, contacts) |
 | `cells/<cell>/` | one Magic Tcl script per cell and its hand-written CDL |
 | `signoff/` | build, extraction, LVS, DRC, figure measurement, the XOR check and the RH.1-RH.4 radiation-hardening geometry check (`signoff/RHBD.md`) |
-| `char/` | simulation, characterization, Liberty and Verilog writers |
+| `char/` | simulation, characterization, Liberty and Verilog writers; the FO4 bench beside the kit's inv_1 (`char/fo4/`) |
 | `views/` | the LEF writer and its check |
 | `block/` | the routed block (OpenROAD) and its sign-off |
 | `lib/` | committed views: `gaddra.lef`, `gaddra__tt_025C_1v80.lib`, `gaddra__ss_100C_1v60.lib`, `gaddra.v` |
@@ -79,6 +83,9 @@ Everything built goes to `build/` and is never committed.
     make CELL=gad_inv_x1 lef       # LEF
     make CELL=gad_inv_x1 rhbd      # RH.1-RH.4 radiation-hardening geometry check (§5.5)
     make signoff-rhbd              # the same on every cell, the abutment array and the routed block
+    make sweep                     # the ELT sweep (§5.3): build/sweep/sweep.md, compared with elt/sweep.md; prints its misses
+    make sizing                    # logical effort (§4.2): reruns the measurement, compared with sizing/report.md
+    make fo4                       # gad_inv_x1 beside the kit's inv_1 on one FO4 bench, compared with char/fo4/report.md
     make unmet                     # print the unmet list
 
 Each check prints one line `step<TAB>cell<TAB>pass|fail<TAB>reason` and fails
@@ -88,7 +95,7 @@ the build on anything but a pass; a check that cannot run fails too.
 
 | cell | size (um) | what it is |
 |---|---|---|
-| `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, W 1.725 um from `elt/elt.tcl`) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.26 um with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge; the guard ring is contacted to VGND on all four sides (RH.3), and A and Y cross its top strip on met1, where their pins are |
+| `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, sized by `elt/elt.tcl` for a field-solve W of 1.53 um; its CDL carries Magic's W of the ring, 1.725 um, §5.6) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.595 um (the tallest the cell holds; their gate contact on a pad left of the diffusion) with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge; the guard ring is contacted to VGND on all four sides (RH.3), and A and Y cross its top strip on met1, where their pins are |
 | `gad_gr` | 0.46 x 4.76 (1 site) | guard-ring and tap cell: p+ tap to VGND joining the neighbours' rings and their top-strip li1, n+ tap to VDD; the block's well tap and filler |
 
 Power: VGND and VVDD are met1 rails on the bottom and top edges, shared
@@ -113,33 +120,49 @@ orientation against the LEF (`block/orient_check.tcl`).
 ## Figures and the runs that made them
 
 Liberty figures of `gad_inv_x1`, read from `lib/` as written by
-`make -j4 lib-update` on the tree of commit 2e06951 and committed in
-17386b9 (Magic-extracted netlist with R and C, ngspice 45, kit models
+`make lib-update` on the tree of commit ff348e2 and committed in
+bc92b17 (Magic-extracted netlist with R and C, ngspice 45, kit models
 `sky130.lib.spice`); P is the table point 0.1224745 ns / 0.008847744 pF, Q
 the §7.6 point 0.0531329 ns / 0.003395301 pF.
 
 | figure | tt (25 C, 1.80 V) | ss (100 C, 1.60 V) |
 |---|---|---|
-| cell_rise / cell_fall at P (ns) | 0.1057 / 0.0510 | 0.1321 / 0.0731 |
-| cell_rise / cell_fall at Q (ns), the Verilog specify delays at tt | 0.0546 / 0.0279 | 0.0691 / 0.0391 |
-| rise_transition / fall_transition at P (ns) | 0.0726 / 0.0400 | 0.0890 / 0.0483 |
-| rise_power / fall_power at P (pJ, internal: supply energy less 0.5 C V^2 per edge) | 0.0304 / -0.0186 | 0.0242 / -0.0143 |
-| pin A capacitance (pF) | 0.00673 | 0.00660 |
-| leakage A=0 / A=1 / cell mean (nW) | 0.00123 / 0.00516 / 0.00319 | 0.01575 / 0.00337 / 0.00956 |
+| cell_rise / cell_fall at P (ns) | 0.0971 / 0.0521 | 0.1205 / 0.0745 |
+| cell_rise / cell_fall at Q (ns), the Verilog specify delays at tt | 0.0511 / 0.0289 | 0.0639 / 0.0404 |
+| rise_transition / fall_transition at P (ns) | 0.0638 / 0.0403 | 0.0773 / 0.0487 |
+| rise_power / fall_power at P (pJ, internal: supply energy less 0.5 C V^2 per edge) | 0.0327 / -0.0199 | 0.0260 / -0.0152 |
+| pin A capacitance (pF) | 0.00759 | 0.00744 |
+| leakage A=0 / A=1 / cell mean (nW) | 0.00122 / 0.00485 / 0.00304 | 0.01575 / 0.00364 / 0.00969 |
 | area (um^2) | 10.948 | 10.948 |
 
-The fall is faster than the rise: the ELT's W/L (11.5) is larger than the
-two hvt fingers' (2 x 8.4) can match; the pull-up/pull-down ratio of §4.2
-has not been computed yet (see `UNMET.md`).  Leakage holds only what the
+The fall is faster than the rise: the hvt pfet drives 3.9 times less per
+unit W/L than the ELT (`sizing/report.md`), and the two fingers (W/L
+2 x 10.6) are as tall as the cell allows: P/N 1.85 over Magic's ELT W,
+against 2.34 for the least mean delay in `sizing/report.md` (on the unmet
+list).  Leakage holds only what the
 device models give on the extracted netlist: Magic extracts no well or
 substrate diode.  Methods: `char/README.md`.  The routed block (34
 `gad_inv_x1`, 190 `gad_gr`, §8 constraints; cells flipped left to right
 where OpenROAD's `optimize_mirroring` chose to) met timing at tt and ss
-with worst setup slack 5.552 ns (ss) and worst hold slack 4.196 ns (tt);
+with worst setup slack 5.552 ns (ss) and worst hold slack 4.197 ns (tt);
 OpenSTA's `report_power`, with input activity 0.1 toggles per 10 ns clock
-period and duty 0.5 on every input, gave 6.75 uW at tt and 5.41 uW at ss;
-both from `make -j4 block-signoff` on the tree of commit 11f9b31
+period and duty 0.5 on every input, gave 7.51 uW at tt and 6.01 uW at ss;
+both from `BLOCK_THREADS=1 make block-signoff` on the tree of commit bc92b17
 (`block/README.md`).
 
-The area, delay, energy and leakage of these cells have not yet been
-compared with the kit's sky130_fd_sc_hd cells (on the unmet list).
+On one FO4 bench with the same models (tt, 25 C, 1.80 V; each inverter on
+its own Magic extraction with R and C, the kit's read by Magic where the
+kit keeps it), gad_inv_x1 gives fall/rise 83.40/130.03 ps (mean 106.72 ps)
+against sky130_fd_sc_hd__inv_1's 91.79/137.88 ps (mean 114.83 ps), at 2.48
+times its supply charge per cycle and 7.59 against 2.61 fF of input
+capacitance (`char/fo4/report.md`, `make -j2 fo4-update` on the tree of
+commit 445acf1).  Area and leakage have not been compared with the kit's
+cells (on the unmet list).
+
+The ELT procedure (`elt/README.md`) follows a field solve: its corner
+constant Kc = 0.5586 and arm terms were fitted to `elt/laplace.py` on 28
+geometries (`elt/fit.md`, `make -j2 elt-fit` at commit 788181c); on the 16
+sweep geometries, none of them in the fit, it lies within 0.6% of the
+solve but one (+1.85% at inner side / L = 0.56), and 15 of them lie more
+than 3% below Magic's W (from -3.1% to -28.3%; `elt/sweep.md`,
+`make -j2 sweep` at commit 788181c; each miss on the unmet list).
