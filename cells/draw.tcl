@@ -96,6 +96,28 @@ proc draw::elt_square {cx cy din L} {
     return $ro
 }
 
+# draw::elt_source dx1 dy1 dx2 ytop -- the contacts of an ELT's outer
+# diffusion (the source) from (dx1, dy1) to dx2: an ndc column up each
+# side strip, centred elt_src/2 in from the edge, from the bottom strip's
+# centre to no higher than ytop at gr_pitch, and a row along the bottom
+# strip between them where two pitches fit, with li1 joining the bottom
+# row and both columns.  Returns the centres {sl sr sb}: left and right
+# column x, bottom row y.
+proc draw::elt_source {dx1 dy1 dx2 ytop} {
+    set src [gad::F elt_src]
+    set p   [gad::F gr_pitch]
+    set sl [expr {$dx1 + $src / 2.0}]
+    set sr [expr {$dx2 - $src / 2.0}]
+    set sb [expr {$dy1 + $src / 2.0}]
+    contacts_v ndc $sl $sb $ytop $p
+    contacts_v ndc $sr $sb $ytop $p
+    if {$sr - $sl >= 2 * $p - 1e-9} {
+        contacts_h ndc $sb [expr {$sl + $p}] [expr {$sr - $p}] $p
+    }
+    rect li [expr {$sl - 0.085}] [expr {$sb - 0.085}] [expr {$sr + 0.085}] [expr {$sb + 0.085}]
+    return [list $sl $sr $sb]
+}
+
 # draw::pin name layer x1 y1 x2 y2 index class use -- label a port on a shape
 proc draw::pin {name layer x1 y1 x2 y2 index {class {}} {use {}}} {
     set saved [box values]

@@ -57,17 +57,8 @@ if {[catch {
     }
     draw::cut ndc $cx $cy
     draw::li_pad $cx $cy
-    set sl [expr {$dx1 + $src / 2.0}]
-    set sr [expr {$dx2 - $src / 2.0}]
-    set sb [expr {$dy1 + $src / 2.0}]
     # the columns stop where gad_inv_x1's do: their li1 clear of the arm pad's (li.3)
-    set stop [expr {$pcy - 0.165 - 0.17 - 0.165}]
-    draw::contacts_v ndc $sl $sb $stop $p
-    draw::contacts_v ndc $sr $sb $stop $p
-    if {$sr - $sl >= 2 * $p - 1e-9} {
-        draw::contacts_h ndc $sb [expr {$sl + $p}] [expr {$sr - $p}] $p
-    }
-    draw::rect li [expr {$sl - 0.085}] [expr {$sb - 0.085}] [expr {$sr + 0.085}] [expr {$sb + 0.085}]
+    draw::elt_source $dx1 $dy1 $dx2 [expr {$pcy - 0.165 - 0.17 - 0.165}]
     # a p+ tap ring round the device (Magic's LU.2 asks for a tap within
     # 15 um): gr_width wide, gr_diff_space from the diffusion, its top
     # side clear of the arm's pad; contacts up its left side

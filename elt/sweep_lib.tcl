@@ -102,10 +102,13 @@ proc sweep::laplace_wl {file} {
     return $wl
 }
 
-# sweep::magic_drc FILE -> list of {rule count} (signoff/drc_magic.tcl's report)
-proc sweep::magic_drc {file} {
+# sweep::drc_report FILE TOOL -> list of {rule count} from a DRC report
+# whose first line starts with TOOL: signoff/drc_magic.tcl's (magic_drc)
+# or signoff/drc_klayout.tcl's (klayout_drc); the counts must add up to
+# the report's total
+proc sweep::drc_report {file tool} {
     set t [slurp $file]
-    if {![regexp {(?n)^magic_drc\t} $t] || ![regexp {(?n)^end$} $t]} { error "$file: not a whole drc_magic.tcl report" }
+    if {![regexp "(?n)^${tool}\t" $t] || ![regexp {(?n)^end$} $t]} { error "$file: not a whole $tool report" }
     set out {}
     set sum 0
     foreach {- n rule} [regexp -all -inline -line {^rule\t([0-9]+)\t([^\t]*)\t} $t] {
@@ -115,20 +118,8 @@ proc sweep::magic_drc {file} {
     if {![regexp -line {^total\t([0-9]+)$} $t -> total] || $total != $sum} { error "$file: the rule counts do not add up to the total" }
     return $out
 }
-
-# sweep::klayout_drc FILE -> list of {rule count} (signoff/drc_klayout.tcl's output)
-proc sweep::klayout_drc {file} {
-    set t [slurp $file]
-    if {![regexp {(?n)^klayout_drc\t} $t] || ![regexp {(?n)^end$} $t]} { error "$file: not a whole drc_klayout.tcl report" }
-    set out {}
-    set sum 0
-    foreach {- n rule} [regexp -all -inline -line {^rule\t([0-9]+)\t([^\t]*)\t} $t] {
-        lappend out [list $rule $n]
-        incr sum $n
-    }
-    if {![regexp -line {^total\t([0-9]+)$} $t -> total] || $total != $sum} { error "$file: the rule counts do not add up to the total" }
-    return $out
-}
+proc sweep::magic_drc {file} { return [drc_report $file magic_drc] }
+proc sweep::klayout_drc {file} { return [drc_report $file klayout_drc] }
 
 proc sweep::counts {list} {
     if {![llength $list]} { return "no error" }

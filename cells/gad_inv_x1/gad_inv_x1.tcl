@@ -72,17 +72,11 @@ proc gad_inv_x1::draw {outdir} {
     draw::rect poly [expr {$acol_x - 0.165}] [expr {$pcy - 0.135}] [expr {max($acol_x + 0.165, $armx2)}] [expr {$pcy + 0.135}]
     draw::cut pc $acol_x $pcy
     draw::cut ndc $cx $cy
-    # source contacts on the left, right and bottom strips, tied to VGND
-    set sl [expr {$dx1 + $src / 2.0}]
-    set sr [expr {$dx2 - $src / 2.0}]
-    set sb [expr {$dy1 + $src / 2.0}]
-    set stop [expr {$pcy - 0.165 - 0.17 - 0.165}]
-    draw::contacts_v ndc $sl $sb $stop $p
-    draw::contacts_v ndc $sr $sb $stop $p
-    draw::contacts_h ndc $sb [expr {$sl + $p}] [expr {$sr - $p}] $p
+    # source contacts on the left, right and bottom strips, their li1
+    # columns stopping clear of the arm pad's li1 (li.3), tied to VGND
+    lassign [draw::elt_source $dx1 $dy1 $dx2 [expr {$pcy - 0.165 - 0.17 - 0.165}]] sl sr sb
     draw::rect li [expr {$sl - 0.085}] 0.0 [expr {$sl + 0.085}] $sb
     draw::rect li [expr {$sr - 0.085}] 0.0 [expr {$sr + 0.085}] $sb
-    draw::rect li [expr {$sl - 0.085}] [expr {$sb - 0.085}] [expr {$sr + 0.085}] [expr {$sb + 0.085}]
 
     # --- pfet_01v8_hvt: two fingers, shared drain under the Y column
     set pl  [gad::F pfet_l]
