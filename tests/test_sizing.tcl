@@ -213,3 +213,64 @@ gadtest::case "sizing cell pfets: the plan's finger is the cell's drawn pfet_w a
     set ws [regexp -all -inline {pfet_01v8_hvt w=([0-9.]+)} $cdl]
     gadtest::expect {[llength $ws] == 4 && [lindex $ws 1] == $plan::cell_pfet_finger && [lindex $ws 3] == $plan::cell_pfet_finger} "CDL: $ws"
 }
+
+# ------------------------------------------------ gad_inv_x1's input capacitance on three benches
+# The same figure measured three ways that share no bench: the sizing
+# chain (cin_cell, sizing/report.md), the FO4 bench (cin_fF of
+# char/fo4/report.md) and the characterizer's tt Liberty (pin A
+# capacitance).  They must agree within sizetest::cin_tol of their mean,
+# which catches a factor of 2 or a unit slip in any one of them.
+namespace eval sizetest { variable cin_tol 0.05 }
+proc sizetest::fo4_cin {text} {
+    if {![regexp -line {^\| gad_inv_x1 \|(?: [-+0-9.eE]+ \|){5} ([-+0-9.eE]+) \|$} $text -> v]} { error "no gad_inv_x1 row with a cin_fF figure in the FO4 report" }
+    return $v
+}
+proc sizetest::lib_cin_ff {text} {
+    if {![regexp {cell \(gad_inv_x1\).*?pin \(A\) \{[^\}]*?\n\s*capacitance : ([-+0-9.eE]+) ;} $text -> v]} { error "no pin A capacitance of gad_inv_x1 in the Liberty" }
+    return [expr {$v * 1000.0}]
+}
+# sizetest::cin_problems {name value ...} -> problems: each value more
+# than cin_tol off the mean of all
+proc sizetest::cin_problems {named} {
+    variable cin_tol
+    set vals [dict values $named]
+    set mean [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+    set p {}
+    dict for {k v} $named {
+        if {abs($v - $mean) > $cin_tol * $mean} { lappend p [format "%s %.4g fF is more than %g%% off the mean %.4g fF" $k $v [expr {100 * $cin_tol}] $mean] }
+    }
+    return $p
+}
+proc sizetest::cins {} {
+    return [dict create \
+        sizing [sizetest::value $sizetest::report cin_cell] \
+        fo4 [sizetest::fo4_cin [gadtest::read char/fo4/report.md]] \
+        liberty [sizetest::lib_cin_ff [gadtest::read lib/gaddra__tt_025C_1v80.lib]]]
+}
+gadtest::case "cross-bench: gad_inv_x1's input capacitance in sizing/report.md, char/fo4/report.md and the tt Liberty agree within 5%" {
+    set c [sizetest::cins]
+    gadtest::expect {[dict size $c] == 3} $c
+    set p [sizetest::cin_problems $c]
+    gadtest::expect {[llength $p] == 0} "$c: $p"
+}
+gadtest::case "cross-bench: any one input capacitance doubled or halved fails, naming it; 4% off passes" {
+    set c [sizetest::cins]
+    foreach k [dict keys $c] {
+        foreach f {2.0 0.5} {
+            set d [dict replace $c $k [expr {[dict get $c $k] * $f}]]
+            set p [sizetest::cin_problems $d]
+            gadtest::expect {[string match "*$k *" [join $p]]} "$k x $f: $p"
+        }
+        set d [dict replace $c $k [expr {[dict get $c $k] * 1.04}]]
+        set p [sizetest::cin_problems $d]
+        gadtest::expect {[llength $p] == 0} "$k x 1.04: $p"
+    }
+}
+gadtest::case "cross-bench: a report without the figure cannot be read" {
+    set rc [catch {sizetest::fo4_cin "| sky130_fd_sc_hd__inv_1 | 1 | 2 | 3 | 4 | 5 | 6 |"} e1]
+    gadtest::expect {$rc && [string match "*no gad_inv_x1 row*" $e1]} $e1
+    set rc [catch {sizetest::lib_cin_ff "library (x) { cell (gad_inv_x1) { area : 1 ; } }"} e2]
+    gadtest::expect {$rc && [string match "*no pin A capacitance*" $e2]} $e2
+    set rc [catch {sizetest::value "| `cin_ref` | 7.9 | fF | x |" cin_cell} e3]
+    gadtest::expect {$rc && [string match "*no figure cin_cell*" $e3]} $e3
+}
