@@ -13,7 +13,8 @@ proc gad::verdict {step cell result reason} {
 variable gad::dose "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
 
 # gad::verdict_report step cell pass|fail reason -- gad::verdict for a
-# report that a person reads: the verdict line, then the §1.3 statement
+# report meant to be read as well as parsed: the verdict line, then the
+# §1.3 statement
 proc gad::verdict_report {step cell result reason} {
     puts "$step\t$cell\t$result\t$reason"
     puts $gad::dose
