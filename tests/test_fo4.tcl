@@ -356,3 +356,96 @@ gadtest::case "fo4 what-if: no file but char/fo4, char/char.mk, this test and th
     set mk [gadtest::read char/char.mk]
     gadtest::expect {[regexp -all -nocase {whatif} $mk] <= 1} "char/char.mk names the what-if more than in its include comment"
 }
+
+# ------------------------------------------------ the FO4 bench against the tt Liberty
+# An independent figure for the FO4 bench's delays: the characterizer's tt
+# Liberty (its own bench and edges) interpolated at the FO4 stage's load,
+# four input capacitances of the Liberty's pin A, and at the input slew
+# that the same tables give for a chain of such stages (iterated until it
+# settles).  The Liberty's load is a fixed capacitor and the FO4 bench's a
+# real inverter's gate, so they agree only to fo4test::lib_tol; that still
+# catches a factor of 2, a swapped edge (rise over fall is 1.56 here) and
+# a table read for the wrong edge.
+source [file join $gadtest::root char libparse.tcl]
+namespace eval fo4test { variable lib_tol 0.15 }
+# fo4test::bilinear TABLE slew load -> bilinear interpolation of a
+# {index_1 index_2 rows} table, extrapolated from the end segments
+proc fo4test::bilinear {tab s l} {
+    lassign $tab i1 i2 rows
+    set r 0; while {$r < [llength $i1] - 2 && $s > [lindex $i1 [expr {$r + 1}]]} { incr r }
+    set c 0; while {$c < [llength $i2] - 2 && $l > [lindex $i2 [expr {$c + 1}]]} { incr c }
+    set u [expr {($s - [lindex $i1 $r]) / ([lindex $i1 [expr {$r + 1}]] - [lindex $i1 $r])}]
+    set v [expr {($l - [lindex $i2 $c]) / ([lindex $i2 [expr {$c + 1}]] - [lindex $i2 $c])}]
+    set a [lindex $rows $r $c];                 set b [lindex $rows $r [expr {$c + 1}]]
+    set d [lindex $rows [expr {$r + 1}] $c];    set e [lindex $rows [expr {$r + 1}] [expr {$c + 1}]]
+    return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $d + $u * $v * $e}]
+}
+# fo4test::lib_fo4 LIBTEXT -> {fall_ps rise_ps} of gad_inv_x1 in a chain of
+# FO4 stages, from the Liberty's tables
+proc fo4test::lib_fo4 {text} {
+    set figs [libparse::parse $text]
+    set cell [lindex [libparse::find $figs *cell(gad_inv_x1)#1] 0]
+    set cap [libparse::get $figs $cell/pin(A)#1/capacitance#1]
+    set tm $cell/pin(Y)#1/timing()#1
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        set keys [libparse::find $figs $tm/$k\(*)#1]
+        if {[llength $keys] != 1} { error "gad_inv_x1's Y timing has [llength $keys] $k tables" }
+        set t($k) [libparse::table $figs [lindex $keys 0]]
+    }
+    set load [expr {4.0 * $cap}]
+    set sr 0.05; set sf 0.05
+    for {set i 0} {$i < 50} {incr i} {
+        set nr [bilinear $t(rise_transition) $sf $load]
+        set nf [bilinear $t(fall_transition) $sr $load]
+        set done [expr {abs($nr - $sr) < 1e-6 && abs($nf - $sf) < 1e-6}]
+        set sr $nr; set sf $nf
+        if {$done} break
+    }
+    if {!$done} { error "the FO4 slew did not settle in 50 steps" }
+    return [list [expr {1000.0 * [bilinear $t(cell_fall) $sr $load]}] [expr {1000.0 * [bilinear $t(cell_rise) $sf $load]}]]
+}
+# fo4test::lib_problems {fall rise} {lib_fall lib_rise} -> problems
+proc fo4test::lib_problems {bench lib} {
+    variable lib_tol
+    set p {}
+    foreach what {fall rise} b $bench l $lib {
+        if {abs($b - $l) > $lib_tol * $l} { lappend p [format "%s %.2f ps against the Liberty's %.2f ps: more than %g%%" $what $b $l [expr {100 * $lib_tol}]] }
+    }
+    return $p
+}
+proc fo4test::bench_fo4 {text} {
+    if {![regexp -line {^\| gad_inv_x1 \| ([-+0-9.eE]+) \| ([-+0-9.eE]+) \|} $text -> f r]} { error "no gad_inv_x1 row in the FO4 report" }
+    return [list $f $r]
+}
+gadtest::case "fo4 cross-bench: gad_inv_x1's FO4 fall and rise lie within 15% of the tt Liberty's at four input capacitances and the chain's slew" {
+    set b [fo4test::bench_fo4 [gadtest::read char/fo4/report.md]]
+    set l [fo4test::lib_fo4 [gadtest::read lib/gaddra__tt_025C_1v80.lib]]
+    set p [fo4test::lib_problems $b $l]
+    gadtest::expect {[llength $p] == 0} "bench $b, Liberty $l: $p"
+}
+gadtest::case "fo4 cross-bench: each edge 16% off the Liberty fails alone, 14% off passes, either side; swapped edges or a doubled delay fail" {
+    set l [fo4test::lib_fo4 [gadtest::read lib/gaddra__tt_025C_1v80.lib]]
+    lassign $l lf lr
+    foreach k {0 1} what {fall rise} {
+        foreach f {1.16 0.84} {
+            set b [lreplace $l $k $k [expr {[lindex $l $k] * $f}]]
+            set p [fo4test::lib_problems $b $l]
+            gadtest::expect {[llength $p] == 1 && [string match "$what *" [lindex $p 0]]} "$what x $f: $p"
+        }
+        foreach f {1.14 0.86} {
+            set b [lreplace $l $k $k [expr {[lindex $l $k] * $f}]]
+            gadtest::expect {[llength [fo4test::lib_problems $b $l]] == 0} "$what x $f"
+        }
+    }
+    gadtest::expect {[llength [fo4test::lib_problems [list $lr $lf] $l]] == 2} "swapped edges"
+    gadtest::expect {[llength [fo4test::lib_problems [list [expr {2 * $lf}] $lr] $l]] == 1} "fall doubled"
+}
+gadtest::case "fo4 cross-bench: a Liberty without the tables, or a report without the row, cannot be read" {
+    set t [gadtest::read lib/gaddra__tt_025C_1v80.lib]
+    set cut [regsub {cell_fall \(gad_delay_5x5\) \{} $t "cell_fallx (gad_delay_5x5) \{" t2]
+    gadtest::expect {$cut == 1} "planted change"
+    set rc [catch {fo4test::lib_fo4 $t2} e]
+    gadtest::expect {$rc && [string match "*0 cell_fall tables*" $e]} $e
+    set rc [catch {fo4test::bench_fo4 "| sky130_fd_sc_hd__inv_1 | 1 | 2 |"} e]
+    gadtest::expect {$rc && [string match "*no gad_inv_x1 row*" $e]} $e
+}

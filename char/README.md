@@ -200,6 +200,17 @@ gad_inv_x1 from `build/gad_inv_x1`.
   anywhere else, and checks that no tracked file is named like a kit file
   or equals one of the kit inverter's files.  After a change of
   gad_inv_x1, `make fo4-update` rewrites the report in one command.
+- **Cross-checks against other benches** (tests/test_fo4.tcl,
+  tests/test_sizing.tcl).  gad_inv_x1's FO4 fall and rise must lie within
+  15% of the tt Liberty's cell_fall and cell_rise, interpolated at a load
+  of four pin-A capacitances and at the slew that the Liberty's transition
+  tables give for a chain of such stages (at the commit of this text:
+  93.1 / 138.4 ps from the Liberty against 83.40 / 130.03 ps on the bench;
+  the Liberty's load is a fixed capacitor, the bench's a real gate).  Its
+  input capacitance on the FO4 bench, on the sizing chain and in the tt
+  Liberty must agree within 5% of their mean.  Each check has planted
+  cases just past and just inside its limit, and a swapped or doubled
+  figure that must fail.
 
 ## Which W of the ELT the characterization simulates (§5.6)
 
