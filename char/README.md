@@ -204,7 +204,8 @@ gad_inv_x1 from `build/gad_inv_x1`.
   tests/test_sizing.tcl).  gad_inv_x1's FO4 fall and rise must lie within
   15% of the tt Liberty's cell_fall and cell_rise, interpolated at a load
   of four pin-A capacitances and at the slew that the Liberty's transition
-  tables give for a chain of such stages (at the commit of this text:
+  tables give for a chain of such stages (`tclsh tests/run.tcl
+  tests/test_fo4.tcl` on the tree committed as 4d6df5d:
   93.1 / 138.4 ps from the Liberty against 83.40 / 130.03 ps on the bench;
   the Liberty's load is a fixed capacitor, the bench's a real gate).  Its
   input capacitance on the FO4 bench, on the sizing chain and in the tt
