@@ -23,8 +23,8 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | F2 (the full adder's inner carry node cut) | §13.1 | gad_fa_x1 not drawn yet |
 | F4 (the header gate tied to its on state) | §13.1 | gad_hdr_x4 not drawn yet |
 | independent bench at every table point | §7.7, §9.4 | every Liberty entry type is judged at 6 of the 25 points of each table and corner (P and Q on the diagonal; two mirror pairs off it), not at every entry |
-| tt cell_fall of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 5% or 2 ps of the independent bench | §9.4 | a listed miss: the two benches' 1.5 ns input edges have the same 20%-80% time but not the same shape (bench: a heavily loaded gad_inv_x1; characterizer: a rescaled gate edge), and there the output switches before the input reaches 50%; Liberty -0.0635 ns, bench -0.0678 ns, bound 0.0034 ns, negative in both (`make -j2 signoff-char` on branch h-indep, commit b11586f) |
-| tt fall_power of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 10% of the independent bench | §9.4 | a listed miss for the same edge-shape reason; the figure is a difference of two nearly equal energies: Liberty 0.000173 pJ, bench 0.000343 pJ (same run) |
+| tt cell_fall of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 5% or 2 ps of the independent bench | §9.4 | a listed miss: the two benches' 1.5 ns input edges have the same 20%-80% time but not the same shape (bench: a heavily loaded gad_inv_x1; characterizer: a rescaled gate edge), and there the output switches before the input reaches 50%; Liberty -0.0496 ns, bench -0.0534 ns, bound 0.0027 ns, negative in both (`.ci/run` on a fresh clone of commit 8a2abf0, after gad_inv_x1's resize; before it, at commit b11586f, -0.0635 against -0.0678 ns) |
+| tt fall_power of gad_inv_x1 at (1.5 ns, 0.0005 pF) within 10% of the independent bench | §9.4 | a listed miss for the same edge-shape reason; the figure is a difference of two nearly equal energies: Liberty -0.000437 pJ, bench -0.000206 pJ (same run; before the resize 0.000173 against 0.000343 pJ) |
 | n-well and substrate diodes in simulation and leakage | §7.5, §9.3 | Magic's extraction gives no well or substrate diode, so junction leakage is in no simulation and in no leakage figure |
 | non-unate arcs in the characterizer | §4, §7 | the characterizer handles unate arcs only and stops on a non-unate one; the XOR outputs of gad_ha_x1 and gad_fa_x1 will need them |
 | field solve against Magic's W for each drawn ELT: each datasheet's delay change for the other W | §5.6 | partly built: the procedure follows the field solve (elt/elt.tcl, constants fitted to elt/laplace.py in elt/fit.md); gad_inv_x1's CDL carries Magic's W of its ring (elt::magic_w 1.725 um against the procedure's 1.53 um; tests/test_cells.tcl and LVS); char/README.md says the characterization simulates Magic's W and gives the delay change of the other W (char/fo4/whatif.md, which CI does not rerun); no datasheet is built |

@@ -54,8 +54,9 @@ simulated.
   and a light load the strong pull-down (or pull-up) switches the output
   while the input is still short of 50%.  The committed tt Liberty's
   cell_fall at 1.5 ns input transition is negative at the two least loads
-  (−0.06352587 ns at 0.0005 pF, −0.01968777 ns at 0.003395301 pF, in
-  `lib/gaddra__tt_025C_1v80.lib` as `make lib-update` wrote it).  The
+  (−0.04957884 ns at 0.0005 pF, −0.009128274 ns at 0.003395301 pF, in
+  `lib/gaddra__tt_025C_1v80.lib` as `make lib-update` wrote it on the
+  tree of commit ff348e2, after the pfet was resized).  The
   independent bench, whose input edge there comes from a real driver,
   checks the sign at (1.5 ns, 0.0005 pF) and gives a negative delay too
   (its figure is in `build/char/indep/gad_inv_x1.txt` after
