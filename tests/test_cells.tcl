@@ -45,17 +45,6 @@ foreach {what key delta} {
     "guard-ring width 0.005 um narrow" gr_width -0.005
     "ring-to-ELT spacing 0.01 um below the least" gr_diff_space -0.01
     "pin A 0.05 um off its track" pin_A_x 0.05
-} {
-    gadtest::case "figures: fails when only the $what" [list apply {{m key delta} {
-        dict set m $key [expr {[dict get $m $key] + $delta}]
-        set p [figcheck::compare gad_inv_x1 $m]
-        gadtest::expect {[llength $p] == 1} "expected one problem, got: $p"
-    }} $measured $key $delta]
-}
-# §3 figures measured since issue 5: slice pitch, li1 under the rails,
-# the horizontal tracks (from the rail centres), pin layer and pin access;
-# and §2.3, no areaid.standardc.  Each one step past, alone.
-foreach {what key delta} {
     "slice pitch 0.005 um long" slice_pitch 0.005
     "slice pitch 0.005 um short" slice_pitch -0.005
     "li1 under the bottom rail 0.005 um narrow" li_rail_width -0.005
