@@ -12,8 +12,13 @@ SHELL       := /bin/bash
 .DELETE_ON_ERROR:
 .SUFFIXES:
 
-CELLS       := gad_inv_x1 gad_gr
-LOGIC_CELLS := gad_inv_x1
+# The library's cells: the one list is char/cells.tcl (one `char::cell`
+# line per cell); LOGIC_CELLS are those of kind logic.
+CELLS       := $(shell echo 'source char/cells.tcl; puts [dict keys $$char::cells]' | tclsh)
+LOGIC_CELLS := $(shell echo 'source char/cells.tcl; puts [char::cells_of logic]' | tclsh)
+ifeq ($(CELLS),)
+$(error char/cells.tcl gave no cell list)
+endif
 CELL        ?= gad_inv_x1
 B           := build
 PDK_ROOT    ?= /opt/pdk

@@ -9,6 +9,8 @@
 #            parentheses).  The §9.3 bench and the characterizer check the
 #            function against the extracted netlist's DC truth table; the
 #            Liberty and the Verilog model are written from it.
+# This is the library's one list of cells: the Makefile (CELLS,
+# LOGIC_CELLS), the tests (gadtest::cells) and the benches read it.
 # Ports and their order are read from the hand-written CDL
 # (cells/<cell>/<cell>.cdl), never from here.
 
@@ -36,6 +38,14 @@ set char::pg_pins {
     VGND primary_ground
     VVDD primary_power
     VDD  nwell
+}
+
+# char::cells_of KIND -- the cells of one kind (logic or tap), in list order
+proc char::cells_of {kind} {
+    variable cells
+    set r {}
+    dict for {name info} $cells { if {[dict get $info kind] eq $kind} { lappend r $name } }
+    return $r
 }
 
 # char::cellinfo name -- the description dict of a cell; unknown fails

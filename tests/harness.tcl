@@ -27,6 +27,16 @@ namespace eval gadtest {
     catch {set nproc [string trim [exec nproc]]}
 }
 
+# gadtest::cells ?KIND? -- the library's cells from its one list
+# (char/cells.tcl), all of them or those of KIND (logic, tap)
+proc gadtest::cells {{kind {}}} {
+    variable root
+    namespace eval ::char {}
+    if {![info exists ::char::cells]} { source [file join $root char cells.tcl] }
+    if {$kind eq {}} { return [dict keys $::char::cells] }
+    return [::char::cells_of $kind]
+}
+
 proc gadtest::case {name body} {
     variable passed; variable failed; variable results
     set t0 [clock milliseconds]

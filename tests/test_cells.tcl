@@ -19,7 +19,7 @@ gadtest::case "figures: every figure has a value, a unit and a reason" {
     gadtest::expect {$n >= 20} "only $n figures found"
 }
 
-foreach cell {gad_inv_x1 gad_gr} {
+foreach cell [gadtest::cells] {
     gadtest::case "figures: $cell as drawn agrees with tech/figures.tcl" [string map [list @CELL@ $cell] {
         lassign [gadtest::run make CELL=@CELL@ figures] rc out
         gadtest::expect {$rc == 0} $out
@@ -282,7 +282,7 @@ gadtest::case "ELT (§5.6): elt::magic_w of the drawn ring equals Magic's extrac
 }
 
 # ---------------------------------------------------------------- LVS
-foreach cell {gad_inv_x1 gad_gr} {
+foreach cell [gadtest::cells] {
     gadtest::case "LVS: $cell matches its hand-written CDL" [string map [list @CELL@ $cell] {
         lassign [gadtest::run make CELL=@CELL@ lvs] rc out
         gadtest::expect {$rc == 0} $out

@@ -819,7 +819,7 @@ proc drct::kitcopy {name args} {
 
 gadtest::case "xor: every Gaddra cell differs from every kit cell" {
     set dir [drct::base]
-    foreach c {gad_inv_x1 gad_gr} {
+    foreach c [gadtest::cells] {
         set line [drct::verdict_line $dir xor/$c]
         gadtest::expect {[string match "xor\t$c\tpass\t*" $line]} $line
     }

@@ -90,7 +90,7 @@ proc leftest::check {text args} {
         gadtest::write $ref [dict get $o -ref]
         lappend cmd -ref $ref
     }
-    return [gadtest::run -dir $dir {*}$cmd gad_inv_x1 gad_gr]
+    return [gadtest::run -dir $dir {*}$cmd {*}[gadtest::cells]]
 }
 
 proc leftest::clean {} { return [gadtest::read [file join [base] build lef gaddra.lef]] }
@@ -219,7 +219,7 @@ gadtest::case "lef D3: pin A moved off its shape in lib/gaddra.lef fails make si
     gadtest::expect {[leftest::result_of $out "gad_inv_x1/pin A met1 0.115 1.730 0.345 2.950"] eq "fail"} "pin A should be off its shape"
     # the geometry check alone (no comparison) catches it too
     lassign [gadtest::run -dir $dir tclsh views/lef_check.tcl -lef lib/gaddra.lef -tech $leftest::tech -lyp $leftest::lyp \
-                 -build build/lef -gds build/lef -work build/lef/check_noref -python $leftest::python gad_inv_x1 gad_gr] rc2 out2
+                 -build build/lef -gds build/lef -work build/lef/check_noref -python $leftest::python {*}[gadtest::cells]] rc2 out2
     gadtest::expect {$rc2 == 1} "check without -ref: exit $rc2\n$out2"
     # the column it left is now under no LEF rectangle as well
     leftest::expect_only_fail $out2 {{gad_inv_x1/pin A met1 0.115 1.730 0.345 2.950} {gad_inv_x1/cover met1}} "D3 without -ref"

@@ -3,7 +3,7 @@
 # changes one view in one place; the check must fail on it.
 set agree_files {lib/gaddra.lef lib/gaddra.v lib/gaddra__tt_025C_1v80.lib lib/gaddra__ss_100C_1v60.lib}
 proc agree_run {dir} {
-    return [gadtest::run tclsh views/agree.tcl "gad_inv_x1 gad_gr" \
+    return [gadtest::run tclsh views/agree.tcl [gadtest::cells] \
         $dir/gaddra.lef $dir/gaddra.v $dir/gaddra__tt_025C_1v80.lib $dir/gaddra__ss_100C_1v60.lib]
 }
 proc agree_copy {name file from to} {
