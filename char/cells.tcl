@@ -24,6 +24,7 @@ namespace eval char {
 }
 
 char::cell gad_inv_x1 logic {A} {Y} {Y {!A}}
+char::cell gad_ha_x1 logic {A B} {COUT SUM} {COUT {A&B} SUM {A^B}}
 char::cell gad_gr     tap   {}  {}  {}
 
 # Power and body pins (§2.4, §4.3), named as in the CDL, LEF and Verilog.

@@ -58,6 +58,134 @@ MACRO gad_gr
       RECT -0.115 3.390 0.390 3.710 ;
   END
 END gad_gr
+MACRO gad_ha_x1
+  CLASS CORE ;
+  FOREIGN gad_ha_x1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.740 BY 4.760 ;
+  SYMMETRY X Y ;
+  SITE gad_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.006500 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.495 1.730 1.725 2.950 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.006500 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.725 0.435 4.025 0.665 ;
+        RECT 0.725 0.665 0.955 2.950 ;
+        RECT 3.795 0.665 4.025 2.950 ;
+    END
+  END B
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.536600 ;
+    PORT
+      LAYER met1 ;
+        RECT 6.095 0.865 6.655 1.155 ;
+        RECT 6.095 1.155 6.325 3.085 ;
+    END
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.536600 ;
+    PORT
+      LAYER met1 ;
+        RECT 7.015 0.865 7.535 1.155 ;
+        RECT 7.015 1.155 7.245 3.085 ;
+    END
+  END SUM
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 8.740 3.700 ;
+    END
+  END VDD
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+    END
+  END VGND
+  PIN VVDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.520 8.740 5.000 ;
+    END
+  END VVDD
+  OBS
+    LAYER li1 ;
+      RECT -0.085 -0.085 8.825 0.085 ;
+      RECT -0.085 0.085 0.085 2.255 ;
+      RECT 1.125 0.085 1.295 1.175 ;
+      RECT 3.385 0.085 3.555 1.175 ;
+      RECT 4.195 0.085 4.365 1.175 ;
+      RECT 6.010 0.085 6.180 0.480 ;
+      RECT 7.780 0.085 7.950 0.480 ;
+      RECT 8.655 0.085 8.825 2.255 ;
+      RECT 6.895 0.400 7.065 0.480 ;
+      RECT 6.010 0.480 7.950 0.650 ;
+      RECT 6.010 0.650 6.180 1.410 ;
+      RECT 6.895 0.650 7.065 1.410 ;
+      RECT 7.780 0.650 7.950 1.410 ;
+      RECT 1.935 0.845 2.105 1.360 ;
+      RECT 5.005 0.845 5.175 1.710 ;
+      RECT 6.455 0.845 6.625 1.175 ;
+      RECT 7.335 0.845 7.505 1.175 ;
+      RECT 1.935 1.360 4.805 1.530 ;
+      RECT 4.635 1.530 4.805 2.040 ;
+      RECT 0.755 1.710 0.925 2.040 ;
+      RECT 1.525 1.710 1.695 2.040 ;
+      RECT 3.825 1.710 3.995 2.040 ;
+      RECT 5.005 1.710 7.135 1.880 ;
+      RECT 6.965 1.880 7.135 2.040 ;
+      RECT -0.085 2.255 8.825 2.425 ;
+      RECT 0.675 2.720 1.005 2.890 ;
+      RECT 1.445 2.720 1.775 2.890 ;
+      RECT 3.745 2.720 4.075 2.890 ;
+      RECT 4.555 2.720 4.885 2.890 ;
+      RECT 7.865 2.720 8.195 2.890 ;
+      RECT 5.695 2.775 5.865 4.675 ;
+      RECT 6.125 2.775 6.295 4.125 ;
+      RECT 6.585 2.775 6.755 4.675 ;
+      RECT 7.045 2.775 7.215 4.125 ;
+      RECT 7.475 2.775 7.645 4.675 ;
+      RECT 0.540 3.105 0.710 4.675 ;
+      RECT 1.140 3.105 1.310 4.115 ;
+      RECT 1.740 3.105 1.910 4.675 ;
+      RECT 2.800 3.105 2.970 4.675 ;
+      RECT 4.230 3.105 4.400 4.115 ;
+      RECT 4.850 3.105 5.020 4.675 ;
+      RECT -0.085 3.385 0.085 3.715 ;
+      RECT 0.000 4.675 8.740 4.845 ;
+    LAYER met1 ;
+      RECT 5.185 1.650 5.415 3.535 ;
+      RECT 4.605 1.730 4.835 3.090 ;
+      RECT 7.915 2.660 8.145 3.535 ;
+      RECT 1.080 3.090 4.835 3.395 ;
+      RECT -0.115 3.390 0.390 3.710 ;
+      RECT 4.170 3.535 8.145 3.765 ;
+  END
+END gad_ha_x1
 MACRO gad_inv_x1
   CLASS CORE ;
   FOREIGN gad_inv_x1 ;

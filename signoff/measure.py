@@ -235,7 +235,11 @@ def main(gds, mag):
             if least is not None:
                 out["gr_top_gap_min"] = least
                 out["gr_top_gap_max"] = greatest
-    # ELT: the nfet gate (poly over ndiff) is a ring; its hole is the inner diffusion
+    # ELT: every nfet gate (poly over ndiff) that is a ring; its hole is the
+    # inner diffusion.  A cell may hold several rings, on one island or on
+    # several: each figure is read off every ring, and a figure that the
+    # rings do not share is printed "uneven:" with its values (the check
+    # then fails on it); the opening is the least over the rings.
     ngate = reg["poly"] & ndiff
     # the hole: parts of the gate's bounding box not covered by the gate
     # and not touching the box's edge
@@ -246,23 +250,56 @@ def main(gds, mag):
         for q in (db.Region(box) - db.Region(p)).each():
             if inside.contains(q.bbox().p1) and inside.contains(q.bbox().p2):
                 holes.append((p, q.bbox()))
+    holes.sort(key=lambda ph: (ph[1].left, ph[1].bottom))
+
+    def one(values):
+        vs = sorted(set(values))
+        return vs[0] if len(vs) == 1 else "uneven:" + ",".join(map(str, vs))
+
     if holes:
-        p, hole = holes[0]
-        din = um(hole.width(), dbu)
-        out["elt_din"] = din
-        out["elt_din_h"] = um(hole.height(), dbu)
-        outer = p.bbox()
-        out["elt_l"] = round((um(outer.width(), dbu) - din) / 2, 4)
-        out["elt_outer"] = um(outer.width(), dbu)
-        ring_top = hole.top + (hole.left - outer.left)
-        arm = db.Region(p) & db.Region(db.Box(outer.left, ring_top + 1, outer.right, outer.top))
-        if not arm.is_empty():
-            out["elt_arm"] = um(arm.bbox().width(), dbu)
-        d = [q.bbox() for q in ndiff.each() if q.bbox().contains(hole.center())]
-        if d:
-            out["elt_src"] = round((um(d[0].width(), dbu) - um(outer.width(), dbu)) / 2, 4)
+        dins, dinhs, ls, outers, arms, srcs, spaces = [], [], [], [], [], [], []
+        # the ring proper (the arm, carried up across the outer diffusion,
+        # left out) of each hole, and its island
+        rings = []
+        for p, hole in holes:
+            outer = p.bbox()
+            ring_top = hole.top + (hole.left - outer.left)
+            rings.append((p, hole, db.Box(outer.left, outer.bottom, outer.right, ring_top)))
+        for p, hole, ring in rings:
+            din = um(hole.width(), dbu)
+            dins.append(din)
+            dinhs.append(um(hole.height(), dbu))
+            ls.append(round((um(ring.width(), dbu) - din) / 2, 4))
+            outers.append(um(ring.width(), dbu))
+            arm = db.Region(p) & db.Region(db.Box(ring.left, ring.top + 1, ring.right, p.bbox().top))
+            if not arm.is_empty():
+                arms.append(um(arm.bbox().width(), dbu))
+            d = [q.bbox() for q in ndiff.each() if q.bbox().contains(hole.center())]
+            if not d:
+                continue
+            isl = d[0]
+            # the outer diffusion's width from the ring to the island's edge:
+            # below, above, and on each side that faces no other ring of the
+            # island
+            others = [r for _, h, r in rings if r != ring and isl.contains(h.center())]
+            srcs.append(um(ring.bottom - isl.bottom, dbu))
+            srcs.append(um(isl.top - ring.top, dbu))
+            if not any(r.right <= ring.left for r in others):
+                srcs.append(um(ring.left - isl.left, dbu))
+            if not any(r.left >= ring.right for r in others):
+                srcs.append(um(isl.right - ring.right, dbu))
             if not ptap.is_empty() and "gr_width" in out:
-                out["gr_diff_space"] = round(um(d[0].bottom - ptap.bbox().bottom, dbu) - out["gr_width"], 4)
+                spaces.append(round(um(isl.bottom - ptap.bbox().bottom, dbu) - out["gr_width"], 4))
+        out["elt_din"] = min(dins)
+        out["elt_din_h"] = min(dinhs)
+        out["elt_l"] = one(ls)
+        out["elt_outer"] = one(outers)
+        if arms:
+            out["elt_arm"] = one(arms)
+        if srcs:
+            out["elt_src"] = one(srcs)
+        if spaces:
+            out["gr_diff_space"] = min(spaces)
     # pins: the layer of each label, pin shape and drawn shape
     out.update(pins(lay, top))
     # §2.3: no areaid.standardc
