@@ -80,46 +80,6 @@ proc draw::m1_jumper {cx y1 y2} {
     return $b
 }
 
-# draw::gate_pad cx cy orient -- a poly pad with one licon (pc) centred on
-# (cx, cy) and li1 over it.  orient h: poly 0.05 um past the licon across
-# and 0.08 um along x (licon.8, 8a), li1 0.08 um past it along y (li.5),
-# as the ELT gate pads sit above the island; orient v: the same turned,
-# poly 0.08 um past along y and li1 0.08 um past along x, for a pad under
-# a pfet's diffusion whose source and drain li1 columns start 0.17 um
-# above the pad's li1 (li.3).  Returns the poly box {x1 y1 x2 y2}.
-proc draw::gate_pad {cx cy orient} {
-    switch -- $orient {
-        h { set px 0.165; set py 0.135; set lx 0.085; set ly 0.165 }
-        v { set px 0.135; set py 0.165; set lx 0.165; set ly 0.085 }
-        default { error "draw::gate_pad: orient must be h or v, got '$orient'" }
-    }
-    set b [list [expr {$cx - $px}] [expr {$cy - $py}] [expr {$cx + $px}] [expr {$cy + $py}]]
-    rect poly {*}$b
-    cut pc $cx $cy
-    rect li [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx + $lx}] [expr {$cy + $ly}]
-    return $b
-}
-
-# draw::m1_via cx cy -- an mcon centred on (cx, cy) with met1 over it,
-# 0.03 um past it across and 0.06 um along y (m1.4, m1.5).  Returns the
-# met1 box {x1 y1 x2 y2}.
-proc draw::m1_via {cx cy} {
-    cut mcon $cx $cy
-    set b [list [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]]
-    rect m1 {*}$b
-    return $b
-}
-
-# draw::pfet_finger gx1 gx2 py1 py2 ybot -- one pfet_01v8_hvt gate from
-# gx1 to gx2 across the p-diffusion py1..py2: the channel (Magic's
-# pfethvt), poly below it down to ybot (to a gate pad or bar) and poly
-# 0.13 um past the diffusion's top (poly.8)
-proc draw::pfet_finger {gx1 gx2 py1 py2 ybot} {
-    if {$ybot < $py1} { rect poly $gx1 $ybot $gx2 $py1 }
-    rect pfethvt $gx1 $py1 $gx2 $py2
-    rect poly $gx1 $py2 $gx2 [expr {$py2 + 0.13}]
-}
-
 # draw::elt_square cx cy din L -- the closed poly ring of a square ELT
 # centred on (cx, cy): inner edge din, ring width (gate length) L, as four
 # poly boxes.  The caller paints the diffusion under it and any exit arm.
@@ -394,4 +354,44 @@ proc draw::elt_arm {shape cx cy din L a y2} {
     }
     rect poly $x1 [expr {$cy + $ro}] $x2 $y2
     return [list $x1 $x2]
+}
+
+# draw::gate_pad cx cy orient -- a poly pad with one licon (pc) centred on
+# (cx, cy) and li1 over it.  orient h: poly 0.05 um past the licon across
+# and 0.08 um along x (licon.8, 8a), li1 0.08 um past it along y (li.5),
+# as the ELT gate pads sit above the island; orient v: the same turned,
+# poly 0.08 um past along y and li1 0.08 um past along x, for a pad under
+# a pfet's diffusion whose source and drain li1 columns start 0.17 um
+# above the pad's li1 (li.3).  Returns the poly box {x1 y1 x2 y2}.
+proc draw::gate_pad {cx cy orient} {
+    switch -- $orient {
+        h { set px 0.165; set py 0.135; set lx 0.085; set ly 0.165 }
+        v { set px 0.135; set py 0.165; set lx 0.165; set ly 0.085 }
+        default { error "draw::gate_pad: orient must be h or v, got '$orient'" }
+    }
+    set b [list [expr {$cx - $px}] [expr {$cy - $py}] [expr {$cx + $px}] [expr {$cy + $py}]]
+    rect poly {*}$b
+    cut pc $cx $cy
+    rect li [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx + $lx}] [expr {$cy + $ly}]
+    return $b
+}
+
+# draw::m1_via cx cy -- an mcon centred on (cx, cy) with met1 over it,
+# 0.03 um past it across and 0.06 um along y (m1.4, m1.5).  Returns the
+# met1 box {x1 y1 x2 y2}.
+proc draw::m1_via {cx cy} {
+    cut mcon $cx $cy
+    set b [list [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]]
+    rect m1 {*}$b
+    return $b
+}
+
+# draw::pfet_finger gx1 gx2 py1 py2 ybot -- one pfet_01v8_hvt gate from
+# gx1 to gx2 across the p-diffusion py1..py2: the channel (Magic's
+# pfethvt), poly below it down to ybot (to a gate pad or bar) and poly
+# 0.13 um past the diffusion's top (poly.8)
+proc draw::pfet_finger {gx1 gx2 py1 py2 ybot} {
+    if {$ybot < $py1} { rect poly $gx1 $ybot $gx2 $py1 }
+    rect pfethvt $gx1 $py1 $gx2 $py2
+    rect poly $gx1 $py2 $gx2 [expr {$py2 + 0.13}]
 }

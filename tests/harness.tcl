@@ -32,7 +32,9 @@ namespace eval gadtest {
 proc gadtest::cells {{kind {}}} {
     variable root
     namespace eval ::char {}
-    if {![info exists ::char::cells]} { source [file join $root char cells.tcl] }
+    # at the global level: char/cells.tcl's `namespace eval char` would
+    # otherwise make ::gadtest::char
+    if {![info exists ::char::cells]} { uplevel #0 [list source [file join $root char cells.tcl]] }
     if {$kind eq {}} { return [dict keys $::char::cells] }
     return [::char::cells_of $kind]
 }

@@ -155,7 +155,7 @@ foreach {name patch want} {
 # array), both as Magic writes them and as tiled for KLayout
 gadtest::case "§2.3: no areaid.standardc on the context and abutment arrays" {
     set gds {}
-    foreach a {ctx_gad_inv_x1 ctx_gad_gr abut} {
+    foreach a [concat [lmap c [gadtest::cells] {string cat ctx_ $c}] abut] {
         lappend gds build/drc/$a/$a.gds build/drc/$a/$a.tiled.gds
     }
     lassign [gadtest::run make {*}$gds] rc out
@@ -290,10 +290,10 @@ foreach cell [gadtest::cells] {
     }]
 }
 
-# damaged copies: each is a patch applied to a copy; the copy runs LVS
-proc lvs_on_copy {name patch} {
+# damaged copies: each is a patch applied to a copy; the copy runs LVS of CELL
+proc lvs_on_copy {name patch {cell gad_inv_x1}} {
     set dir [gadtest::copy $name $patch]
-    lassign [gadtest::run -dir $dir make CELL=gad_inv_x1 lvs] rc out
+    lassign [gadtest::run -dir $dir make CELL=$cell lvs] rc out
     return [list $rc $out]
 }
 foreach {name patch what} {
@@ -394,6 +394,81 @@ foreach {prop kind side sign} $d5_cases {
         }} $patch]
     }
 }
+# the half adder (issue 7): D2 and D6 as above, on gad_ha_x1; D6 swaps an
+# asymmetric pair (A and B are symmetric in both its functions, so that
+# swap would be no fault)
+foreach {name patch what} {
+    d2_ha  d2_drain_contact_removed_gad_ha_x1.patch  "D2: the only contact of gad_ha_x1's SUM ELT inner drain removed"
+    d6_ha  d6_ports_swapped_gad_ha_x1.patch          "D6: gad_ha_x1's COUT and SUM swapped in the .SUBCKT line"
+} {
+    gadtest::case "LVS catches $what" [list apply {{name patch} {
+        lassign [lvs_on_copy $name $patch gad_ha_x1] rc out
+        gadtest::expect {$rc != 0} "LVS passed on the damaged copy:\n$out"
+        gadtest::expect {[regexp {lvs\tgad_ha_x1\tfail} $out]} "LVS did not give a fail verdict:\n$out"
+    }} $name $patch]
+}
+# D5 on gad_ha_x1's SUM ELT (XMNS): W one step past the tolerance above and
+# below, and the last step inside on each side
+namespace eval d5ha {}
+# d5ha::patched PATCH -> dict w l of the XMNS line the patch writes
+proc d5ha::patched {patch} {
+    set text [gadtest::read [file join $gadtest::root tests patches $patch]]
+    gadtest::expect {[regexp -line {^\+XMNS SUM xnor VGND VGND sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} $text -> w l]} \
+        "no patched XMNS line in $patch"
+    return [dict create w $w l $l]
+}
+set d5ha_cases {
+    past   high 1
+    past   low  -1
+    inside high 1
+    inside low  -1
+}
+gadtest::case "D5: each gad_ha_x1 patch is one 0.001 um step past (or the last step inside) netgen's W tolerance for its SUM ELT, on its side" {
+    set t [dict get [d5::tolerance] w]
+    lassign [gadtest::run make CELL=gad_ha_x1 lvs] rc out
+    gadtest::expect {$rc == 0} $out
+    set net [gadtest::read build/gad_ha_x1/gad_ha_x1.lvs.spice]
+    # the extracted nfet with SUM on a diffusion terminal
+    gadtest::expect {[regexp -line {^X\S+ (?:SUM \S+ VGND|VGND \S+ SUM) VGND sky130_fd_pr__nfet_01v8 .*w=([0-9.]+) l=([0-9.]+)$} $net -> a l]} \
+        "no nfet on SUM in the layout netlist"
+    foreach {kind side sign} $d5ha_cases {
+        set patch d5_nfet_w_${kind}_tolerance_${side}_gad_ha_x1.patch
+        set p [d5ha::patched $patch]
+        set v [dict get $p w]
+        gadtest::expect {[dict get $p l] == $l} "$patch changes L too"
+        gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
+        if {$kind eq "past"} {
+            set nearer [expr {$v - $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
+                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
+        } else {
+            set farther [expr {$v + $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
+                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
+        }
+    }
+}
+foreach {kind side sign} $d5ha_cases {
+    set patch d5_nfet_w_${kind}_tolerance_${side}_gad_ha_x1.patch
+    set v [dict get [d5ha::patched $patch] w]
+    set what "gad_ha_x1's SUM ELT W $v, one step [expr {$kind eq {past} ? {past} : {inside}}] the tolerance, [expr {$side eq {high} ? {too large} : {too small}}]"
+    if {$kind eq "past"} {
+        gadtest::case "LVS catches D5: $what" [list apply {{v patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch gad_ha_x1] rc out
+            gadtest::expect {$rc != 0} "LVS did not fail:\n$out"
+            gadtest::expect {[regexp {lvs\tgad_ha_x1\tfail\t} $out]} "no fail verdict:\n$out"
+            gadtest::expect {[regexp "property w: layout \\S+, schematic $v \\(delta \[0-9.\]+%, cutoff 1%\\)" $out]} \
+                "the verdict does not name the w property mismatch:\n$out"
+            gadtest::expect {[regexp -all {property [a-z]+: layout} $out] == 1} "more than one property mismatch:\n$out"
+        }} $v $patch]
+    } else {
+        gadtest::case "LVS passes the D5 control: $what" [list apply {{patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch gad_ha_x1] rc out
+            gadtest::expect {$rc == 0 && [regexp {lvs\tgad_ha_x1\tpass\t} $out]} $out
+        }} $patch]
+    }
+}
+
 gadtest::case "LVS: the reader's verdict report says once that no radiation or silicon results are claimed" {
     set text [gadtest::read build/gad_inv_x1/lvs/lvs_verdict.txt]
     gadtest::expect {[regexp -all {total-dose behaviour was not simulated} $text] == 1} $text

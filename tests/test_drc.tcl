@@ -72,8 +72,9 @@ proc drct::base {} {
         if {$rc != 0} {
             error "make signoff-drc failed on the unpatched copy (exit $rc):\n[string range $out end-2000 end]"
         }
-        foreach f {ctx_gad_inv_x1/magic.txt ctx_gad_inv_x1/klayout.lyrdb ctx_gad_inv_x1/rings.txt
-                   abut/magic.txt abut/klayout.lyrdb abut/rings.txt} {
+        set want {abut/magic.txt abut/klayout.lyrdb abut/rings.txt}
+        foreach c [gadtest::cells] { lappend want ctx_$c/magic.txt ctx_$c/klayout.lyrdb ctx_$c/rings.txt }
+        foreach f $want {
             if {![file exists [file join $dir build drc $f]]} {
                 error "the unpatched copy left no build/drc/$f (make exit 0):\n[string range $out end-2000 end]"
             }
@@ -230,16 +231,32 @@ gadtest::case "drc: make signoff-drc passes; its report keeps one verdict line p
     gadtest::expect {[regexp -all {total-dose behaviour was not simulated} $out] == 1} "the gate's output does not state it once:\n$out"
 }
 
-gadtest::case "drc: Magic shows poly.11 10 per gad_inv_x1 instance (context 10, array 10 per instance)" {
+gadtest::case "drc: Magic shows poly.11 per instance as signoff/drc_expected.txt lists it (gad_inv_x1 10): each cell's context, and the array the sum over its instances" {
     set dir [drct::base]
-    set ctx [drct::magic_rules [file join $dir build drc ctx_gad_inv_x1 magic.txt]]
+    set want [dict create]
+    foreach line [split [gadtest::read signoff/drc_expected.txt] \n] {
+        if {[regexp {^(gad_\S+)\s+([0-9]+)\s} $line -> c k]} { dict set want $c $k }
+    }
+    gadtest::expect {[dict exists $want gad_inv_x1] && [dict get $want gad_inv_x1] == 10} "gad_inv_x1's row: $want"
+    foreach c [gadtest::cells] {
+        gadtest::expect {[dict exists $want $c]} "no row for $c in signoff/drc_expected.txt"
+        if {![dict exists $want $c]} continue
+        set ctx [drct::magic_rules [file join $dir build drc ctx_$c magic.txt]]
+        gadtest::expect {[drct::get $ctx poly.11] == [dict get $want $c]} "ctx_$c: poly.11 [drct::get $ctx poly.11], listed [dict get $want $c]"
+    }
     set arr [drct::magic_rules [file join $dir build drc abut magic.txt]]
     set inst [gadtest::read [file join $dir build drc abut abut.inst]]
-    gadtest::expect {[regexp {inst\tgad_inv_x1\t([0-9]+)} $inst -> n]} "no gad_inv_x1 count in abut.inst"
-    gadtest::expect {[drct::get $ctx poly.11] == 10} "context poly.11 [drct::get $ctx poly.11]"
-    gadtest::expect {[drct::get $arr poly.11] == 10 * $n} "array poly.11 [drct::get $arr poly.11] for $n instances"
+    set total 0
+    set cells {}
+    foreach {- c n} [regexp -all -inline -line {^inst\t(\S+)\t([0-9]+)$} $inst] {
+        lappend cells $c
+        gadtest::expect {[dict exists $want $c]} "abut.inst places $c, which has no row"
+        if {[dict exists $want $c]} { incr total [expr {[dict get $want $c] * $n}] }
+    }
+    gadtest::expect {[lsort $cells] eq [lsort [gadtest::cells]]} "abut.inst places {$cells}, the library is {[gadtest::cells]}"
+    gadtest::expect {$total > 0 && [drct::get $arr poly.11] == $total} "array poly.11 [drct::get $arr poly.11], the listed counts over its instances give $total"
     # every box is written: one box line per error
-    foreach a {ctx_gad_inv_x1 abut} {
+    foreach a [concat [lmap c [gadtest::cells logic] {string cat ctx_ $c}] abut] {
         set t [gadtest::read [file join $dir build drc $a magic.txt]]
         set nbox [regexp -all -line {^box\t} $t]
         set sum 0
@@ -301,18 +318,20 @@ gadtest::case "drc: Magic's array and the KLayout deck's tiled array agree on ev
     gadtest::expect {[string match "*layers compared 10, differing 0*" $out]} $out
 }
 
-gadtest::case "drc: poly.11 per instance holds on flipped instances: rings of gad_inv_x1 in N, FN, FS and S in the passing array" {
+gadtest::case "drc: poly.11 per instance holds on flipped instances: rings of every logic cell in N, FN, FS and S in the passing array" {
     set dir [drct::base]
     set t [gadtest::read [file join $dir build drc abut rings.txt]]
     set insts [dict create]
     foreach {- id c tr} [regexp -all -inline {(?n)^inst\t([0-9]+)\t(\S+)\t(\S+) } $t] { dict set insts $id [list $c $tr] }
-    set seen [dict create]
-    foreach {- id} [regexp -all -inline {(?n)^gate\t[0-9]+\tring\t([0-9]+)\tgad_inv_x1$} $t] {
-        dict incr seen [lindex [dict get $insts $id] 1]
-    }
-    # KLayout's names: R0 = N, M180 = FN (mirror about x, then 180), M0 = FS, R180 = S
-    foreach tr {R0 M180 M0 R180} {
-        gadtest::expect {[dict exists $seen $tr]} "no gad_inv_x1 ring in orientation $tr ($seen)"
+    foreach cell [gadtest::cells logic] {
+        set seen [dict create]
+        foreach {- id} [regexp -all -inline "(?n)^gate\t\[0-9\]+\tring\t(\[0-9\]+)\t$cell\$" $t] {
+            dict incr seen [lindex [dict get $insts $id] 1]
+        }
+        # KLayout's names: R0 = N, M180 = FN (mirror about x, then 180), M0 = FS, R180 = S
+        foreach tr {R0 M180 M0 R180} {
+            gadtest::expect {[dict exists $seen $tr]} "no $cell ring in orientation $tr ($seen)"
+        }
     }
     set line [drct::verdict_line $dir drc/abut]
     gadtest::expect {[regexp {each on an ELT ring, the listed count on each of ([0-9]+) instances} $line -> n] && $n == [dict size $insts]} $line

@@ -176,10 +176,10 @@ gadtest::case "lef: the library LEF is the same whatever order the cells are giv
     set a [file join $dir build lef_cases order_a.lef]
     set b [file join $dir build lef_cases order_b.lef]
     file mkdir [file dirname $a]
-    set inv build/lef/gad_inv_x1/gad_inv_x1.magic.lef
-    set gr  build/lef/gad_gr/gad_gr.magic.lef
-    lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $a $leftest::tech $inv $gr] rc1 o1
-    lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $b $leftest::tech $gr $inv] rc2 o2
+    set lefs [lmap c [gadtest::cells] {string cat build/lef/ $c / $c .magic.lef}]
+    gadtest::expect {[llength $lefs] >= 2} "fewer than two cells: $lefs"
+    lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $a $leftest::tech {*}$lefs] rc1 o1
+    lassign [gadtest::run -dir $dir tclsh views/lef_lib.tcl $b $leftest::tech {*}[lreverse $lefs]] rc2 o2
     gadtest::expect {$rc1 == 0 && $rc2 == 0} "lef_lib.tcl failed: $o1 $o2"
     gadtest::expect {[gadtest::read $a] eq [gadtest::read $b]} "order changes the LEF"
     gadtest::expect {[gadtest::read $a] eq [leftest::clean]} "differs from make's build/lef/gaddra.lef"
@@ -525,7 +525,8 @@ gadtest::case "lef readers: OpenROAD read_lef and KLayout read lib/gaddra.lef, h
     set lef [file join $gadtest::root lib gaddra.lef]
     lassign [leftest::openroad_read $lef] rc out
     gadtest::expect {$rc == 0} "openroad: exit $rc\n$out"
-    gadtest::expect {[string match "*macros 2*" $out]} "openroad should read 2 macros:\n$out"
+    set n [llength [gadtest::cells]]
+    gadtest::expect {[string match "*macros $n\n*" "$out\n"]} "openroad should read $n macros:\n$out"
     gadtest::expect {![regexp {\[(WARNING|ERROR)} $out]} "openroad warned:\n$out"
     set work [file join [leftest::base] build lef_cases readers]
     set py [file join $work read.py]
@@ -538,7 +539,11 @@ gadtest::case "lef readers: OpenROAD read_lef and KLayout read lib/gaddra.lef, h
         "print('cells', ' '.join(sorted(c.name for c in ly.each_cell())))"] \n]
     lassign [gadtest::run -dir $work $leftest::python $py $leftest::tech $lef] rc out
     gadtest::expect {$rc == 0} "klayout: exit $rc\n$out"
-    gadtest::expect {[string match "*cells gad_gr gad_inv_x1*" $out]} "klayout should read both macros:\n$out"
+    set got {}
+    regexp -line {^cells (.*)$} $out -> got
+    foreach c [gadtest::cells] {
+        gadtest::expect {$c in $got} "klayout should read every macro, $c among them:\n$out"
+    }
 }
 
 # the control of the case above: OpenROAD refuses a header line that is

@@ -125,17 +125,22 @@ gadtest::case "rhbd: signoff-rhbd passes on every cell, the abutment array and t
     lassign [gadtest::run make signoff-rhbd] rc o
     gadtest::expect {$rc == 0} [string range $o end-3000 end]
     set lines [split [string trim [gadtest::read build/rhbd/signoff-rhbd.txt]] \n]
-    gadtest::expect {[llength $lines] == 4} $lines
-    foreach l $lines name {gad_inv_x1 gad_gr abut gad_block} {
+    set names [concat [gadtest::cells] abut gad_block]
+    gadtest::expect {[llength $lines] == [llength $names]} $lines
+    foreach l $lines name $names {
         rht::verdict_ok $l $name pass
     }
-    # every inverter of the array (its count from signoff/arrays.tcl's
-    # .inst file) has its ring found and its four sides checked
-    set ninv {}
-    foreach l [split [gadtest::read build/drc/abut/abut.inst] \n] {
-        if {[regexp {^inst\tgad_inv_x1\t([0-9]+)$} $l -> n]} { set ninv $n }
+    # every logic cell of the array (its count from signoff/arrays.tcl's
+    # .inst file) has its guard ring found and its four sides checked
+    set ninv 0
+    foreach c [gadtest::cells logic] {
+        set k {}
+        foreach l [split [gadtest::read build/drc/abut/abut.inst] \n] {
+            if {[regexp "^inst\t$c\t(\[0-9\]+)\$" $l -> n]} { set k $n }
+        }
+        gadtest::expect {$k ne {} && $k > 0} "no $c count in build/drc/abut/abut.inst"
+        if {$k ne {}} { incr ninv $k }
     }
-    gadtest::expect {$ninv ne {} && $ninv > 0} "no gad_inv_x1 count in build/drc/abut/abut.inst"
     set a [gadtest::read build/rhbd/abut/report.txt]
     gadtest::expect {[string match "*# guard rings around nMOS: $ninv\n*" $a]} $a
     gadtest::expect {[string match "*# contacted ring sides: [expr {4 * $ninv}]\n*" $a]} $a

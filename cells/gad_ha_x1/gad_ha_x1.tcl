@@ -89,14 +89,12 @@ namespace eval gad_ha_x1 {
 }
 
 # gad_ha_x1::ring cx -- one square ELT of the cell's size centred on (cx,
-# cy) with its exit arm up to the pad row; returns the arm's {x1 x2}
+# cy) with its exit arm up to the pad row; returns the arm's {x1 x2}.  The
+# inner diffusion's contact is drawn by the caller.
 proc gad_ha_x1::ring {cx} {
     variable g
     draw::elt_square $cx [dict get $g cy] [dict get $g din] [dict get $g L]
-    set arm [draw::elt_arm square $cx [dict get $g cy] [dict get $g din] [dict get $g L] [gad::F elt_arm] [dict get $g pcy]]
-    draw::cut ndc $cx [dict get $g cy]
-    draw::li_pad $cx [dict get $g cy]
-    return $arm
+    return [draw::elt_arm square $cx [dict get $g cy] [dict get $g din] [dict get $g L] [gad::F elt_arm] [dict get $g pcy]]
 }
 
 # gad_ha_x1::island x1 n gap -> the centres of n rings on one island whose
@@ -168,6 +166,11 @@ proc gad_ha_x1::draw {outdir} {
     lassign [island $x3 2 $gap_c] cN3 cX3
     set x3r [expr {$cX3 + $ro + $src}]
     foreach c {cB1 cA1 cA2 cB2 cN2 cN3 cX3} { set arm($c) [ring [set $c]] }
+    # each ring's inner diffusion: one ndc, its terminal's only contact
+    foreach c [list $cB1 $cA1 $cA2 $cB2 $cN2 $cN3 $cX3] {
+        draw::cut ndc $c $cy
+        draw::li_pad $c $cy
+    }
 
     # island 3: VGND sources on the left, middle and right strips and the
     # bottom strip, their li1 columns stopping clear of the pads' li1
