@@ -216,19 +216,40 @@ proc draw::guard_ring {width} {
 }
 
 # draw::top_strip_x width -> x centres of the top strip's contacts: the
-# most contacts that fit from gr_top_inset to width - gr_top_inset at no
-# less than gr_pitch (the licon pitch), spread evenly on the 0.005 um grid
-# and mirror-symmetric, so that the cell flipped left to right puts them
-# at the same places.  Fails when a gap would exceed gr_top_pitch.
+# most contacts that fit between the two end contacts at no less than
+# gr_pitch (the licon pitch), spread evenly on the 0.005 um grid and
+# mirror-symmetric, so that the cell flipped left to right puts them at the
+# same places, with no gap over gr_top_pitch.  The end contacts sit
+# gr_top_inset in from the cell edges (the least inset: licon.2 to the side
+# columns' top contacts) when that spread fits; for a width where it does
+# not (the span between them falls between what n gaps of gr_top_pitch and
+# n + 1 gaps of gr_pitch cover), both move in together by the least whole
+# number of grid steps that makes it fit, no farther than gr_top_pitch from
+# the ring hole's corner (gr_width/2 in from the edge: RH.3's end rule).
+# Fails when no inset in that range fits.
 proc draw::top_strip_x {width} {
-    set a    [gad::F gr_top_inset]
+    set a0   [gad::F gr_top_inset]
+    set amax [expr {[gad::F gr_width] / 2.0 + [gad::F gr_top_pitch]}]
+    for {set k 0} {$a0 + 0.005 * $k <= $amax + 1e-9} {incr k} {
+        set a [expr {$a0 + 0.005 * $k}]
+        if {![catch {top_strip_spread $width $a} xs]} { return $xs }
+        if {$k == 0} { set first $xs }
+    }
+    error [format "draw::top_strip_x: a %.3f um cell: no end-contact inset from %s to %.3f um gives gaps from gr_pitch %s to gr_top_pitch %s um (at gr_top_inset: %s)" \
+               $width $a0 $amax [gad::F gr_pitch] [gad::F gr_top_pitch] $first]
+}
+
+# draw::top_strip_spread width a -> the top strip's contacts with the end
+# contacts a in from the cell edges (draw::top_strip_x); fails when a gap
+# lies outside gr_pitch .. gr_top_pitch
+proc draw::top_strip_spread {width a} {
     set p    [gad::F gr_pitch]
     set pmax [gad::F gr_top_pitch]
     set span [expr {$width - 2.0 * $a}]
-    if {$span < -1e-9} { error [format "draw::top_strip_x: a %.3f um cell has no room for a top-strip contact" $width] }
+    if {$span < -1e-9} { error [format "a %.3f um cell has no room for a top-strip contact %.3f um in from each edge" $width $a] }
     set n [expr {int(floor($span / $p + 1e-6))}]
     if {$n == 0} {
-        if {$span > 1e-9} { error [format "draw::top_strip_x: a %.3f um cell: two contacts %.3f um apart are closer than gr_pitch %s um" $width $span $p] }
+        if {$span > 1e-9} { error [format "two contacts %.3f um apart are closer than gr_pitch %s um" $span $p] }
         return [list [format %.3f $a]]
     }
     set g 5   ;# the 0.005 um drawing grid (snap internal), in nm
@@ -244,7 +265,7 @@ proc draw::top_strip_x {width} {
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
         set gap [expr {$x2 - $x1}]
         if {$gap < $p - 1e-9 || $gap > $pmax + 1e-9} {
-            error [format "draw::top_strip_x: a %.3f um cell: top-strip contacts at %s and %s are %.3f um apart, outside gr_pitch %s .. gr_top_pitch %s um" $width $x1 $x2 $gap $p $pmax]
+            error [format "top-strip contacts at %s and %s are %.3f um apart, outside gr_pitch %s .. gr_top_pitch %s um" $x1 $x2 $gap $p $pmax]
         }
     }
     return $xs

@@ -62,7 +62,7 @@ MACRO gad_ha_x1
   CLASS CORE ;
   FOREIGN gad_ha_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.740 BY 4.760 ;
+  SIZE 8.280 BY 4.760 ;
   SYMMETRY X Y ;
   SITE gad_site ;
   PIN A
@@ -80,8 +80,8 @@ MACRO gad_ha_x1
     ANTENNAGATEAREA 1.006500 ;
     PORT
       LAYER met1 ;
-        RECT 0.725 0.435 4.025 0.665 ;
-        RECT 0.725 0.665 0.955 2.950 ;
+        RECT 0.665 0.435 4.025 0.665 ;
+        RECT 0.665 0.665 0.895 2.950 ;
         RECT 3.795 0.665 4.025 2.950 ;
     END
   END B
@@ -91,8 +91,8 @@ MACRO gad_ha_x1
     ANTENNADIFFAREA 0.536600 ;
     PORT
       LAYER met1 ;
-        RECT 6.095 0.865 6.655 1.155 ;
-        RECT 6.095 1.155 6.325 3.085 ;
+        RECT 5.635 0.865 6.510 1.155 ;
+        RECT 5.635 1.155 5.865 3.085 ;
     END
   END COUT
   PIN SUM
@@ -101,8 +101,8 @@ MACRO gad_ha_x1
     ANTENNADIFFAREA 0.536600 ;
     PORT
       LAYER met1 ;
-        RECT 7.015 0.865 7.535 1.155 ;
-        RECT 7.015 1.155 7.245 3.085 ;
+        RECT 6.555 1.650 7.390 1.940 ;
+        RECT 6.555 1.940 6.785 3.085 ;
     END
   END SUM
   PIN VDD
@@ -111,7 +111,7 @@ MACRO gad_ha_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met2 ;
-        RECT 0.000 3.400 8.740 3.700 ;
+        RECT 0.000 3.400 8.280 3.700 ;
     END
   END VDD
   PIN VGND
@@ -120,7 +120,7 @@ MACRO gad_ha_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 8.740 0.240 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
     END
   END VGND
   PIN VVDD
@@ -129,61 +129,61 @@ MACRO gad_ha_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.520 8.740 5.000 ;
+        RECT 0.000 4.520 8.280 5.000 ;
     END
   END VVDD
   OBS
     LAYER li1 ;
-      RECT -0.085 -0.085 8.825 0.085 ;
+      RECT -0.085 -0.085 8.365 0.085 ;
       RECT -0.085 0.085 0.085 2.255 ;
-      RECT 1.125 0.085 1.295 1.175 ;
-      RECT 3.385 0.085 3.555 1.175 ;
-      RECT 4.195 0.085 4.365 1.175 ;
-      RECT 6.010 0.085 6.180 0.480 ;
-      RECT 7.780 0.085 7.950 0.480 ;
-      RECT 8.655 0.085 8.825 2.255 ;
-      RECT 6.895 0.400 7.065 0.480 ;
-      RECT 6.010 0.480 7.950 0.650 ;
-      RECT 6.010 0.650 6.180 1.410 ;
-      RECT 6.895 0.650 7.065 1.410 ;
-      RECT 7.780 0.650 7.950 1.410 ;
-      RECT 1.935 0.845 2.105 1.360 ;
-      RECT 5.005 0.845 5.175 1.710 ;
-      RECT 6.455 0.845 6.625 1.175 ;
-      RECT 7.335 0.845 7.505 1.175 ;
-      RECT 1.935 1.360 4.805 1.530 ;
-      RECT 4.635 1.530 4.805 2.040 ;
-      RECT 0.755 1.710 0.925 2.040 ;
+      RECT 0.980 0.085 1.150 1.175 ;
+      RECT 3.240 0.085 3.410 1.175 ;
+      RECT 4.050 0.085 4.220 1.175 ;
+      RECT 5.865 0.085 6.035 0.480 ;
+      RECT 7.635 0.085 7.805 0.480 ;
+      RECT 8.195 0.085 8.365 2.255 ;
+      RECT 6.750 0.400 6.920 0.480 ;
+      RECT 5.865 0.480 7.805 0.650 ;
+      RECT 5.865 0.650 6.035 1.410 ;
+      RECT 6.750 0.650 6.920 1.410 ;
+      RECT 7.635 0.650 7.805 1.410 ;
+      RECT 1.790 0.845 1.960 1.360 ;
+      RECT 4.860 0.845 5.030 1.710 ;
+      RECT 6.310 0.845 6.480 1.175 ;
+      RECT 7.190 0.845 7.360 1.880 ;
+      RECT 1.790 1.360 4.660 1.530 ;
+      RECT 4.490 1.530 4.660 2.040 ;
+      RECT 0.695 1.710 0.865 2.040 ;
       RECT 1.525 1.710 1.695 2.040 ;
       RECT 3.825 1.710 3.995 2.040 ;
-      RECT 5.005 1.710 7.135 1.880 ;
-      RECT 6.965 1.880 7.135 2.040 ;
-      RECT -0.085 2.255 8.825 2.425 ;
-      RECT 0.675 2.720 1.005 2.890 ;
+      RECT 4.860 1.710 6.990 1.880 ;
+      RECT 6.820 1.880 6.990 2.040 ;
+      RECT -0.085 2.255 8.365 2.425 ;
+      RECT 0.615 2.720 0.945 2.890 ;
       RECT 1.445 2.720 1.775 2.890 ;
       RECT 3.745 2.720 4.075 2.890 ;
-      RECT 4.555 2.720 4.885 2.890 ;
-      RECT 7.865 2.720 8.195 2.890 ;
-      RECT 5.695 2.775 5.865 4.675 ;
-      RECT 6.125 2.775 6.295 4.125 ;
-      RECT 6.585 2.775 6.755 4.675 ;
-      RECT 7.045 2.775 7.215 4.125 ;
-      RECT 7.475 2.775 7.645 4.675 ;
-      RECT 0.540 3.105 0.710 4.675 ;
-      RECT 1.140 3.105 1.310 4.115 ;
+      RECT 4.410 2.720 4.740 2.890 ;
+      RECT 7.405 2.720 7.735 2.890 ;
+      RECT 5.235 2.775 5.405 4.675 ;
+      RECT 5.665 2.775 5.835 4.125 ;
+      RECT 6.125 2.775 6.295 4.675 ;
+      RECT 6.585 2.775 6.755 4.125 ;
+      RECT 7.015 2.775 7.185 4.675 ;
+      RECT 0.480 3.105 0.650 4.675 ;
+      RECT 1.110 3.105 1.280 4.115 ;
       RECT 1.740 3.105 1.910 4.675 ;
-      RECT 2.800 3.105 2.970 4.675 ;
-      RECT 4.230 3.105 4.400 4.115 ;
-      RECT 4.850 3.105 5.020 4.675 ;
+      RECT 2.655 3.105 2.825 4.675 ;
+      RECT 4.155 3.105 4.325 4.115 ;
+      RECT 4.705 3.105 4.875 4.675 ;
       RECT -0.085 3.385 0.085 3.715 ;
-      RECT 0.000 4.675 8.740 4.845 ;
+      RECT 0.000 4.675 8.280 4.845 ;
     LAYER met1 ;
-      RECT 5.185 1.650 5.415 3.535 ;
-      RECT 4.605 1.730 4.835 3.090 ;
-      RECT 7.915 2.660 8.145 3.535 ;
-      RECT 1.080 3.090 4.835 3.395 ;
+      RECT 5.085 1.650 5.315 3.535 ;
+      RECT 4.460 1.730 4.690 3.090 ;
+      RECT 7.455 2.660 7.685 3.535 ;
+      RECT 1.050 3.090 4.690 3.395 ;
       RECT -0.115 3.390 0.390 3.710 ;
-      RECT 4.170 3.535 8.145 3.765 ;
+      RECT 4.095 3.535 7.685 3.765 ;
   END
 END gad_ha_x1
 MACRO gad_inv_x1

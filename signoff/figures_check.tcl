@@ -8,6 +8,8 @@ set root [file dirname $here]
 source [file join $here lib.tcl]
 source [file join $root tech figures.tcl]
 source [file join $root elt elt.tcl]
+# draw::top_strip_x (procedures only: nothing is drawn when sourced)
+source [file join $root cells draw.tcl]
 
 namespace eval figcheck {
     variable tol 0.0005
@@ -85,12 +87,22 @@ proc figcheck::compare {cell m} {
             [dict get $m gr_diff_space] < [gad::F gr_diff_space] - $tol} {
             lappend problems "ring-to-ELT spacing [dict get $m gr_diff_space] is below the figure [gad::F gr_diff_space]"
         }
-        # the ring's top strip (RH.3): contacts gr_top_inset in from both
-        # edges, neighbours no closer than gr_pitch, no farther than gr_top_pitch
-        foreach {meas fig} {gr_top_inset gr_top_inset  gr_top_inset_right gr_top_inset} {
+        # the ring's top strip (RH.3): the end contacts where
+        # draw::top_strip_x puts them for this width (gr_top_inset in from
+        # both edges, or moved in by whole grid steps where the span does
+        # not divide), neighbours no closer than gr_pitch, no farther than
+        # gr_top_pitch
+        set inset {}
+        if {![dict exists $m cell_width]} {
+            lappend problems "no cell width for the top strip's insets"
+        } elseif {[catch {lindex [draw::top_strip_x [dict get $m cell_width]] 0} inset]} {
+            lappend problems "draw::top_strip_x gives no top strip for the cell width: $inset"
+            set inset {}
+        }
+        foreach meas {gr_top_inset gr_top_inset_right} {
             if {![dict exists $m $meas]} { lappend problems "$meas not measured" } elseif {
-                abs([dict get $m $meas] - [gad::F $fig]) > $tol} {
-                lappend problems "$meas = [dict get $m $meas] on the layout, figure $fig = [gad::F $fig]"
+                $inset ne {} && abs([dict get $m $meas] - $inset) > $tol} {
+                lappend problems "$meas = [dict get $m $meas] on the layout, draw::top_strip_x puts it at $inset for a [dict get $m cell_width] um cell (figure gr_top_inset = [gad::F gr_top_inset])"
             }
         }
         if {![dict exists $m gr_top_gap_max]} { lappend problems "gr_top_gap_max not measured" } elseif {

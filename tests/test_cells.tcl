@@ -220,23 +220,58 @@ gadtest::case "figures: measure.py's least and greatest top-strip gap, unequal g
     gadtest::expect {$rc == 0 && [string trim $out] eq "None None"} "one centre: $out"
 }
 
-gadtest::case "draw: a 5-site top strip gets six contacts 0.345-0.35 um apart; 2, 3, 4 and 6 sites are refused" {
+gadtest::case "draw: a 5-site top strip gets six contacts 0.345-0.35 um apart from gr_top_inset; 2, 3, 4, 6 and 18 sites get both end contacts moved in by the least grid steps that fit" {
     source [file join $gadtest::root cells draw.tcl]
     set xs [draw::top_strip_x 2.30]
     gadtest::expect {$xs eq {0.280 0.630 0.975 1.325 1.670 2.020}} "5 sites: $xs"
-    foreach n {2 3 4 6} {
-        set bad [catch {draw::top_strip_x [expr {$n * [gad::F site_width]}]} err]
-        gadtest::expect {$bad && [string match "*apart, outside gr_pitch*" $err]} "$n sites: $err"
+    foreach {n inset} {2 0.285 3 0.340 4 0.395 6 0.330 18 0.290} {
+        set w [expr {$n * [gad::F site_width]}]
+        set bad [catch {draw::top_strip_x $w} xs]
+        gadtest::expect {!$bad && [lindex $xs 0] == $inset && abs($w - [lindex $xs end] - $inset) < 1e-9} "$n sites: $xs"
+        # from gr_top_inset, and one grid step less than the inset chosen, it does not fit
+        set bad [catch {draw::top_strip_spread $w [gad::F gr_top_inset]} err]
+        gadtest::expect {$bad && [string match "*apart, outside gr_pitch*" $err]} "$n sites at gr_top_inset: $err"
+        gadtest::expect {[catch {draw::top_strip_spread $w [expr {$inset - 0.005}]}]} "$n sites one step less than $inset fits"
     }
 }
-gadtest::case "draw: a top strip that needs gr_top_pitch passes; with the figure one grid step less it is refused" {
+gadtest::case "draw: every width of 2 to 40 sites gets a mirror-symmetric top strip, gaps from gr_pitch to gr_top_pitch, end contacts from gr_top_inset to gr_top_pitch past the hole's corner; one site is refused" {
+    source [file join $gadtest::root cells draw.tcl]
+    set amax [expr {[gad::F gr_width] / 2.0 + [gad::F gr_top_pitch]}]
+    for {set n 2} {$n <= 40} {incr n} {
+        set w [expr {$n * [gad::F site_width]}]
+        if {[catch {draw::top_strip_x $w} xs]} { gadtest::expect 0 "$n sites refused: $xs"; continue }
+        set a [lindex $xs 0]
+        gadtest::expect {$a >= [gad::F gr_top_inset] - 1e-9 && $a <= $amax + 1e-9} "$n sites: inset $a"
+        foreach x $xs y [lreverse $xs] { gadtest::expect {abs($x + $y - $w) < 1e-9} "$n sites: not mirror-symmetric: $xs" }
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            set g [expr {$x2 - $x1}]
+            gadtest::expect {$g >= [gad::F gr_pitch] - 1e-9 && $g <= [gad::F gr_top_pitch] + 1e-9} "$n sites: gap $g"
+        }
+    }
+    set bad [catch {draw::top_strip_x [gad::F site_width]} err]
+    gadtest::expect {$bad && [string match "*no end-contact inset*no room*" $err]} "one site: $err"
+}
+gadtest::case "draw: a top strip that needs gr_top_pitch fits at gr_top_inset; with the figure one grid step less its ends move in; below gr_pitch it is refused" {
     source [file join $gadtest::root cells draw.tcl]
     set keep [gad::F gr_top_pitch]
     dict set gad::figs gr_top_pitch value [expr {$keep - 0.005}]
-    set bad [catch {draw::top_strip_x 2.30} err]
+    set bad [catch {draw::top_strip_spread 2.30 [gad::F gr_top_inset]} err]
+    set moved [draw::top_strip_x 2.30]
+    dict set gad::figs gr_top_pitch value [expr {[gad::F gr_pitch] - 0.005}]
+    set refused [catch {draw::top_strip_x 2.30} err2]
     dict set gad::figs gr_top_pitch value $keep
-    gadtest::expect {$bad && [string match "*0.350 um apart*" $err]} "figure 0.005 um less: $err"
-    gadtest::expect {![catch {draw::top_strip_x 2.30}]} "at the figure"
+    gadtest::expect {$bad && [string match "*0.350 um apart*" $err]} "figure 0.005 um less, from gr_top_inset: $err"
+    gadtest::expect {[lindex $moved 0] > [gad::F gr_top_inset]} "figure 0.005 um less: $moved"
+    gadtest::expect {$refused && [string match "*no end-contact inset*" $err2]} "gr_top_pitch under gr_pitch: $err2"
+    gadtest::expect {[lindex [draw::top_strip_x 2.30] 0] == [gad::F gr_top_inset]} "at the figure"
+}
+gadtest::case "figures: the top strip's insets are judged against draw::top_strip_x for the cell's width (18 sites: 0.29 um passes, 0.28 and 0.295 fail)" {
+    set m [dict merge $measured {cell_width 8.28 gr_top_inset 0.29 gr_top_inset_right 0.29}]
+    gadtest::expect {[llength [figcheck::compare gad_inv_x1 $m]] == 0} [figcheck::compare gad_inv_x1 $m]
+    foreach v {0.28 0.295} {
+        set p [figcheck::compare gad_inv_x1 [dict set m gr_top_inset $v]]
+        gadtest::expect {[llength $p] == 1 && [string match "* gr_top_inset *" [lindex $p 0]]} "inset $v: $p"
+    }
 }
 
 gadtest::case "figures: a missing measurement fails" {
@@ -271,6 +306,20 @@ gadtest::case "ELT (§5.6): the CDL's nfet W is elt::magic_w of the drawn ring (
     set want [elt::magic_w square [dict get $measured elt_din] [dict get $measured elt_l] [dict get $measured elt_arm]]
     gadtest::expect {abs($w - $want) < 1e-6} "CDL w $w, elt::magic_w of the drawn ring $want"
     gadtest::expect {abs($l - [dict get $measured elt_l]) < 1e-6} "CDL l $l, drawn L [dict get $measured elt_l]"
+}
+foreach cell [gadtest::cells logic] {
+    gadtest::case "ELT (§5.6): every nfet W in $cell's CDL is elt::magic_w of its drawn rings (din, L and arm measured on the layout, the same on every ring)" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ figures] rc out
+        gadtest::expect {$rc == 0} $out
+        set m [figcheck::parse [gadtest::read build/@CELL@/measured.txt]]
+        set want [elt::magic_w square [dict get $m elt_din] [dict get $m elt_l] [dict get $m elt_arm]]
+        set n 0
+        foreach {- w l} [regexp -all -inline -line {sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} [gadtest::read cells/@CELL@/@CELL@.cdl]] {
+            incr n
+            gadtest::expect {abs($w - $want) < 1e-6 && abs($l - [dict get $m elt_l]) < 1e-6} "CDL w $w l $l, the drawn rings give w $want l [dict get $m elt_l]"
+        }
+        gadtest::expect {$n > 0} "no nfet in the CDL"
+    }]
 }
 gadtest::case "ELT (§5.6): elt::magic_w of the drawn ring equals Magic's extracted W of the inverter's nfet" {
     lassign [gadtest::run make CELL=gad_inv_x1 lvs] rc out

@@ -64,7 +64,7 @@ proc leftest::base {} {
     if {$base ne {}} { return $base }
     set dir [gadtest::copy lef_base]
     lassign [gadtest::run -dir $dir make signoff-lef] rc out
-    foreach f {build/lef/gaddra.lef build/lef/gad_inv_x1/gad_inv_x1.gds build/lef/gad_gr/gad_gr.gds} {
+    foreach f [concat build/lef/gaddra.lef [lmap c [gadtest::cells] {string cat build/lef/ $c / $c .gds}]] {
         if {![file exists [file join $dir $f]]} { error "make signoff-lef in $dir left no $f:\n$out" }
     }
     set base $dir
@@ -154,15 +154,21 @@ proc leftest::expect_only_fail {out items what} {
 gadtest::case "lef: clean copy regenerates lib/gaddra.lef byte for byte, every pin on its shape" {
     set dir [leftest::base]
     set out [gadtest::read [file join $dir build lef lef_check.txt]]
-    foreach item {same parse grid site macros gad_inv_x1/size gad_gr/size gad_inv_x1/ports gad_gr/ports
-                  {gad_inv_x1/cover li1} {gad_inv_x1/cover met1} {gad_inv_x1/cover met2}
-                  {gad_gr/cover li1} {gad_gr/cover met1} {gad_gr/cover met2}} {
+    set items {same parse grid site macros}
+    foreach c [gadtest::cells] {
+        lappend items $c/size $c/ports "$c/cover li1" "$c/cover met1" "$c/cover met2"
+    }
+    foreach item $items {
         gadtest::expect {[leftest::result_of $out $item] eq "pass"} "$item should pass"
     }
     set pins [leftest::items_like $out "gad_inv_x1/pin "]
     lappend pins {*}[leftest::items_like $out "gad_gr/pin "]
-    gadtest::expect {[llength $pins] == 8} "8 pin rectangles (5 + 3), got [llength $pins]"
-    foreach p $pins { gadtest::expect {[lindex $p 1] eq "pass"} "[lindex $p 0] should pass" }
+    gadtest::expect {[llength $pins] == 8} "gad_inv_x1 and gad_gr: 8 pin rectangles (5 + 3), got [llength $pins]"
+    foreach c [gadtest::cells] {
+        set cp [leftest::items_like $out "$c/pin "]
+        gadtest::expect {[llength $cp] > 0} "$c: no pin rectangle checked"
+        foreach p $cp { gadtest::expect {[lindex $p 1] eq "pass"} "[lindex $p 0] should pass" }
+    }
 }
 
 gadtest::case "lef: make signoff-lef passes on a clean copy" {

@@ -49,8 +49,14 @@
 # drain XNOR inside), island 3 the two output ELTs (ring n1, drain COUT;
 # ring XNOR, drain SUM) with contacted VGND sources.  Each ring's exit arm
 # runs up to a gate pad above its island.  Above (n-well): the NAND pfets,
-# the OAI pfets (the A-B pair in series), then one diffusion with the two
-# output inverters sharing a VVDD column.
+# then one diffusion that holds the OAI pfets (the A-B pair in series) and
+# the two output inverters, which share a VVDD column.
+# Area: 8.28 x 4.76 um (18 sites, 39.41 um2).  The width is set by the
+# ELT row: three islands of 7 rings of 0.60 um with their 0.29 um outer
+# diffusion, 0.21 um between rings on a shared uncontacted diffusion, 0.28
+# um across island 3's middle source column, 0.27 um between islands and to
+# the ring's side strips: 7.39 um of the 7.45 um that 18 sites leave; 17
+# sites leave 6.99 um.
 # Wiring (RH.3: the ring's top strip between the two halves carries VGND
 # li1, so every signal crosses it on met1):
 #   A     poly joins the gate pads of its two rings; a met1 jumper from each
@@ -70,22 +76,27 @@
 # All pins are met1 on vertical tracks (figure pin_layer).
 
 namespace eval gad_ha_x1 {
-    variable width   8.74   ;# 19 sites (draw::top_strip_x refuses 18)
+    variable width   8.28   ;# 18 sites: the least that holds the three islands, 0.27 um from the
+                            ;# ring's side strips (difftap.3), and the pfets (draw::top_strip_x moves
+                            ;# the top strip's end contacts in by 0.01 um for this width)
     variable elt_w   1.53   ;# each ELT's W (um) by the procedure's field-solve form, as gad_inv_x1's
-    variable x0      0.62   ;# left edge of island 1 (the NAND pfets' diffusion keeps 0.27 um from a
-                            ;# neighbour's well tap on the cell edge, difftap.3)
+    variable x0      0.475  ;# left edge of island 1; island 3 ends 0.27 um from the right side strip
     variable gap_u   0.21   ;# between two rings on an uncontacted outer diffusion (poly.2)
     variable gap_c   0.28   ;# between two rings with a source column between them: the licon and
                             ;# 0.055 um to each gate (licon.1, licon.11)
     variable gap_i   0.27   ;# between islands (difftap.3)
     variable pad_dx  0.37   ;# a ring's gate pad this far left of its centre: the pad's met1 jumper
                             ;# 0.14 um clear of a met1 jumper over the ring's centre (m1.2)
-    variable a_pin_x 1.61   ;# A's pad on the NAND's A ring, on a vertical track (the pin)
+    variable pdiff_x0 0.415 ;# left edge of the NAND pfets' diffusion: 0.27 um from the n+ well tap
+                            ;# that a neighbour puts on the shared cell edge (difftap.3)
+    variable a_pin_x 1.61   ;# A's pad on the NAND's A ring and the NAND's A pfet, on a vertical
+                            ;# track (the pin); the pad's poly covers the ring's exit arm
+    variable b_pin_x 3.91   ;# B's pad on the OAI's B ring and the OAI's B pfet, on a vertical track
     variable pfet_w_out 1.595 ;# output pfet fingers, as gad_inv_x1's
-    variable cout_x  6.21   ;# output pfets' COUT drain column and the COUT pin, on a vertical track
-    variable sum_x   7.13   ;# output pfets' SUM drain column and the SUM pin, on a vertical track
+    variable cout_x  5.75   ;# output pfets' COUT drain column and the COUT pin, on a vertical track
+    variable sum_x   6.67   ;# output pfets' SUM drain column and the SUM pin, on a vertical track
     variable b_bus_y 0.55   ;# centre of B's met1 strip over the islands, 0.165 um above the VGND rail
-    variable x_jump  5.30   ;# XNOR's jumper from the pad-row li1 up to its strip
+    variable x_jump  5.20   ;# XNOR's jumper from the pad-row li1 up to its strip
 }
 
 # gad_ha_x1::ring cx -- one square ELT of the cell's size centred on (cx,
@@ -135,8 +146,8 @@ proc gad_ha_x1::vvdd_col {x y1 y2} {
 
 proc gad_ha_x1::draw {outdir} {
     variable width; variable elt_w; variable x0; variable gap_u; variable gap_c; variable gap_i
-    variable pad_dx; variable a_pin_x; variable pfet_w_out; variable cout_x; variable sum_x
-    variable b_bus_y; variable x_jump
+    variable pad_dx; variable pdiff_x0; variable a_pin_x; variable b_pin_x; variable pfet_w_out
+    variable cout_x; variable sum_x; variable b_bus_y; variable x_jump
     variable g
     set L    [gad::F elt_l]
     set src  [gad::F elt_src]
@@ -184,10 +195,13 @@ proc gad_ha_x1::draw {outdir} {
         draw::rect li [expr {$c - 0.085}] 0.0 [expr {$c + 0.085}] $cy
     }
 
-    # gate pads on the pad row
-    set pB1 [expr {$cB1 - $pad_dx}]
+    # gate pads on the pad row: the NAND's B pad at its pfet's gate (the
+    # pfet diffusion's left end plus elt_src's 0.29 um and half a gate), A's
+    # and B's pins on their tracks, the others pad_dx left of their ring
+    set pl   [gad::F pfet_l]
+    set pB1 [expr {$pdiff_x0 + 0.29 + $pl / 2.0}]
     set pA2 [expr {$cA2 - $pad_dx}]
-    set pB2 [expr {$cB2 - $pad_dx}]
+    set pB2 $b_pin_x
     set pN2 [expr {$cN2 - $pad_dx}]
     set pX3 [expr {$cX3 - $pad_dx}]
     pad $pB1 $arm(cB1)
@@ -217,7 +231,6 @@ proc gad_ha_x1::draw {outdir} {
     draw::rect li [expr {$cN2 - 0.085}] [expr {$pcy - 0.165}] [expr {$pX3 + 0.085}] [expr {$pcy + 0.005}]
 
     # ---------------------------------------------------------------- pfets
-    set pl   [gad::F pfet_l]
     set py2  [expr {[gad::F pdiff_y] + $pfet_w_out}]
     set apy  [expr {[gad::F gr_top] + 0.235 + 0.085}]   ;# pfet gate pads' licon centre (licon.9 + psdm.5a)
     set pyi  [expr {$apy + 0.085 + 0.235}]              ;# internal pfets' diffusion bottom, the same rule
@@ -243,20 +256,23 @@ proc gad_ha_x1::draw {outdir} {
     set n1col [expr {($gB1 + $gA1) / 2.0}]
     contacts_col $n1col $pyi $py2
     vvdd_col [expr {$gA1 + $c}] $pyi $py2
-    # OAI: VVDD | A | (series node) | B | XNOR | n1 | VVDD
-    set ox1 [expr {$gA2 - $e}]
-    set ox2 [expr {$gN2 + $e}]
-    draw::rect pdiff $ox1 $pyi $ox2 $py2
-    vvdd_col [expr {$gA2 - $c}] $pyi $py2
-    set xcol [expr {($gB2 + $gN2) / 2.0}]
-    contacts_col $xcol $pyi $py2
-    vvdd_col [expr {$gN2 + $c}] $pyi $py2
-    # output inverters: VVDD | n1 | COUT | n1 | VVDD | XNOR | SUM | XNOR | VVDD
+    # OAI and output inverters on one diffusion:
+    #   VVDD | A | (series node) | B | XNOR | n1 | VVDD || VVDD | n1 | COUT | n1 | VVDD | XNOR | SUM | XNOR | VVDD
+    # the OAI's part starts at the internal pfets' height, the inverters' part
+    # at pdiff_y, elt_src's 0.29 um left of the first output gate (poly.7's
+    # 0.25 um and more), 0.235 um or more right of the OAI's n1 pad licon
     set d [expr {$pl + 0.14}]
     set f1 [expr {$cout_x - $d}]; set f2 [expr {$cout_x + 0.14}]
     set f3 [expr {$sum_x - $d}];  set f4 [expr {$sum_x + 0.14}]
     set qx1 [expr {$f1 - 0.29}]
     set qx2 [expr {$f4 + $pl + 0.29}]
+    if {$qx1 < $gN2 + 0.085 + 0.235 - 1e-9} { error "gad_ha_x1: the output pfets' diffusion starts [expr {$qx1 - $gN2 - 0.085}] um from the OAI's n1 pad licon (licon.9 + psdm.5a: 0.235)" }
+    set ox1 [expr {$gA2 - $e}]
+    draw::rect pdiff $ox1 $pyi $qx1 $py2
+    vvdd_col [expr {$gA2 - $c}] $pyi $py2
+    set xcol [expr {round(($gB2 + $gN2) / 2.0 / 0.005) * 0.005}]
+    contacts_col $xcol $pyi $py2
+    vvdd_col [expr {$gN2 + $c}] $pyi $py2
     draw::rect pdiff $qx1 $pyo $qx2 $py2
     set bary2 [expr {$pyo - 0.075}]
     set bary1 [expr {$bary2 - $pl}]
@@ -303,13 +319,17 @@ proc gad_ha_x1::draw {outdir} {
     draw::m1_via $xpad $apy
     draw::rect m1 [expr {$xpad - 0.115}] [expr {$apy - 0.145}] [expr {$xpad + 0.115}] [expr {$x_bus_y + 0.115}]
     draw::rect m1 [expr {$xcol - 0.145}] [expr {$x_bus_y - 0.115}] [expr {$xpad + 0.115}] [expr {$x_bus_y + 0.115}]
-    # COUT and SUM: from the inner drain's mcon over to the pin's track and
-    # up to the output pfets' drain column
-    foreach {cn px} [list $cN3 $cout_x $cX3 $sum_x] {
-        draw::m1_via $cn $cy
+    # COUT and SUM: from the inner drain over to the pin's track and up to
+    # the output pfets' drain column; COUT on met1 from the ring's centre,
+    # SUM on li1 up to the pad row first and on met1 from there, so that
+    # the two met1 jogs lie at different heights
+    set sy [expr {$pcy - 0.08}]
+    draw::rect li [expr {$cX3 - 0.085}] $cy [expr {$cX3 + 0.085}] [expr {$pcy + 0.005}]
+    foreach {cn px yj} [list $cN3 $cout_x $cy $cX3 $sum_x $sy] {
+        draw::m1_via $cn $yj
         draw::cut mcon $px $ym
-        draw::rect m1 [expr {min($cn, $px) - 0.115}] [expr {$cy - 0.145}] [expr {max($cn, $px) + 0.115}] [expr {$cy + 0.145}]
-        set ob($px) [list [expr {$px - 0.115}] [expr {$cy - 0.145}] [expr {$px + 0.115}] [expr {$ym + 0.145}]]
+        draw::rect m1 [expr {min($cn, $px) - 0.115}] [expr {$yj - 0.145}] [expr {max($cn, $px) + 0.115}] [expr {$yj + 0.145}]
+        set ob($px) [list [expr {$px - 0.115}] [expr {$yj - 0.145}] [expr {$px + 0.115}] [expr {$ym + 0.145}]]
         draw::rect m1 {*}$ob($px)
     }
 
