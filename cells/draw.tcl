@@ -416,3 +416,32 @@ proc draw::pfet_finger {gx1 gx2 py1 py2 ybot} {
     rect pfethvt $gx1 $py1 $gx2 $py2
     rect poly $gx1 $py2 $gx2 [expr {$py2 + 0.13}]
 }
+
+# draw::elt_island x1 y1 y2 n ro gap -> the centres of n square ELT rings
+# of outer half-side ro in a row on one n-diffusion island from x1, y1 to
+# y2: elt_src of outer diffusion left of the first ring and right of the
+# last, gap between two rings; paints the island's ndiff (the caller
+# paints the rings, draw::elt_square, over it)
+proc draw::elt_island {x1 y1 y2 n ro gap} {
+    set src [gad::F elt_src]
+    set cs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend cs [expr {$x1 + $src + $ro + $i * (2.0 * $ro + $gap)}]
+    }
+    rect ndiff $x1 $y1 [expr {[lindex $cs end] + $ro + $src}] $y2
+    return $cs
+}
+
+# draw::pdiff_column x y1 y2 -- a pfet source or drain column of pdc at x
+# on a p-diffusion from y1 to y2, its contacts from 0.145 um in from each
+# end at gr_pitch (licon.5a), under li1
+proc draw::pdiff_column {x y1 y2} {
+    contacts_v pdc $x [expr {$y1 + 0.145}] [expr {$y2 - 0.145}] [gad::F gr_pitch]
+}
+
+# draw::vvdd_column x y1 y2 -- a pfet source column (draw::pdiff_column)
+# whose li1 runs up to the VVDD rail's li1
+proc draw::vvdd_column {x y1 y2} {
+    pdiff_column $x $y1 $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.145 - 0.165}] [expr {$x + 0.085}] [gad::F cell_height]
+}

@@ -59,20 +59,25 @@
 # sites leave 6.99 um.
 # Wiring (RH.3: the ring's top strip between the two halves carries VGND
 # li1, so every signal crosses it on met1):
-#   A     poly joins the gate pads of its two rings; a met1 jumper from each
-#         pad up to a pfet gate pad; the pin is the left one
-#   B     li1 down from its two rings' pads to a met1 strip above the VGND
-#         rail; a met1 jumper from each pad up to a pfet gate pad; the pin
-#         is the right one
-#   n1    the NAND's inner drain and the OAI's n1 pad on a met1 strip over
-#         island 1 and 2; poly joins the n1 pads of the OAI ring and the
-#         COUT ring; a jumper up to the NAND pfets' drain and one up to the
-#         OAI's n1 pfet, whose gate poly runs on as the COUT pfets' gate bar
+#   A     poly joins the gate pads of its two rings along the pad row; one
+#         met1 jumper (the pin) from the NAND ring's pad up to the NAND's A
+#         pfet, whose gate poly runs on below the diffusions to the OAI's A
+#         pfet
+#   B     a met1 jumper from each B ring's pad up to a B pfet's gate pad,
+#         both run down to a met1 strip above the VGND rail, so that B's
+#         met1 is one shape (Magic writes every met1 shape of a port's net
+#         into its LEF pin); the pin is the OAI's jumper
+#   n1    li1 from the NAND's inner drain along a row under the pad row to
+#         the OAI's n1 pad; poly joins that pad and the COUT ring's; a met1
+#         jumper from it up to the OAI's n1 pfet, whose gate poly runs on
+#         as the COUT pfets' gate bar, and on up to a met1 strip over to the
+#         NAND pfets' drain column
 #   XNOR  li1 from the OAI's inner drain along the pad row to the SUM ring's
 #         pad; a jumper up to a met1 strip that joins the OAI pfets' drain
 #         and the SUM pfets' gate pad (right of their diffusion)
-#   COUT, SUM  from the output rings' inner drains on met1 up to the output
-#         pfets' drains; these met1 shapes are the pins
+#   COUT, SUM  from the output rings' inner drains over to their tracks and
+#         up to the output pfets' drains on met1; these met1 shapes are
+#         the pins
 # All pins are met1 on vertical tracks (figure pin_layer).
 
 namespace eval gad_ha_x1 {
@@ -108,21 +113,6 @@ proc gad_ha_x1::ring {cx} {
     return [draw::elt_arm square $cx [dict get $g cy] [dict get $g din] [dict get $g L] [gad::F elt_arm] [dict get $g pcy]]
 }
 
-# gad_ha_x1::island x1 n gap -> the centres of n rings on one island whose
-# left edge is x1, rings gap apart; paints the island's ndiff
-proc gad_ha_x1::island {x1 n gap} {
-    variable g
-    set ro [dict get $g ro]
-    set src [gad::F elt_src]
-    set cs {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend cs [expr {$x1 + $src + $ro + $i * (2.0 * $ro + $gap)}]
-    }
-    set x2 [expr {[lindex $cs end] + $ro + $src}]
-    draw::rect ndiff $x1 [dict get $g dy1] $x2 [dict get $g dy2]
-    return $cs
-}
-
 # gad_ha_x1::pad cx arm -- an ELT gate pad at x cx on the pad row, its poly
 # reaching over the ring's exit arm {x1 x2}
 proc gad_ha_x1::pad {cx arm} {
@@ -130,18 +120,6 @@ proc gad_ha_x1::pad {cx arm} {
     set pcy [dict get $g pcy]
     draw::gate_pad $cx $pcy h
     draw::rect poly [expr {$cx - 0.165}] [expr {$pcy - 0.135}] [expr {max($cx + 0.165, [lindex $arm 1])}] [expr {$pcy + 0.135}]
-}
-
-# gad_ha_x1::contacts_col x y1 y2 -- a pfet source or drain column of pdc
-# from y1 to y2 (diffusion edges), 0.145 um in from each
-proc gad_ha_x1::contacts_col {x y1 y2} {
-    draw::contacts_v pdc $x [expr {$y1 + 0.145}] [expr {$y2 - 0.145}] [gad::F gr_pitch]
-}
-
-# gad_ha_x1::vvdd_col x y1 y2 -- a source column tied up to the VVDD rail's li1
-proc gad_ha_x1::vvdd_col {x y1 y2} {
-    contacts_col $x $y1 $y2
-    draw::rect li [expr {$x - 0.085}] [expr {$y1 + 0.145 - 0.165}] [expr {$x + 0.085}] [gad::F cell_height]
 }
 
 proc gad_ha_x1::draw {outdir} {
@@ -170,11 +148,11 @@ proc gad_ha_x1::draw {outdir} {
     # ---------------------------------------------------------------- ELTs
     set w1 [expr {2.0 * $src + 2 * 2.0 * $ro + $gap_u}]
     set w2 [expr {2.0 * $src + 3 * 2.0 * $ro + 2 * $gap_u}]
-    lassign [island $x0 2 $gap_u] cB1 cA1
+    lassign [draw::elt_island $x0 $dy1 $dy2 2 $ro $gap_u] cB1 cA1
     set x2 [expr {$x0 + $w1 + $gap_i}]
-    lassign [island $x2 3 $gap_u] cA2 cB2 cN2
+    lassign [draw::elt_island $x2 $dy1 $dy2 3 $ro $gap_u] cA2 cB2 cN2
     set x3 [expr {$x2 + $w2 + $gap_i}]
-    lassign [island $x3 2 $gap_c] cN3 cX3
+    lassign [draw::elt_island $x3 $dy1 $dy2 2 $ro $gap_c] cN3 cX3
     set x3r [expr {$cX3 + $ro + $src}]
     foreach c {cB1 cA1 cA2 cB2 cN2 cN3 cX3} { set arm($c) [ring [set $c]] }
     # each ring's inner diffusion: one ndc, its terminal's only contact
@@ -252,10 +230,10 @@ proc gad_ha_x1::draw {outdir} {
     set nx1 [expr {$gB1 - $e}]
     set nx2 [expr {$gA1 + $e}]
     draw::rect pdiff $nx1 $pyi $nx2 $py2
-    vvdd_col [expr {$gB1 - $c}] $pyi $py2
+    draw::vvdd_column [expr {$gB1 - $c}] $pyi $py2
     set n1col [expr {($gB1 + $gA1) / 2.0}]
-    contacts_col $n1col $pyi $py2
-    vvdd_col [expr {$gA1 + $c}] $pyi $py2
+    draw::pdiff_column $n1col $pyi $py2
+    draw::vvdd_column [expr {$gA1 + $c}] $pyi $py2
     # OAI and output inverters on one diffusion:
     #   VVDD | A | (series node) | B | XNOR | n1 | VVDD || VVDD | n1 | COUT | n1 | VVDD | XNOR | SUM | XNOR | VVDD
     # the OAI's part starts at the internal pfets' height, the inverters' part
@@ -269,21 +247,21 @@ proc gad_ha_x1::draw {outdir} {
     if {$qx1 < $gN2 + 0.085 + 0.235 - 1e-9} { error "gad_ha_x1: the output pfets' diffusion starts [expr {$qx1 - $gN2 - 0.085}] um from the OAI's n1 pad licon (licon.9 + psdm.5a: 0.235)" }
     set ox1 [expr {$gA2 - $e}]
     draw::rect pdiff $ox1 $pyi $qx1 $py2
-    vvdd_col [expr {$gA2 - $c}] $pyi $py2
+    draw::vvdd_column [expr {$gA2 - $c}] $pyi $py2
     set xcol [expr {round(($gB2 + $gN2) / 2.0 / 0.005) * 0.005}]
-    contacts_col $xcol $pyi $py2
-    vvdd_col [expr {$gN2 + $c}] $pyi $py2
+    draw::pdiff_column $xcol $pyi $py2
+    draw::vvdd_column [expr {$gN2 + $c}] $pyi $py2
     draw::rect pdiff $qx1 $pyo $qx2 $py2
     set bary2 [expr {$pyo - 0.075}]
     set bary1 [expr {$bary2 - $pl}]
     foreach fx [list $f1 $f2 $f3 $f4] {
         draw::pfet_finger $fx [expr {$fx + $pl}] $pyo $py2 $bary1
     }
-    vvdd_col [expr {$f1 - 0.14}] $pyo $py2
-    contacts_col $cout_x $pyo $py2
-    vvdd_col [expr {($f2 + $pl + $f3) / 2.0}] $pyo $py2
-    contacts_col $sum_x $pyo $py2
-    vvdd_col [expr {$f4 + $pl + 0.14}] $pyo $py2
+    draw::vvdd_column [expr {$f1 - 0.14}] $pyo $py2
+    draw::pdiff_column $cout_x $pyo $py2
+    draw::vvdd_column [expr {($f2 + $pl + $f3) / 2.0}] $pyo $py2
+    draw::pdiff_column $sum_x $pyo $py2
+    draw::vvdd_column [expr {$f4 + $pl + 0.14}] $pyo $py2
     # n1 bar: from the OAI's n1 gate to the COUT fingers, below the diffusion
     draw::rect poly [expr {$gN2 - $pl / 2.0}] $bary1 [expr {$f2 + $pl}] $bary2
     # XNOR bar to a pad right of the diffusion: licon 0.235 um from it
