@@ -51,6 +51,10 @@ proc char::cells_of {kind} {
 # char::cellinfo name -- the description dict of a cell; unknown fails
 proc char::cellinfo {name} {
     variable cells
+    # a cell registered by char::register (char/common.tcl), in this process only
+    if {[info exists ::char::registered] && [dict exists $::char::registered $name]} {
+        return [dict filter [dict get $::char::registered $name] key kind inputs outputs functions]
+    }
     if {![dict exists $cells $name]} {
         error "char: no cell '$name' in char/cells.tcl (cells: [dict keys $cells])"
     }

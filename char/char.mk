@@ -37,12 +37,36 @@ $(CB)/shape_$(1).data: $(B)/gad_inv_x1/gad_inv_x1.pex.spice cells/gad_inv_x1/gad
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_SHAPE,$(k))))
 
-# ---- per cell and corner: characterization data, §9.3 results, bench run
-define CHAR_CELL_CORNER
+# ---- per logic cell and corner: the ngspice runs of the characterization,
+# one per part (the operating points "leak", then one per input pin), each
+# one thread, side by side as far as make's -j allows; characterize.tcl
+# -parts then reads them (checking each was run on this very deck and
+# netlist).  The runs are independent, so the result does not depend on
+# their order.
+CHAR_PARTS = $(shell echo 'source char/cells.tcl; puts [concat leak [dict get [char::cellinfo $(1)] inputs]]' | $(TCLSH))
+define CHAR_PART
+$(CB)/$(1)/work_$(2)/sweep_$(2)_$(3).res: $(B)/$(1)/$(1).pex.spice $(B)/$(1)/$(1).gds $(CB)/shape_$(2).data \
+		cells/$(1)/$(1).cdl char/characterize.tcl $(CHAR_COMMON)
+	@mkdir -p $(CB)/$(1)
+	$(TCLSH) char/characterize.tcl part $(1) $(2) $(CB)/$(1) $(CB)/shape_$(2).data $(3)
+endef
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(foreach p,$(call CHAR_PARTS,$(c)),$(eval $(call CHAR_PART,$(c),$(k),$(p))))))
+define CHAR_LOGIC_DATA
+$(CB)/$(1)/$(2).data: $(foreach p,$(call CHAR_PARTS,$(1)),$(CB)/$(1)/work_$(2)/sweep_$(2)_$(p).res) \
+		$(B)/$(1)/$(1).pex.spice $(B)/$(1)/$(1).gds $(CB)/shape_$(2).data cells/$(1)/$(1).cdl char/characterize.tcl $(CHAR_COMMON)
+	$(TCLSH) char/characterize.tcl $(1) $(2) $(CB)/$(1) $(CB)/shape_$(2).data -parts
+endef
+$(foreach c,$(LOGIC_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_LOGIC_DATA,$(c),$(k)))))
+define CHAR_TAP_DATA
 $(CB)/$(1)/$(2).data: $(B)/$(1)/$(1).pex.spice $(B)/$(1)/$(1).gds $(CB)/shape_$(2).data \
 		cells/$(1)/$(1).cdl char/characterize.tcl $(CHAR_COMMON)
 	@mkdir -p $(CB)/$(1)
 	$(TCLSH) char/characterize.tcl $(1) $(2) $(CB)/$(1) $(CB)/shape_$(2).data
+endef
+$(foreach c,$(filter-out $(LOGIC_CELLS),$(CELLS)),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_TAP_DATA,$(c),$(k)))))
+
+# ---- per cell and corner: §9.3 results, bench run
+define CHAR_CELL_CORNER
 $(CB)/$(1)/sim/sim_$(2).res: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl lib/gaddra.v char/sim.tcl $(CHAR_COMMON)
 	@mkdir -p $(CB)/$(1)/sim
 	$(TCLSH) char/sim.tcl $(1) $(2) $(CB)/$(1)/sim > $(CB)/$(1)/sim/sim_$(2).out \

@@ -36,8 +36,11 @@
 #      input cap   charge drawn by the input over its rising and over its
 #                  falling edge (whole window, so the Miller charge of the
 #                  output swing is in), over V, at the §7.6 point (input
-#                  transition 0.0531329 ns, load 0.003395301 pF); the two
-#                  must agree within 1%; Liberty "capacitance" is their mean
+#                  transition 0.0531329 ns, load 0.003395301 pF); per copy
+#                  their mean; Liberty "capacitance" is the worst (largest)
+#                  over the pin's copies.  The input current at each
+#                  window's end must be settled (1% of the edge's charge
+#                  over a window)
 #    Transient numerics: reltol 1e-4, trtol 0.5, steps of at most 50 ps.
 #    The same run first solves the operating point of one more copy per
 #    input vector, with gmin set to 1e-18 S (ngspice's default 1e-12 S
@@ -183,6 +186,62 @@ proc arc_sense {tt inputs pin} {
     return [list none {}]
 }
 
+# state_name inputs pin vec -- a side-input state in the form of a Liberty
+# `when`: the other inputs' values ("!B", "B&!CIN"); "-" when there is no
+# other input
+proc state_name {inputs pin vec} {
+    set w {}
+    foreach q $inputs b $vec {
+        if {$q eq $pin} continue
+        lappend w [expr {$b ? $q : "!$q"}]
+    }
+    if {![llength $w]} { return - }
+    return [join $w &]
+}
+
+# arc_states tt inputs pin -- every side-input state that sensitizes the
+# arc from PIN (the output changes when PIN alone changes), in the truth
+# table's order: a list of {sense state vec}, sense positive_unate (the
+# output follows PIN) or negative_unate, state from state_name, vec the
+# input vector with PIN at 0.  A half adder's A->SUM gives
+# {positive_unate !B {0 0}} and {negative_unate B {0 1}}.
+proc arc_states {tt inputs pin} {
+    set i [lsearch -exact $inputs $pin]
+    if {$i < 0} { error "arc_states: $pin is not an input ($inputs)" }
+    set out {}
+    dict for {vec o} $tt {
+        if {[lindex $vec $i] != 0} continue
+        set o1 [dict get $tt [lreplace $vec $i $i 1]]
+        if {$o1 == $o} continue
+        lappend out [list [expr {$o1 > $o ? "positive_unate" : "negative_unate"}] [state_name $inputs $pin $vec] $vec]
+    }
+    return $out
+}
+
+# worst_of cands -- {label value} of the worst of a list of {label value}:
+# the greatest value.  What the greatest is, per entry type:
+#   cell_rise, cell_fall        the latest delay (a negative delay, where the
+#                               output switches before the input's 50%, is
+#                               later the nearer it is to zero or above)
+#   rise/fall_transition        the slowest edge
+#   rise/fall_power             the largest internal energy, signed: a
+#                               negative energy nearer zero is the larger,
+#                               because the tool adds 0.5*C*V^2 to it and
+#                               the largest total is the worst
+#   pin capacitance             the largest charge per volt
+# Equal values: the first of the list (the truth table's order), so the
+# choice does not depend on the order in which runs finished.
+proc worst_of {cands} {
+    if {![llength $cands]} { error "worst_of: no candidate" }
+    lassign [lindex $cands 0] bl bv
+    foreach c $cands {
+        lassign $c l v
+        if {![string is double -strict $v]} { error "worst_of: '$v' ($l) is not a number" }
+        if {$v > $bv} { set bl $l; set bv $v }
+    }
+    return [list $bl $bv]
+}
+
 # kcl_check currents -- {ok sum largest}: the cell's source currents must
 # sum to within 1% of the largest one.  1%: the supply nodes sit at V,
 # where a double's rounding (about 4e-16 V) across the netlist's smallest
@@ -204,55 +263,83 @@ proc pwl_text {pts} {
     return $s
 }
 
-proc sweep_run {cell corner dir shape} {
-    global char_slews char_loads char_cap_slew char_cap_load char_t0 char_T char_gmin char_gmin2 char_settle
+# sweep_plan info inputs outputs vecs -- the timing copies of each input
+# pin, from the declared function (checked against the operating point
+# later): dict pin -> list of {out sense state vec}, outputs in the cell's
+# order, states in the truth table's order.  Every (output, state) that
+# sensitizes the pin's arc gets its copies.
+proc sweep_plan {info inputs outputs vecs} {
+    set plan [dict create]
+    foreach p $inputs { dict set plan $p {} }
+    foreach o $outputs {
+        set tto [dict create]
+        foreach v $vecs { dict set tto $v [char::feval [dict get $info functions $o] $inputs $v] }
+        foreach p $inputs {
+            foreach st [arc_states $tto $inputs $p] {
+                lassign $st sense state vec
+                dict lappend plan $p [list $o $sense $state $vec]
+            }
+        }
+    }
+    return $plan
+}
+
+# sweep_deck cell corner shape part -- {deck points nv}: the ngspice deck
+# of one run (char.mk runs them side by side, one thread each; no result
+# depends on the order).  PART "leak": one copy per input vector and its
+# two operating points, nv their number.  PART an input pin: that pin's
+# timing copies, one transient.  points: one {k pin out sense state slew
+# load} per timing copy.  (The operating points have a run of their own:
+# at gmin 1e-18 S and abstol 1e-18 A, a circuit that also holds dozens of
+# timing copies of a multi-input cell does not converge.)
+proc sweep_parts {cell} {
+    set inputs [dict get [char::cellinfo $cell] inputs]
+    if {"leak" in $inputs} { error "$cell: an input named 'leak' would share the operating-point run's name" }
+    return [concat leak $inputs]
+}
+proc sweep_deck {cell corner shape part} {
+    set pin $part
+    set isleak [expr {$part eq "leak"}]
+    global char_slews char_loads char_t0 char_T char_gmin char_gmin2
     set bench [char::bench_vars $cell $corner]
     dict with bench {}
+    set plan [sweep_plan $info $inputs $outputs $vecs]
+    if {!$isleak && ![dict exists $plan $pin]} { error "$cell has no input $pin" }
 
     set d "* characterization sweep of $cell at $corner, written by char/characterize.tcl\n"
     append d ".lib [char::models] [char::cv $corner section]\n.include $net\n.temp [char::cv $corner temp]\n"
     append d ".options reltol=1e-4 trtol=0.5\n"
     # one copy per input vector, DC, for the operating point
     set nv 0
-    foreach v $vecs {
-        set conn {}
-        foreach p $ports {
-            if {$p in $inputs} { lappend conn l${nv}_$p } elseif {$p in $outputs} { lappend conn l${nv}_$p } else { lappend conn l${nv}_[string tolower $p] }
-        }
-        append d "VVDDl$nv l${nv}_vvdd 0 $V\nVDDl$nv l${nv}_vdd 0 $V\nVGNDl$nv l${nv}_vgnd 0 0\n"
-        foreach p $inputs b $v { append d "V${p}l$nv l${nv}_$p 0 [expr {$b * $V}]\n" }
-        append d "XL$nv $conn $cell\n"
-        incr nv
-    }
-    # the arcs come from the declared function here; the function is
-    # checked against the operating point below
-    set arcs {}
-    foreach o $outputs {
-        set tto [dict create]
-        foreach v $vecs { dict set tto $v [char::feval [dict get $info functions $o] $inputs $v] }
-        foreach p $inputs {
-            lassign [arc_sense $tto $inputs $p] sense side
-            if {$sense eq "none"} continue
-            if {$sense eq "non_unate"} { error "$cell $p->$o is non-unate: not built" }
-            lappend arcs [list $p $o $sense $side]
+    if {$isleak} {
+        foreach v $vecs {
+            set conn {}
+            foreach p $ports {
+                if {$p in $inputs || $p in $outputs} { lappend conn l${nv}_$p } else { lappend conn l${nv}_[char::supply $p] }
+            }
+            append d "VVDDl$nv l${nv}_vvdd 0 $V\nVDDl$nv l${nv}_vdd 0 $V\nVGNDl$nv l${nv}_vgnd 0 0\n"
+            foreach p $inputs b $v { append d "V${p}l$nv l${nv}_$p 0 [expr {$b * $V}]\n" }
+            append d "XL$nv $conn $cell\n"
+            incr nv
         }
     }
-    # timing copies
-    set meas {}
+    # timing copies: per (output, sensitizing state) of this pin, one per
+    # (input transition, load) point; the other outputs are left open
     set k 0
     set points {}
-    foreach arc $arcs {
-        lassign $arc p o sense side
+    foreach arc [expr {$isleak ? {} : [dict get $plan $pin]}] {
+        lassign $arc o sense state side
+        set p $pin
         set odir_in_rise [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set odir_in_fall [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
         foreach s $char_slews {
             set up [char_edge [dict get $shape rise] $s $V $char_t0 rise]
             set dn [char_edge [dict get $shape fall] $s $V [expr {$char_T + $char_t0}] fall]
             foreach c $char_loads {
-                lappend points [list $k $p $o $sense $s $c]
+                lappend points [list $k $p $o $sense $state $s $c]
                 set conn {}
                 foreach q $ports {
-                    if {$q eq $p} { lappend conn t${k}_in } elseif {$q eq $o} { lappend conn t${k}_out } elseif {$q in $inputs || $q in $outputs} { lappend conn t${k}_$q } else { lappend conn t${k}_[string tolower $q] }
+                    if {$q eq $p} { lappend conn t${k}_in } elseif {$q eq $o} { lappend conn t${k}_out } elseif {$q in $inputs || $q in $outputs} { lappend conn t${k}_$q } else { lappend conn t${k}_[char::supply $q] }
                 }
                 append d "VVDDt$k t${k}_vvdd 0 $V\nVDDt$k t${k}_vdd 0 $V\nVGNDt$k t${k}_vgnd 0 0\n"
                 append d "VINt$k t${k}_in 0 PWL(0 0[pwl_text $up][pwl_text $dn])\n"
@@ -280,14 +367,22 @@ proc sweep_run {cell corner dir shape} {
                 }
                 append d ".meas tran e${k}_ir FIND v(t${k}_out) AT=[expr {$char_T - 0.01}]n\n"
                 append d ".meas tran e${k}_if FIND v(t${k}_out) AT=[expr {2 * $char_T - 0.01}]n\n"
+                append d ".meas tran ie${k}_ir FIND i(VINt$k) AT=[expr {$char_T - 0.01}]n\n"
+                append d ".meas tran ie${k}_if FIND i(VINt$k) AT=[expr {2 * $char_T - 0.01}]n\n"
                 incr k
             }
         }
     }
-    # control: two operating points (gmin and gmin2), then the transient
+    # control: two operating points (gmin and gmin2), then the transient.
+    # reltol 1e-5 for the operating points: at 1e-6 ngspice's gmin and
+    # source stepping do not converge on a cell with series stacks (its
+    # fallback, a transient operating point, gave nA of the wrong sign on a
+    # half adder, and fails here on its "stepping failed" lines); the
+    # inverter's leakage is the same at both
     append d ".control\n"
     foreach {tag g} [list a $char_gmin b $char_gmin2] {
-        append d "option gmin=$g abstol=1e-18 reltol=1e-6 vntol=1e-12\nop\n"
+        if {!$nv} break
+        append d "option gmin=$g abstol=1e-18 reltol=1e-5 vntol=1e-12\nop\n"
         for {set i 0} {$i < $nv} {incr i} {
             foreach s {VVDD VDD VGND} { append d "let op${tag}_${i}_[string tolower $s] = i(${s}l$i)\n" }
             foreach p $inputs { append d "let op${tag}_${i}_in_[string tolower $p] = i(V${p}l$i)\n" }
@@ -301,86 +396,177 @@ proc sweep_run {cell corner dir shape} {
     # the transient at ngspice's default gmin and abstol (1e-12 S, 1 pA):
     # they are far below the switching currents, and the lowered values
     # stop the transient's first time point from converging
-    append d "option gmin=1e-12 abstol=1e-12 reltol=1e-4 vntol=1e-6\ntran 1p [expr {2 * $char_T}]n 0 50p\nquit\n.endc\n.end\n"
-    char::writefile [file join $dir sweep_$corner.sp] $d
-    set m [char::meas_values [char::ngspice $dir sweep_$corner.sp sweep_$corner.log]]
+    if {!$isleak} { append d "option gmin=1e-12 abstol=1e-12 reltol=1e-4 vntol=1e-6\ntran 1p [expr {2 * $char_T}]n 0 50p\n" }
+    append d "quit\n.endc\n.end\n"
+    return [list $d $points $nv]
+}
 
-    # ---- operating point: leakage, truth table, convergence checks
+# sweep_part cell corner dir shape pin -- run one deck (sweep_deck: "leak"
+# or an input pin) and keep its measurements in DIR/sweep_CORNER_PIN.res, a
+# dict: deck (the deck's text), netlist (the extracted netlist's text) and
+# meas (ngspice's measurements); returns the measurements
+proc sweep_part {cell corner dir shape pin} {
+    if {$pin ni [sweep_parts $cell]} { error "$cell has no run '$pin' (runs: [sweep_parts $cell])" }
+    lassign [sweep_deck $cell $corner $shape $pin] deck
+    set res [file join $dir sweep_${corner}_$pin.res]
+    file delete -force $res
+    char::writefile [file join $dir sweep_${corner}_$pin.sp] $deck
+    set m [char::meas_values [char::ngspice $dir sweep_${corner}_$pin.sp sweep_${corner}_$pin.log]]
+    char::writefile $res [list deck $deck netlist [char::readfile [char::pex_netlist $cell]] meas $m]\n
+    return $m
+}
+
+# sweep_meas cell corner dir shape pin reuse -- the measurements of one
+# input pin's run: with reuse 1 from the .res that "characterize.tcl part"
+# wrote (char.mk's parallel runs), which must hold this very deck and
+# netlist text (otherwise it fails: a stale or foreign run); with reuse 0
+# the run is made here
+proc sweep_meas {cell corner dir shape pin reuse} {
+    if {!$reuse} { return [sweep_part $cell $corner $dir $shape $pin] }
+    set res [file join $dir sweep_${corner}_$pin.res]
+    set r [char::readfile $res]
+    if {[catch {dict size $r}] || ![dict exists $r deck] || ![dict exists $r netlist] || ![dict exists $r meas]} {
+        error "$res is not a run's result"
+    }
+    lassign [sweep_deck $cell $corner $shape $pin] deck
+    if {[dict get $r deck] ne $deck} { error "$res was run on another deck than $cell $corner $pin's (stale: rerun the part)" }
+    if {[dict get $r netlist] ne [char::readfile [char::pex_netlist $cell]]} { error "$res was run on another netlist than [char::pex_netlist $cell]" }
+    return [dict get $r meas]
+}
+
+proc sweep_run {cell corner dir shape {reuse 0}} {
+    global char_cap_slew char_cap_load char_gmin char_gmin2 char_settle char_T
+    set bench [char::bench_vars $cell $corner]
+    dict with bench {}
+    set nv [llength $vecs]
+    set raw [dict create]
     set leak {}
-    for {set i 0} {$i < $nv} {incr i} {
-        set v [lindex $vecs $i]
-        set when {}
-        foreach p $inputs b $v { lappend when [expr {$b ? $p : "!$p"}] }
-        set P {}
-        foreach tag {a b} {
-            char::need $m op${tag}_${i}_vvdd op${tag}_${i}_vdd op${tag}_${i}_vgnd
-            set ip [dict get $m op${tag}_${i}_vvdd]
-            set ib [dict get $m op${tag}_${i}_vdd]
-            set ig [dict get $m op${tag}_${i}_vgnd]
-            set currents [list $ip $ib $ig]
-            foreach p $inputs {
-                set n op${tag}_${i}_in_[string tolower $p]
-                char::need $m $n
-                lappend currents [dict get $m $n]
+    foreach pin [sweep_parts $cell] {
+        set isleak [expr {$pin eq "leak"}]
+        lassign [sweep_deck $cell $corner $shape $pin] - points
+        set m [sweep_meas $cell $corner $dir $shape $pin $reuse]
+
+        # ---- operating point (the run "leak"): leakage, truth
+        # table, convergence checks
+        for {set i 0} {$isleak && $i < $nv} {incr i} {
+            set v [lindex $vecs $i]
+            set when {}
+            foreach p $inputs b $v { lappend when [expr {$b ? $p : "!$p"}] }
+            set P {}
+            foreach tag {a b} {
+                char::need $m op${tag}_${i}_vvdd op${tag}_${i}_vdd op${tag}_${i}_vgnd
+                set ip [dict get $m op${tag}_${i}_vvdd]
+                set ib [dict get $m op${tag}_${i}_vdd]
+                set ig [dict get $m op${tag}_${i}_vgnd]
+                set currents [list $ip $ib $ig]
+                foreach p $inputs {
+                    set n op${tag}_${i}_in_[string tolower $p]
+                    char::need $m $n
+                    lappend currents [dict get $m $n]
+                }
+                lassign [kcl_check $currents] ok sum big
+                if {!$ok} {
+                    error "$corner operating point of vector $v does not satisfy KCL: sources sum to $sum A (largest $big A)"
+                }
+                lappend P [expr {-($ip + $ib) * $V * 1e9}]
+                foreach o $outputs {
+                    set n op${tag}_${i}_out_[string tolower $o]
+                    char::need $m $n
+                    set vo [dict get $m $n]
+                    set want [char::feval [dict get $info functions $o] $inputs $v]
+                    if {($want && $vo < 0.9 * $V) || (!$want && $vo > 0.1 * $V)} {
+                        error "$corner operating point: vector $v gives $o = $vo V, the function says $want"
+                    }
+                }
             }
-            lassign [kcl_check $currents] ok sum big
-            if {!$ok} {
-                error "$corner operating point of vector $v does not satisfy KCL: sources sum to $sum A (largest $big A)"
+            lassign $P pa pb
+            if {$pa <= 0} { error "$corner leakage of vector $v is $pa nW, not positive" }
+            if {abs($pa - $pb) > 0.01 * abs($pa)} {
+                error "$corner leakage of vector $v moves from $pa nW (gmin $char_gmin) to $pb nW (gmin $char_gmin2): gmin still matters"
             }
-            lappend P [expr {-($ip + $ib) * $V * 1e9}]
-            foreach o $outputs {
-                set n op${tag}_${i}_out_[string tolower $o]
-                char::need $m $n
-                set vo [dict get $m $n]
-                set want [char::feval [dict get $info functions $o] $inputs $v]
-                if {($want && $vo < 0.9 * $V) || (!$want && $vo > 0.1 * $V)} {
-                    error "$corner operating point: vector $v gives $o = $vo V, the function says $want"
+            lappend leak [list [join $when &] $pa]
+        }
+        # ---- tables of every copy: raw pin out sense state kind slew load -> value
+        foreach pt $points {
+            lassign $pt k p o sense state s c
+            foreach n {d s x qp qb qi e ie} { foreach tag {ir if} { char::need $m ${n}${k}_$tag } }
+            foreach tag {ir if} {
+                set x [expr {[dict get $m x${k}_$tag] * 1e9}]
+                if {abs($x - $s) > 1e-3 * $s} { error "$corner $p->$o ($state) point $k: input 20%-80% is $x ns, index $s ns" }
+            }
+            set odir_in_rise [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+            foreach tag {ir if} {
+                set od [expr {$tag eq "ir" ? $odir_in_rise : ($odir_in_rise eq "rise" ? "fall" : "rise")}]
+                set e [dict get $m e${k}_$tag]
+                set rail [expr {$od eq "rise" ? $V : 0.0}]
+                if {abs($e - $rail) > $char_settle * $V} { error "$corner $p->$o ($state) point $k: output not settled at the window's end ($e V)" }
+                set delay [expr {[dict get $m d${k}_$tag] * 1e9}]
+                set tran  [expr {[dict get $m s${k}_$tag] * 1e9}]
+                set esup  [expr {-($V * ([dict get $m qp${k}_$tag] + [dict get $m qb${k}_$tag]))}]
+                set eint  [expr {($esup - 0.5 * $c * 1e-12 * $V * $V) * 1e12}]
+                # a delay may be negative (a slow input with a low switching
+                # threshold); a transition may not
+                if {$tran <= 0} { error "$corner $p->$o ($state) point $k: transition $tran ns" }
+                dict set raw $p $o $sense $state cell_$od $s $c $delay
+                dict set raw $p $o $sense $state ${od}_transition $s $c $tran
+                dict set raw $p $o $sense $state ${od}_power $s $c $eint
+                # the input's edge is over within its window: the current
+                # into the input at the window's end, held for a whole
+                # window, would move less than 1% of the edge's charge
+                set q [expr {abs([dict get $m qi${k}_$tag])}]
+                set ie [expr {abs([dict get $m ie${k}_$tag])}]
+                if {$ie * $char_T * 1e-9 > 0.01 * $q} {
+                    error "$corner $p->$o ($state) point $k: input current $ie A at the window's end, against the edge's charge $q C: the edge is not over"
+                }
+                if {$s == $char_cap_slew && $c == $char_cap_load} {
+                    dict set raw $p $o $sense $state cap $tag [expr {$q / $V * 1e12}]
                 }
             }
         }
-        lassign $P pa pb
-        if {$pa <= 0} { error "$corner leakage of vector $v is $pa nW, not positive" }
-        if {abs($pa - $pb) > 0.01 * abs($pa)} {
-            error "$corner leakage of vector $v moves from $pa nW (gmin $char_gmin) to $pb nW (gmin $char_gmin2): gmin still matters"
-        }
-        lappend leak [list [join $when &] $pa]
     }
-    # ---- tables
-    set tables [dict create]
-    foreach pt $points {
-        lassign $pt k p o sense s c
-        foreach n {d s x qp qb qi e} { foreach tag {ir if} { char::need $m ${n}${k}_$tag } }
-        foreach tag {ir if} {
-            set x [expr {[dict get $m x${k}_$tag] * 1e9}]
-            if {abs($x - $s) > 1e-3 * $s} { error "$corner point $k: input 20%-80% is $x ns, index $s ns" }
-        }
-        set odir_in_rise [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
-        foreach tag {ir if} {
-            set od [expr {$tag eq "ir" ? $odir_in_rise : ($odir_in_rise eq "rise" ? "fall" : "rise")}]
-            set e [dict get $m e${k}_$tag]
-            set rail [expr {$od eq "rise" ? $V : 0.0}]
-            if {abs($e - $rail) > $char_settle * $V} { error "$corner point $k: output not settled at the window's end ($e V)" }
-            set delay [expr {[dict get $m d${k}_$tag] * 1e9}]
-            set tran  [expr {[dict get $m s${k}_$tag] * 1e9}]
-            set esup  [expr {-($V * ([dict get $m qp${k}_$tag] + [dict get $m qb${k}_$tag]))}]
-            set eint  [expr {($esup - 0.5 * $c * 1e-12 * $V * $V) * 1e12}]
-            # a delay may be negative (a slow input with a low switching
-            # threshold); a transition may not
-            if {$tran <= 0} { error "$corner point $k: transition $tran ns" }
-            dict set tables $p $o cell_$od $s $c $delay
-            dict set tables $p $o ${od}_transition $s $c $tran
-            dict set tables $p $o ${od}_power $s $c $eint
-            dict set tables $p $o sense $sense
-            if {$s == $char_cap_slew && $c == $char_cap_load} {
-                dict set tables $p cap $tag [expr {abs([dict get $m qi${k}_$tag]) / $V * 1e12}]
-            }
-        }
-    }
-    return [dict create leakage $leak tables $tables]
+    return [dict create leakage $leak raw $raw]
 }
 
-proc characterize {cell corner dir shapefile} {
-    global char_slews char_loads
+# worst_tables raw slews loads kinds -- entry by entry, the worst
+# (worst_of) over the states of RAW (dict state -> kind -> slew -> load ->
+# value); returns dict kind -> {rows states}: the table of worst values and
+# the table of the states that gave them
+proc worst_tables {raw slews loads kinds} {
+    set out [dict create]
+    foreach kind $kinds {
+        set rows {}; set srows {}
+        foreach s $slews {
+            set row {}; set srow {}
+            foreach c $loads {
+                set cands {}
+                dict for {state t} $raw {
+                    if {![dict exists $t $kind $s $c]} { error "no $kind at ($s, $c) for state $state" }
+                    lappend cands [list $state [dict get $t $kind $s $c]]
+                }
+                lassign [worst_of $cands] st v
+                lappend row $v; lappend srow $st
+            }
+            lappend rows $row; lappend srows $srow
+        }
+        dict set out $kind [list $rows $srows]
+    }
+    return $out
+}
+
+# worst_line prefix kind srows states -- one human-readable line: which
+# state gave the worst value of a table, and at how many of its points
+proc worst_line {prefix kind srows states} {
+    set n [dict create]
+    foreach st $states { dict set n $st 0 }
+    set all 0
+    foreach row $srows { foreach st $row { dict incr n $st; incr all } }
+    set parts {}
+    dict for {st c} $n { lappend parts "$st at $c" }
+    return "$prefix $kind: worst of [llength $states] state(s) over $all points: [join $parts {, }]"
+}
+
+proc characterize {cell corner dir shapefile {reuse 0}} {
+    global char_slews char_loads char_cap_slew char_cap_load
     set info [char::cellinfo $cell]
     set data [dict create cell $cell corner $corner kind [dict get $info kind] \
         section [char::cv $corner section] temp [char::cv $corner temp] volt [char::cv $corner volt] \
@@ -389,47 +575,101 @@ proc characterize {cell corner dir shapefile} {
         netlist [char::pex_netlist $cell]]
     if {[dict get $info kind] eq "logic"} {
         set shape [read_shape $shapefile $corner]
-        set r [sweep_run $cell $corner $dir $shape]
-        set pins [dict create]
-        foreach p [dict get $info inputs] {
-            # the charge of the rising and of the falling edge must agree
-            # (the input node ends where it began): a check that each
-            # window holds the whole edge
-            set cr [dict get $r tables $p cap ir]
-            set cf [dict get $r tables $p cap if]
-            if {abs($cr - $cf) > 0.01 * max($cr, $cf)} {
-                error "$corner input $p: rising-edge charge gives $cr pF, falling-edge $cf pF"
-            }
-            dict set pins $p [dict create capacitance [expr {($cr + $cf) / 2.0}]]
-        }
-        set arcs {}
-        foreach p [dict get $info inputs] {
-            foreach o [dict get $info outputs] {
-                if {![dict exists $r tables $p $o]} continue
-                set t [dict get $r tables $p $o]
-                set a [dict create pin $p out $o sense [dict get $t sense]]
-                foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                    set rows {}
-                    foreach s $char_slews {
-                        set row {}
-                        foreach c $char_loads { lappend row [dict get $t $kind $s $c] }
-                        lappend rows $row
-                    }
-                    dict set a $kind $rows
-                }
-                lappend arcs $a
-            }
-        }
-        set sum 0.0
-        foreach l [dict get $r leakage] { set sum [expr {$sum + [lindex $l 1]}] }
-        dict set data slews $char_slews
-        dict set data loads $char_loads
+        set r [sweep_run $cell $corner $dir $shape $reuse]
         dict set data shape $shape
-        dict set data pins $pins
-        dict set data arcs $arcs
-        dict set data leakage [dict get $r leakage]
-        dict set data cell_leakage [expr {$sum / [llength [dict get $r leakage]]}]
+        set data [assemble $data $info $r]
     }
+    return $data
+}
+
+# assemble data info r -- the data dict completed from a sweep's results
+# (sweep_run: leakage, and raw: pin -> out -> sense -> state -> kind ->
+# slew -> load -> value, with "cap" -> ir/if at the §7.6 point): per
+# (pin, out, sense) the worst over its states entry by entry, per
+# (pin, out) the internal energy worst over both senses, per pin the worst
+# capacitance, each with the state that gave it, and the report lines
+proc assemble {data info r} {
+    global char_slews char_loads char_cap_slew char_cap_load
+    set cell [dict get $data cell]
+    set corner [dict get $data corner]
+    set raw [dict get $r raw]
+    set report {}
+    set pins [dict create]
+    foreach p [dict get $info inputs] {
+        if {![dict exists $raw $p]} { error "$corner input $p: no arc (the function does not depend on it)" }
+        # each copy of the pin at the §7.6 point: the mean of its
+        # rising- and falling-edge charge over V; the pin's capacitance
+        # is the worst (largest) of these.  The two edges' charges need
+        # not agree: where a side input cuts a stack's inner node off
+        # (a half adder's A with B = 0), that node keeps the charge one
+        # edge left on it, so the cell does not end where it began
+        # (the kit's ha_1 gives A a rise_capacitance 5% above its
+        # fall_capacitance).  That each window holds its whole edge is
+        # checked on the input current at the window's end (above).
+        set cands {}
+        set edges [dict create]
+        dict for {o bys} [dict get $raw $p] {
+            dict for {sense bst} $bys {
+                dict for {state t} $bst {
+                    set cr [dict get $t cap ir]
+                    set cf [dict get $t cap if]
+                    lappend cands [list "$o $state" [expr {($cr + $cf) / 2.0}]]
+                    dict set edges "$o $state" [list $cr $cf]
+                }
+            }
+        }
+        lassign [worst_of $cands] from cap
+        lassign [dict get $edges $from] cr cf
+        dict set pins $p [dict create capacitance $cap worst $from rise $cr fall $cf]
+        lappend report "$cell $corner pin $p capacitance: worst of [llength $cands] copies at ($char_cap_slew ns, $char_cap_load pF): $from"
+    }
+    set arcs {}
+    set powers {}
+    set kinds {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    foreach o [dict get $info outputs] {
+        foreach p [dict get $info inputs] {
+            if {![dict exists $raw $p $o]} continue
+            set bys [dict get $raw $p $o]
+            set both [dict create]
+            foreach sense {positive_unate negative_unate} {
+                if {![dict exists $bys $sense]} continue
+                set states [dict keys [dict get $bys $sense]]
+                set w [worst_tables [dict get $bys $sense] $char_slews $char_loads $kinds]
+                set a [dict create pin $p out $o sense $sense states $states]
+                set ws [dict create]
+                foreach kind $kinds {
+                    lassign [dict get $w $kind] rows srows
+                    dict set a $kind $rows
+                    dict set ws $kind $srows
+                    lappend report [worst_line "$cell $corner $p->$o $sense" $kind $srows $states]
+                }
+                dict set a worst $ws
+                lappend arcs $a
+                set both [dict merge $both [dict get $bys $sense]]
+            }
+            # internal_power: one group per related pin (as the kit's
+            # hd Liberty), the worst over every state of both senses
+            set w [worst_tables $both $char_slews $char_loads {rise_power fall_power}]
+            set pw [dict create pin $p out $o states [dict keys $both]]
+            foreach kind {rise_power fall_power} {
+                lassign [dict get $w $kind] rows srows
+                dict set pw $kind $rows
+                dict set pw worst $kind $srows
+                lappend report [worst_line "$cell $corner $p->$o internal_power" $kind $srows [dict keys $both]]
+            }
+            lappend powers $pw
+        }
+    }
+    set sum 0.0
+    foreach l [dict get $r leakage] { set sum [expr {$sum + [lindex $l 1]}] }
+    dict set data slews $char_slews
+    dict set data loads $char_loads
+    dict set data pins $pins
+    dict set data arcs $arcs
+    dict set data powers $powers
+    dict set data leakage [dict get $r leakage]
+    dict set data cell_leakage [expr {$sum / [llength [dict get $r leakage]]}]
+    dict set data report $report
     return $data
 }
 
@@ -450,18 +690,38 @@ if {[info script] eq $argv0} {
         puts "shape\t-\tpass\t$corner: [file tail $out] in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
         exit 0
     }
-    if {[llength $argv] != 4} { puts stderr "usage: characterize.tcl CELL CORNER OUTDIR SHAPE | characterize.tcl shape CORNER OUT"; exit 2 }
+    if {[lindex $argv 0] eq "part" && [llength $argv] == 6} {
+        # tclsh char/characterize.tcl part CELL CORNER OUTDIR SHAPE PART --
+        # one ngspice run, PART "leak" or an input pin (char.mk runs these
+        # side by side)
+        lassign $argv - cell corner dir shapefile pin
+        set work [file join $dir work_$corner]
+        file mkdir $work
+        if {[catch {sweep_part $cell $corner $work [read_shape $shapefile $corner] $pin} err]} {
+            puts "char\t$cell\tfail\t$corner $pin: $err"
+            exit 1
+        }
+        puts "char\t$cell\tpass\t$corner $pin: run in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+        exit 0
+    }
+    set reuse 0
+    if {[lindex $argv end] eq "-parts"} { set reuse 1; set argv [lrange $argv 0 end-1] }
+    if {[llength $argv] != 4} { puts stderr "usage: characterize.tcl CELL CORNER OUTDIR SHAPE ?-parts? | characterize.tcl part CELL CORNER OUTDIR SHAPE PIN | characterize.tcl shape CORNER OUT"; exit 2 }
     lassign $argv cell corner dir shapefile
     # ngspice decks and logs of this corner in a folder of their own, so
     # that corners can run side by side
     set work [file join $dir work_$corner]
     file mkdir $work
     set out [file join $dir $corner.data]
-    file delete -force $out
-    if {[catch {set data [characterize $cell $corner $work $shapefile]} err]} {
+    set rep [file join $dir $corner.worst.txt]
+    file delete -force $out $rep
+    if {[catch {set data [characterize $cell $corner $work $shapefile $reuse]} err]} {
         puts "char\t$cell\tfail\t$corner: $err"
         exit 1
     }
     char::writefile $out "$data\n"
+    if {[dict exists $data report]} {
+        char::writefile $rep "[join [dict get $data report] \n]\nTotal-dose behaviour was not simulated; no radiation or silicon results are claimed.\n"
+    }
     puts "char\t$cell\tpass\t$corner: [file tail $out] in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 }

@@ -8,6 +8,8 @@ source [file join $char_dir cells.tcl]
 
 namespace eval char {
     variable root [file dirname $::char_dir]
+    # char::register's cells; kept when this file is sourced again
+    if {![info exists registered]} { variable registered [dict create] }
 }
 
 # char::models -- the kit's combined model library (§7.1); missing fails
@@ -44,16 +46,71 @@ proc char::bench_vars {cell corner} {
 # SPICE or CDL file (continuation lines joined); none found fails
 proc char::subckt_ports {file cell} { return [gad::subckt_ports $file $cell] }
 
+# ---- the cell facts the characterizer and the benches read: char::cellinfo
+# (char/cells.tcl), char::cdl_ports, char::pex_netlist, char::area, and the
+# rail of each supply port (char::supply).  A cell not of this library (the
+# kit's cells, for the comparison of §7.1) is registered once per process
+# with char::register; then these same procedures answer for it from the
+# registration, and nothing else changes.
+
+# char::register name kind inputs outputs functions netlist area -- make a
+# cell known to this process only: NETLIST is its extracted netlist (its
+# ports are read from its ".subckt name" line), AREA its area in um^2.  A
+# name of char/cells.tcl, a missing netlist or an area that is not a
+# positive number fails.
+proc char::register {name kind inputs outputs functions netlist area} {
+    variable cells
+    variable registered
+    if {[dict exists $cells $name]} { error "char::register: $name is a cell of char/cells.tcl" }
+    if {$kind ne "logic"} { error "char::register: $name: only logic cells can be registered, not '$kind'" }
+    if {![file exists $netlist]} { error "char::register: $name: no netlist $netlist" }
+    if {![string is double -strict $area] || $area <= 0} { error "char::register: $name: area '$area'" }
+    set ports [subckt_ports $netlist $name]
+    foreach p [concat $inputs $outputs] {
+        if {$p ni $ports} { error "char::register: $name: pin $p is not a port of $netlist ($ports)" }
+    }
+    foreach p $ports {
+        if {$p in $inputs || $p in $outputs} continue
+        supply $p
+    }
+    dict set registered $name [dict create kind $kind inputs $inputs outputs $outputs \
+        functions $functions netlist [file normalize $netlist] area $area ports $ports]
+}
+
+# char::supply port -- the bench rail a supply or body port connects to:
+# vvdd (the supply whose energy and leakage are measured: the pull-up
+# sources), vdd (the n-well bias, measured with it), vgnd.  Gaddra's ports
+# and the kit's sky130_fd_sc_hd ports: VPWR is the kit cell's pull-up
+# supply, VPB its n-well bias, VNB its p-substrate bias, which Gaddra ties
+# to VGND through the guard ring.  Any other name fails.
+namespace eval char { variable supplies {VVDD vvdd VDD vdd VGND vgnd VPWR vvdd VPB vdd VNB vgnd} }
+proc char::supply {port} {
+    variable supplies
+    if {![dict exists $supplies $port]} { error "supply port '$port' has no rail (char::supplies: [dict keys $supplies])" }
+    return [dict get $supplies $port]
+}
+
 # char::cdl_ports cell -- the cell's ports in the hand-written CDL's order
+# (a registered cell: its netlist's subckt line)
 proc char::cdl_ports {cell} {
     variable root
+    variable registered
+    if {[dict exists $registered $cell]} { return [dict get $registered $cell ports] }
     return [subckt_ports [file join $root cells $cell $cell.cdl] $cell]
 }
 
 # char::pex_netlist cell -- build/<cell>/<cell>.pex.spice, whose port list
-# must equal the CDL's (same names, same order); otherwise fails
+# must equal the CDL's (same names, same order); otherwise fails.  A
+# registered cell: its registered netlist, which must still hold its ports
 proc char::pex_netlist {cell} {
     variable root
+    variable registered
+    if {[dict exists $registered $cell]} {
+        set f [dict get $registered $cell netlist]
+        if {![file exists $f]} { error "no netlist $f (registered for $cell)" }
+        if {[subckt_ports $f $cell] ne [dict get $registered $cell ports]} { error "$f: ports changed since $cell was registered" }
+        return $f
+    }
     set f [file join $root build $cell $cell.pex.spice]
     if {![file exists $f]} { error "no parasitic netlist $f (make CELL=$cell pex)" }
     set pp [subckt_ports $f $cell]
@@ -67,6 +124,8 @@ proc char::pex_netlist {cell} {
 # 0.01 um; "magscale a b" makes one .mag unit 0.01*a/b um.
 proc char::area {cell} {
     variable root
+    variable registered
+    if {[dict exists $registered $cell]} { return [dict get $registered $cell area] }
     set text [readfile [file join $root build $cell $cell.mag]]
     if {![regexp {\nmagscale (\d+) (\d+)} $text -> ma mb]} { error "$cell.mag: no magscale line" }
     if {![regexp {\nstring FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x1 y1 x2 y2]} {

@@ -69,6 +69,39 @@ proc lib::pgname {type} {
     error "no pg pin of type $type"
 }
 
+# lib::arcs_of d out -- {pin arc} of each timing arc of output OUT, pins in
+# the data's order, positive_unate before negative_unate; two arcs of one
+# pin and sense, a sense that is neither, or a pin that is not an input
+# fails
+proc lib::arcs_of {d out} {
+    set inputs [dict get $d inputs]
+    set r {}
+    set seen {}
+    foreach a [dict get $d arcs] {
+        if {[dict get $a out] ne $out} continue
+        set p [dict get $a pin]
+        set sense [dict get $a sense]
+        if {$p ni $inputs} { error "[dict get $d cell]: arc from $p, which is not an input" }
+        if {$sense ni {positive_unate negative_unate}} { error "[dict get $d cell] $p->$out: sense '$sense'" }
+        if {"$p $sense" in $seen} { error "[dict get $d cell] $p->$out: two $sense arcs" }
+        lappend seen "$p $sense"
+        lappend r [list $p $a [expr {2 * [lsearch -exact $inputs $p] + ($sense eq "negative_unate")}]]
+    }
+    return [lmap x [lsort -integer -index 2 $r] {lrange $x 0 1}]
+}
+
+# lib::power_of d pin out -- the internal-energy tables of PIN->OUT (data
+# key "powers"); none or two fails
+proc lib::power_of {d pin out} {
+    if {![dict exists $d powers]} { error "[dict get $d cell]: no internal power tables (powers) in the data" }
+    set r {}
+    foreach pw [dict get $d powers] {
+        if {[dict get $pw pin] eq $pin && [dict get $pw out] eq $out} { lappend r $pw }
+    }
+    if {[llength $r] != 1} { error "[dict get $d cell] $pin->$out: [llength $r] internal power entries" }
+    return [lindex $r 0]
+}
+
 proc lib::cell {d} {
     set c [dict get $d cell]
     set s "  cell ($c) {\n"
@@ -104,17 +137,27 @@ proc lib::cell {d} {
         append s "      max_capacitance : [num [greatest $loads]] ;\n"
         append s "      related_power_pin : $pw ;\n      related_ground_pin : $gn ;\n"
         append s "      power_down_function : \"!$pw + $gn\" ;\n"
-        foreach a [dict get $d arcs] {
-            if {[dict get $a out] ne $o} continue
-            append s "      timing () {\n        related_pin : [dict get $a pin] ;\n"
-            append s "        timing_sense : [dict get $a sense] ;\n        timing_type : combinational ;\n"
-            foreach k {cell_rise cell_fall rise_transition fall_transition} {
-                append s [table "        " $k gad_delay_5x5 $slews $loads [dict get $a $k]]
+        # per related pin: its timing groups, one per sense (a non-unate
+        # input, such as a half adder's A for SUM, has a positive_unate and
+        # a negative_unate group with the same related_pin and no `when`,
+        # as the kit's sky130_fd_sc_hd ha_1 and fa_1 have), then one
+        # internal_power group (the worst over both senses' states)
+        foreach p $inputs {
+            set groups [lsearch -all -inline -index 0 [lib::arcs_of $d $o] $p]
+            if {![llength $groups]} continue
+            foreach g $groups {
+                set a [lindex $g 1]
+                append s "      timing () {\n        related_pin : $p ;\n"
+                append s "        timing_sense : [dict get $a sense] ;\n        timing_type : combinational ;\n"
+                foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                    append s [table "        " $k gad_delay_5x5 $slews $loads [dict get $a $k]]
+                }
+                append s "      }\n"
             }
-            append s "      }\n"
-            append s "      internal_power () {\n        related_pin : [dict get $a pin] ;\n"
+            set ip [lib::power_of $d $p $o]
+            append s "      internal_power () {\n        related_pin : $p ;\n"
             foreach k {rise_power fall_power} {
-                append s [table "        " $k gad_power_5x5 $slews $loads [dict get $a $k]]
+                append s [table "        " $k gad_power_5x5 $slews $loads [dict get $ip $k]]
             }
             append s "      }\n"
         }

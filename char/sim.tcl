@@ -101,7 +101,7 @@ proc sim_logic {cell corner dir} {
     }
     set conn {}
     foreach p $ports {
-        if {$p in $inputs} { lappend conn in_$p } elseif {$p in $outputs} { lappend conn out_$p } else { lappend conn [string tolower $p] }
+        if {$p in $inputs} { lappend conn in_$p } elseif {$p in $outputs} { lappend conn out_$p } else { lappend conn [char::supply $p] }
     }
     append d "X1 $conn $cell\n"
     foreach p $outputs { append d "CL$p out_$p 0 ${sim_load_pf}p\n" }
@@ -144,7 +144,7 @@ proc sim_tap {cell corner dir} {
         append d "* no device in the cell, so no model library is loaded\n"
         append d ".include $net\n.temp [char::cv $corner temp]\n"
         append d "VVDD vvdd 0 $vvdd\nVDD vdd 0 $V\nVGND vgnd 0 0\n"
-        append d "X1 [string tolower $ports] $cell\n"
+        append d "X1 [lmap p $ports {char::supply $p}] $cell\n"
         append d ".control\nop\nprint i(vgnd) i(vvdd) i(vdd)\nquit\n.endc\n.end\n"
         char::writefile [file join $dir dc_${corner}_$state.sp] $d
         set log [char::ngspice $dir dc_${corner}_$state.sp dc_${corner}_$state.log]

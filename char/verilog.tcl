@@ -18,6 +18,7 @@
 # module with only their power ports, or none.
 set here [file dirname [file normalize [info script]]]
 source [file join $here libparse.tcl]
+source [file join $here common.tcl]   ;# char::feval, char::vectors
 
 namespace eval vlog {
     variable slew 0.0531329     ;# §7.6
@@ -73,6 +74,74 @@ proc vlog::lint_note {} {
     } \n]\n
 }
 
+# vlog::states function inputs pin sense -- the side-input states in which
+# PIN alone switches the output with SENSE (positive_unate: the output
+# follows PIN), from the function; each a list of {input bit}, the other
+# inputs in order
+proc vlog::states {function inputs pin sense} {
+    set i [lsearch -exact $inputs $pin]
+    if {$i < 0} { error "$pin is not an input ($inputs)" }
+    set out {}
+    foreach v [char::vectors [llength $inputs]] {
+        if {[lindex $v $i] != 0} continue
+        set o0 [char::feval $function $inputs $v]
+        set o1 [char::feval $function $inputs [lreplace $v $i $i 1]]
+        if {$o0 == $o1} continue
+        if {($o1 > $o0) != ($sense eq "positive_unate")} continue
+        set st {}
+        foreach q $inputs b $v { if {$q ne $pin} { lappend st $q $b } }
+        lappend out $st
+    }
+    return [lsort $out]
+}
+
+# vlog::paths figs cellkey out function inputs -- the specify paths of one
+# output from its Liberty timing groups, delays (cell_rise, cell_fall) at
+# the §7.6 point.  A related pin with one group: "(A => Y) = (r, f);".  A
+# related pin with a positive_unate and a negative_unate group (a
+# non-unate input): one conditional path per side-input state that
+# sensitizes it, with the sense's polarity, as the kit's ha_1/fa_1 models
+# write them: "if (B == 1'b0) (A +=> SUM) = (r, f);" from the positive
+# group, "if (B == 1'b1) (A -=> SUM) = ...;" from the negative one.  Any
+# other number of groups per related pin, a sense that no state has, or
+# a table not of one cell_rise and one cell_fall fails.
+proc vlog::paths {figs ck o function inputs} {
+    variable slew; variable load
+    set groups [dict create]
+    foreach tk [libparse::find $figs "$ck/pin($o)#1/timing()#*"] {
+        if {![regexp {/pin\([^()/]*\)#1/timing\(\)#\d+$} $tk]} continue
+        set rp [libparse::get $figs "$tk/related_pin#1"]
+        set sense [libparse::get $figs "$tk/timing_sense#1"]
+        set tr [libparse::children $figs $tk cell_rise]
+        set tf [libparse::children $figs $tk cell_fall]
+        if {[llength $tr] != 1 || [llength $tf] != 1} { error "$tk: not one cell_rise and one cell_fall table" }
+        set r [libparse::at $figs "$tk/cell_rise([lindex $tr 0])#1" $slew $load]
+        set fl [libparse::at $figs "$tk/cell_fall([lindex $tf 0])#1" $slew $load]
+        dict lappend groups $rp [list $sense $r $fl]
+    }
+    set spec {}
+    dict for {rp gl} $groups {
+        if {[llength $gl] == 1} {
+            lassign [lindex $gl 0] sense r fl
+            lappend spec "    ($rp => $o) = ($r, $fl);"
+            continue
+        }
+        set senses [lsort [lmap g $gl {lindex $g 0}]]
+        if {$senses ne {negative_unate positive_unate}} { error "$ck pin $o: related pin $rp has [llength $gl] timing groups ($senses), not one positive_unate and one negative_unate" }
+        foreach want {positive_unate negative_unate} pol {+ -} {
+            set g [lsearch -inline -index 0 $gl $want]
+            lassign $g sense r fl
+            set sts [vlog::states $function $inputs $rp $sense]
+            if {![llength $sts]} { error "$ck pin $o: no state of $function makes $rp $sense" }
+            foreach st $sts {
+                set cond [join [lmap {q b} $st {string cat "$q == 1'b$b"}] { && }]
+                lappend spec "    if ($cond) ($rp ${pol}=> $o) = ($r, $fl);"
+            }
+        }
+    }
+    return $spec
+}
+
 proc vlog::write {figs libfile} {
     variable slew; variable load
     set libkey [lindex [libparse::find $figs {library(*)#1}] 0]
@@ -117,19 +186,12 @@ proc vlog::write {figs libfile} {
         }
         set fn {}
         set spec {}
+        set ins {}
+        foreach p $sig { if {$p ni $outs} { lappend ins $p } }
         foreach o $outs {
             set f [libparse::get $figs "$ck/pin($o)#1/function#1"]
             lappend fn $o [vlog::expr $f]
-            foreach tk [libparse::find $figs "$ck/pin($o)#1/timing()#*"] {
-                if {![regexp {/pin\([^()/]*\)#1/timing\(\)#\d+$} $tk]} continue
-                set rp [libparse::get $figs "$tk/related_pin#1"]
-                set tr [libparse::children $figs $tk cell_rise]
-                set tf [libparse::children $figs $tk cell_fall]
-                if {[llength $tr] != 1 || [llength $tf] != 1} { error "$tk: not one cell_rise and one cell_fall table" }
-                set r [libparse::at $figs "$tk/cell_rise([lindex $tr 0])#1" $slew $load]
-                set fl [libparse::at $figs "$tk/cell_fall([lindex $tf 0])#1" $slew $load]
-                lappend spec "    ($rp => $o) = ($r, $fl);"
-            }
+            lappend spec {*}[vlog::paths $figs $ck $o $f $ins]
         }
         set specify ""
         if {[llength $spec]} { set specify "  specify\n[join $spec \n]\n  endspecify\n" }

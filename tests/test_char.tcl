@@ -10,6 +10,7 @@ source [file join $gadtest::root char corner_check.tcl]
 source [file join $gadtest::root char indep compare.tcl]
 source [file join $gadtest::root char characterize.tcl]
 source [file join $gadtest::root char libread.tcl]
+source [file join $gadtest::root char verilog.tcl]
 
 namespace eval chartest {
     variable tt lib/gaddra__tt_025C_1v80.lib
@@ -90,8 +91,13 @@ gadtest::case "corners: a missing corner, a garbled or missing table fails" {
 gadtest::case "corners: the benches and decks ran at their corner (section, .temp, supplies)" {
     foreach c $char::release_corners {
         set sec [char::cv $c section]; set t [char::cv $c temp]; set v [char::cv $c volt]
-        foreach deck [list build/char/gad_inv_x1/sim/work_$c/sim_$c.sp build/char/gad_inv_x1/work_$c/sweep_$c.sp \
-                          build/char/work_shape_$c/shape_$c.sp] {
+        set decks [list build/char/work_shape_$c/shape_$c.sp]
+        foreach cell [gadtest::cells logic] {
+            lappend decks build/char/$cell/sim/work_$c/sim_$c.sp
+            # the characterization's runs: the operating points and one per input
+            foreach part [sweep_parts $cell] { lappend decks build/char/$cell/work_$c/sweep_${c}_$part.sp }
+        }
+        foreach deck $decks {
             set d [gadtest::read $deck]
             gadtest::expect {[regexp "\n\\.lib \\S+/sky130A/libs.tech/combined/sky130.lib.spice $sec\n" $d]} "$deck: models"
             gadtest::expect {[regexp "\n\\.temp $t\n" $d]} "$deck: .temp"
@@ -696,6 +702,391 @@ gadtest::case "verilog: a delay not from the Liberty (tests/patches/d4_verilog_d
     set dst [gadtest::copy char_vlog d4_verilog_delay_changed.patch]
     lassign [gadtest::run -dir $dst tclsh char/vcheck.tcl lib/gaddra.v $chartest::tt build/char/vcheck] rc out
     gadtest::expect {$rc != 0 && [string match "verilog\t*\tfail\tline * differs*" $out]} $out
+}
+# ---------------------------------------------------------------- non-unate arcs, worst over states
+# chartest::ha_data -- characterization data of the made-up half adder
+# gad_test_ha (tests/cases/char_test_ha.cdl) assembled by characterize.tcl's
+# own `assemble` from planted raw results: every table entry of a state is
+# a number of its own, so a group that took another state's value, or the
+# least in place of the greatest, shows.  order: the states of each
+# (pin, output) in the truth table's order (0) or reversed (1)
+proc chartest::ha_val {kind state i j} {
+    set base [dict get {cell_rise 0.1 cell_fall 0.08 rise_transition 0.05 fall_transition 0.04 rise_power 0.01 fall_power -0.005} $kind]
+    set off [dict get {B 0.003 !B 0.001 A 0.004 !A 0.002} $state]
+    return [expr {$base * (1 + 0.1 * $i + 0.01 * $j) + $off * ($kind eq "fall_power" ? -1 : 1)}]
+}
+proc chartest::ha_raw {order} {
+    set raw [dict create]
+    set arcs {A COUT positive_unate B  B COUT positive_unate A
+              A SUM positive_unate !B  A SUM negative_unate B
+              B SUM positive_unate !A  B SUM negative_unate A}
+    if {$order} { set arcs [lreverse [lmap {p o s st} $arcs {list $p $o $s $st}]]; set arcs [concat {*}$arcs] }
+    foreach {p o sense st} $arcs {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set i 0
+            foreach s $::char_slews {
+                set j 0
+                foreach c $::char_loads { dict set raw $p $o $sense $st $kind $s $c [ha_val $kind $st $i $j]; incr j }
+                incr i
+            }
+        }
+        # pin capacitance per copy: B's copies differ, A's too
+        set cap [expr {0.007 + [dict get {B 0.0003 !B 0.0001 A 0.0004 !A 0.0002} $st] + ($o eq "SUM" ? 0.00005 : 0)}]
+        dict set raw $p $o $sense $st cap ir $cap
+        dict set raw $p $o $sense $st cap if [expr {$cap * 0.98}]
+    }
+    return $raw
+}
+proc chartest::ha_data {{order 0}} {
+    set info [dict create kind logic inputs {A B} outputs {COUT SUM} functions {COUT {A&B} SUM {A^B}}]
+    set data [dict create cell gad_test_ha corner tt kind logic section [char::cv tt section] temp [char::cv tt temp] \
+        volt [char::cv tt volt] area 12.5 ports {A B COUT SUM VGND VVDD VDD} inputs {A B} outputs {COUT SUM} \
+        functions {COUT {A&B} SUM {A^B}} netlist none]
+    set leak {{!A&!B 0.002} {!A&B 0.004} {A&B 0.008} {A&!B 0.010}}
+    return [assemble $data $info [dict create leakage $leak raw [ha_raw $order]]]
+}
+# chartest::ha_lib -- the Liberty text of gad_test_ha at tt, by char/liberty.tcl
+proc chartest::ha_lib {{order 0}} { return [lib::write tt [list [chartest::ha_data $order]]] }
+
+gadtest::case "char: the worst over states is the greatest, in either order (negative delays and energies too)" {
+    foreach {cands want} {
+        {{X 0.10} {Y 0.20}} Y   {{Y 0.20} {X 0.10}} Y
+        {{X -0.05} {Y -0.01}} Y {{Y -0.01} {X -0.05}} Y
+        {{X -0.02} {Y 0.001}} Y {{Y 0.001} {X -0.02}} Y
+        {{X 0.3} {Y 0.1} {Z 0.2}} X  {{Z 0.2} {Y 0.1} {X 0.3}} X
+    } {
+        gadtest::expect {[lindex [worst_of $cands] 0] eq $want} "$cands gave [worst_of $cands]"
+    }
+    gadtest::expect {[worst_of {{X 0.1} {Y 0.1}}] eq {X 0.1}} "a tie takes the first"
+    gadtest::expect {[catch {worst_of {}}]} "no candidate accepted"
+    gadtest::expect {[catch {worst_of {{X 0.1} {Y abc}}}]} "a garbled value accepted"
+}
+gadtest::case "char: a planted case: one state is worst for one entry, another state for another (either order)" {
+    set s0 [lindex $char_slews 0]; set s1 [lindex $char_slews 4]
+    set c0 [lindex $char_loads 0]; set c1 [lindex $char_loads 4]
+    # X is the later at (s0, c0), Y at (s1, c1); Y's fall_power (-0.01)
+    # is the worst against X's -0.02; X's rise_transition the slower
+    set wt(X) [dict create]; set wt(Y) [dict create]
+    foreach s $char_slews { foreach c $char_loads {
+        foreach st {X Y} {
+            dict set wt($st) cell_rise $s $c [expr {$st eq "X" ? 0.2 : 0.1}]
+            dict set wt($st) fall_power $s $c [expr {$st eq "X" ? -0.02 : -0.01}]
+            dict set wt($st) rise_transition $s $c [expr {$st eq "X" ? 0.06 : 0.05}]
+        }
+    } }
+    dict set wt(X) cell_rise $s1 $c1 0.3; dict set wt(Y) cell_rise $s1 $c1 0.4
+    foreach order {{X Y} {Y X}} {
+        set raw [dict create]
+        foreach st $order { dict set raw $st $wt($st) }
+        set w [worst_tables $raw $char_slews $char_loads {cell_rise fall_power rise_transition}]
+        lassign [dict get $w cell_rise] rows srows
+        gadtest::expect {[lindex $rows 0 0] == 0.2 && [lindex $srows 0 0] eq "X"} "$order: cell_rise at (s0, c0): [lindex $rows 0 0] from [lindex $srows 0 0]"
+        gadtest::expect {[lindex $rows 4 4] == 0.4 && [lindex $srows 4 4] eq "Y"} "$order: cell_rise at (s1, c1): [lindex $rows 4 4] from [lindex $srows 4 4]"
+        lassign [dict get $w fall_power] rows srows
+        gadtest::expect {[lindex $rows 2 2] == -0.01 && [lindex $srows 2 2] eq "Y"} "$order: fall_power [lindex $rows 2 2] from [lindex $srows 2 2]"
+        lassign [dict get $w rise_transition] rows srows
+        gadtest::expect {[lindex $rows 2 2] == 0.06 && [lindex $srows 2 2] eq "X"} "$order: rise_transition [lindex $rows 2 2] from [lindex $srows 2 2]"
+        set line [worst_line "t" cell_rise [lindex [dict get $w cell_rise] 1] $order]
+        gadtest::expect {[string match "*X at 24*" $line] && [string match "*Y at 1*" $line]} $line
+    }
+    set raw [dict create X $wt(X) Y [dict remove $wt(Y) cell_rise]]
+    gadtest::expect {[catch {worst_tables $raw $char_slews $char_loads {cell_rise}}]} "a state without the table accepted"
+}
+gadtest::case "char: sensitizing states and their senses from the function (half adder, full adder)" {
+    set ha [dict create]; set fs [dict create]; set fc [dict create]
+    foreach v [char::vectors 2] { dict set ha $v [char::feval {A^B} {A B} $v] }
+    gadtest::expect {[lmap x [arc_states $ha {A B} A] {lrange $x 0 1}] eq {{positive_unate !B} {negative_unate B}}} [arc_states $ha {A B} A]
+    foreach v [char::vectors 3] {
+        dict set fs $v [char::feval {A^B^CIN} {A B CIN} $v]
+        dict set fc $v [char::feval {(A&B)|(A&CIN)|(B&CIN)} {A B CIN} $v]
+    }
+    set s [arc_states $fs {A B CIN} A]
+    gadtest::expect {[lsort [lmap x $s {expr {[lindex $x 0] eq "positive_unate" ? [lindex $x 1] : [continue]}}]] eq {!B&!CIN B&CIN}} $s
+    gadtest::expect {[lsort [lmap x $s {expr {[lindex $x 0] eq "negative_unate" ? [lindex $x 1] : [continue]}}]] eq {!B&CIN B&!CIN}} $s
+    set s [arc_states $fc {A B CIN} A]
+    gadtest::expect {[llength $s] == 2 && [lsort -unique [lmap x $s {lindex $x 0}]] eq "positive_unate"} $s
+    gadtest::expect {[lsort [lmap x $s {lindex $x 1}]] eq {!B&CIN B&!CIN}} $s
+    # the copies a full adder's sweep would make: per input 2 (COUT) + 4 (SUM)
+    set plan [sweep_plan [dict create functions {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}] {A B CIN} {COUT SUM} [char::vectors 3]]
+    foreach p {A B CIN} { gadtest::expect {[llength [dict get $plan $p]] == 6} "$p: [dict get $plan $p]" }
+    gadtest::expect {[state_name {A} A {0}] eq "-"} "no side input"
+}
+gadtest::case "char: the half adder's data: each group holds its sense's state, internal power and capacitance the worst, each with its state" {
+    foreach order {0 1} {
+        set d [chartest::ha_data $order]
+        set n 0
+        foreach a [dict get $d arcs] {
+            set key "[dict get $a pin]->[dict get $a out] [dict get $a sense]"
+            set want [dict get {A->COUT\ positive_unate B B->COUT\ positive_unate A A->SUM\ positive_unate !B
+                                A->SUM\ negative_unate B B->SUM\ positive_unate !A B->SUM\ negative_unate A} $key]
+            gadtest::expect {[dict get $a states] eq [list $want]} "$order $key: states [dict get $a states]"
+            gadtest::expect {[lindex [dict get $a cell_rise] 3 2] == [chartest::ha_val cell_rise $want 3 2]} "$order $key cell_rise"
+            gadtest::expect {[lsort -unique [concat {*}[dict get $a worst fall_power]]] eq [list $want]} "$order $key worst"
+            incr n
+        }
+        gadtest::expect {$n == 6} "$order: $n arcs"
+        foreach pw [dict get $d powers] {
+            if {[dict get $pw out] ne "SUM"} continue
+            # the negative-sense state has the larger rise and the smaller fall offset (fall_power offsets are negative)
+            set hi [expr {[dict get $pw pin] eq "A" ? "B" : "A"}]
+            set lo [expr {[dict get $pw pin] eq "A" ? "!B" : "!A"}]
+            gadtest::expect {[lindex [dict get $pw rise_power] 1 1] == [chartest::ha_val rise_power $hi 1 1] && [lindex [dict get $pw worst rise_power] 1 1] eq $hi} "$order [dict get $pw pin] rise_power"
+            gadtest::expect {[lindex [dict get $pw fall_power] 1 1] == [chartest::ha_val fall_power $lo 1 1] && [lindex [dict get $pw worst fall_power] 1 1] eq $lo} "$order [dict get $pw pin] fall_power"
+        }
+        gadtest::expect {abs([dict get $d pins A capacitance] - 0.99 * 0.00735) < 1e-12 && [dict get $d pins A worst] eq "SUM B"} "$order A: [dict get $d pins A]"
+        gadtest::expect {abs([dict get $d pins B capacitance] - 0.99 * 0.00745) < 1e-12 && [dict get $d pins B worst] eq "SUM A"} "$order B: [dict get $d pins B]"
+        gadtest::expect {[llength [lsearch -all [dict get $d report] "*A->SUM negative_unate cell_fall: worst of 1 state(s) over 25 points: B at 25"]] == 1} "report"
+    }
+}
+gadtest::case "char: Liberty of a non-unate input: two timing groups per related pin, positive_unate then negative_unate, no when; read back" {
+    set figs [libparse::parse [chartest::ha_lib]]
+    set ck [lindex [libparse::find $figs "library(*)#1/cell(gad_test_ha)#1"] 0]
+    set got {}
+    foreach tk [libparse::find $figs "$ck/pin(SUM)#1/timing()#*"] {
+        if {![regexp {timing\(\)#\d+$} $tk]} continue
+        lappend got [libparse::get $figs $tk/related_pin#1] [libparse::get $figs $tk/timing_sense#1]
+        gadtest::expect {![llength [libparse::find $figs "$tk/when#*"]]} "$tk has a when"
+    }
+    gadtest::expect {$got eq {A positive_unate A negative_unate B positive_unate B negative_unate}} $got
+    set got {}
+    foreach tk [libparse::find $figs "$ck/pin(COUT)#1/timing()#*"] {
+        if {[regexp {timing\(\)#\d+$} $tk]} { lappend got [libparse::get $figs $tk/related_pin#1] [libparse::get $figs $tk/timing_sense#1] }
+    }
+    gadtest::expect {$got eq {A positive_unate B positive_unate}} $got
+    # the values: each group its own state's
+    foreach {g st} {1 !B 2 B 3 !A 4 A} {
+        set v [libparse::at $figs "$ck/pin(SUM)#1/timing()#$g/cell_fall(gad_delay_5x5)#1" [lindex $char_slews 2] [lindex $char_loads 3]]
+        gadtest::expect {abs($v - [chartest::ha_val cell_fall $st 2 3]) < 1e-7} "group $g: $v"
+    }
+    # one internal_power per related pin, the worst over both senses
+    set ip [libparse::find $figs "$ck/pin(SUM)#1/internal_power()#*/related_pin#1"]
+    gadtest::expect {[lmap k $ip {libparse::get $figs $k}] eq {A B}} $ip
+    set v [libparse::at $figs "$ck/pin(SUM)#1/internal_power()#1/rise_power(gad_power_5x5)#1" [lindex $char_slews 0] [lindex $char_loads 0]]
+    gadtest::expect {abs($v - [chartest::ha_val rise_power B 0 0]) < 1e-7} "A->SUM rise_power $v"
+    # leakage per state with when, and their mean
+    set w {}
+    foreach k [libparse::find $figs "$ck/leakage_power()#*/when#1"] { lappend w [libparse::get $figs $k] }
+    gadtest::expect {[lsort $w] eq [lsort {!A&!B !A&B A&B A&!B}]} $w
+    gadtest::expect {abs([libparse::get $figs $ck/cell_leakage_power#1] - 0.006) < 1e-9} "mean"
+    gadtest::expect {abs([libparse::get $figs $ck/pin(A)#1/capacitance#1] - 0.0072765) < 1e-9} "capacitance"
+    # the same Liberty whatever order the states came in
+    gadtest::expect {[chartest::ha_lib 0] eq [chartest::ha_lib 1]} "state order changes the Liberty"
+}
+gadtest::case "libcheck: D4 on the non-unate groups: one figure of the negative_unate group is caught alone; swapped senses are caught" {
+    set ref [libparse::parse [chartest::ha_lib]]
+    set k [lindex [libparse::find $ref "*/cell(gad_test_ha)#1/pin(SUM)#1/timing()#2/cell_fall(*)#1/values#1"] 0]
+    gadtest::expect {$k ne ""} "no second SUM group"
+    set p [dict get [libcheck::compare [chartest::off $ref $k 12 1.011] $ref] problems]
+    gadtest::expect {[llength $p] == 1 && [string match "*timing()#2/cell_fall*values#1\\\[12\\\]*" [lindex $p 0]]} $p
+    set p [dict get [libcheck::compare [chartest::off $ref $k 12 1.009] $ref] problems]
+    gadtest::expect {[llength $p] == 0} $p
+    set a $ref
+    foreach {g s} {1 negative_unate 2 positive_unate} {
+        dict set a [lindex [libparse::find $ref "*/cell(gad_test_ha)#1/pin(SUM)#1/timing()#$g/timing_sense#1"] 0] [list str $s]
+    }
+    gadtest::expect {[llength [dict get [libcheck::compare $a $ref] problems]] == 2} "swapped senses"
+}
+gadtest::case "char: the Liberty writer refuses two arcs of one pin and sense, a sense not unate, or no internal power" {
+    set d [chartest::ha_data]
+    set arcs [dict get $d arcs]
+    set a [lindex $arcs 2]
+    set d2 $d; dict set d2 arcs [linsert $arcs 3 $a]
+    set rc [catch {lib::write tt [list $d2]} e]
+    gadtest::expect {$rc && [string match "*two*" $e]} $e
+    set d2 $d; dict set d2 arcs [lreplace $arcs 2 2 [dict replace $a sense non_unate]]
+    set rc [catch {lib::write tt [list $d2]} e]
+    gadtest::expect {$rc && [string match "*sense*" $e]} $e
+    set rc [catch {lib::write tt [list [dict remove $d powers]]} e]
+    gadtest::expect {$rc && [string match "*internal power*" $e]} $e
+}
+# chartest::ha_copy name -- a copy of the sources with gad_test_ha's CDL in
+# cells/, its Liberty (tt) at build/t.lib and the Verilog written from it
+# at build/t.v
+proc chartest::ha_copy {name} {
+    set dst [gadtest::copy $name]
+    file mkdir $dst/cells/gad_test_ha $dst/build
+    file copy -force tests/cases/char_test_ha.cdl $dst/cells/gad_test_ha/gad_test_ha.cdl
+    gadtest::write $dst/build/t.lib [chartest::ha_lib]
+    lassign [gadtest::run -dir $dst tclsh char/verilog.tcl build/t.lib build/t.v] rc out
+    if {$rc} { error "verilog.tcl: $out" }
+    return $dst
+}
+# chartest::d76 figs cellkey group table -- SUM's timing group GROUP's table at the §7.6 point
+proc chartest::d76 {figs ck g tbl} { return [libparse::at $figs "$ck/pin(SUM)#1/timing()#$g/${tbl}(gad_delay_5x5)#1" 0.0531329 0.003395301] }
+gadtest::case "verilog: a non-unate input's specify paths: one conditional path per state with the sense's polarity and its group's delays; vcheck catches each change" {
+    set dst [chartest::ha_copy char_vlog_ha]
+    set v [gadtest::read $dst/build/t.v]
+    set figs [libparse::parse [gadtest::read $dst/build/t.lib]]
+    set ck [lindex [libparse::find $figs "library(*)#1/cell(gad_test_ha)#1"] 0]
+    foreach {g line} {1 "if (B == 1'b0) (A +=> SUM)" 2 "if (B == 1'b1) (A -=> SUM)" 3 "if (A == 1'b0) (B +=> SUM)" 4 "if (A == 1'b1) (B -=> SUM)"} {
+        set want "    $line = ([chartest::d76 $figs $ck $g cell_rise], [chartest::d76 $figs $ck $g cell_fall]);"
+        gadtest::expect {[llength [lsearch -all -exact [split $v \n] $want]] == 2} "missing in both forms: $want"
+    }
+    gadtest::expect {[regexp {\n    \(A => COUT\) = \([^)]+\);\n} $v]} "A->COUT"
+    lassign [gadtest::run -dir $dst tclsh char/vcheck.tcl build/t.v build/t.lib build/vcheck] rc out
+    gadtest::expect {$rc == 0 && [string match "verilog\t*\tpass*" $out]} $out
+    foreach {what from to} {
+        "polarity swapped"  "(A +=> SUM)" "(A -=> SUM)"
+        "condition changed" "if (B == 1'b0) (A" "if (B == 1'b1) (A"
+        "path dropped"      "    if (A == 1'b1) (B -=> SUM)" "//  if (A == 1'b1) (B -=> SUM)"
+    } {
+        gadtest::write $dst/build/bad.v [string map [list $from $to] $v]
+        lassign [gadtest::run -dir $dst tclsh char/vcheck.tcl build/bad.v build/t.lib build/vcheck] rc out
+        gadtest::expect {$rc == 1 && [string match "verilog\t*\tfail\tline * differs*" $out]} "$what: $out"
+    }
+    # the two senses' delays exchanged
+    set r1 [chartest::d76 $figs $ck 1 cell_rise]; set r2 [chartest::d76 $figs $ck 2 cell_rise]
+    gadtest::write $dst/build/bad.v [string map [list "(A +=> SUM) = ($r1," "(A +=> SUM) = ($r2," "(A -=> SUM) = ($r2," "(A -=> SUM) = ($r1,"] $v]
+    lassign [gadtest::run -dir $dst tclsh char/vcheck.tcl build/bad.v build/t.lib build/vcheck] rc out
+    gadtest::expect {$rc == 1 && [string match "verilog\t*\tfail\tline * differs*" $out]} "delays exchanged: $out"
+}
+gadtest::case "verilog: Icarus (-gspecify) takes each non-unate path with its sense's delay; Verilator lint gives SPECIFYIGN alone" {
+    set dst [chartest::ha_copy char_vlog_ha_sim]
+    set figs [libparse::parse [gadtest::read $dst/build/t.lib]]
+    set ck [lindex [libparse::find $figs "library(*)#1/cell(gad_test_ha)#1"] 0]
+    set rpos [chartest::d76 $figs $ck 1 cell_rise]
+    set fneg [chartest::d76 $figs $ck 2 cell_fall]
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg A, B; wire COUT, SUM; realtime t0;\n  gad_test_ha d (.A(A), .B(B), .COUT(COUT), .SUM(SUM));\n"
+    append tb "  initial begin\n    A = 0; B = 0; #5 t0 = \$realtime; A = 1; @(SUM) \$display(\"POS %0.4f\", \$realtime - t0);\n"
+    append tb "    #5 A = 0; #5 B = 1; #5 t0 = \$realtime; A = 1; @(SUM) \$display(\"NEG %0.4f\", \$realtime - t0);\n    \$finish;\n  end\nendmodule\n"
+    gadtest::write $dst/build/tb.v $tb
+    lassign [gadtest::run -dir $dst iverilog -g2012 -gspecify -o build/tb.vvp build/t.v build/tb.v] rc out
+    gadtest::expect {$rc == 0} $out
+    lassign [gadtest::run -dir $dst vvp -n build/tb.vvp] rc out
+    gadtest::expect {[regexp {POS (\S+)} $out -> p] && abs($p - $rpos) < 0.0011} "A rising, B = 0: SUM rose after $out, the positive group's cell_rise is $rpos"
+    gadtest::expect {[regexp {NEG (\S+)} $out -> n] && abs($n - $fneg) < 0.0011} "A rising, B = 1: SUM fell after $out, the negative group's cell_fall is $fneg"
+    foreach def {{} -DUSE_POWER_PINS} {
+        lassign [chartest::lint $dst/build/t.v {*}$def] rc codes
+        gadtest::expect {$codes eq {SPECIFYIGN}} "$def: $codes"
+    }
+}
+gadtest::case "verilog: a related pin with three timing groups, or two of one sense, fails" {
+    set t [chartest::ha_lib]
+    set figs [libparse::parse $t]
+    set ck [lindex [libparse::find $figs "library(*)#1/cell(gad_test_ha)#1"] 0]
+    set two [string map {"timing_sense : negative_unate ;" "timing_sense : positive_unate ;"} $t]
+    set rc [catch {vlog::paths [libparse::parse $two] $ck SUM {A^B} {A B}} e]
+    gadtest::expect {$rc && [string match "*not one positive_unate and one negative_unate*" $e]} $e
+    # a third group for A: the first one written twice
+    set i [string first "      timing () \{\n        related_pin : A ;\n        timing_sense : positive_unate ;" $t [string first "pin (SUM)" $t]]
+    set j [string first "      timing () \{" $t [expr {$i + 10}]]
+    set three "[string range $t 0 [expr {$j - 1}]][string range $t $i [expr {$j - 1}]][string range $t $j end]"
+    set rc [catch {vlog::paths [libparse::parse $three] $ck SUM {A^B} {A B}} e]
+    gadtest::expect {$rc && [string match "*3 timing groups*" $e]} $e
+}
+
+gadtest::case "char: the parallel runs' results: a missing, garbled or stale run (other deck or netlist) fails" {
+    set dir build/char/tests/parts
+    file delete -force $dir
+    file mkdir $dir
+    set shape [read_shape build/char/shape_tt.data tt]
+    foreach p [sweep_parts gad_inv_x1] { file copy build/char/gad_inv_x1/work_tt/sweep_tt_$p.res $dir }
+    gadtest::expect {[sweep_parts gad_inv_x1] eq {leak A}} [sweep_parts gad_inv_x1]
+    gadtest::expect {[dict size [sweep_meas gad_inv_x1 tt $dir $shape A 1]] > 100} "the real run refused"
+    set r [gadtest::read $dir/sweep_tt_A.res]
+    gadtest::write $dir/sweep_tt_A.res [dict set r deck "[dict get $r deck]* one more line\n"]
+    set rc [catch {sweep_meas gad_inv_x1 tt $dir $shape A 1} e]
+    gadtest::expect {$rc && [string match "*another deck*stale*" $e]} $e
+    set r [gadtest::read build/char/gad_inv_x1/work_tt/sweep_tt_A.res]
+    gadtest::write $dir/sweep_tt_A.res [dict set r netlist "[dict get $r netlist]* changed\n"]
+    set rc [catch {sweep_meas gad_inv_x1 tt $dir $shape A 1} e]
+    gadtest::expect {$rc && [string match "*another netlist*" $e]} $e
+    gadtest::write $dir/sweep_tt_A.res "deck \{"
+    set rc [catch {sweep_meas gad_inv_x1 tt $dir $shape A 1} e]
+    gadtest::expect {$rc && [string match "*not a run's result*" $e]} $e
+    file delete $dir/sweep_tt_A.res
+    set rc [catch {sweep_meas gad_inv_x1 tt $dir $shape A 1} e]
+    gadtest::expect {$rc && [string match "*no file*" $e]} $e
+    lassign [gadtest::run tclsh char/characterize.tcl gad_inv_x1 tt $dir build/char/shape_tt.data -parts] rc out
+    gadtest::expect {$rc != 0 && [string match "char\tgad_inv_x1\tfail\t*" $out]} $out
+    set rc [catch {sweep_part gad_inv_x1 tt $dir $shape B} e]
+    gadtest::expect {$rc && [string match "*no run 'B'*" $e]} $e
+}
+gadtest::case "char: the data name the state of every worst value, and the report has a line per arc and table (both corners)" {
+    foreach cell [gadtest::cells logic] {
+        foreach c $char::release_corners {
+            set d [string trim [gadtest::read build/char/$cell/$c.data]]
+            set rep [split [string trim [gadtest::read build/char/$cell/$c.worst.txt]] \n]
+            gadtest::expect {[lindex $rep end] eq "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."} "$cell $c report"
+            foreach a [dict get $d arcs] {
+                foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    set sts [lsort -unique [concat {*}[dict get $a worst $k]]]
+                    foreach st $sts { gadtest::expect {$st in [dict get $a states]} "$cell $c: $st" }
+                    set pre "$cell $c [dict get $a pin]->[dict get $a out] [dict get $a sense] $k: "
+                    gadtest::expect {[llength [lsearch -all -glob $rep "$pre*"]] == 1} "$cell $c: no line '$pre'"
+                }
+            }
+            foreach p [dict get $d inputs] { gadtest::expect {[dict exists $d pins $p worst]} "$cell $c $p" }
+        }
+    }
+}
+gadtest::case "char: a cell registered with the kit's port names (VPWR VGND VPB VNB) and its own netlist and area characterizes as the same circuit does" {
+    set dir [file normalize build/char/tests/register]
+    file delete -force $dir
+    file mkdir $dir
+    # kitlike_inv: gad_inv_x1's extracted netlist behind the kit's port names and order
+    gadtest::write $dir/kitlike_inv.spice "* a made-up wrapper for the test of char::register\n.include [file normalize build/gad_inv_x1/gad_inv_x1.pex.spice]\n.subckt kitlike_inv A VGND VNB VPB VPWR Y\nX1 A Y VGND VPWR VPB gad_inv_x1\n.ends kitlike_inv\n"
+    set rc [catch {
+        char::register kitlike_inv logic {A} {Y} {Y {!A}} $dir/kitlike_inv.spice 3.754
+        gadtest::expect {[char::cdl_ports kitlike_inv] eq {A VGND VNB VPB VPWR Y}} [char::cdl_ports kitlike_inv]
+        gadtest::expect {[char::area kitlike_inv] == 3.754 && [char::pex_netlist kitlike_inv] eq "$dir/kitlike_inv.spice"} "area, netlist"
+        gadtest::expect {[dict get [char::cellinfo kitlike_inv] inputs] eq "A"} "cellinfo"
+        lassign [sweep_deck kitlike_inv tt [read_shape build/char/shape_tt.data tt] A] deck
+        gadtest::expect {[regexp {\nXt0 t0_in t0_vgnd t0_vgnd t0_vdd t0_vvdd t0_out kitlike_inv\n} $deck]} "ports on the rails: [lsearch -inline -regexp [split $deck \n] {^Xt0 }]"
+        set d [characterize kitlike_inv tt $dir build/char/shape_tt.data]
+    } e]
+    dict unset char::registered kitlike_inv
+    gadtest::expect {$rc == 0} $e
+    set ref [string trim [gadtest::read build/char/gad_inv_x1/tt.data]]
+    gadtest::expect {[dict get $d area] == 3.754} "area"
+    foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        foreach r1 [dict get [lindex [dict get $d arcs] 0] $k] r2 [dict get [lindex [dict get $ref arcs] 0] $k] {
+            foreach x $r1 y $r2 { gadtest::expect {abs($x - $y) <= 1e-3 * abs($y) + 1e-6} "$k: $x against gad_inv_x1's $y" }
+        }
+    }
+    foreach l1 [dict get $d leakage] l2 [dict get $ref leakage] {
+        gadtest::expect {[lindex $l1 0] eq [lindex $l2 0] && abs([lindex $l1 1] - [lindex $l2 1]) <= 1e-3 * [lindex $l2 1]} "$l1 against $l2"
+    }
+}
+gadtest::case "char: registering a library cell's name, a port with no rail, a pin not in the netlist or a missing netlist fails" {
+    set dir build/char/tests/register_bad
+    file mkdir $dir
+    gadtest::write $dir/x.spice ".subckt kitlike_x A Y VGND VXX\n.ends kitlike_x\n"
+    foreach {args pat} [list \
+        [list gad_inv_x1 logic {A} {Y} {Y {!A}} build/gad_inv_x1/gad_inv_x1.pex.spice 1.0] "*cell of char/cells.tcl*" \
+        [list kitlike_x logic {A} {Y} {Y {!A}} $dir/x.spice 1.0] "*VXX*no rail*" \
+        [list kitlike_x logic {A B} {Y} {Y {!A}} $dir/x.spice 1.0] "*pin B is not a port*" \
+        [list kitlike_x logic {A} {Y} {Y {!A}} $dir/none.spice 1.0] "*no netlist*" \
+        [list kitlike_x logic {A} {Y} {Y {!A}} $dir/x.spice -2] "*area*"] {
+        set rc [catch {char::register {*}$args} e]
+        gadtest::expect {$rc && [string match $pat $e]} "$args: $e"
+    }
+    gadtest::expect {![dict exists $char::registered kitlike_x]} "a refused cell stayed registered"
+    set rc [catch {char::supply VXX} e]
+    gadtest::expect {$rc} "VXX has a rail"
+    gadtest::expect {[lmap p {VVDD VDD VGND VPWR VPB VNB} {char::supply $p}] eq {vvdd vdd vgnd vvdd vdd vgnd}} "rails"
+}
+gadtest::case "sim: a two-output cell's verdict: every vector of each output; one output off its rail or missing fails alone" {
+    char::register gad_test_ha logic {A B} {COUT SUM} {COUT {A&B} SUM {A^B}} tests/cases/char_test_ha.cdl 12.5
+    set ok "sim gad_test_ha tt volt 1.8\n"
+    set k 0
+    foreach v [concat [char::vectors 2] [list [lindex [char::vectors 2] 0]]] {
+        lassign $v a b
+        foreach o {COUT SUM} f {{A&B} {A^B}} {
+            set bit [char::feval $f {A B} $v]
+            append ok "vector $k A=$a,B=$b $o spice [expr {$bit ? 1.79 : 0.01}] verilog $bit nopower $bit\n"
+        }
+        incr k
+    }
+    set p0 [sim_judge gad_test_ha $ok]
+    set bad [string map {"vector 2 A=1,B=1 SUM spice 0.01" "vector 2 A=1,B=1 SUM spice 0.19"} $ok]
+    set p1 [sim_judge gad_test_ha $bad]
+    set gone [join [lsearch -all -inline -not [split $ok \n] "vector 3 * COUT *"] \n]
+    set p2 [sim_judge gad_test_ha $gone]
+    dict unset char::registered gad_test_ha
+    gadtest::expect {[llength $p0] == 0} $p0
+    gadtest::expect {[llength $p1] == 1 && [string match "*vector 2 (A=1,B=1) SUM*" [lindex $p1 0]]} $p1
+    gadtest::expect {[llength $p2] == 1 && [string match "*no result for vector 3 output COUT*" [lindex $p2 0]]} $p2
 }
 gadtest::case "d4_patches: the committed d4 patches are what char/d4_patches.tcl writes; a missing input file fails and writes no patch" {
     set dst [gadtest::copy char_d4_patches]

@@ -27,12 +27,12 @@ simulated.
 | `cells.tcl` | per cell: kind (logic or tap), inputs, outputs, function; the pg_pin types |
 | `common.tcl` | helpers of the bench and the characterizer (ports from the CDL, area, ngspice runner) |
 | `sim.tcl`, `sim_judge.tcl` | §9.3 bench and its verdict |
-| `characterize.tcl` | §7 figures → `build/char/<cell>/<corner>.data` |
+| `characterize.tcl` | §7 figures → `build/char/<cell>/<corner>.data`, and which side-input state gave each worst value → `<corner>.worst.txt` |
 | `liberty.tcl` | Liberty writer; the power template's first axis is `input_transition_time`, as in the kit's hd Liberty (OpenSTA's `report_power` stops on `input_net_transition` there: "unsupported table axes", message 226) |
 | `libparse.tcl` | strict reader of that Liberty (any unknown line fails) |
 | `libcheck.tcl` | §9.4: committed figure within 1% (times: or 0.5 ps) of the regenerated one |
 | `libread.tcl` | §9.6: each Liberty read by OpenSTA, OpenROAD and Yosys (`read_liberty -lib`); any warning, error or critical line, a non-zero exit or a wrong cell count fails; `report_power` in OpenSTA on one instance of every cell must give internal, leakage and total power above zero |
-| `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check.  Each module has two forms under the kit's macro `USE_POWER_PINS`: defined, the CDL's ports and an output that is x unless VVDD = VDD = 1 and VGND = 0; not defined, the signal ports only (netlists from Yosys and OpenROAD carry no power pins).  Verilator `--lint-only -Wall` gives only SPECIFYIGN; the file turns off DECLFILENAME and MULTITOP (one file of many modules) and, around the tap cell's rail ports, UNUSEDSIGNAL, and says why |
+| `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check.  Each module has two forms under the kit's macro `USE_POWER_PINS`: defined, the CDL's ports and an output that is x unless VVDD = VDD = 1 and VGND = 0; not defined, the signal ports only (netlists from Yosys and OpenROAD carry no power pins).  A related pin with one timing group gives `(A => Y) = (rise, fall);`; a non-unate one (two groups) gives one conditional path per sensitizing side-input state, with its sense's polarity and its group's delays, as the kit's ha_1/fa_1 models write them: `if (B == 1'b0) (A +=> SUM) = ...;` and `if (B == 1'b1) (A -=> SUM) = ...;` (Icarus 13 with `-gspecify` takes each with its own delay; tests/test_char.tcl runs it).  Verilator `--lint-only -Wall` gives only SPECIFYIGN; the file turns off DECLFILENAME and MULTITOP (one file of many modules) and, around the tap cell's rail ports, UNUSEDSIGNAL, and says why |
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
 | `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
@@ -48,8 +48,51 @@ simulated.
   points with time scaled by S/(t80−t20), so it passes through 20% and 80%
   exactly; the end points are set to the rails.  The sweep measures each
   input's 20%–80% again and fails if it is off by more than 0.1%.
+- **Runs.** Each cell and corner is characterized in independent ngspice
+  runs, one thread each: `leak` (the operating points, below) and one per
+  input pin (that pin's timing copies, all in one transient).
+  `make CELL=x lib` (and every rule that needs `build/char/x/CORNER.data`)
+  makes them as separate targets, `characterize.tcl part CELL CORNER OUTDIR
+  SHAPE PART` → `work_CORNER/sweep_CORNER_PART.res`, so they run side by
+  side within make's `-j`; `characterize.tcl CELL CORNER OUTDIR SHAPE
+  -parts` then reads them, and fails unless each holds the very deck it
+  would write now and the netlist's present text (a stale or foreign run).
+  Without `-parts` it makes the runs itself, one after another.  No figure
+  depends on the order in which runs finish.  gad_inv_x1 has two runs
+  (`leak`, `A`); the input run's deck is the one the single-run sweep wrote
+  before, and its figures came out the same; its leakage, now solved in a
+  circuit without the timing copies, moved by at most 2e-4 of itself.
+- **Arcs and side-input states.** For each output and input, every
+  side-input state (the other inputs' values) in which the input alone
+  switches the output, from the declared function, and its sense: positive
+  when the output follows the input.  Each such (output, state) gets its
+  own copies; the other outputs are left open.  A half adder's A has three:
+  COUT with B=1 (positive), SUM with B=0 (positive) and SUM with B=1
+  (negative); a full adder's A has two states per sense for SUM and two
+  (both positive) for COUT.  Per (input, output, sense) the tables are the
+  **worst over that sense's states, entry by entry**, and the state that
+  gave each entry is kept (`worst` in the `.data`; one line per arc and
+  table in `build/char/<cell>/<corner>.worst.txt`, e.g.
+  `gad_ha_x1 tt A->SUM internal_power rise_power: worst of 2 state(s) over
+  25 points: !B at 0, B at 25`).  Worst is the greatest value, for every
+  table type: `cell_rise`/`cell_fall` the latest delay (of two negative
+  delays the one nearer zero); `rise_transition`/`fall_transition` the
+  slowest edge; `rise_power`/`fall_power` the largest signed internal
+  energy (of two negative energies the one nearer zero: the tool adds
+  0.5·C·V² to it, and the largest total is the worst); pin capacitance the
+  largest.  Equal values: the first state in truth-table order.  In the
+  Liberty a non-unate input has two `timing ()` groups with the same
+  `related_pin`, `positive_unate` first, then `negative_unate`, without
+  `when`, as the kit's sky130_fd_sc_hd ha_1 and fa_1 have them; each
+  output has one `internal_power ()` group per related pin, worst over the
+  states of both senses.  Each output's internal energy is the whole
+  cell's supply energy over the edge less 0.5·C·V² of its own load; when
+  one input edge switches two outputs (a half adder's A with B=1 switches
+  COUT and SUM), each output's table holds the whole cell's energy, so a
+  tool that adds both counts the shared part twice.
 - **Delay, transition.** 50%–50%; output 20%–80%, unscaled.  All 25
-  (transition, load) points run as 25 copies of the cell in one transient.
+  (transition, load) points of an (input, output, state) run as 25 copies
+  of the cell in the input's transient.
   A delay may come out negative, and that is physical: with a slow input
   and a light load the strong pull-down (or pull-up) switches the output
   while the input is still short of 50%.  The committed tt Liberty's
@@ -66,12 +109,26 @@ simulated.
   VDD over the edge's window less 0.5·C·V² of the load (the kit's split: the
   tool adds 0.5·C·V² per edge), so a falling edge can be negative.
 - **Pin capacitance.** Charge into the input over its whole rising edge, and
-  over its falling edge, over V, at the §7.6 point; the two must agree within
-  1%; the Liberty value is their mean.
+  over its falling edge, over V, at the §7.6 point, per copy of the pin;
+  per copy the mean of the two; the Liberty value is the worst (largest)
+  over the pin's copies, and the `.data` names the copy (output and state)
+  and keeps its rising- and falling-edge figures.  The two edges' charges
+  need not agree in a cell with a series stack: where a side input cuts
+  the stack's inner node off (the stand-in half adder's A with B=0, 2%),
+  that node keeps the charge one edge left on it, so the cell does not end
+  where it began (the kit's ha_1 Liberty gives A a rise_capacitance 5%
+  above its fall_capacitance).  Instead, that each window holds its whole
+  edge is checked on every copy: the input current at the window's end,
+  held for a whole window, must move less than 1% of the edge's charge.
 - **Leakage.** Operating point of one copy per input vector at gmin
   1e-18 S (at ngspice's default, 1e-12 S per junction, the A=0 leakage of
   gad_inv_x1 at tt comes out about 3.6 times larger), again at 1e-20 S
-  (must agree within 1%), Kirchhoff's law over the cell's sources within 1%.  Power = V × current from VVDD and VDD.
+  (must agree within 1%), Kirchhoff's law over the cell's sources within 1%.
+  In a run of their own (`leak`), with reltol 1e-5: with dozens of timing
+  copies in the circuit, or at reltol 1e-6, ngspice's gmin and source
+  stepping do not converge on a cell with series stacks, and its fallback
+  (a transient operating point) gave nA of the wrong sign; a log line
+  "stepping failed" fails the run.  Power = V × current from VVDD and VDD.
   `cell_leakage_power` is the mean of the states.  The outputs of these
   operating points must equal the declared function.
 - **pg_pins.** VGND `primary_ground`; VVDD `primary_power` (every pull-up
@@ -100,7 +157,7 @@ simulated.
   | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
   | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
   | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
-  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin: ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only (`indep/gad_inv_x1_cap.sp`) |
+  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall, worst over the pin's copies | a 1 ps step through 6 kΩ into the pin: ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only (`indep/gad_inv_x1_cap.sp`) |
   | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S (`indep/gad_inv_x1_leak.sp`) |
   | timing sense, function | operating points | the settled outputs of the leakage transient |
 
@@ -147,6 +204,38 @@ simulated.
   energy less 0.5·C·V² of a 0.5 fF load, a difference of two nearly equal
   energies, whose short-circuit part follows the edge's shape.  The sign
   of the delay is still judged there.
+
+## Cell facts and supply ports: the hook for other cells
+
+The characterizer and the §9.3 bench read a cell only through
+`char::cellinfo` (`cells.tcl`: kind, inputs, outputs, functions),
+`char::cdl_ports` (port order), `char::pex_netlist` (the extracted netlist)
+and `char::area`, and connect each port that is not a signal through
+`char::supply PORT`, which maps it to a bench rail: `vvdd` (the supply
+whose energy and leakage are measured), `vdd` (the n-well bias, measured
+with it) or `vgnd`.  Gaddra: VVDD→vvdd, VDD→vdd, VGND→vgnd.  The kit's
+sky130_fd_sc_hd cells: VPWR→vvdd (the pull-up supply), VPB→vdd (n-well),
+VGND→vgnd, VNB→vgnd (the p-substrate, which Gaddra ties to VGND through the
+guard ring).  Any other port name fails.  A cell that is not in
+`cells.tcl` is made known to one process by
+
+    char::register NAME logic INPUTS OUTPUTS FUNCTIONS NETLIST AREA
+
+(in `common.tcl`): its ports are read from NETLIST's `.subckt NAME` line,
+its netlist is NETLIST, its area AREA (um²); then `char::cellinfo`,
+`char::cdl_ports`, `char::pex_netlist` and `char::area` answer for it and
+`characterize NAME CORNER DIR SHAPE` (after sourcing `characterize.tcl`)
+characterizes it with no other change.  Registering a name of
+`cells.tcl`, a port with no rail, a pin not in the netlist, a missing
+netlist or an area that is not positive fails.  The registration lives
+in one process, so `characterize.tcl part` from the command line does not
+see it; a driver that registers the cell can run its parts side by side
+itself: one process per part, each registering the cell and calling
+`sweep_part NAME CORNER WORKDIR SHAPEDICT PART` (parts: `sweep_parts
+NAME`), then `characterize NAME CORNER WORKDIR SHAPEFILE 1` reads them.
+tests/test_char.tcl
+registers gad_inv_x1's netlist behind the kit's port names and order and
+gets gad_inv_x1's figures back.
 
 ## FO4 bench beside the kit's inverter (`fo4/`, §7.1)
 
