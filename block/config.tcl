@@ -29,11 +29,11 @@ namespace eval blk {
 }
 
 blk::set_cfg design        gad_block "top module of block/gad_block.v"
-blk::set_cfg core_sites    60        "core width in sites (27.6 um): 34 gad_inv_x1 of 5 sites and the taps fill about half of 6 rows"
-blk::set_cfg core_rows     6         "rows of the core; even, so that the top row is mirrored and every rail is shared"
+blk::set_cfg core_sites    60        "core width in sites (27.6 um): 34 gad_inv_x1 of 5 sites, 3 gad_ha_x1 of 18 sites and the taps fill about half of 8 rows"
+blk::set_cfg core_rows     8         "rows of the core; even, so that the top row is mirrored and every rail is shared"
 blk::set_cfg margin_sites  10        "die margin left and right in sites (4.6 um), room for the I/O pins; a whole number of sites keeps the cell tracks on the die's tracks"
 blk::set_cfg margin_rows   1         "die margin below and above in rows (one cell height, 14 met1 tracks)"
-blk::set_cfg tap_distance  7         "tapcell's checkerboard distance: with 7 every row of 27.6 um gets a gad_gr (14 gave none in rows 1 and 3, OpenROAD 26Q2); each gad_inv_x1 also carries its own ring and n-tap"
+blk::set_cfg tap_distance  7         "tapcell's checkerboard distance: with 7 every row of 27.6 um gets a gad_gr (14 gave none in rows 1 and 3, OpenROAD 26Q2); each logic cell also carries its own ring and n-tap"
 blk::set_cfg strap_layer   met4      "vertical power straps: above met2 (true VDD lines) and met3 (via landing)"
 blk::set_cfg strap_width   1.6       "met4 strap width, as the kit's hd flow grid"
 blk::set_cfg strap_spacing 0.8       "gap between the VGND, VVDD and VDD straps of one group"

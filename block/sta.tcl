@@ -11,6 +11,10 @@
 # "counted_fanout<TAB>PIN<TAB>N" line per driving pin, counted from the
 # netlist, so that block/sta_verdict.tcl can tell whether OpenSTA's fanout
 # figures are live (they are 0 when the Liberty gives no fanout_load).
+# It also holds one "liberty_cells<TAB>N of M instances" line and one
+# "no_liberty_cell<TAB>INSTANCE<TAB>CELL" line per instance whose cell the
+# Liberty file lacks: OpenSTA links such an instance as a black box with a
+# warning only (Warning 198, in the log) and times no arc through it.
 
 foreach v {BLK_CORNER BLK_LIB BLK_NETLIST BLK_TOP BLK_SDC BLK_REPORT} {
     if {![info exists env($v)] || $env($v) eq ""} { puts stderr "sta.tcl: set $v"; exit 2 }
@@ -47,6 +51,16 @@ if {$spef ne ""} {
     out "rc_rules\t$rules"
     report_parasitic_annotation >> $rpt
 }
+set insts [get_cells *]
+set linked 0
+foreach c $insts {
+    if {[get_property $c liberty_cell] eq "NULL"} {
+        out "no_liberty_cell\t[get_full_name $c]\t[get_property $c ref_name]"
+    } else {
+        incr linked
+    }
+}
+out "liberty_cells\t$linked of [llength $insts] instances"
 report_worst_slack -max -digits 4 >> $rpt
 report_worst_slack -min -digits 4 >> $rpt
 report_check_types -max_slew -max_fanout -digits 4 >> $rpt

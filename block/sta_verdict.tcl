@@ -9,7 +9,8 @@
 # no unannotated driver.  It fails on any negative slack (setup or hold),
 # any max-transition or max-fanout violation, a fanout count over OpenSTA's
 # limit, an OpenSTA fanout figure that disagrees with the netlist count,
-# and on any line it needs and cannot find or read.
+# an instance without a Liberty cell (OpenSTA's black box: nothing timed
+# through it), and on any line it needs and cannot find or read.
 # Prints one line per corner on stderr, then on stdout
 #   sta<TAB>block<TAB>pass|fail<TAB>reason
 # with the worst (least) setup and hold slack over the corners and the
@@ -51,6 +52,14 @@ proc read_report {corner rc file} {
             if {$n != 0} { error "$corner: $n ${kind}unannotated drivers (parasitics missing)" }
         }
     }
+    if {![regexp -line {^liberty_cells\t(\d+) of (\d+) instances$} $text -> nlinked ninst] || $ninst == 0} {
+        error "$corner: no readable 'liberty_cells' line"
+    }
+    set unlinked [regexp -all -inline -line {^no_liberty_cell\t(\S+)\t(\S+)$} $text]
+    if {[llength $unlinked] / 3 != $ninst - $nlinked} {
+        error "$corner: [expr {[llength $unlinked] / 3}] no_liberty_cell lines for [expr {$ninst - $nlinked}] instances without a Liberty cell"
+    }
+    dict set d unlinked [lmap {- i c} $unlinked {string cat $i " (" $c ")"}]
     foreach mm {max min} {
         if {![regexp -line "^worst slack $mm ($num)\$" $text -> s]} { error "$corner: no readable 'worst slack $mm'" }
         dict set d slack_$mm $s
@@ -98,6 +107,8 @@ foreach arg $argv {
         set s [dict get $d slack_$mm]
         if {$s < 0} { lappend problems "$corner: $what slack $s ns" }
     }
+    set ul [dict get $d unlinked]
+    if {[llength $ul]} { lappend problems "$corner: [llength $ul] instances without a Liberty cell, not timed: [join $ul {, }]" }
     if {[dict get $d path_violated]} { lappend problems "$corner: a reported path is VIOLATED" }
     if {$sst ne "MET" || $ssl < 0} { lappend problems "$corner: max transition $sval ns at $spin over its limit $slim ns" }
     if {$fst ne "MET" || $fsl < 0} { lappend problems "$corner: fanout $fval at $fpin over its limit $flim" }

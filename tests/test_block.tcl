@@ -131,6 +131,16 @@ proc blkt::base {} {
     return $base
 }
 
+# blkt::vcounts -> dict cell -> number of its instances in block/gad_block.v
+proc blkt::vcounts {} {
+    variable root
+    set d [dict create]
+    foreach {-> c} [regexp -all -inline -line {^\s*(gad_\w+)\s+\S+\s*\(} [gadtest::read [file join $root block gad_block.v]]] {
+        dict incr d $c
+    }
+    return $d
+}
+
 # blkt::decided RC OUT -- make's exit code must be 0 (every check asked for
 # decided, pass or fail); otherwise the end of its output is the error
 proc blkt::decided {rc out} {
@@ -249,6 +259,14 @@ gadtest::case "block sta verdict: the greatest counted fanout is judged, in both
         gadtest::expect {$rc == 1 && [string match "*counted fanout 11 at*over the limit 10*" $out]} $out
     }
 }
+gadtest::case "block sta verdict: one instance without a Liberty cell in one corner fails, named, whichever corner comes first" {
+    set ss [string map [list "liberty_cells\t34 of 34 instances" "no_liberty_cell\th0\tgad_ha_x1\nliberty_cells\t33 of 34 instances"] [blkt::report ss]]
+    gadtest::expect {$ss ne [blkt::report ss]} "no liberty_cells line to change"
+    foreach order [list [list [list tt nom [blkt::report tt]] [list ss max $ss]] [list [list ss max $ss] [list tt nom [blkt::report tt]]]] {
+        lassign [blkt::verdict {*}$order] rc out
+        gadtest::expect {$rc == 1 && [string match "*ss: 1 instances without a Liberty cell, not timed: h0 (gad_ha_x1)*" $out]} $out
+    }
+}
 gadtest::case "block sta verdict: an OpenSTA fanout that disagrees with the netlist count fails" {
     set row {t_u0/Y                                   10      3      7 (MET)}
     set t [string map [list $row {a0                                       10      0     10 (MET)}] [blkt::report tt]]
@@ -269,6 +287,9 @@ gadtest::case "block sta verdict: missing, truncated, garbled or mismatched repo
         "no max slew section"   [string map {"max slew" "max slewing"} $tt] \
         "no max fanout row"     [regsub -line {^t_u0/Y\s+10\s+3\s+7 \(MET\)$} $tt {}] \
         "no counted fanout"     [regsub -all -line {^counted_fanout\t.*$} $tt {}] \
+        "no liberty_cells line" [regsub -line {^liberty_cells\t.*$} $tt {}] \
+        "garbled liberty_cells" [string map {"34 of 34 instances" "34 of 3x4 instances"} $tt] \
+        "unlisted black box"    [string map {"34 of 34 instances" "33 of 34 instances"} $tt] \
         "unannotated drivers"   [string map {"Found 0 unannotated" "Found 2 unannotated"} $tt] \
         "no annotation line"    [string map {"Found 0 partially unannotated drivers." ""} $tt] \
         "no path report"        [regsub -all -line {^.*slack \((MET|VIOLATED)\)$} $tt {}] \
@@ -320,6 +341,28 @@ gadtest::case "block sta: an output load 2% below / above the 1.5 ns transition 
         if {$want} { gadtest::expect {[regexp {max transition 1\.5[0-9]* ns at (d0/Y|y) over its limit 1\.5} $out]} $out }
     }
 }
+gadtest::case "block sta: an instance of a cell the Liberty lacks (an OpenSTA black box) fails, named, at tt and ss" {
+    set args {}
+    foreach c {tt ss} {
+        set rpt $blkt::out/unlinked_$c.rpt
+        lassign [blkt::sta $c [blkt::lib $c] $blkt::cases/block_unlinked.v unlinked block/gad_block.sdc $rpt] rc out
+        gadtest::expect {$rc == 0} "sta: $out"
+        lappend args $c:-:$rpt
+    }
+    lassign [blkt::tcl block/sta_verdict.tcl {*}$args] rc out
+    gadtest::expect {$rc == 1} $out
+    foreach c {tt ss} {
+        gadtest::expect {[string match "*\t$c: 1 instances without a Liberty cell, not timed: u1 (gad_nocell_x1);*" $out] ||
+                         [string match "*; $c: 1 instances without a Liberty cell, not timed: u1 (gad_nocell_x1);*" $out]} "$c: $out"
+    }
+    # the same netlist without it passes
+    set v [string map [list "  gad_nocell_x1 u1 (.A(a), .Y(z));\n" "  gad_inv_x1 u1 (.A(a), .Y(z));\n"] [gadtest::read $blkt::cases/block_unlinked.v]]
+    set rpt $blkt::out/linked_tt.rpt
+    lassign [blkt::sta tt [blkt::lib tt] [blkt::write linked.v $v] unlinked block/gad_block.sdc $rpt] rc out
+    gadtest::expect {$rc == 0} "sta: $out"
+    lassign [blkt::tcl block/sta_verdict.tcl tt:-:$rpt] rc out
+    gadtest::expect {$rc == 0 && [string match "*liberty_cells*" [gadtest::read $rpt]]} $out
+}
 gadtest::case "block sta: a missing Liberty, netlist or SDC stops block/sta.tcl" {
     set lib [blkt::lib tt]
     foreach {l n s} [list $blkt::out/none.lib $blkt::cases/block_slew.v block/gad_block.sdc \
@@ -349,14 +392,31 @@ gadtest::case "block route verdict: a missing or garbled report cannot pass" {
     }
 }
 
+# ================================================================ the block's netlist (§10)
+gadtest::case "block netlist: block/gad_block.v uses every logic cell of the list (34 gad_inv_x1, 3 gad_ha_x1) and nothing else" {
+    set n [blkt::vcounts]
+    foreach c [gadtest::cells logic] {
+        gadtest::expect {[dict exists $n $c] && [dict get $n $c] > 0} "no $c in block/gad_block.v: $n"
+    }
+    foreach c [dict keys $n] {
+        gadtest::expect {[lsearch -exact [gadtest::cells logic] $c] >= 0} "$c is not a logic cell of char/cells.tcl: $n"
+    }
+    gadtest::expect {[dict get $n gad_inv_x1] == 34 && [dict get $n gad_ha_x1] == 3} $n
+}
+
 # ================================================================ schematic writer
-gadtest::case "block v2spice: the block's netlist gives 34 instances with the CDL's pin order" {
+gadtest::case "block v2spice: the block's netlist gives 34 gad_inv_x1 and 3 gad_ha_x1 with the CDL's pin order" {
     set o $blkt::out/gad_block.spice
-    lassign [blkt::tcl block/v2spice.tcl block/gad_block.v gad_block $o cells/gad_inv_x1/gad_inv_x1.cdl cells/gad_gr/gad_gr.cdl] rc out
+    set cdl [lmap c [gadtest::cells] {string cat cells/ $c / $c .cdl}]
+    lassign [blkt::tcl block/v2spice.tcl block/gad_block.v gad_block $o {*}$cdl] rc out
     gadtest::expect {$rc == 0} $out
     set t [gadtest::read $o]
     gadtest::expect {[llength [regexp -all -inline -line {^X\S+ .* gad_inv_x1$} $t]] == 34} $t
+    gadtest::expect {[llength [regexp -all -inline -line {^X\S+ .* gad_ha_x1$} $t]] == 3} $t
     gadtest::expect {[string match "*\nXt_u0 a4 t0 VGND VVDD VDD gad_inv_x1\n*" $t]} $t
+    # A B COUT SUM, the order of gad_ha_x1's CDL
+    gadtest::expect {[string match "*\nXh2 k0 k1 k2 s2 VGND VVDD VDD gad_ha_x1\n*" $t]} $t
+    gadtest::expect {[string match "*\n.subckt gad_block a0 a1 a2 a3 a4 y0 y1 y2 y3 z0 z1 z2 z3 z4 z5 s0 s1 s2 k2 VGND VVDD VDD\n*" $t]} $t
 }
 gadtest::case "block v2spice: escaped names become distinct plain names; a colliding rename fails" {
     set v {module esc (\a[0] , \a[1] , y);
@@ -420,7 +480,12 @@ gadtest::case "block flow: the merged GDS carries every cell from its GDS and ev
     blkt::decided $rc $out
     set d [file join [blkt::dir block_base] build block]
     set inst [gadtest::read $d/gad_block.inst]
-    gadtest::expect {[string match "*inst\tgad_inv_x1\t34\n*" $inst] && [regexp {inst\tgad_gr\t([0-9]+)} $inst -> ngr] && $ngr > 0} $inst
+    # each logic cell as often as block/gad_block.v has it, and gad_gr placed by the flow
+    dict for {c n} [blkt::vcounts] {
+        gadtest::expect {[string match "*inst\t$c\t$n\n*" $inst]} "$c $n: $inst"
+    }
+    gadtest::expect {[string match "*inst\tgad_inv_x1\t34\n*" $inst] && [string match "*inst\tgad_ha_x1\t3\n*" $inst]} $inst
+    gadtest::expect {[regexp {inst\tgad_gr\t([0-9]+)} $inst -> ngr] && $ngr > 0} $inst
     set py {
 import sys, klayout.db as db
 l = db.Layout(); l.read(sys.argv[1]); top = l.cell("gad_block")
@@ -434,15 +499,15 @@ for li in l.layer_indexes():
         p = s.text.trans.disp
         probe = db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)
         if draw is None or top.begin_shapes_rec_touching(draw, probe).at_end(): bad += 1
-for c in ("gad_inv_x1", "gad_gr"):
+for c in sys.argv[2:]:
     cc = l.cell(c)
     if cc is None or cc.is_empty(): print("empty cell", c); bad += 1
 print("pins", " ".join(sorted(names)), "off-drawing", bad)
 }
     set python python3
     if {[info exists ::env(PYTHON_EXE)]} { set python $::env(PYTHON_EXE) }
-    lassign [gadtest::run $python -c $py $d/gad_block.gds] rc out
-    set want "pins VDD VGND VVDD a0 a1 a2 a3 a4 y0 y1 y2 y3 z0 z1 z2 z3 z4 z5 off-drawing 0"
+    lassign [gadtest::run $python -c $py $d/gad_block.gds {*}[gadtest::cells]] rc out
+    set want "pins VDD VGND VVDD a0 a1 a2 a3 a4 k2 s0 s1 s2 y0 y1 y2 y3 z0 z1 z2 z3 z4 z5 off-drawing 0"
     gadtest::expect {$rc == 0 && [string trim $out] eq $want} $out
 }
 gadtest::case "block flow: VDD drawn on met1 fails the power check" {
@@ -562,7 +627,7 @@ gadtest::case "block orient: optimize_mirroring run whatever the LEF says (as Op
     lassign [gadtest::run -dir $dst make build/block/orient.txt BLOCK_LEF=[blkt::sym_lef block_mirror_always X]] rc out
     blkt::decided $rc $out
     set v [blkt::verdict_of block_mirror_always orient]
-    gadtest::expect {[regexp {^orient\tblock\tfail\t([1-9]\d*) of \d+ instances in an orientation not allowed: gad_inv_x1 \S+ is (FN|S) } $v]} "'$v'\n[string range $out end-1500 end]"
+    gadtest::expect {[regexp {^orient\tblock\tfail\t([1-9]\d*) of \d+ instances in an orientation not allowed: (gad_inv_x1|gad_ha_x1) \S+ is (FN|S) } $v]} "'$v'\n[string range $out end-1500 end]"
 }
 gadtest::case "block orient: with a LEF copy declaring SYMMETRY X Y, optimize_mirroring runs and FN and S pass" {
     set dst [gadtest::copy block_xy]
