@@ -144,10 +144,22 @@ gadtest::case "rhbd: signoff-rhbd passes on every cell, the abutment array and t
     set a [gadtest::read build/rhbd/abut/report.txt]
     gadtest::expect {[string match "*# guard rings around nMOS: $ninv\n*" $a]} $a
     gadtest::expect {[string match "*# contacted ring sides: [expr {4 * $ninv}]\n*" $a]} $a
+    # the same for the routed block (counts from block/merge.py's .inst
+    # file); a cell may hold more than one n-diffusion island in its one
+    # guard ring (gad_ha_x1 holds three)
+    set nlog 0
+    foreach c [gadtest::cells logic] {
+        set k {}
+        foreach l [split [gadtest::read build/block/gad_block.inst] \n] {
+            if {[regexp "^inst\t$c\t(\[0-9\]+)\$" $l -> n]} { set k $n }
+        }
+        gadtest::expect {$k ne {} && $k > 0} "no $c count in build/block/gad_block.inst"
+        if {$k ne {}} { incr nlog $k }
+    }
     set b [gadtest::read build/rhbd/gad_block/report.txt]
-    regexp {# guard rings around nMOS: ([0-9]+)} $b -> nb
-    regexp {# n-diffusion islands with a gate: ([0-9]+)} $b -> ni
-    gadtest::expect {$nb > 0 && $nb == $ni} "block: $nb rings for $ni islands"
+    gadtest::expect {[string match "*# guard rings around nMOS: $nlog\n*" $b]} $b
+    gadtest::expect {[string match "*# contacted ring sides: [expr {4 * $nlog}]\n*" $b]} $b
+    gadtest::expect {[regexp {# n-diffusion islands with a gate: ([0-9]+)} $b -> ni] && $ni >= $nlog} $b
 }
 
 # ---------------------------------------------------------------- planted faults (patches)

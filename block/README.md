@@ -8,7 +8,7 @@ target of its own (see `block/block.mk`).  Everything is written under
 
 | file | what it does |
 |---|---|
-| `gad_block.v` | the block, written directly, not generated: four six-stage inverter chains (a0..a3 to y0..y3) and a fan-out tree (a4 to z0..z5), 34 `gad_inv_x1` |
+| `gad_block.v` | the block, written directly, not generated: four six-stage inverter chains (a0..a3 to y0..y3), a fan-out tree (a4 to z0..z5) and three half adders (h0 adds the middle nets of chains 0 and 1, h1 those of chains 2 and 3, h2 their two carries; outputs s0, s1, s2, k2), 34 `gad_inv_x1` and 3 `gad_ha_x1`: every logic cell of `char/cells.tcl`, every SUM and COUT used (tests/test_block.tcl checks the list against the file) |
 | `gad_block.sdc` | the constraints of §8 (virtual clock vclk, 10 ns; 2 ns input and output delay; 0.1 ns input transition; 0.005 pF load; derates 0.95 / 1.05; max transition 1.5 ns; max fanout 10) |
 | `config.tcl` | the block's own settings (core size, tap distance, power straps, the router's seed, the report_power input activity), each with its reason and each read by a block script; cell figures come from `tech/figures.tcl` |
 | `floorplan.tcl` | rows of `gad_site`, tracks from the figures, `gad_gr` taps and end caps, the power grid (`power.tcl`) |
@@ -20,7 +20,7 @@ target of its own (see `block/block.mk`).  Everything is written under
 | `merge.py` | KLayout: the routed DEF with the technology and library LEF, each cell refilled from its own GDS; routing vias flattened; pin shapes also copied from the pin datatype (16) to drawing (20) |
 | `gds2mag.tcl` | Magic's copy of the merged GDS for the project's Magic DRC script |
 | `v2spice.tcl`, `lvs.tcl` | Magic extraction of the merged GDS by `signoff/extract.tcl` (extraction warnings kept and failed on); the schematic from `gad_block.v` and the cells' CDL (escaped names renamed); netgen with the kit's setup |
-| `rcx.tcl`, `sta.tcl`, `sta_verdict.tcl` | OpenRCX with the corner's RC rules (tt: `rules.openrcx.sky130A.nom.calibre`, ss: `...max.calibre`, §6); OpenSTA per corner; the verdict |
+| `rcx.tcl`, `sta.tcl`, `sta_verdict.tcl` | OpenRCX with the corner's RC rules (tt: `rules.openrcx.sky130A.nom.calibre`, ss: `...max.calibre`, §6); OpenSTA per corner; the verdict, which also fails on an instance whose cell the Liberty file lacks (OpenSTA links it as a black box with only a warning and times nothing through it; with the Liberty of gad_inv_x1 alone the three half adders were black boxes and the step passed before this check) |
 | `power_report.tcl`, `power_report_verdict.tcl` | OpenSTA's `report_power` per corner (§9.6) with the corner's Liberty file and parasitics; the verdict fails on any warning, error or critical message, a non-zero exit, an unannotated driver, or no switching power, and cannot decide on a missing, cut or garbled output (power_report.txt; not the power grid, which is `power_check.tcl`) |
 | `sdc_check.tcl` | compares the SDC and the corner-RC pairs with a table written by reading §8 and §6 (run by `tests/test_block.tcl`) |
 | `gate.tcl` | prints every verdict and the step times, writes `build/block/block.txt` |
@@ -28,7 +28,8 @@ target of its own (see `block/block.mk`).  Everything is written under
 DRC uses the project's sign-off scripts (`signoff/drc_magic.tcl`,
 `signoff/drc_klayout.tcl`, `signoff/drc_verdict.tcl` with
 `signoff/drc_expected.txt`): Magic drc(full) must show exactly the listed
-poly.11 count per `gad_inv_x1` instance, each box on an ELT ring's gate
+poly.11 count per instance of each cell (10 per `gad_inv_x1`, 70 per
+`gad_ha_x1`), each box on an ELT ring's gate
 (`signoff/drc_rings.py`, rings.txt), and nothing else, and the kit's
 KLayout deck no item.  The RH.1-RH.4 check (`signoff/rhbd.py`) runs on the
 merged GDS through `make signoff-rhbd`.
@@ -67,7 +68,37 @@ BLOCK_LIB_ss=build/pw/gaddra__ss_100C_1v60.lib` (OpenSTA 3.1.0, OpenROAD
 | tt (nom RC) | 6.607864e-06 | 2.031925e-06 | 4.575830e-06 | 1.085764e-10 |
 | ss (max RC) | 5.291573e-06 | 1.678322e-06 | 3.612927e-06 | 3.249934e-10 |
 
+Those figures are of the block of 34 `gad_inv_x1` (the captured reports
+tests/fixtures/block_report_power_{tt,ss}.rpt).  The block with the
+three `gad_ha_x1` was run on the tree of commit 6551bd8 (branch h-block)
+with Liberty files built in that tree, not the committed ones: `make -j2
+build/char/lib/gaddra__tt_025C_1v80.lib
+build/char/lib/gaddra__ss_100C_1v60.lib` (the characterizer of branch
+h-char at 53d7d10, 26 min 46 s on two cores), then `BLOCK_THREADS=2 make
+-j2 block-signoff BLOCK_LIB_tt=build/char/lib/gaddra__tt_025C_1v80.lib
+BLOCK_LIB_ss=build/char/lib/gaddra__ss_100C_1v60.lib` (17 s).  Every
+step passed: route (no router item), power grid, orientation, DRC (Magic
+poly.11 550 of 550 expected, 10 on each `gad_inv_x1` and 70 on each
+`gad_ha_x1`, nothing else; KLayout no item), LVS (unique match), timing
+(worst setup slack 4.9284 ns at ss, on a1 to s2 through h0/COUT and
+h2/SUM; worst hold slack 4.1995 ns at tt, a4 to z5) and report_power:
+
+| corner | total (W) | internal | switching | leakage |
+|---|---|---|---|---|
+| tt (nom RC) | 1.400424e-05 | 7.352829e-06 | 6.651277e-06 | 1.379448e-10 |
+| ss (max RC) | 1.116449e-05 | 5.922388e-06 | 5.241619e-06 | 4.812514e-10 |
+
+`make build/rhbd/gad_block/verdict.txt` on the same merged GDS: RH.1-RH.4
+0 violations (37 guard rings, one per logic instance; 43 n-diffusion
+islands, three in each `gad_ha_x1`).
+
 ## Flips (§2.5)
+
+Every MACRO of `lib/gaddra.lef` now declares `SYMMETRY X Y`, so the flow
+runs `optimize_mirroring`; in the run above it placed 8 `gad_inv_x1` FN
+and 10 S, and 8 `gad_gr` FN or S; the three `gad_ha_x1` stayed in their
+rows' orientations (h0 N, h1 and h2 FS).  The figures below are of
+earlier runs with the block of 34 `gad_inv_x1`.
 
 `optimize_mirroring` mirrored 15 of the 34 `gad_inv_x1` (FN and S) when
 it was run regardless of the LEF, and `check_placement` said nothing;
