@@ -38,12 +38,12 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_SHAPE,$(k))))
 
 # ---- per logic cell and corner: the ngspice runs of the characterization,
-# one per part (the operating points "leak", then one per input pin), each
-# one thread, side by side as far as make's -j allows; characterize.tcl
-# -parts then reads them (checking each was run on this very deck and
-# netlist).  The runs are independent, so the result does not depend on
-# their order.
-CHAR_PARTS = $(shell echo 'source char/cells.tcl; puts [concat leak [dict get [char::cellinfo $(1)] inputs]]' | $(TCLSH))
+# one per part (the operating points "leak", then one per input pin and
+# input transition, `characterize.tcl parts CELL`), each one thread, side
+# by side as far as make's -j allows; characterize.tcl -parts then reads
+# them (checking each was run on this very deck and netlist).  The runs are
+# independent, so the result does not depend on their order.
+CHAR_PARTS = $(shell $(TCLSH) char/characterize.tcl parts $(1))
 define CHAR_PART
 $(CB)/$(1)/work_$(2)/sweep_$(2)_$(3).res: $(B)/$(1)/$(1).pex.spice $(B)/$(1)/$(1).gds $(CB)/shape_$(2).data \
 		cells/$(1)/$(1).cdl char/characterize.tcl $(CHAR_COMMON)

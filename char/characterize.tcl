@@ -38,9 +38,9 @@
 #                  output swing is in), over V, at the §7.6 point (input
 #                  transition 0.0531329 ns, load 0.003395301 pF); per copy
 #                  their mean; Liberty "capacitance" is the worst (largest)
-#                  over the pin's copies.  The input current at each
-#                  window's end must be settled (1% of the edge's charge
-#                  over a window)
+#                  over the pin's copies.  The charge into the input over
+#                  each window's last 5 ns must be under 1% of the edge's
+#                  (the edge is over)
 #    Transient numerics: reltol 1e-4, trtol 0.5, steps of at most 50 ps.
 #    The same run first solves the operating point of one more copy per
 #    input vector, with gmin set to 1e-18 S (ngspice's default 1e-12 S
@@ -72,6 +72,9 @@ set char_t0 0.5         ;# ns, start of each input edge in its window
 set char_T  15.0        ;# ns, window per edge (the slowest input edge, 1.5 ns
                         ;# 20%-80%, lasts about 6 ns from 0.1% to 99.9%)
 set char_shape_T 10.0   ;# ns, window per edge of the shape run
+set char_tail 5.0       ;# ns, a window's last part, where the input's edge
+                        ;# must be over (char_T less the slowest edge's 6.5 ns
+                        ;# from the window's start, with margin)
 set char_gmin  1e-18    ;# S, for the leakage operating point
 set char_gmin2 1e-20    ;# S, the same again: leakage must not move by more than 1%
 set char_settle 0.01    ;# outputs at each window's end within 1% of the rail
@@ -242,6 +245,14 @@ proc worst_of {cands} {
     return [list $bl $bv]
 }
 
+# edge_over q tail -- is an input edge over within its window: the charge
+# TAIL over the window's last part below 1% of the edge's charge Q (either
+# sign)?
+proc edge_over {q tail} {
+    if {![string is double -strict $q] || ![string is double -strict $tail] || $q == 0} { error "edge_over: charges '$q', '$tail'" }
+    return [expr {abs($tail) <= 0.01 * abs($q)}]
+}
+
 # kcl_check currents -- {ok sum largest}: the cell's source currents must
 # sum to within 1% of the largest one.  1%: the supply nodes sit at V,
 # where a double's rounding (about 4e-16 V) across the netlist's smallest
@@ -287,24 +298,40 @@ proc sweep_plan {info inputs outputs vecs} {
 # sweep_deck cell corner shape part -- {deck points nv}: the ngspice deck
 # of one run (char.mk runs them side by side, one thread each; no result
 # depends on the order).  PART "leak": one copy per input vector and its
-# two operating points, nv their number.  PART an input pin: that pin's
-# timing copies, one transient.  points: one {k pin out sense state slew
-# load} per timing copy.  (The operating points have a run of their own:
-# at gmin 1e-18 S and abstol 1e-18 A, a circuit that also holds dozens of
-# timing copies of a multi-input cell does not converge.)
+# two operating points, nv their number.  PART PIN: every timing copy of
+# input PIN in one transient, for a pin with one arc (one output, one
+# state: gad_inv_x1's A).  PART PIN_sI: the copies of PIN at the I-th input
+# transition (from 0), every output, state and load, for a pin with more
+# than one arc (a multi-arc cell).  points: one {k pin out sense state slew
+# load} per timing copy.  Why so many runs: the operating points at gmin
+# 1e-18 S and abstol 1e-18 A do not converge in a circuit that also holds
+# dozens of timing copies of a multi-input cell; and a transient's time
+# steps serve every copy in it, so copies whose edges differ in length
+# multiply each other's steps: gad_ha_x1's 75 copies of one input in one
+# transient took about 800 s of CPU at tt, its 15 copies of one input
+# transition about 50 s, five times that for the five transitions.
 proc sweep_parts {cell} {
-    set inputs [dict get [char::cellinfo $cell] inputs]
-    if {"leak" in $inputs} { error "$cell: an input named 'leak' would share the operating-point run's name" }
-    return [concat leak $inputs]
+    global char_slews
+    set info [char::cellinfo $cell]
+    set inputs [dict get $info inputs]
+    set plan [sweep_plan $info $inputs [dict get $info outputs] [char::vectors [llength $inputs]]]
+    set parts leak
+    foreach p $inputs {
+        if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $p]} { error "$cell: input '$p' is not a plain name (letters and digits)" }
+        if {[llength [dict get $plan $p]] == 1} { lappend parts $p; continue }
+        for {set i 0} {$i < [llength $char_slews]} {incr i} { lappend parts ${p}_s$i }
+    }
+    return $parts
 }
 proc sweep_deck {cell corner shape part} {
-    set pin $part
     set isleak [expr {$part eq "leak"}]
-    global char_slews char_loads char_t0 char_T char_gmin char_gmin2
+    if {!$isleak && ![regexp {^([A-Za-z][A-Za-z0-9]*)(?:_s(\d+))?$} $part -> pin si]} { error "$cell: no run '$part'" }
+    global char_slews char_loads char_t0 char_T char_gmin char_gmin2 char_tail
     set bench [char::bench_vars $cell $corner]
     dict with bench {}
     set plan [sweep_plan $info $inputs $outputs $vecs]
     if {!$isleak && ![dict exists $plan $pin]} { error "$cell has no input $pin" }
+    if {!$isleak && $si ne "" && $si >= [llength $char_slews]} { error "$cell: no input transition $si (run '$part')" }
 
     set d "* characterization sweep of $cell at $corner, written by char/characterize.tcl\n"
     append d ".lib [char::models] [char::cv $corner section]\n.include $net\n.temp [char::cv $corner temp]\n"
@@ -332,7 +359,7 @@ proc sweep_deck {cell corner shape part} {
         set p $pin
         set odir_in_rise [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set odir_in_fall [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-        foreach s $char_slews {
+        foreach s [expr {$isleak ? {} : ($si eq "" ? $char_slews : [lindex $char_slews $si])}] {
             set up [char_edge [dict get $shape rise] $s $V $char_t0 rise]
             set dn [char_edge [dict get $shape fall] $s $V [expr {$char_T + $char_t0}] fall]
             foreach c $char_loads {
@@ -367,8 +394,8 @@ proc sweep_deck {cell corner shape part} {
                 }
                 append d ".meas tran e${k}_ir FIND v(t${k}_out) AT=[expr {$char_T - 0.01}]n\n"
                 append d ".meas tran e${k}_if FIND v(t${k}_out) AT=[expr {2 * $char_T - 0.01}]n\n"
-                append d ".meas tran ie${k}_ir FIND i(VINt$k) AT=[expr {$char_T - 0.01}]n\n"
-                append d ".meas tran ie${k}_if FIND i(VINt$k) AT=[expr {2 * $char_T - 0.01}]n\n"
+                append d ".meas tran qe${k}_ir INTEG i(VINt$k) FROM=[expr {$char_T - $char_tail}]n TO=${char_T}n\n"
+                append d ".meas tran qe${k}_if INTEG i(VINt$k) FROM=[expr {2 * $char_T - $char_tail}]n TO=[expr {2 * $char_T}]n\n"
                 incr k
             }
         }
@@ -435,7 +462,7 @@ proc sweep_meas {cell corner dir shape pin reuse} {
 }
 
 proc sweep_run {cell corner dir shape {reuse 0}} {
-    global char_cap_slew char_cap_load char_gmin char_gmin2 char_settle char_T
+    global char_cap_slew char_cap_load char_gmin char_gmin2 char_settle char_T char_tail
     set bench [char::bench_vars $cell $corner]
     dict with bench {}
     set nv [llength $vecs]
@@ -489,7 +516,7 @@ proc sweep_run {cell corner dir shape {reuse 0}} {
         # ---- tables of every copy: raw pin out sense state kind slew load -> value
         foreach pt $points {
             lassign $pt k p o sense state s c
-            foreach n {d s x qp qb qi e ie} { foreach tag {ir if} { char::need $m ${n}${k}_$tag } }
+            foreach n {d s x qp qb qi e qe} { foreach tag {ir if} { char::need $m ${n}${k}_$tag } }
             foreach tag {ir if} {
                 set x [expr {[dict get $m x${k}_$tag] * 1e9}]
                 if {abs($x - $s) > 1e-3 * $s} { error "$corner $p->$o ($state) point $k: input 20%-80% is $x ns, index $s ns" }
@@ -510,13 +537,15 @@ proc sweep_run {cell corner dir shape {reuse 0}} {
                 dict set raw $p $o $sense $state cell_$od $s $c $delay
                 dict set raw $p $o $sense $state ${od}_transition $s $c $tran
                 dict set raw $p $o $sense $state ${od}_power $s $c $eint
-                # the input's edge is over within its window: the current
-                # into the input at the window's end, held for a whole
-                # window, would move less than 1% of the edge's charge
+                # the input's edge is over within its window: the charge
+                # into the input over the window's last char_tail ns is
+                # below 1% of the edge's (a charge, not a current at one
+                # time point: with few time steps the trapezoidal rule
+                # makes a settled capacitor's current ring about zero)
                 set q [expr {abs([dict get $m qi${k}_$tag])}]
-                set ie [expr {abs([dict get $m ie${k}_$tag])}]
-                if {$ie * $char_T * 1e-9 > 0.01 * $q} {
-                    error "$corner $p->$o ($state) point $k: input current $ie A at the window's end, against the edge's charge $q C: the edge is not over"
+                set qe [expr {abs([dict get $m qe${k}_$tag])}]
+                if {![edge_over [dict get $m qi${k}_$tag] [dict get $m qe${k}_$tag]]} {
+                    error "$corner $p->$o ($state) point $k: input charge $qe C over the window's last $char_tail ns, against the edge's $q C: the edge is not over"
                 }
                 if {$s == $char_cap_slew && $c == $char_cap_load} {
                     dict set raw $p $o $sense $state cap $tag [expr {$q / $V * 1e12}]
@@ -690,10 +719,15 @@ if {[info script] eq $argv0} {
         puts "shape\t-\tpass\t$corner: [file tail $out] in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
         exit 0
     }
+    if {[lindex $argv 0] eq "parts" && [llength $argv] == 2} {
+        # tclsh char/characterize.tcl parts CELL -- the names of its runs (char.mk)
+        if {[catch {puts [sweep_parts [lindex $argv 1]]} err]} { puts stderr "char\t[lindex $argv 1]\tfail\t$err"; exit 1 }
+        exit 0
+    }
     if {[lindex $argv 0] eq "part" && [llength $argv] == 6} {
         # tclsh char/characterize.tcl part CELL CORNER OUTDIR SHAPE PART --
-        # one ngspice run, PART "leak" or an input pin (char.mk runs these
-        # side by side)
+        # one ngspice run, PART "leak" or PIN_sI (sweep_parts; char.mk runs
+        # these side by side)
         lassign $argv - cell corner dir shapefile pin
         set work [file join $dir work_$corner]
         file mkdir $work
@@ -706,7 +740,7 @@ if {[info script] eq $argv0} {
     }
     set reuse 0
     if {[lindex $argv end] eq "-parts"} { set reuse 1; set argv [lrange $argv 0 end-1] }
-    if {[llength $argv] != 4} { puts stderr "usage: characterize.tcl CELL CORNER OUTDIR SHAPE ?-parts? | characterize.tcl part CELL CORNER OUTDIR SHAPE PIN | characterize.tcl shape CORNER OUT"; exit 2 }
+    if {[llength $argv] != 4} { puts stderr "usage: characterize.tcl CELL CORNER OUTDIR SHAPE ?-parts? | characterize.tcl part CELL CORNER OUTDIR SHAPE PART | characterize.tcl parts CELL | characterize.tcl shape CORNER OUT"; exit 2 }
     lassign $argv cell corner dir shapefile
     # ngspice decks and logs of this corner in a folder of their own, so
     # that corners can run side by side

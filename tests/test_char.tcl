@@ -975,6 +975,21 @@ gadtest::case "verilog: a related pin with three timing groups, or two of one se
     gadtest::expect {$rc && [string match "*3 timing groups*" $e]} $e
 }
 
+gadtest::case "char: an input edge is over when its window's last 5 ns carry under 1% of its charge (either sign); 1.01% is not" {
+    foreach {q tail ok} {1e-14 0.99e-16 1  1e-14 1.01e-16 0  -1e-14 0.99e-16 1  -1e-14 -1.01e-16 0  1e-14 -1.01e-16 0} {
+        gadtest::expect {[edge_over $q $tail] == $ok} "$q $tail"
+    }
+    gadtest::expect {[catch {edge_over 0 0}] && [catch {edge_over 1e-14 x}]} "no charge or a garbled one accepted"
+}
+gadtest::case "char: the runs of a cell: one per input with one arc, one per input transition for an input with more" {
+    char::register gad_test_ha logic {A B} {COUT SUM} {COUT {A&B} SUM {A^B}} tests/cases/char_test_ha.cdl 12.5
+    set parts [sweep_parts gad_test_ha]
+    set rc [catch {sweep_deck gad_test_ha tt [read_shape build/char/shape_tt.data tt] A_s5} e]
+    dict unset char::registered gad_test_ha
+    gadtest::expect {$parts eq {leak A_s0 A_s1 A_s2 A_s3 A_s4 B_s0 B_s1 B_s2 B_s3 B_s4}} $parts
+    gadtest::expect {$rc && [string match "*no input transition 5*" $e]} $e
+    gadtest::expect {[sweep_parts gad_inv_x1] eq {leak A}} [sweep_parts gad_inv_x1]
+}
 gadtest::case "char: the parallel runs' results: a missing, garbled or stale run (other deck or netlist) fails" {
     set dir build/char/tests/parts
     file delete -force $dir

@@ -49,19 +49,34 @@ simulated.
   exactly; the end points are set to the rails.  The sweep measures each
   input's 20%–80% again and fails if it is off by more than 0.1%.
 - **Runs.** Each cell and corner is characterized in independent ngspice
-  runs, one thread each: `leak` (the operating points, below) and one per
-  input pin (that pin's timing copies, all in one transient).
-  `make CELL=x lib` (and every rule that needs `build/char/x/CORNER.data`)
-  makes them as separate targets, `characterize.tcl part CELL CORNER OUTDIR
-  SHAPE PART` → `work_CORNER/sweep_CORNER_PART.res`, so they run side by
-  side within make's `-j`; `characterize.tcl CELL CORNER OUTDIR SHAPE
-  -parts` then reads them, and fails unless each holds the very deck it
-  would write now and the netlist's present text (a stale or foreign run).
-  Without `-parts` it makes the runs itself, one after another.  No figure
-  depends on the order in which runs finish.  gad_inv_x1 has two runs
-  (`leak`, `A`); the input run's deck is the one the single-run sweep wrote
-  before, and its figures came out the same; its leakage, now solved in a
-  circuit without the timing copies, moved by at most 2e-4 of itself.
+  runs, one thread each (`characterize.tcl parts CELL` names them): `leak`
+  (the operating points, below); for an input with one arc (one output,
+  one state: gad_inv_x1's A) one run `PIN` holding all its 25 copies, as
+  the single sweep of before (its deck is that sweep's without the
+  operating-point copies, and its tables came out the same); for an input
+  with more than one arc, one run per input transition, `PIN_sI` (that
+  pin's copies at the I-th transition index, every output, state and
+  load, in one transient).  `make CELL=x lib` (and
+  every rule that needs `build/char/x/CORNER.data`) makes them as separate
+  targets, `characterize.tcl part CELL CORNER OUTDIR SHAPE PART` →
+  `work_CORNER/sweep_CORNER_PART.res`, so they run side by side within
+  make's `-j`; `characterize.tcl CELL CORNER OUTDIR SHAPE -parts` then
+  reads them, and fails unless each holds the very deck it would write now
+  and the netlist's present text (a stale or foreign run).  Without
+  `-parts` it makes the runs itself, one after another.  No figure depends
+  on the order in which runs finish.  Why one run per transition: a
+  transient's time steps serve every copy in it, so copies whose edges
+  differ in length multiply each other's steps; gad_ha_x1's 75 copies of
+  one input in one transient took about 800 s of CPU at tt (1077 s on two
+  shared cores), its 15 copies of one transition about 50 s.  The figures
+  depend at the 1% level on the time steps that the other copies of a run
+  force (reltol 1e-4, trtol 0.5, steps of at most 50 ps): gad_inv_x1 split
+  by transition moved its ss rise_transition at (0.2823108 ns, 0.0005 pF)
+  by 1.0% and its tt fall_power at (1.5 ns, 0.0005 pF), a small difference
+  of two energies, by 3.6%; gad_ha_x1 split by transition against one run
+  per input moved A->COUT's tt rise_transition at (0.01 ns, 0.0005 pF) by
+  1.4%.  So gad_inv_x1 keeps its single run, and a grouping, once chosen,
+  stays: a rerun of the same runs gives the same figures.
 - **Arcs and side-input states.** For each output and input, every
   side-input state (the other inputs' values) in which the input alone
   switches the output, from the declared function, and its sense: positive
@@ -118,8 +133,13 @@ simulated.
   that node keeps the charge one edge left on it, so the cell does not end
   where it began (the kit's ha_1 Liberty gives A a rise_capacitance 5%
   above its fall_capacitance).  Instead, that each window holds its whole
-  edge is checked on every copy: the input current at the window's end,
-  held for a whole window, must move less than 1% of the edge's charge.
+  edge is checked on every copy: the charge into the input over the
+  window's last 5 ns must be under 1% of the edge's.  (A current read at
+  one time point does not do: in a run whose copies switch together the
+  time steps are long once the edges are over, and the trapezoidal rule
+  makes a settled gate's current ring about zero: 12.7 nA at the window's
+  end of gad_inv_x1's fastest copy at tt, in a run of its five copies of
+  one input transition tried during this work.)
 - **Leakage.** Operating point of one copy per input vector at gmin
   1e-18 S (at ngspice's default, 1e-12 S per junction, the A=0 leakage of
   gad_inv_x1 at tt comes out about 3.6 times larger), again at 1e-20 S
