@@ -26,13 +26,14 @@ proc chartest::figs {file} { return [libparse::parse [gadtest::read $file]] }
 gadtest::case "char: make signoff-char passes (sim, Liberty, Verilog, bench, corners)" {
     lassign [gadtest::run make -j2 signoff-char] rc out
     gadtest::expect {$rc == 0} $out
-    foreach lf {corners.txt gad_inv_x1/sim.txt gad_gr/sim.txt libcheck_tt.txt libcheck_ss.txt verilog.txt
-               libread.txt indep/gad_inv_x1.txt indep/gad_gr.txt} {
+    set reports {corners.txt libcheck_tt.txt libcheck_ss.txt verilog.txt libread.txt}
+    foreach c [gadtest::cells] { lappend reports $c/sim.txt }
+    foreach lf [concat $reports [lmap c [gadtest::cells] {string cat indep/$c.txt}]] {
         gadtest::expect {[chartest::verdict [gadtest::read build/char/$lf]] eq "pass"} "build/char/$lf"
     }
     # the reports (not each verdict line) say what was not simulated
     set note "Total-dose behaviour was not simulated; no radiation or silicon results are claimed."
-    foreach lf {gad_inv_x1/sim.txt gad_gr/sim.txt libread.txt corners.txt libcheck_tt.txt libcheck_ss.txt verilog.txt} {
+    foreach lf $reports {
         gadtest::expect {[lindex [split [gadtest::read build/char/$lf] \n] 1] eq $note} "build/char/$lf: second line"
     }
     gadtest::expect {[string match "*signoff-char: total-dose behaviour was not simulated; no radiation or silicon results are claimed.*" $out]} $out
