@@ -47,7 +47,7 @@ $(CB)/$(1)/sim/sim_$(2).res: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl lib/ga
 	@mkdir -p $(CB)/$(1)/sim
 	$(TCLSH) char/sim.tcl $(1) $(2) $(CB)/$(1)/sim > $(CB)/$(1)/sim/sim_$(2).out \
 	  || { cat $(CB)/$(1)/sim/sim_$(2).out; exit 1; }
-$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice $(wildcard char/indep/$(1).sp char/indep/$(1)_*.sp) \
+$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice char/indep/$(1).sp $(B)/gad_inv_x1/gad_inv_x1.pex.spice \
 		char/indep/run.tcl char/indep/points.tcl char/indep/corners.txt
 	@mkdir -p $(CB)/indep
 	$(TCLSH) char/indep/run.tcl $(1) $(2) $(CB)/indep > $(CB)/indep/$(1)_$(2).out \

@@ -767,11 +767,18 @@ proc benchtest::point {name} {
     set i [lsearch -exact $indep::points $name]
     return [lrange $indep::points [expr {$i + 1}] [expr {$i + 2}]]
 }
+# benchtest::key tbl -> the reader's key of gad_inv_x1's A -> Y table tbl
+# (a timing table's group by its sense, an internal_power one by its when)
+proc benchtest::key {tbl} {
+    return [list A Y [expr {[string match *_power $tbl] ? "-" : "negative_unate"}] $tbl]
+}
+# benchtest::arc -> gad_inv_x1's arc as its deck declares it
+proc benchtest::arc {} { return {A Y negative_unate} }
 # benchtest::setpt L tbl point value -> L with gad_inv_x1's A -> Y table
 # entry at that point set to value
 proc benchtest::setpt {L tbl pt value} {
     lassign [point $pt] s c
-    set key [list A Y $tbl]
+    set key [key $tbl]
     set pts {}
     set n 0
     foreach p [dict get $L cells gad_inv_x1 points $key] {
@@ -787,11 +794,11 @@ proc benchtest::setpt {L tbl pt value} {
 proc benchtest::bench_value {corner tbl pt} {
     set r [indep::result gad_inv_x1 [res gad_inv_x1 $corner]]
     set u [indep::units [L $corner]]
-    return [expr {[indep::bench_figure $r $tbl $pt [dict get $r volt]] / [dict get $u [expr {[string match *_power $tbl] ? "energy" : "time"}]]}]
+    return [expr {[indep::bench_figure $r [arc] $tbl $pt] / [dict get $u [expr {[string match *_power $tbl] ? "energy" : "time"}]]}]
 }
 
-gadtest::case "bench: the committed Liberty agrees with the independent bench at tt and ss (gad_inv_x1, gad_gr)" {
-    foreach c {gad_inv_x1 gad_gr} {
+gadtest::case "bench: the committed Liberty agrees with the independent bench at tt and ss (every cell of char/cells.tcl)" {
+    foreach c [gadtest::cells] {
         gadtest::expect {[chartest::verdict [gadtest::read build/char/indep/$c.txt]] eq "pass"} [gadtest::read build/char/indep/$c.txt]
     }
     foreach k {tt ss} {
@@ -810,7 +817,7 @@ gadtest::case "bench: each table is judged at six points, four of them off the d
         }
     }
     # M1/M2 and N1/N2 are mirror images: slew and load places exchanged
-    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
+    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points [benchtest::key cell_rise]]
     set sp [indep::positions [lmap p $pts {lindex $p 0}]]
     set lp [indep::positions [lmap p $pts {lindex $p 1}]]
     foreach {a b} {M1 M2 N1 N2} {
@@ -826,7 +833,7 @@ gadtest::case "bench: a point's place is found from the Liberty's indices whatev
     gadtest::expect {$a eq $b && [dict get $a 0.01] == 0 && [dict get $a 1.5] == 4} "$a / $b"
     gadtest::expect {[dict get [indep::positions {2 -1}] -1] == 0 && [dict get [indep::positions {-1 2}] -1] == 0} "negatives"
     # a table written greatest-index first still gives M1 its mirror M2
-    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
+    set pts [dict get [benchtest::L tt] cells gad_inv_x1 points [benchtest::key cell_rise]]
     indep::mirror_check [lreverse $pts] {P M1 M2}
 }
 foreach {names verdict} {
@@ -837,7 +844,7 @@ foreach {names verdict} {
     {M1 M2 M2} "fewer than three"
 } {
     gadtest::case "bench: a table judged at {$names} is [expr {$verdict eq "pass" ? "enough" : "refused ($verdict)"}]" [list apply {{names verdict} {
-        set pts [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y fall_power}]
+        set pts [dict get [benchtest::L tt] cells gad_inv_x1 points [benchtest::key fall_power]]
         set rc [catch {indep::mirror_check $pts $names} err]
         if {$verdict eq "pass"} { gadtest::expect {$rc == 0} $err } else { gadtest::expect {$rc == 1 && [string match "*$verdict*" $err]} $err }
     }} $names $verdict]
@@ -863,8 +870,8 @@ gadtest::case "bench: a writer that transposes its tables (liberty_writer_transp
     set dst [gadtest::copy bench_writer_transposed liberty_writer_transposed.patch]
     set lib [benchtest::regen $dst tt]
     # the patched writer did exchange rows and columns
-    set good [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_rise}]
-    set bad [dict get [indep::readlib $lib] cells gad_inv_x1 points {A Y cell_rise}]
+    set good [dict get [benchtest::L tt] cells gad_inv_x1 points [benchtest::key cell_rise]]
+    set bad [dict get [indep::readlib $lib] cells gad_inv_x1 points [benchtest::key cell_rise]]
     gadtest::expect {[indep::lookup $bad 0.01 0.1565651] == [indep::lookup $good 1.5 0.0005]} "not transposed"
     lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $lib build/char/indep/gad_inv_x1_tt.res] rc out
     set line [lindex [split $out \n] 0]
@@ -954,7 +961,7 @@ proc benchtest::bench_cell {corner what} {
     set V [dict get $r volt]
     set u [indep::units [L $corner]]
     switch -- $what {
-        cap { return [expr {(abs([dict get $r cap_area_rise]) + abs([dict get $r cap_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) / [dict get $u cap]}] }
+        cap { return [expr {(abs([dict get $r cap_a_area_rise]) + abs([dict get $r cap_a_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) / [dict get $u cap]}] }
         l0  { return [expr {-$V * ([dict get $r l0_vvdd_b] + [dict get $r l0_vdd_b]) / [dict get $u power]}] }
         l1  { return [expr {-$V * ([dict get $r l1_vvdd_b] + [dict get $r l1_vdd_b]) / [dict get $u power]}] }
     }
@@ -1004,7 +1011,7 @@ gadtest::case "bench: the bound is the larger of the share and the 2 ps, in eith
 gadtest::case "bench: tt cell_fall at M2 (1.5 ns, 0.0005 pF) is negative in the Liberty and in the bench, and a positive one fails on its sign" {
     set b [benchtest::bench_value tt cell_fall M2]
     lassign [benchtest::point M2] s c
-    set lib [indep::lookup [dict get [benchtest::L tt] cells gad_inv_x1 points {A Y cell_fall}] $s $c]
+    set lib [indep::lookup [dict get [benchtest::L tt] cells gad_inv_x1 points [benchtest::key cell_fall]] $s $c]
     gadtest::expect {$b < 0 && $lib < 0} "bench $b ns, Liberty $lib ns"
     set L [benchtest::setpt [benchtest::L tt] cell_fall M2 [expr {-$lib}]]
     lassign [benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 tt]] p
@@ -1012,27 +1019,28 @@ gadtest::case "bench: tt cell_fall at M2 (1.5 ns, 0.0005 pF) is negative in the 
 }
 gadtest::case "bench: a listed miss is named in the verdict and does not fail it; a figure not listed fails" {
     set v [lindex [split [gadtest::read build/char/indep/gad_inv_x1.txt] \n] 0]
-    foreach {c t pt why} $indep::misses {
+    foreach {cell c arc t pt why} $indep::misses {
         lassign [benchtest::point $pt] s l
-        gadtest::expect {[string first "$c $t at $pt ($s ns, $l pF)" $v] >= 0} "$c $t $pt not in: $v"
+        set v [lindex [split [gadtest::read build/char/indep/$cell.txt] \n] 0]
+        gadtest::expect {[string first "$c $t at $pt ($s ns, $l pF)[expr {$arc ne "" ? " of $arc" : ""}]" $v] >= 0} "$cell $c $t $pt not in: $v"
     }
     lassign [benchtest::judge gad_inv_x1 [benchtest::L tt] [benchtest::res gad_inv_x1 tt]] p l
-    gadtest::expect {[llength $p] == 0 && [llength $l] == [llength $indep::misses] / 4} "$p / $l"
+    gadtest::expect {[llength $p] == 0 && [llength $l] == [llength [lsearch -all -exact $indep::misses gad_inv_x1]]} "$p / $l"
     # ss cell_fall at M2 is not listed: twice its value fails
     set b [benchtest::bench_value ss cell_fall M2]
     lassign [benchtest::judge gad_inv_x1 [benchtest::setpt [benchtest::L ss] cell_fall M2 [expr {2 * $b}]] [benchtest::res gad_inv_x1 ss]] p l
     gadtest::expect {[llength $p] == 1 && [string match "ss cell_fall at M2 (*" [lindex $p 0]]} $p
 }
-foreach {c t pt why} $indep::misses {
+foreach {cell c arc t pt why} $indep::misses {
     lassign [benchtest::point $pt] s l
-    gadtest::miss "bench: $c $t at $pt ($s ns, $l pF) within the §9.4 bound of the bench" $why [list apply {{c t pt} {
+    gadtest::miss "bench: [expr {$cell ne "gad_inv_x1" ? "$cell " : ""}]$c $t at $pt ($s ns, $l pF)[expr {$arc ne "" ? " of $arc" : ""}] within the §9.4 bound of the bench" $why [list apply {{cell c} {
         set keep $indep::misses
         set indep::misses {}
-        set rc [catch {benchtest::judge gad_inv_x1 [benchtest::L $c] [benchtest::res gad_inv_x1 $c]} out]
+        set rc [catch {benchtest::judge $cell [benchtest::L $c] [benchtest::res $cell $c]} out]
         set indep::misses $keep
         if {$rc} { error $out }
         gadtest::expect {[llength [lindex $out 0]] == 0} [lindex $out 0]
-    }} $c $t $pt]
+    }} $cell $c]
 }
 
 # ---- reading the Liberty (A2): another author's parser, units, axes, thresholds
@@ -1116,7 +1124,8 @@ gadtest::case "bench: a garbled, truncated or empty Liberty, or other thresholds
 }
 gadtest::case "bench: a reader line the bench does not know, a number that is not one, or a cell not opened fails" {
     gadtest::expect {[catch {indep::parse "library\tx\nbogus\t1"} e] && [string match "*not understood*" $e]} $e
-    gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tcell_rise\t0.01\t0.0005\tabc"} e] && [string match "*not a number*" $e]} $e
+    gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tnegative_unate\tcell_rise\t0.01\t0.0005\tabc"} e] && [string match "*not a number*" $e]} $e
+    gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tcell_rise\t0.01\t0.0005\t0.1"} e] && [string match "*not understood*" $e]} "a point without its group's key: $e"
     gadtest::expect {[catch {indep::parse "library\tx\npin\tc\tA\tinput\t0.1"} e] && [string match "*not opened*" $e]} $e
     gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\ncell\tc"} e] && [string match "*twice*" $e]} $e
     gadtest::expect {[catch {indep::parse ""} e] && [string match "*no library*" $e]} $e
@@ -1132,18 +1141,18 @@ gadtest::case "bench: a garbled, truncated or missing result, or one of another 
     set r [benchtest::res gad_inv_x1 tt]
     set L [benchtest::L tt]
     gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L "$r\nthis is not a result\n"}]} "garbled"
-    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [regsub {\np_r_delay [^\n]*} $r ""]}]} "missing measurement"
+    gadtest::expect {[regsub {\na_y_n_p_r_delay [^\n]*} $r "" t] == 1 && [catch {benchtest::judge gad_inv_x1 $L $t}]} "missing measurement"
     gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [string range $r 0 60]}]} "truncated"
-    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L "$r\np_r_delay 1e-10\n"}]} "a measurement twice"
+    gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L "$r\na_y_n_p_r_delay 1e-10\n"}]} "a measurement twice"
     gadtest::expect {[catch {benchtest::judge gad_inv_x1 $L [benchtest::res gad_inv_x1 ss]}]} "corner"
     gadtest::expect {[catch {benchtest::judge gad_gr $L $r}]} "cell"
     lassign [gadtest::run tclsh char/indep/compare.tcl gad_inv_x1 $chartest::tt build/char/indep/no_such.res] rc out
     gadtest::expect {$rc == 2 && [string match "*fail*missing*" $out]} $out
 }
 foreach {what from to reason} {
-    "an input edge 2% off its point" {\np_r_in (\S+)} "\np_r_in 1.2493e-10" "not within 1% of 0.1224745 ns"
-    "a negative driver load" {\nq_r_cd (\S+)} "\nq_r_cd -1e-15" "is not positive"
-    "an output not settled at the window's end" {\nm1_f_yend (\S+)} "\nm1_f_yend 1.7" "not settled"
+    "an input edge 2% off its point" {\na_y_n_p_r_in (\S+)} "\na_y_n_p_r_in 1.2493e-10" "not within 1% of 0.1224745 ns"
+    "a negative driver load" {\na_y_n_q_r_cd (\S+)} "\na_y_n_q_r_cd -1e-15" "is not positive"
+    "an output not settled at the window's end" {\na_y_n_m1_f_yend (\S+)} "\na_y_n_m1_f_yend 1.7" "not settled"
     "a leakage current 2% apart in its two windows" {\nl1_vdd_a (\S+)} "\nl1_vdd_a -2.92e-12" "not settled"
     "a pin voltage not settled after the step" {\ncap_a_end1 (\S+)} "\ncap_a_end1 1.79" "not settled"
     "a leakage whose sources do not add to zero" {\nl0_vgnd_b (\S+)} "\nl0_vgnd_b 6.93e-13" "do not add to zero"
@@ -1176,7 +1185,7 @@ gadtest::case "bench: without ngspice on PATH, without the netlist, or at a corn
     lassign [gadtest::run tclsh char/indep/run.tcl gad_gr ff126 build/char/tests/nocorner] rc out
     gadtest::expect {$rc == 2 && [string match "*cannot run:*no corner 'ff126'*" $out]} $out
     lassign [gadtest::run tclsh char/indep/run.tcl gad_nand2 tt build/char/tests/nocell] rc out
-    gadtest::expect {$rc == 2 && [string match "*cannot run: no independent bench for gad_nand2*" $out]} $out
+    gadtest::expect {$rc == 2 && [string match "*cannot run: no independent bench for gad_nand2 (no char/indep/gad_nand2.sp)*" $out]} $out
 }
 # benchtest::corner_problems file expected -> one problem per corner field of
 # the bench's list that differs from the §6 table, or corner missing or extra
@@ -1277,7 +1286,7 @@ gadtest::case "bench: the bench's deck shares no code: every file run.tcl and co
     dict for {k fs} $d { foreach f $fs { append l "$k\t$f\n" } }
     gadtest::write build/char/tests/bench_files.txt $l
     gadtest::expect {[llength [dict get $d forbidden]] == 0} "project files outside char/indep: [dict get $d forbidden]"
-    foreach f {run.tcl compare.tcl points.tcl corners.txt read_liberty.py gad_inv_x1_cap.sp gad_inv_x1_leak.sp} {
+    foreach f {run.tcl compare.tcl points.tcl corners.txt read_liberty.py gad_inv_x1.sp} {
         gadtest::expect {"$root/char/indep/$f" in [dict get $d own]} "char/indep/$f not opened"
     }
     gadtest::expect {[dict get $d netlist] eq [list $root/build/gad_inv_x1/gad_inv_x1.pex.spice]} [dict get $d netlist]
@@ -1320,4 +1329,365 @@ gadtest::case "bench: the reader's venv (build/pyenv) holds exactly the packages
     gadtest::expect {$rc == 0} $out
     set have [lsort [lmap l [split [string trim $out] \n] {string tolower [string trim $l]}]]
     gadtest::expect {$have eq [lsort $want]} "venv: $have; pinned: [lsort $want]"
+}
+
+# ---------------------------------------------------------------- the bench on a non-unate cell
+# gad_ha_x1's deck (char/indep/gad_ha_x1.sp, issue 7 item 4) through
+# compare.tcl, on a fixed result: tests/cases/indep_gad_ha_x1_standin_tt.res
+# was written by `tclsh char/indep/run.tcl gad_ha_x1 tt DIR` on a stand-in
+# half adder netlist (static CMOS, NAND2 and inverter for COUT, two NOR2
+# for SUM; not the drawn cell, and not committed), and the Liberty judged
+# is written from it here by benchtest::ha_liberty (test code, not the
+# characterizer's writer).  The drawn cell's own figures are judged by make
+# signoff-char once gad_ha_x1 is in char/cells.tcl (the case "the committed
+# Liberty agrees ... every cell").
+# benchtest::ha_liberty header restext ?damage? -> a Liberty text holding
+# gad_ha_x1 written from a bench result (test code, not the characterizer's
+# writer): each table entry at a point the deck declared is the bench's own
+# figure (read here from the result's names: a positive arc's output rises
+# with its input), every other entry the figure at P times (1 + 0.1 row +
+# 0.3 column) so that no two mirror entries are equal; internal_power one
+# group per related pin and output (the kit's form), the worst (greatest)
+# energy over the arcs of that pin and output; leakage per state with when,
+# cell_leakage_power their mean.  damage (a dict) plants one fault:
+#   transpose {REL OUT SENSE TABLE}  that table written with rows and columns exchanged
+#   swap_sense {REL OUT}             the two groups' timing_sense exchanged
+#   scale {REL OUT KEY TABLE POINT F} one judged entry times F
+#   power_least 1                    internal_power the least over the arcs, not the worst
+#   drop_when WHEN                   that leakage_power group left out
+#   swap_leak {WHEN1 WHEN2}          the values of two leakage_power groups exchanged
+#   power_per_arc 1                  one internal_power group per timing group (no when),
+#                                    two of the same related_pin on SUM
+namespace eval benchtest {}
+proc benchtest::ha_liberty {header restext {damage {}}} {
+    set r [dict create]
+    set arcs {}; set states {}; set caps {}; set pts {}
+    foreach line [lrange [split [string trim $restext] \n] 1 end] {
+        if {[string match "@ *" $line]} {
+            set d [string range $line 2 end]
+            switch -- [lindex $d 0] {
+                arc { lappend arcs [lrange $d 1 end] }
+                state { lappend states [lrange $d 1 end] }
+                cap { lappend caps [lrange $d 1 end] }
+                points { set pts [lrange $d 1 end] }
+            }
+            continue
+        }
+        dict set r {*}$line
+    }
+    set V [expr {[lindex [split $restext] 4]}]
+    set slews {0.01 0.0531329 0.1224745 0.2823108 1.5}
+    set loads {0.0005 0.003395301 0.008847744 0.02305614 0.1565651}
+    set place {P {2 2} Q {1 1} M1 {0 4} M2 {4 0} N1 {1 3} N2 {3 1}}
+    # figure arc table point -> ns or pJ
+    set fig {{r arc tbl pt} {
+        lassign $arc rel out sense
+        set rise [string match *rise* $tbl]
+        set e [expr {($sense eq "positive_unate") == $rise ? "r" : "f"}]
+        set n [string tolower "${rel}_${out}_[string index $sense 0]_${pt}_$e"]
+        switch -glob -- $tbl {
+            cell_* { return [expr {[dict get $r ${n}_delay] * 1e9}] }
+            *_transition { return [expr {[dict get $r ${n}_tran] * 1e9}] }
+            *_power { return [expr {(-[dict get $r ${n}_esup] - abs([dict get $r ${n}_eload])) * 1e12}] }
+        }
+    }}
+    # table name values(dict pt->value) -> the table's text
+    set table {{place name tmpl vals transpose} {
+        set rows {}
+        set p0 [dict get $vals P]
+        for {set i 0} {$i < 5} {incr i} {
+            set row {}
+            for {set j 0} {$j < 5} {incr j} {
+                set v [expr {$p0 * (1 + 0.1 * $i + 0.3 * $j)}]
+                dict for {pt v1} $vals { if {[dict get $place $pt] eq [list $i $j]} { set v $v1 } }
+                lappend row [format %.7g $v]
+            }
+            lappend rows $row
+        }
+        if {$transpose} {
+            set t {}
+            for {set j 0} {$j < 5} {incr j} { lappend t [lmap rw $rows {lindex $rw $j}] }
+            set rows $t
+        }
+        set s "        $name ($tmpl) {\n"
+        append s "          values ([join [lmap rw $rows {string cat \" [join $rw {, }] \"}] ", \\\n                  "]) ;\n        }\n"
+        return $s
+    }}
+    set s $header
+    append s "  cell (gad_ha_x1) {\n    area : 12.5 ;\n"
+    set lk [dict create]
+    foreach st $states {
+        set sn [lindex $st 0]
+        set ib [expr {[dict get $r ${sn}_vvdd_b] + [dict get $r ${sn}_vdd_b]}]
+        set w [join [lmap x [lrange $st 1 end] {regexp {(\w+)=(\d)} $x -> p v; expr {$v ? $p : "!$p"}}] &]
+        if {[dict exists $damage drop_when] && [dict get $damage drop_when] eq $w} continue
+        dict set lk $w [expr {-$V * $ib * 1e9}]
+    }
+    if {[dict exists $damage swap_leak]} {
+        lassign [dict get $damage swap_leak] w1 w2
+        set v1 [dict get $lk $w1]; dict set lk $w1 [dict get $lk $w2]; dict set lk $w2 $v1
+    }
+    dict for {w v} $lk {
+        append s "    leakage_power () {\n      when : \"$w\" ;\n      value : [format %.7g $v] ;\n    }\n"
+    }
+    set lk [dict values $lk]
+    append s "    cell_leakage_power : [format %.7g [expr {[tcl::mathop::+ {*}$lk] / [llength $lk]}]] ;\n"
+    foreach {p t} {VGND primary_ground VVDD primary_power VDD nwell} {
+        append s "    pg_pin ($p) {\n      pg_type : $t ;\n      voltage_name : $p ;\n    }\n"
+    }
+    foreach cp $caps {
+        set p [string tolower [lindex $cp 0]]
+        set c [expr {(abs([dict get $r cap_${p}_area_rise]) + abs([dict get $r cap_${p}_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) * 1e12}]
+        append s "    pin ([lindex $cp 0]) {\n      direction : input ;\n      capacitance : [format %.7g $c] ;\n    }\n"
+    }
+    foreach {o f} {COUT A&B SUM A^B} {
+        append s "    pin ($o) {\n      direction : output ;\n      function : \"$f\" ;\n"
+        foreach a $arcs {
+            lassign $a rel out sense
+            if {$out ne $o} continue
+            set ws $sense
+            if {[dict exists $damage swap_sense] && [dict get $damage swap_sense] eq [list $rel $out]} {
+                set ws [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+            }
+            append s "      timing () {\n        related_pin : \"$rel\" ;\n        timing_sense : $ws ;\n        timing_type : combinational ;\n"
+            foreach tbl {cell_rise cell_fall rise_transition fall_transition} {
+                set vals [dict create]
+                foreach pt $pts { dict set vals $pt [apply $fig $r $a $tbl $pt] }
+                if {[dict exists $damage scale] && [lrange [dict get $damage scale] 0 3] eq [list $rel $out $sense $tbl]} {
+                    lassign [lrange [dict get $damage scale] 4 5] pt f
+                    dict set vals $pt [expr {[dict get $vals $pt] * $f}]
+                }
+                set tr [expr {[dict exists $damage transpose] && [dict get $damage transpose] eq [list $rel $out $sense $tbl]}]
+                append s [apply $table $place $tbl gad_delay_5x5 $vals $tr]
+            }
+            append s "      }\n"
+        }
+        set groups {}
+        foreach rel {A B} {
+            set cover [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $arcs $rel] $o]
+            if {![llength $cover]} continue
+            if {[dict exists $damage power_per_arc]} {
+                foreach a $cover { lappend groups [list $rel [list $a]] }
+            } else {
+                lappend groups [list $rel $cover]
+            }
+        }
+        foreach g $groups {
+            lassign $g rel cover
+            append s "      internal_power () {\n        related_pin : \"$rel\" ;\n"
+            foreach tbl {rise_power fall_power} {
+                set vals [dict create]
+                foreach pt $pts {
+                    set e [lsort -real [lmap a $cover {apply $fig $r $a $tbl $pt}]]
+                    dict set vals $pt [expr {[dict exists $damage power_least] ? [lindex $e 0] : [lindex $e end]}]
+                }
+                if {[dict exists $damage scale] && [lrange [dict get $damage scale] 0 3] eq [list $rel $o - $tbl]} {
+                    lassign [lrange [dict get $damage scale] 4 5] pt f
+                    dict set vals $pt [expr {[dict get $vals $pt] * $f}]
+                }
+                append s [apply $table $place $tbl gad_power_5x5 $vals 0]
+            }
+            append s "      }\n"
+        }
+        append s "    }\n"
+    }
+    append s "  }\n\}\n"
+    return $s
+}
+namespace eval benchtest {
+    variable ha_res tests/cases/indep_gad_ha_x1_standin_tt.res
+}
+# benchtest::ha_lib name damage -> {exit-code output} of compare.tcl on the
+# stand-in result and a Liberty written from it with that damage
+proc benchtest::ha_lib {name damage} {
+    variable ha_res
+    set t [gadtest::read $chartest::tt]
+    set i [string first "  cell (" $t]
+    if {$i < 0} { error "no cell in $chartest::tt" }
+    set f build/char/tests/ha_$name.lib
+    gadtest::write $f [ha_liberty [string range $t 0 [expr {$i - 1}]] [gadtest::read $ha_res] $damage]
+    return [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 $f $ha_res]
+}
+proc benchtest::verdict_line {out} { return [lindex [split $out \n] 0] }
+
+gadtest::case "bench ha: a Liberty written from the half adder's bench result passes; the reader keeps each input's two SUM groups apart by timing_sense" {
+    lassign [benchtest::ha_lib plain {}] rc out
+    gadtest::expect {$rc == 0 && [string match "indep\tgad_ha_x1\tpass\t*" $out]} $out
+    set C [dict get [indep::readlib build/char/tests/ha_plain.lib] cells gad_ha_x1]
+    foreach rel {A B} {
+        set p [dict get $C points [list $rel SUM positive_unate cell_rise]]
+        set n [dict get $C points [list $rel SUM negative_unate cell_rise]]
+        gadtest::expect {[llength $p] == 25 && [llength $n] == 25 && [indep::lookup $p 0.1224745 0.008847744] != [indep::lookup $n 0.1224745 0.008847744]} "$rel -> SUM groups"
+    }
+    gadtest::expect {[lsort [lmap a [dict get $C arcs] {lrange $a 0 2}]] eq [lsort {{A COUT positive_unate} {B COUT positive_unate} {A SUM positive_unate} {A SUM negative_unate} {B SUM positive_unate} {B SUM negative_unate}}]} [dict get $C arcs]
+}
+gadtest::case "bench ha: every table of each of the six arcs is judged at P, M1, M2, N1 and N2, the four leakage states, both pins and the function at each state" {
+    lassign [benchtest::ha_lib plain {}] rc out
+    set r [indep::result gad_ha_x1 [gadtest::read $benchtest::ha_res]]
+    gadtest::expect {[lindex [indep::decls $r points] 0] eq {P M1 M2 N1 N2}} [indep::decls $r points]
+    foreach a [indep::decls $r arc] {
+        lassign $a rel o sense
+        foreach tbl {cell_rise cell_fall rise_transition fall_transition} {
+            foreach pt {P M1 M2 N1 N2} {
+                lassign [benchtest::point $pt] s c
+                gadtest::expect {[regexp -all -line "^  tt +$tbl at $pt \\($s ns, $c pF\\) of $rel->$o $sense +Liberty " $out] == 1} "$tbl $pt $a"
+            }
+        }
+        foreach tbl {rise_power fall_power} {
+            gadtest::expect {[regexp -all -line "^  tt +$tbl at M2 \\(1.5 ns, 0.0005 pF\\) of $rel->$o +Liberty " $out] == 1} "$tbl $a"
+        }
+    }
+    foreach w {!A&!B !A&B A&!B A&B} { gadtest::expect {[regexp -all -line "^  tt +leakage_power when $w +Liberty " $out] == 1} $w }
+    foreach p {A B} { gadtest::expect {[regexp -all -line "^  tt +pin $p capacitance +Liberty " $out] == 1} $p }
+    foreach o {COUT SUM} {
+        foreach ab {{0 0} {0 1} {1 0} {1 1}} {
+            lassign $ab a b
+            gadtest::expect {[regexp -all -line "^  tt +function of $o at A=$a B=$b +Liberty " $out] == 1} "$o $ab"
+        }
+    }
+}
+foreach arc {{A COUT positive_unate} {B COUT positive_unate} {A SUM positive_unate} {A SUM negative_unate} {B SUM positive_unate} {B SUM negative_unate}} tbl {cell_rise cell_fall rise_transition fall_transition cell_fall cell_rise} {
+    gadtest::case "bench ha: $tbl of [lindex $arc 0] -> [lindex $arc 1] [lindex $arc 2] written transposed fails at M1 and M2 of that arc alone" [list apply {{arc tbl} {
+        lassign [benchtest::ha_lib transposed [list transpose [concat $arc $tbl]]] rc out
+        set line [benchtest::verdict_line $out]
+        lassign $arc rel o sense
+        gadtest::expect {$rc == 1 && [string match "indep\tgad_ha_x1\tfail\t*" $line]} $out
+        foreach p [split [lindex [split $line \t] 3] \;] {
+            gadtest::expect {[regexp "^tt $tbl at (M1|M2|N1|N2) \\(\[^)\]*\\) of $rel->$o $sense: " [string trim $p]]} "not an off-diagonal point of the arc: $p"
+        }
+        foreach pt {M1 M2} {
+            lassign [benchtest::point $pt] s c
+            gadtest::expect {[string first "tt $tbl at $pt ($s ns, $c pF) of $rel->$o $sense:" $line] >= 0} "$pt: $line"
+        }
+    }} $arc $tbl]
+}
+foreach rel {A B} {
+    gadtest::case "bench ha: $rel -> SUM with its positive_unate and negative_unate groups exchanged fails on both groups" [list apply {{rel} {
+        lassign [benchtest::ha_lib swapped [list swap_sense [list $rel SUM]]] rc out
+        set line [benchtest::verdict_line $out]
+        gadtest::expect {$rc == 1 && [string match "indep\tgad_ha_x1\tfail\t*" $line]} $out
+        gadtest::expect {[string first "of $rel->SUM positive_unate:" $line] >= 0 && [string first "of $rel->SUM negative_unate:" $line] >= 0} $line
+        gadtest::expect {[string first "COUT" $line] < 0 && [string first "of [expr {$rel eq "A" ? "B" : "A"}]->SUM" $line] < 0} "another arc failed: $line"
+    }} $rel]
+}
+# factor f on one judged entry (key: REL OUT SENSE|- TABLE POINT)
+foreach {key f verdict} {
+    {B COUT positive_unate cell_fall N1} 2 fail
+    {A SUM negative_unate cell_rise M1} 0.5 fail
+    {A SUM positive_unate rise_transition N2} 2 fail
+    {B SUM - fall_power P} 2 fail
+    {A COUT - rise_power M2} 2 fail
+    {A SUM negative_unate cell_rise P} 1.049 pass
+    {A SUM negative_unate cell_rise P} 1.051 fail
+    {B SUM positive_unate cell_fall M2} 0.951 pass
+    {B SUM positive_unate cell_fall M2} 0.949 fail
+    {A SUM - rise_power N1} 1.099 pass
+    {A SUM - rise_power N1} 1.101 fail
+} {
+    gadtest::case "bench ha: [lrange $key 0 1] [lindex $key 2] [lindex $key 3] at [lindex $key 4] times $f [expr {$verdict eq "fail" ? "fails alone" : "passes"}]" [list apply {{key f verdict} {
+        lassign [benchtest::ha_lib scaled [list scale [concat $key $f]]] rc out
+        set line [benchtest::verdict_line $out]
+        if {$verdict eq "pass"} {
+            gadtest::expect {$rc == 0 && [string match "indep\tgad_ha_x1\tpass\t*" $line]} $line
+            return
+        }
+        lassign $key rel o sense tbl pt
+        lassign [benchtest::point $pt] s c
+        set p [split [lindex [split $line \t] 3] \;]
+        set arc [expr {$sense eq "-" ? "$rel->$o" : "$rel->$o $sense"}]
+        gadtest::expect {$rc == 1 && [llength $p] == 1 && [string first "tt $tbl at $pt ($s ns, $c pF) of $arc:" $line] >= 0} $line
+    }} $key $f $verdict]
+}
+gadtest::case "bench ha: internal_power written as the least energy over the side-input states, not the worst, fails on SUM (two states) and not on COUT (one)" {
+    lassign [benchtest::ha_lib least {power_least 1}] rc out
+    set line [benchtest::verdict_line $out]
+    gadtest::expect {$rc == 1 && [string first "_power at P (0.1224745 ns, 0.008847744 pF) of A->SUM:" $line] >= 0 && [string first "of B->SUM:" $line] >= 0} $line
+    gadtest::expect {[string first "COUT" $line] < 0 && ![regexp {cell_|transition} $line]} $line
+}
+gadtest::case "bench: the worst energy is the greatest, whatever the order of the states" {
+    gadtest::expect {[indep::worst {0.02 0.05}] == 0.05 && [indep::worst {0.05 0.02}] == 0.05} "two"
+    gadtest::expect {[indep::worst {-0.003 0.001}] == 0.001 && [indep::worst {0.001 -0.003}] == 0.001} "negative"
+    gadtest::expect {[catch {indep::worst {}}]} "empty"
+}
+gadtest::case "bench ha: two leakage states exchanged fail on both; a state left out, or two internal_power groups of one related pin without when, cannot be judged" {
+    lassign [benchtest::ha_lib leak_swapped {swap_leak {!A&B A&!B}}] rc out
+    set line [benchtest::verdict_line $out]
+    gadtest::expect {$rc == 1 && [string first "tt leakage_power when !A&B:" $line] >= 0 && [string first "tt leakage_power when A&!B:" $line] >= 0} $line
+    lassign [benchtest::ha_lib leak_dropped {drop_when A&B}] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*no leakage_power for the bench's state s11 (A=1 B=1)*" $out]} $out
+    lassign [benchtest::ha_lib per_arc {power_per_arc 1}] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*two internal_power groups A -> SUM with when '-'*" $out]} $out
+}
+gadtest::case "bench ha: a Liberty without gad_ha_x1, a garbled one, two groups of one sense, or a result without the deck's declarations cannot be judged" {
+    lassign [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 $chartest::tt $benchtest::ha_res] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run*no cell gad_ha_x1 in the Liberty*" $out]} $out
+    benchtest::ha_lib plain {}
+    set t [gadtest::read build/char/tests/ha_plain.lib]
+    foreach {name from to reason} {
+        garbled "timing_sense : negative_unate ;" "timing_sense negative_unate ;" "the Liberty reader refused"
+        twosense "timing_sense : negative_unate ;" "timing_sense : positive_unate ;" "two timing groups A -> SUM positive_unate"
+        nowhen "when : \"A&B\" ;" "" "leakage_power with no when"
+    } {
+        set i [string first $from $t]
+        gadtest::expect {$i >= 0} "$name: '$from' not found"
+        gadtest::write build/char/tests/ha_$name.lib [string replace $t $i [expr {$i + [string length $from] - 1}] $to]
+        lassign [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 build/char/tests/ha_$name.lib $benchtest::ha_res] rc out
+        gadtest::expect {$rc == 2 && [string match "*cannot run*$reason*" $out]} "$name: $out"
+    }
+    set r [gadtest::read $benchtest::ha_res]
+    gadtest::expect {[catch {indep::result gad_ha_x1 [regsub -all -line {^@ .*\n} $r ""]} e] && [string match "*no declaration*" $e]} "no @ lines: $e"
+    gadtest::expect {[catch {indep::result gad_ha_x1 [regsub -line {^@ arc A COUT .*$} $r "@ bogus A COUT"]} e] && [string match "*unparsed*" $e]} "unknown @ line: $e"
+    # an arc of the deck the Liberty lacks: its sense set differs
+    set L [indep::readlib build/char/tests/ha_plain.lib]
+    set C [dict get $L cells gad_ha_x1]
+    dict set C arcs [lsearch -all -inline -not -exact [dict get $C arcs] {B SUM negative_unate combinational}]
+    dict set L cells gad_ha_x1 $C
+    lassign [benchtest::judge gad_ha_x1 $L $r] p
+    gadtest::expect {[llength $p] == 1 && [string match "tt timing_sense B -> SUM: Liberty 'positive_unate', bench 'negative_unate positive_unate'" [lindex $p 0]]} $p
+}
+gadtest::case "bench: a Liberty function or when is read with its pins' levels; a name without a level or an unknown operator fails" {
+    gadtest::expect {[indep::feval "A^B" {A 1 B 0}] == 1 && [indep::feval "A^B" {A 1 B 1}] == 0} "xor"
+    gadtest::expect {[indep::feval "!A&B" {A 0 B 1}] == 1 && [indep::feval "A*B" {A 1 B 0}] == 0 && [indep::feval "A+B" {A 0 B 1}] == 1} "and, or"
+    gadtest::expect {[indep::feval "!(A|B)" {A 0 B 0}] == 1} "parentheses"
+    gadtest::expect {[catch {indep::feval "A&C" {A 1 B 1}}]} "C has no level"
+    gadtest::expect {[catch {indep::feval "A'" {A 1}}]} "postfix not read"
+    gadtest::expect {[catch {indep::feval "" {A 1}}]} "empty"
+}
+# ---- the deck: one file per cell; a missing, garbled or mismatched deck cannot run
+gadtest::case "bench: each cell of char/cells.tcl has its one deck char/indep/<cell>.sp and no other; run.tcl and compare.tcl name no cell" {
+    set decks [glob -directory char/indep -tails *.sp]
+    foreach c [gadtest::cells] {
+        gadtest::expect {[lsearch -all -glob $decks $c*.sp] eq [lsearch -all -exact $decks $c.sp] && "$c.sp" in $decks} "$c: decks [lsearch -all -inline -glob $decks $c*.sp]"
+    }
+    foreach f {run.tcl compare.tcl} {
+        set t [gadtest::read char/indep/$f]
+        gadtest::expect {![regexp {gad_(ha|gr)_?\w*} [regsub -all -line {^\s*#.*$} $t ""]]} "$f names a cell outside its comments"
+    }
+}
+gadtest::case "bench: a garbled deck, a deck whose ports differ from the netlist's, or one naming a pin the cell lacks cannot run" {
+    set dst [gadtest::copy bench_deck]
+    chartest::netlist $dst gad_inv_x1
+    set good [gadtest::read char/indep/gad_inv_x1.sp]
+    foreach {what from to reason} {
+        "an unknown directive" "*@ cap A" "*@ capacitance A" "unknown directive 'capacitance'"
+        "a level not 0 or 1" "*@ state l1 A=1" "*@ state l1 A=2" "'A=2' is not PIN=0 or PIN=1"
+        "an arc of no sense" "*@ arc A Y negative_unate" "*@ arc A Y non_unate" "not 'arc REL OUT"
+        "a point not in points.tcl" "*@ points P Q M1 M2 N1 N2" "*@ points P Q M1 M2 N1 N3" "no point N3"
+        "other ports" "*@ ports A Y VGND VVDD VDD" "*@ ports Y A VGND VVDD VDD" "the deck places 'Y A VGND VVDD VDD'"
+        "no ports line" "*@ ports A Y VGND VVDD VDD\n" "" "not one '*@ ports' line"
+        "a pin the cell lacks" "*@ arc A Y negative_unate" "*@ arc A Y negative_unate B=1" "names B, not a port of gad_inv_x1"
+        "arcs without points" "*@ points P Q M1 M2 N1 N2\n" "" "arcs and no '*@ points' line"
+    } {
+        set d [string map [list $from $to] $good]
+        gadtest::expect {$d ne $good} "$what: not planted"
+        gadtest::write $dst/char/indep/gad_inv_x1.sp $d
+        lassign [gadtest::run -dir $dst tclsh char/indep/run.tcl gad_inv_x1 tt build/x] rc out
+        gadtest::expect {$rc == 2 && [string match "*cannot run:*$reason*" $out]} "$what: $out"
+    }
+    gadtest::write $dst/char/indep/gad_inv_x1.sp [regsub -all -line {^\*@.*$} $good "*"]
+    lassign [gadtest::run -dir $dst tclsh char/indep/run.tcl gad_inv_x1 tt build/x] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run:*no '\\*@' line*" $out]} "no directives: $out"
+    file delete $dst/char/indep/gad_inv_x1.sp
+    lassign [gadtest::run -dir $dst tclsh char/indep/run.tcl gad_inv_x1 tt build/x] rc out
+    gadtest::expect {$rc == 2 && [string match "*cannot run: no independent bench for gad_inv_x1 (no char/indep/gad_inv_x1.sp)*" $out]} "no deck: $out"
 }

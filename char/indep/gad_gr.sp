@@ -9,6 +9,10 @@
 * VVDD at 0 V ("sleep"), VGND at 0 V.  No device, so no model library:
 * corner.inc (written by char/indep/run.tcl) holds .temp, the parameter
 * "supply" and the .include of build/gad_gr/gad_gr.pex.spice.
+*@ ports VGND VVDD VDD
+*@ rail VDD supply
+*@ rail VVDD 0
+*@ rail VGND 0
 .include corner.inc
 VVDD vvdd_s 0 0
 VDD  vdd_s  0 {supply}

@@ -19,11 +19,14 @@ record a line, fields split by tabs:
     pin      CELL PIN DIRECTION CAPACITANCE   ("-" for none)
     function CELL PIN EXPR
     arc      CELL RELATED OUT TIMING_SENSE TIMING_TYPE     one per timing group
-    parc     CELL RELATED OUT                              one per internal_power group
-    point    CELL RELATED OUT TABLE SLEW LOAD VALUE
+    parc     CELL RELATED OUT WHEN                         one per internal_power group
+    point    CELL RELATED OUT KEY TABLE SLEW LOAD VALUE
 
 A "point" is one table entry at an input transition SLEW and an output load
-LOAD: each table's axes are taken from the variable_1 / variable_2 of the
+LOAD of the group KEY: a timing group's timing_sense, an internal_power
+group's when ("-" for none), so that two groups of the same related_pin
+(a non-unate input: one positive_unate, one negative_unate) are told
+apart.  Each table's axes are taken from the variable_1 / variable_2 of the
 template the table names (input_net_transition or input_transition_time
 for the transition, total_output_net_capacitance for the load), so a table
 written with its rows and columns exchanged gives other values at the
@@ -140,15 +143,18 @@ def dump(lib, out):
                     if kind == "lu_table_template":
                         ts = one(g, "timing_sense", required=False)
                         tt = one(g, "timing_type", required=False)
-                        out.append(("arc", c, rel, p, "-" if ts is None else text(ts), "-" if tt is None else text(tt)))
+                        key = "-" if ts is None else text(ts)
+                        out.append(("arc", c, rel, p, key, "-" if tt is None else text(tt)))
                     else:
-                        out.append(("parc", c, rel, p))
+                        w = one(g, "when", required=False)
+                        key = "-" if w is None else text(w)
+                        out.append(("parc", c, rel, p, key))
                     for name in names:
                         for t in g.get_groups(name):
                             slews, loads, rows = axes(lib, kind, t)
                             for i, s in enumerate(slews):
                                 for j, l in enumerate(loads):
-                                    out.append(("point", c, rel, p, name, repr(s), repr(l), repr(rows[i][j])))
+                                    out.append(("point", c, rel, p, key, name, repr(s), repr(l), repr(rows[i][j])))
 
 
 def main(argv):

@@ -34,7 +34,7 @@ simulated.
 | `libread.tcl` | §9.6: each Liberty read by OpenSTA, OpenROAD and Yosys (`read_liberty -lib`); any warning, error or critical line, a non-zero exit or a wrong cell count fails; `report_power` in OpenSTA on one instance of every cell must give internal, leakage and total power above zero |
 | `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check.  Each module has two forms under the kit's macro `USE_POWER_PINS`: defined, the CDL's ports and an output that is x unless VVDD = VDD = 1 and VGND = 0; not defined, the signal ports only (netlists from Yosys and OpenROAD carry no power pins).  Verilator `--lint-only -Wall` gives only SPECIFYIGN; the file turns off DECLFILENAME and MULTITOP (one file of many modules) and, around the tap cell's rail ports, UNUSEDSIGNAL, and says why |
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
-| `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
+| `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, one hand-written deck per cell `<cell>.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
 | `fo4/` | the FO4 bench: `fo4.tcl` (driver, report, check), `fo4.sp` (the hand-written deck template), `fo4.mk` (make rules, included from `char.mk`), `report.md` (committed figures); the §5.6 what-if `whatif.tcl` and its report `whatif.md` |
 
@@ -91,6 +91,15 @@ simulated.
   expects it to fail asleep (about 1.8 nA at tt).
 - **Independent bench** (`indep/`, §7.7, §9.4).  `run.tcl CELL CORNER OUTDIR`
   simulates, `compare.tcl` judges the committed Liberty files against it.
+  A cell's bench is one hand-written deck, `indep/<cell>.sp`, and nothing
+  else: SPICE for its static figures, and `*@` lines that say what it
+  measures (`*@ ports`, `*@ points`, `*@ arc REL OUT SENSE PIN=0|1 ...`,
+  `*@ cap`, `*@ state`, `*@ rail`; the format is in `run.tcl`'s header).
+  `run.tcl` writes and runs the timing copies of each `*@ arc` line;
+  `compare.tcl` judges every declared arc, state, pin and rail against the
+  Liberty's cell of that name.  Neither names a cell; the cells benched are
+  those of `cells.tcl` (the Makefile), and a cell without a deck cannot be
+  benched (make stops on the missing `indep/<cell>.sp`).
   What it has of its own and what it shares with the characterizer:
 
   | | characterizer | independent bench |
@@ -100,9 +109,10 @@ simulated.
   | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
   | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
   | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
-  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin: ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only (`indep/gad_inv_x1_cap.sp`) |
-  | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S (`indep/gad_inv_x1_leak.sp`) |
-  | timing sense, function | operating points | the settled outputs of the leakage transient |
+  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin (the other inputs at 0 V): ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only |
+  | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | gad_inv_x1: a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S.  gad_ha_x1: the operating point at gmin 1e-18 and 1e-20 S (within 1%), the characterizer's route: a power-up transient does not settle the internal nodes of series stacks (see its deck) |
+  | timing sense, function | operating points | the outputs of the leakage copies, each arc's sense from the two states with its related pin at 0 and at 1 and its other inputs at the arc's levels |
+  | non-unate arcs | worst over the side-input states (reported) | one `*@ arc` per timing group, told apart in the Liberty by `timing_sense`; an internal_power group (related pin, output, when) against the worst (greatest) energy over the arcs under it |
 
   Shared, necessarily: the extracted netlist `build/CELL/CELL.pex.spice`,
   the kit's model library (`sky130.lib.spice` at the corner's section),
@@ -121,8 +131,10 @@ simulated.
   Points (`indep/points.tcl`; row = input transition, column = load, from
   0): P (2,2) and Q (1,1) on the diagonal, M1 (0,4) least transition with
   greatest load and its mirror M2 (4,0), N1 (1,3) and its mirror N2 (3,1).
+  Each deck's `*@ points` line names the points of its tables
+  (gad_inv_x1: all six; gad_ha_x1: P, M1, M2, N1, N2).
   Every table (cell_rise, cell_fall, rise/fall_transition, rise/fall_power)
-  is judged at all six points at each corner, so a table written with rows
+  is judged at those points at each corner, so a table written with rows
   and columns exchanged fails off the diagonal
   (`tests/patches/liberty_writer_transposed.patch`); `compare.tcl` checks
   from the Liberty's own indices that each table has three or more points
