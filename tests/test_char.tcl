@@ -1348,14 +1348,16 @@ gadtest::case "bench: the reader's venv (build/pyenv) holds exactly the packages
 # with its input), every other entry the figure at P times (1 + 0.1 row +
 # 0.3 column) so that no two mirror entries are equal; internal_power one
 # group per related pin and output (the kit's form), the worst (greatest)
-# energy over the arcs of that pin and output; leakage per state with when,
-# cell_leakage_power their mean.  damage (a dict) plants one fault:
+# energy over the arcs of that pin and output; a pin's capacitance the
+# greatest over its copies; leakage per state with when, cell_leakage_power
+# their mean.  damage (a dict) plants one fault:
 #   transpose {REL OUT SENSE TABLE}  that table written with rows and columns exchanged
 #   swap_sense {REL OUT}             the two groups' timing_sense exchanged
 #   scale {REL OUT KEY TABLE POINT F} one judged entry times F
 #   power_least 1                    internal_power the least over the arcs, not the worst
 #   drop_when WHEN                   that leakage_power group left out
 #   swap_leak {WHEN1 WHEN2}          the values of two leakage_power groups exchanged
+#   cap_least 1                      each pin's capacitance the least over its copies
 #   power_per_arc 1                  one internal_power group per timing group (no when),
 #                                    two of the same related_pin on SUM
 namespace eval benchtest {}
@@ -1435,10 +1437,16 @@ proc benchtest::ha_liberty {header restext {damage {}}} {
     foreach {p t} {VGND primary_ground VVDD primary_power VDD nwell} {
         append s "    pg_pin ($p) {\n      pg_type : $t ;\n      voltage_name : $p ;\n    }\n"
     }
+    set cw [dict create]
     foreach cp $caps {
-        set p [string tolower [lindex $cp 0]]
-        set c [expr {(abs([dict get $r cap_${p}_area_rise]) + abs([dict get $r cap_${p}_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) * 1e12}]
-        append s "    pin ([lindex $cp 0]) {\n      direction : input ;\n      capacitance : [format %.7g $c] ;\n    }\n"
+        set tag [string tolower [lindex $cp 0]]
+        foreach w [lrange $cp 1 end] { regexp {(\w+)=(\d)} $w -> q v; append tag _[string tolower $q]$v }
+        dict lappend cw [lindex $cp 0] [expr {(abs([dict get $r cap_${tag}_area_rise]) + abs([dict get $r cap_${tag}_area_fall])) / 2.0 / ([dict get $r cap_r] * $V) * 1e12}]
+    }
+    dict for {p cs} $cw {
+        set cs [lsort -real $cs]
+        set c [expr {[dict exists $damage cap_least] ? [lindex $cs 0] : [lindex $cs end]}]
+        append s "    pin ($p) {\n      direction : input ;\n      capacitance : [format %.7g $c] ;\n    }\n"
     }
     foreach {o f} {COUT A&B SUM A^B} {
         append s "    pin ($o) {\n      direction : output ;\n      function : \"$f\" ;\n"
@@ -1499,14 +1507,20 @@ namespace eval benchtest {
 }
 # benchtest::ha_lib name damage -> {exit-code output} of compare.tcl on the
 # stand-in result and a Liberty written from it with that damage
-proc benchtest::ha_lib {name damage} {
+# (restext: another result text in place of the stand-in's)
+proc benchtest::ha_lib {name damage {restext {}}} {
     variable ha_res
     set t [gadtest::read $chartest::tt]
     set i [string first "  cell (" $t]
     if {$i < 0} { error "no cell in $chartest::tt" }
+    set res $ha_res
+    if {$restext ne ""} {
+        set res build/char/tests/ha_$name.res
+        gadtest::write $res $restext
+    }
     set f build/char/tests/ha_$name.lib
-    gadtest::write $f [ha_liberty [string range $t 0 [expr {$i - 1}]] [gadtest::read $ha_res] $damage]
-    return [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 $f $ha_res]
+    gadtest::write $f [ha_liberty [string range $t 0 [expr {$i - 1}]] [gadtest::read $res] $damage]
+    return [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 $f $res]
 }
 proc benchtest::verdict_line {out} { return [lindex [split $out \n] 0] }
 
@@ -1635,8 +1649,10 @@ gadtest::case "bench ha: a Liberty without gad_ha_x1, a garbled one, two groups 
         gadtest::expect {$rc == 2 && [string match "*cannot run*$reason*" $out]} "$name: $out"
     }
     set r [gadtest::read $benchtest::ha_res]
-    gadtest::expect {[catch {indep::result gad_ha_x1 [regsub -all -line {^@ .*\n} $r ""]} e] && [string match "*no declaration*" $e]} "no @ lines: $e"
-    gadtest::expect {[catch {indep::result gad_ha_x1 [regsub -line {^@ arc A COUT .*$} $r "@ bogus A COUT"]} e] && [string match "*unparsed*" $e]} "unknown @ line: $e"
+    set rc [catch {indep::result gad_ha_x1 [regsub -all -line {^@ .*\n} $r ""]} e]
+    gadtest::expect {$rc && [string match "*no declaration*" $e]} "no @ lines: $e"
+    set rc [catch {indep::result gad_ha_x1 [regsub -line {^@ arc A COUT .*$} $r "@ bogus A COUT"]} e]
+    gadtest::expect {$rc && [string match "*unparsed*" $e]} "unknown @ line: $e"
     # an arc of the deck the Liberty lacks: its sense set differs
     set L [indep::readlib build/char/tests/ha_plain.lib]
     set C [dict get $L cells gad_ha_x1]
@@ -1690,4 +1706,30 @@ gadtest::case "bench: a garbled deck, a deck whose ports differ from the netlist
     file delete $dst/char/indep/gad_inv_x1.sp
     lassign [gadtest::run -dir $dst tclsh char/indep/run.tcl gad_inv_x1 tt build/x] rc out
     gadtest::expect {$rc == 2 && [string match "*cannot run: no independent bench for gad_inv_x1 (no char/indep/gad_inv_x1.sp)*" $out]} "no deck: $out"
+}
+# benchtest::cap_scaled text tag f -> a result text with one capacitance
+# copy's step areas (cap_TAG_area_rise, _fall) times f
+proc benchtest::cap_scaled {t tag f} {
+    foreach e {rise fall} {
+        if {![regexp "\ncap_${tag}_area_$e (\\S+)\n" $t -> v]} { error "no cap_${tag}_area_$e" }
+        set t [string map [list "\ncap_${tag}_area_$e $v\n" "\ncap_${tag}_area_$e [expr {$v * $f}]\n"] $t]
+    }
+    return $t
+}
+gadtest::case "bench ha: each pin's capacitance is the worst (greatest) over its copies, the other input at 0 or at 1, whichever copy is the greater; the least fails" {
+    set r [indep::result gad_ha_x1 [gadtest::read $benchtest::ha_res]]
+    gadtest::expect {[lsort [indep::decls $r cap]] eq {{A B=0} {A B=1} {B A=0} {B A=1}}} [indep::decls $r cap]
+    gadtest::expect {[indep::cap_tag {A B=0}] eq "a_b0" && [indep::cap_tag {A}] eq "a"} "tags"
+    # one copy of each pin made 50% greater: first the copies with the other
+    # input at 0, then those with it at 1
+    foreach big {0 1} {
+        set t [benchtest::cap_scaled [gadtest::read $benchtest::ha_res] a_b$big 1.5]
+        set t [benchtest::cap_scaled $t b_a$big 1.5]
+        lassign [benchtest::ha_lib cap_most$big {} $t] rc out
+        gadtest::expect {$rc == 0} "greatest, copies at $big: [benchtest::verdict_line $out]"
+        lassign [benchtest::ha_lib cap_least$big {cap_least 1} $t] rc out
+        set line [benchtest::verdict_line $out]
+        gadtest::expect {$rc == 1 && [string first "tt pin A capacitance:" $line] >= 0 && [string first "tt pin B capacitance:" $line] >= 0} "least, copies at $big: $line"
+        gadtest::expect {[llength [split [lindex [split $line \t] 3] \;]] == 2} "another figure failed: $line"
+    }
 }

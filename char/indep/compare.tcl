@@ -42,9 +42,10 @@
 #     swinging rail to rail that is 0.5*C*VDD^2 on each edge: the
 #     convention the Liberty states in its header ("switching energy
 #     0.5*C*V^2 per edge is not in it")
-#   pin capacitance          within 10% (§9.4): the mean over the rising
-#     and falling step of area(v_source - v_pin) / (R * VDD) through the
-#     bench's resistor (see char/indep/gad_inv_x1.sp)
+#   pin capacitance          within 10% (§9.4): the worst (greatest) over
+#     the pin's copies (the other inputs at the levels the deck gives) of
+#     the mean over the rising and falling step of area(v_source - v_pin) /
+#     (R * VDD) through the bench's resistor (see char/indep/gad_inv_x1.sp)
 #   leakage per state        within 10% (§9.4): each leakage_power's when
 #     met by exactly one declared state and each state by exactly one when;
 #     VDD times the settled supply current of a power-up transient; and
@@ -546,21 +547,36 @@ proc indep::judge {cell L r corner} {
             }
         }
     }
-    # ---- input capacitance
+    # ---- input capacitance: per pin the worst (greatest) over its copies
+    # (the other inputs at each level the deck gives) of the mean of the
+    # rising and the falling step
     if {[llength $caps]} {
         set R [res $r cap_r]
+        set cw [dict create]
         foreach cp $caps {
             set p [lindex $cp 0]
-            set pl [string tolower $p]
-            foreach k [list cap_${pl}_end1 cap_${pl}_end2] want [list $V 0.0] {
+            set tag [cap_tag $cp]
+            foreach k [list cap_${tag}_end1 cap_${tag}_end2] want [list $V 0.0] {
                 if {abs([res $r $k] - $want) > 0.001 * $V} { error "bench pin voltage $k = [res $r $k] V, not settled at $want V" }
             }
-            set cr [expr {abs([res $r cap_${pl}_area_rise]) / ($R * $V)}]
-            set cf [expr {abs([res $r cap_${pl}_area_fall]) / ($R * $V)}]
+            set cr [expr {abs([res $r cap_${tag}_area_rise]) / ($R * $V)}]
+            set cf [expr {abs([res $r cap_${tag}_area_fall]) / ($R * $V)}]
+            dict lappend cw $p [expr {($cr + $cf) / 2.0 / [dict get $u cap]}]
+        }
+        dict for {p vals} $cw {
             if {![dict exists $C pins $p] || [lindex [dict get $C pins $p] 0] ne "input"} { error "no input pin $p" }
-            near $corner "pin $p capacitance" [lindex [dict get $C pins $p] 1] [expr {($cr + $cf) / 2.0 / [dict get $u cap]}] 0.10 0
+            near $corner "pin $p capacitance" [lindex [dict get $C pins $p] 1] [worst $vals] 0.10 0
         }
     }
+}
+
+# indep::cap_tag {PIN PIN=V ...} -> the name part of a capacitance copy's
+# measurements: the pin, then each other input and its level, in lower
+# case ("a" for "cap A", "a_b0" for "cap A B=0")
+proc indep::cap_tag {cp} {
+    set t [string tolower [lindex $cp 0]]
+    foreach w [lrange $cp 1 end] { append t _[string tolower [string map {= ""} $w]] }
+    return $t
 }
 
 # indep::result text cell -> dict of the bench's result (volt, temp, corner,

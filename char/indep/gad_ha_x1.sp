@@ -23,21 +23,25 @@
 *@ arc B SUM positive_unate A=0
 *@ arc B SUM negative_unate A=1
 *@ cap A B=0
+*@ cap A B=1
 *@ cap B A=0
+*@ cap B A=1
 *@ state s00 A=0 B=0
 *@ state s01 A=0 B=1
 *@ state s10 A=1 B=0
 *@ state s11 A=1 B=1
 *
 * 1. Input capacitance of pins A and B, each through a known series
-* resistor, the other input at 0 V (so the step switches SUM and not
-* COUT).  A 1 ps step of VDD, then back to 0 V, drives the pin through
-* 6 kOhm; both outputs are loaded by 0.003395301 pF (the §7.6 point) and
-* the copy has its own supplies.  The voltage area between the source and
-* the pin, integrated over each edge until it has settled (5 ns), is R
-* times the charge the pin took, so C = area / (R * VDD) on the rising and
-* on the falling step; char/indep/compare.tcl compares their mean with the
-* Liberty's capacitance.  Only node voltages are measured.
+* resistor, with the other input at 0 V (the step switches SUM) and at VDD
+* (it switches SUM and COUT): four copies.  A 1 ps step of VDD, then back
+* to 0 V, drives the pin through 6 kOhm; both outputs are loaded by
+* 0.003395301 pF (the §7.6 point) and each copy has its own supplies.  The
+* voltage area between the source and the pin, integrated over each edge
+* until it has settled (5 ns), is R times the charge the pin took, so
+* C = area / (R * VDD) on the rising and on the falling step;
+* char/indep/compare.tcl takes their mean per copy and compares the worst
+* (greatest) of a pin's copies with the Liberty's capacitance.  Only node
+* voltages are measured.
 *
 * 2. Leakage per input state (four states), and the outputs (the function
 * and the timing senses), from the operating point: one copy per state,
@@ -57,24 +61,42 @@
 .include corner.inc
 .csparam vsup = {supply}
 
-* ---- 1. pin capacitance: pin A (B at 0 V), pin B (A at 0 V)
-VSA sa 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
-RSA sa ca 6k
-VVDDCA vvddca 0 {supply}
-VDDCA  vddca  0 {supply}
-VGNDCA vgndca 0 0
-XCA ca vgndca ccouta csuma vgndca vvddca vddca gad_ha_x1
-CLCA1 ccouta 0 0.003395301p
-CLCA2 csuma 0 0.003395301p
+* ---- 1. pin capacitance: pin A with B at 0 V and at VDD, pin B with A at 0 V and at VDD
+VSab0 sab0 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
+RSab0 sab0 cab0 6k
+VVDDCab0 vvddcab0 0 {supply}
+VDDCab0  vddcab0  0 {supply}
+VGNDCab0 vgndcab0 0 0
+XCab0 cab0 vgndcab0 ccoutab0 csumab0 vgndcab0 vvddcab0 vddcab0 gad_ha_x1
+CLCab01 ccoutab0 0 0.003395301p
+CLCab02 csumab0 0 0.003395301p
 
-VSB sb 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
-RSB sb cb 6k
-VVDDCB vvddcb 0 {supply}
-VDDCB  vddcb  0 {supply}
-VGNDCB vgndcb 0 0
-XCB vgndcb cb ccoutb csumb vgndcb vvddcb vddcb gad_ha_x1
-CLCB1 ccoutb 0 0.003395301p
-CLCB2 csumb 0 0.003395301p
+VSab1 sab1 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
+RSab1 sab1 cab1 6k
+VVDDCab1 vvddcab1 0 {supply}
+VDDCab1  vddcab1  0 {supply}
+VGNDCab1 vgndcab1 0 0
+XCab1 cab1 vvddcab1 ccoutab1 csumab1 vgndcab1 vvddcab1 vddcab1 gad_ha_x1
+CLCab11 ccoutab1 0 0.003395301p
+CLCab12 csumab1 0 0.003395301p
+
+VSba0 sba0 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
+RSba0 sba0 cba0 6k
+VVDDCba0 vvddcba0 0 {supply}
+VDDCba0  vddcba0  0 {supply}
+VGNDCba0 vgndcba0 0 0
+XCba0 vgndcba0 cba0 ccoutba0 csumba0 vgndcba0 vvddcba0 vddcba0 gad_ha_x1
+CLCba01 ccoutba0 0 0.003395301p
+CLCba02 csumba0 0 0.003395301p
+
+VSba1 sba1 0 PWL(0 0 1n 0 1.001n {supply} 6n {supply} 6.001n 0)
+RSba1 sba1 cba1 6k
+VVDDCba1 vvddcba1 0 {supply}
+VDDCba1  vddcba1  0 {supply}
+VGNDCba1 vgndcba1 0 0
+XCba1 vvddcba1 cba1 ccoutba1 csumba1 vgndcba1 vvddcba1 vddcba1 gad_ha_x1
+CLCba11 ccoutba1 0 0.003395301p
+CLCba12 csumba1 0 0.003395301p
 
 * ---- 2. leakage, one copy per input state (A, B)
 VVDD00 vvdd00 0 {supply}
@@ -109,16 +131,26 @@ X11 a11 b11 cout11 sum11 vgnd11 vvdd11 vdd11 gad_ha_x1
 * ---- 1. pin capacitance
 option gmin=1e-12 abstol=1e-12 reltol=1e-4 trtol=1
 tran 0.1p 11n 0 2p
-let ua = v(sa) - v(ca)
-let ub = v(sb) - v(cb)
-meas tran cap_a_area_rise INTEG ua FROM=0.9n TO=5.9n
-meas tran cap_a_area_fall INTEG ua FROM=5.9n TO=10.9n
-meas tran cap_a_end1 FIND v(ca) AT=5.9n
-meas tran cap_a_end2 FIND v(ca) AT=10.9n
-meas tran cap_b_area_rise INTEG ub FROM=0.9n TO=5.9n
-meas tran cap_b_area_fall INTEG ub FROM=5.9n TO=10.9n
-meas tran cap_b_end1 FIND v(cb) AT=5.9n
-meas tran cap_b_end2 FIND v(cb) AT=10.9n
+let uab0 = v(sab0) - v(cab0)
+meas tran cap_a_b0_area_rise INTEG uab0 FROM=0.9n TO=5.9n
+meas tran cap_a_b0_area_fall INTEG uab0 FROM=5.9n TO=10.9n
+meas tran cap_a_b0_end1 FIND v(cab0) AT=5.9n
+meas tran cap_a_b0_end2 FIND v(cab0) AT=10.9n
+let uab1 = v(sab1) - v(cab1)
+meas tran cap_a_b1_area_rise INTEG uab1 FROM=0.9n TO=5.9n
+meas tran cap_a_b1_area_fall INTEG uab1 FROM=5.9n TO=10.9n
+meas tran cap_a_b1_end1 FIND v(cab1) AT=5.9n
+meas tran cap_a_b1_end2 FIND v(cab1) AT=10.9n
+let uba0 = v(sba0) - v(cba0)
+meas tran cap_b_a0_area_rise INTEG uba0 FROM=0.9n TO=5.9n
+meas tran cap_b_a0_area_fall INTEG uba0 FROM=5.9n TO=10.9n
+meas tran cap_b_a0_end1 FIND v(cba0) AT=5.9n
+meas tran cap_b_a0_end2 FIND v(cba0) AT=10.9n
+let uba1 = v(sba1) - v(cba1)
+meas tran cap_b_a1_area_rise INTEG uba1 FROM=0.9n TO=5.9n
+meas tran cap_b_a1_area_fall INTEG uba1 FROM=5.9n TO=10.9n
+meas tran cap_b_a1_end1 FIND v(cba1) AT=5.9n
+meas tran cap_b_a1_end2 FIND v(cba1) AT=10.9n
 let cap_r = 6000
 print cap_r
 * ---- 2. leakage and outputs: the operating point at two gmin

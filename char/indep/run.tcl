@@ -39,9 +39,12 @@
 #                               sources together) and NAME_<out> (each
 #                               output's settled voltage, pin in lower case)
 #   *@ cap PIN [PIN=0|1 ...]    the deck measures PIN's capacitance, the other
-#                               inputs at the levels given: cap_<pin>_area_rise,
-#                               cap_<pin>_area_fall, cap_<pin>_end1,
-#                               cap_<pin>_end2 (see gad_inv_x1.sp) and cap_r
+#                               inputs at the levels given: cap_T_area_rise,
+#                               cap_T_area_fall, cap_T_end1, cap_T_end2 (see
+#                               gad_inv_x1.sp) and cap_r; T the pin, then
+#                               each other input and its level, in lower
+#                               case (a for "cap A", a_b0 for "cap A B=0");
+#                               a pin may have several such copies
 #   *@ rail PIN 0|supply        a rail driven through 1 TOhm (a tap cell):
 #                               r_<pin> is its voltage, the source's value
 #                               given
@@ -336,7 +339,8 @@ namespace eval indeprun {
     }
 
     # runs the timing deck, setting each driver load CD by the secant rule
-    # until every driven copy's input edge is within 0.2% of its point
+    # until every driven copy's input edge is within 0.2% of its point (a
+    # copy already within it keeps its CD)
     proc timing {work cell ports decls V} {
         variable ramp_s
         set cds [dict create]
@@ -357,7 +361,12 @@ namespace eval indeprun {
                 set want [expr {$s * 1e-9}]
                 if {![dict exists $m ${n}_in]} { fail "copy $n: no input edge measured (run $run)" }
                 set got [dict get $m ${n}_in]
-                if {abs($got - $want) > 0.002 * $want} { incr off }
+                if {abs($got - $want) <= 0.002 * $want} {
+                    # within its bound: this copy's load stays as it is
+                    dict set next $n $cd
+                    continue
+                }
+                incr off
                 if {[dict exists $prev $n]} {
                     lassign [dict get $prev $n] cd0 got0
                     if {$got == $got0} { fail "copy $n: the input edge does not change with CD" }
