@@ -109,7 +109,7 @@ simulated.
   | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
   | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
   | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
-  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin (the other inputs at 0 V): ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only |
+  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall | a 1 ps step through 6 kΩ into the pin, one copy per level of the other inputs that the deck gives (gad_ha_x1: the other input at 0 and at 1): ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; the worst (greatest) copy; voltages only |
   | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | gad_inv_x1: a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S.  gad_ha_x1: the operating point at gmin 1e-18 and 1e-20 S (within 1%), the characterizer's route: a power-up transient does not settle the internal nodes of series stacks (see its deck) |
   | timing sense, function | operating points | the outputs of the leakage copies, each arc's sense from the two states with its related pin at 0 and at 1 and its other inputs at the arc's levels |
   | non-unate arcs | worst over the side-input states (reported) | one `*@ arc` per timing group, told apart in the Liberty by `timing_sense`; an internal_power group (related pin, output, when) against the worst (greatest) energy over the arcs under it |
