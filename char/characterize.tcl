@@ -41,7 +41,8 @@
 #                  over the pin's copies.  The charge into the input over
 #                  each window's last 5 ns must be under 1% of the edge's
 #                  (the edge is over)
-#    Transient numerics: reltol 1e-4, trtol 0.5, steps of at most 50 ps.
+#    Transient numerics: reltol 1e-4, trtol 0.5, steps of at most 50 ps,
+#    the KLU solver (see sweep_deck).
 #    The same run first solves the operating point of one more copy per
 #    input vector, with gmin set to 1e-18 S (ngspice's default 1e-12 S
 #    across every junction, times 1.8 V, is of the order of the leakage
@@ -335,7 +336,11 @@ proc sweep_deck {cell corner shape part} {
 
     set d "* characterization sweep of $cell at $corner, written by char/characterize.tcl\n"
     append d ".lib [char::models] [char::cv $corner section]\n.include $net\n.temp [char::cv $corner temp]\n"
-    append d ".options reltol=1e-4 trtol=0.5\n"
+    # KLU, ngspice's other sparse solver, for the transient runs only: on a
+    # run of gad_ha_x1 (15 copies) it took 23 s against 49 s, every .meas
+    # within 2e-6 of the default solver's; the leakage operating points
+    # keep the default solver (KLU moved a femtoampere current by 0.2%)
+    append d ".options reltol=1e-4 trtol=0.5[expr {$isleak ? {} : { klu}}]\n"
     # one copy per input vector, DC, for the operating point
     set nv 0
     if {$isleak} {
