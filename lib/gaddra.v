@@ -35,6 +35,50 @@ endmodule
 
 `ifdef USE_POWER_PINS
 `celldefine
+module gad_ha_x1 (A, B, COUT, SUM, VGND, VVDD, VDD);
+  input A;
+  input B;
+  output COUT;
+  output SUM;
+  input VGND;
+  input VVDD;
+  input VDD;
+  wire pwr_ok = (VVDD === 1'b1) && (VDD === 1'b1) && (VGND === 1'b0);
+  assign COUT = pwr_ok ? (A & B) : 1'bx;
+  assign SUM = pwr_ok ? (A ^ B) : 1'bx;
+  specify
+    (A => COUT) = (0.10433, 0.1649105);
+    (B => COUT) = (0.1110637, 0.1990294);
+    if (B == 1'b0) (A +=> SUM) = (0.1083167, 0.3147558);
+    if (B == 1'b1) (A -=> SUM) = (0.2356268, 0.1929962);
+    if (A == 1'b0) (B +=> SUM) = (0.1000572, 0.293544);
+    if (A == 1'b1) (B -=> SUM) = (0.2773818, 0.199724);
+  endspecify
+endmodule
+`endcelldefine
+`else
+`celldefine
+module gad_ha_x1 (A, B, COUT, SUM);
+  input A;
+  input B;
+  output COUT;
+  output SUM;
+  assign COUT = A & B;
+  assign SUM = A ^ B;
+  specify
+    (A => COUT) = (0.10433, 0.1649105);
+    (B => COUT) = (0.1110637, 0.1990294);
+    if (B == 1'b0) (A +=> SUM) = (0.1083167, 0.3147558);
+    if (B == 1'b1) (A -=> SUM) = (0.2356268, 0.1929962);
+    if (A == 1'b0) (B +=> SUM) = (0.1000572, 0.293544);
+    if (A == 1'b1) (B -=> SUM) = (0.2773818, 0.199724);
+  endspecify
+endmodule
+`endcelldefine
+`endif
+
+`ifdef USE_POWER_PINS
+`celldefine
 module gad_inv_x1 (A, Y, VGND, VVDD, VDD);
   input A;
   output Y;

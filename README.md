@@ -96,6 +96,7 @@ the build on anything but a pass; a check that cannot run fails too.
 | cell | size (um) | what it is |
 |---|---|---|
 | `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, sized by `elt/elt.tcl` for a field-solve W of 1.53 um; its CDL carries Magic's W of the ring, 1.725 um, §5.6) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.595 um (the tallest the cell holds; their gate contact on a pad left of the diffusion) with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge; the guard ring is contacted to VGND on all four sides (RH.3), and A and Y cross its top strip on met1, where their pins are |
+| `gad_ha_x1` | 8.28 x 4.76 (18 sites) | half adder, SUM = A^B, COUT = A&B: n1 = NAND2(A,B), COUT = INV(n1), XNOR = OAI21(A,B; n1), SUM = INV(XNOR); seven square nfet_01v8 ELTs of gad_inv_x1's ring (Magic's W 1.725 um) on three islands in one p+ guard ring, each two-high stack as two rings on one island; five inner pfet_01v8_hvt of 1.265 um and two output stages of gad_inv_x1's two 1.595 um fingers; pins A, B, COUT, SUM on met1 |
 | `gad_gr` | 0.46 x 4.76 (1 site) | guard-ring and tap cell: p+ tap to VGND joining the neighbours' rings and their top-strip li1, n+ tap to VDD; the block's well tap and filler |
 
 Power: VGND and VVDD are met1 rails on the bottom and top edges, shared
