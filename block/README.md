@@ -70,23 +70,19 @@ BLOCK_LIB_ss=build/pw/gaddra__ss_100C_1v60.lib` (OpenSTA 3.1.0, OpenROAD
 
 Those figures are of the block of 34 `gad_inv_x1` (the captured reports
 tests/fixtures/block_report_power_{tt,ss}.rpt).  The block with the
-three `gad_ha_x1` was run on the tree of commit 6551bd8 (branch h-block)
-with Liberty files built in that tree, not the committed ones: `make -j2
-build/char/lib/gaddra__tt_025C_1v80.lib
-build/char/lib/gaddra__ss_100C_1v60.lib` (the characterizer of branch
-h-char at 53d7d10, 26 min 46 s on two cores), then `BLOCK_THREADS=2 make
--j2 block-signoff BLOCK_LIB_tt=build/char/lib/gaddra__tt_025C_1v80.lib
-BLOCK_LIB_ss=build/char/lib/gaddra__ss_100C_1v60.lib` (17 s).  Every
+three `gad_ha_x1` was run on the tree of commit c526b82 (main, with the
+committed Liberty that `make -j4 lib-update` wrote with gad_ha_x1, merged
+into branch h-block) by `BLOCK_THREADS=1 make -j2 block-signoff`.  Every
 step passed: route (no router item), power grid, orientation, DRC (Magic
 poly.11 550 of 550 expected, 10 on each `gad_inv_x1` and 70 on each
 `gad_ha_x1`, nothing else; KLayout no item), LVS (unique match), timing
-(worst setup slack 4.9284 ns at ss, on a1 to s2 through h0/COUT and
+(worst setup slack 4.9283 ns at ss, on a1 to s2 through h0/COUT and
 h2/SUM; worst hold slack 4.1995 ns at tt, a4 to z5) and report_power:
 
 | corner | total (W) | internal | switching | leakage |
 |---|---|---|---|---|
-| tt (nom RC) | 1.400424e-05 | 7.352829e-06 | 6.651277e-06 | 1.379448e-10 |
-| ss (max RC) | 1.116449e-05 | 5.922388e-06 | 5.241619e-06 | 4.812514e-10 |
+| tt (nom RC) | 1.400548e-05 | 7.353640e-06 | 6.651699e-06 | 1.379448e-10 |
+| ss (max RC) | 1.116543e-05 | 5.922792e-06 | 5.242153e-06 | 4.812514e-10 |
 
 `make build/rhbd/gad_block/verdict.txt` on the same merged GDS: RH.1-RH.4
 0 violations (37 guard rings, one per logic instance; 43 n-diffusion
