@@ -134,5 +134,8 @@ lib-update: $(foreach k,$(CHAR_CORNERS),$(CB)/lib/$(LIBNAME_$(k)))
 	$(foreach k,$(CHAR_CORNERS),cp $(CB)/lib/$(LIBNAME_$(k)) lib/$(LIBNAME_$(k));)
 	$(TCLSH) char/verilog.tcl lib/$(LIBNAME_tt) lib/gaddra.v
 
-# the FO4 bench beside the kit inverter, and the §5.6 what-if of the ELT W
+# the comparison with the kit's cells (its kit-cell extraction rule is the
+# FO4 bench's too), the FO4 bench beside the kit inverter, and the §5.6
+# what-if of the ELT W
+include char/kit/kit.mk
 include char/fo4/fo4.mk

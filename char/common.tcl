@@ -167,3 +167,19 @@ proc char::need {d args} {
 
 # char::fmt v -- numbers in decks and data files
 proc char::fmt {v} { return [format %.7g $v] }
+
+# char::mag_area file -- area in um^2 of the abutment box (FIXED_BBOX) of a
+# .mag file, as char::area reads the project's cells: Magic's sky130A
+# lambda is 0.01 um; "magscale a b" makes one .mag unit 0.01*a/b um.  The
+# comparison with the kit's cells (char/kit/) reads the kit's .mag files,
+# where the kit keeps them, with it.
+proc char::mag_area {file} {
+    set text [readfile $file]
+    set name [file tail $file]
+    if {![regexp {\nmagscale (\d+) (\d+)} $text -> ma mb]} { error "$name: no magscale line" }
+    if {![regexp {\nstring FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x1 y1 x2 y2]} {
+        error "$name: no FIXED_BBOX property"
+    }
+    set u [expr {0.01 * $ma / double($mb)}]
+    return [expr {($x2 - $x1) * $u * ($y2 - $y1) * $u}]
+}

@@ -45,7 +45,7 @@ proc fo4test::check {a b} {
 
 # ---------------------------------------------------------------- the rerun
 gadtest::case "fo4: make fo4 reruns the kit cell's extraction and the bench on both; each figure within 1% of char/fo4/report.md" {
-    file delete -force build/fo4
+    file delete -force build/fo4 build/kit/$fo4::kit
     lassign [gadtest::run make -j2 fo4] rc out
     gadtest::expect {$rc == 0} $out
     set v [gadtest::read build/fo4/check.txt]
@@ -62,17 +62,17 @@ gadtest::case "fo4: make fo4 reruns the kit cell's extraction and the bench on b
 
 gadtest::case "fo4: the kit's inv_1 was read by Magic from \$PDK_ROOT and extracted by signoff/extract.tcl (pex)" {
     set want [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]
-    gadtest::expect {[fo4::read_from build/fo4/kit/ext_pex.log $fo4::kit] eq $want} "read from"
+    gadtest::expect {[kit::read_from build/kit/$fo4::kit/ext_pex.log $fo4::kit] eq $want} "read from"
     gadtest::expect {[dict get [gadtest::read build/fo4/$fo4::kit.res] read_from] eq $want} "result's read_from"
-    set log [gadtest::read build/fo4/kit/ext_pex.log]
+    set log [gadtest::read build/kit/$fo4::kit/ext_pex.log]
     gadtest::expect {[string match "*Loading \"signoff/extract.tcl\" from command line.*" $log]} "the extraction script"
-    set net [gadtest::read build/fo4/kit/$fo4::kit.pex.spice]
+    set net [gadtest::read build/kit/$fo4::kit/$fo4::kit.pex.spice]
     gadtest::expect {[string match "* NGSPICE file created from $fo4::kit.ext - technology: sky130A*" $net]} "netlist header"
     # R and C, as the project's cells: resistors and capacitors in the netlist
     gadtest::expect {[regexp -line {^R\d+ } $net] && [regexp -line {^C\d+ } $net]} "R and C in the kit cell's netlist"
     # the deck ran the kit's cell from that netlist, and gad_inv_x1 from its own
     set deck [gadtest::read build/fo4/$fo4::kit.sp]
-    gadtest::expect {[string match "*.include [file normalize build/fo4/kit/$fo4::kit.pex.spice]*" $deck]} "kit deck include"
+    gadtest::expect {[string match "*.include [file normalize build/kit/$fo4::kit/$fo4::kit.pex.spice]*" $deck]} "kit deck include"
     gadtest::expect {[string match "*Xc a 0 0 vdd vdd y $fo4::kit*" $deck]} "kit pins"
     set deck [gadtest::read build/fo4/$fo4::gad.sp]
     gadtest::expect {[string match "*Xc a y 0 vdd vdd $fo4::gad*" $deck]} "gad pins: VVDD tied to VDD"
@@ -81,21 +81,21 @@ gadtest::case "fo4: the kit's inv_1 was read by Magic from \$PDK_ROOT and extrac
 
 gadtest::case "fo4: a kit cell read from anywhere but \$PDK_ROOT, or a log without the line, fails" {
     set log $fo4test::dir/ext.log
-    gadtest::write $log "Cell $fo4::kit read from path [file normalize build/fo4/kit]\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    gadtest::write $log "Cell $fo4::kit read from path [file normalize build/kit/$fo4::kit]\n"
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
     gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hs/mag]\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
     gadtest::write $log "Extracting $fo4::kit\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*0 lines*" $e]} $e
     # the right line passes
     gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
-    gadtest::expect {[fo4::check_source $fo4::kit $log] ne ""} "right path"
+    gadtest::expect {[kit::check_source $fo4::kit $log] ne ""} "right path"
     # and the project's cell must come from build/, not from the kit
     gadtest::write $log "Cell $fo4::gad read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
-    set rc [catch {fo4::check_source $fo4::gad $log} e]
+    set rc [catch {kit::check_source $fo4::gad $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
 }
 

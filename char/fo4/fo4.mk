@@ -12,26 +12,21 @@
 #                     LVS or to the Liberty)
 #   make fo4-whatif-update   the same, written to char/fo4/whatif.md
 # The kit's cell is read by Magic where the kit keeps it and extracted by
-# signoff/extract.tcl in pex mode, the project cells' own commands; its
-# extraction output goes to build/fo4/kit/ only.
+# signoff/extract.tcl in pex mode, the project cells' own commands, by the
+# kit comparison's rule (char/kit/kit.mk); its extraction output goes to
+# build/kit/sky130_fd_sc_hd__inv_1/ only.
 .PHONY: fo4 fo4-update fo4-whatif fo4-whatif-update
 
 FO4       := $(B)/fo4
 FO4_KIT   := sky130_fd_sc_hd__inv_1
-FO4_MAG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$(FO4_KIT).mag
-FO4_SRC   := char/fo4/fo4.tcl char/fo4/fo4.sp char/common.tcl char/corners.tcl
-
-$(FO4)/kit/$(FO4_KIT).pex.spice: signoff/extract.tcl
-	@test -f $(FO4_MAG) || { echo "fo4: no kit layout $(FO4_MAG)"; exit 1; }
-	@mkdir -p $(FO4)/kit
-	GAD_LAYOUT=$(FO4_MAG) GAD_MODE=pex GAD_NETLIST=$@ $(MAGIC) signoff/extract.tcl > $(FO4)/kit/ext_pex.log 2>&1 \
-	  || { tail -20 $(FO4)/kit/ext_pex.log; exit 1; }
+FO4_SRC   := char/fo4/fo4.tcl char/fo4/fo4.sp char/kit/kit.tcl char/common.tcl char/corners.tcl
 
 $(FO4)/gad_inv_x1.res: $(B)/gad_inv_x1/gad_inv_x1.pex.spice $(FO4_SRC)
 	@mkdir -p $(FO4)
 	$(TCLSH) char/fo4/fo4.tcl run gad_inv_x1 $< $(B)/gad_inv_x1/ext_pex.log $@
-$(FO4)/$(FO4_KIT).res: $(FO4)/kit/$(FO4_KIT).pex.spice $(FO4_SRC)
-	$(TCLSH) char/fo4/fo4.tcl run $(FO4_KIT) $< $(FO4)/kit/ext_pex.log $@
+$(FO4)/$(FO4_KIT).res: $(KB)/$(FO4_KIT)/$(FO4_KIT).pex.spice $(FO4_SRC)
+	@mkdir -p $(FO4)
+	$(TCLSH) char/fo4/fo4.tcl run $(FO4_KIT) $< $(KB)/$(FO4_KIT)/ext_pex.log $@
 
 $(FO4)/report.md: $(FO4)/gad_inv_x1.res $(FO4)/$(FO4_KIT).res
 	$(TCLSH) char/fo4/fo4.tcl report $^ $@ "make fo4"

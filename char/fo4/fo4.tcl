@@ -19,7 +19,7 @@
 # the report to char/fo4/report.md).  Total-dose behaviour was not
 # simulated; no radiation or silicon results are claimed.
 set fo4_dir [file dirname [file normalize [info script]]]
-source [file join [file dirname $fo4_dir] common.tcl]
+source [file join [file dirname $fo4_dir] kit kit.tcl]
 
 namespace eval fo4 {
     variable dir $::fo4_dir
@@ -28,12 +28,6 @@ namespace eval fo4 {
     # the project's inverter and the kit's, in the report's order
     variable gad gad_inv_x1
     variable kit sky130_fd_sc_hd__inv_1
-    # where Magic must have read the kit's cell (facts measured on this
-    # machine: addpath that folder, then load the cell)
-    proc kit_mag_dir {} {
-        if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-        return [file normalize [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]]
-    }
     # the report's table: its columns, in order
     variable cols {inverter fall_ps rise_ps mean_ps charge_fC charge_ratio cin_fF}
     # a rerun must give every figure within this fraction of the committed one
@@ -62,30 +56,10 @@ proc fo4::pins {cell ports} {
     return $out
 }
 
-# fo4::read_from log cell -- the folder Magic read CELL from, by the one line
-# "Cell CELL read from path P" of its log; none or several fail
-proc fo4::read_from {log cell} {
-    set text [char::readfile $log]
-    set hits [regexp -all -inline -line "^Cell [string map {. \\.} $cell] read from path (\\S+)\\s*\$" $text]
-    if {[llength $hits] != 2} {
-        error "$log: [expr {[llength $hits] / 2}] lines 'Cell $cell read from path ...', want one"
-    }
-    return [file normalize [lindex $hits 1]]
-}
-
-# fo4::check_source cell log -- the extraction read the kit's cell where the
-# kit keeps it, and the project's cell from the project's build folder
-proc fo4::check_source {cell log} {
-    variable kit; variable root
-    set from [read_from $log $cell]
-    if {$cell eq $kit} {
-        set want [kit_mag_dir]
-    } else {
-        set want [file normalize [file join $root build $cell]]
-    }
-    if {$from ne $want} { error "$cell was read from $from, not from $want" }
-    return $from
-}
+# Where Magic read each cell from is checked by kit::check_source
+# (char/kit/kit.tcl, shared with the comparison with the kit's cells): the
+# kit's cell from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag, the
+# project's from build/<cell>.
 
 # fo4::deck cell netlist -- the template with its fields filled in
 proc fo4::deck {cell netlist} {
@@ -129,7 +103,7 @@ proc fo4::figures {m V} {
 # fo4::run cell netlist extlog out -- run the bench once; out holds a dict
 proc fo4::run {cell netlist extlog out} {
     variable corner
-    set from [check_source $cell $extlog]
+    set from [kit::check_source $cell $extlog]
     set V [char::cv $corner volt]
     set work [file dirname [file normalize $out]]
     file mkdir $work
@@ -165,7 +139,7 @@ proc fo4::report {g k {note {}}} {
     set V [char::cv $corner volt]
     set t "# FO4 bench: $gad beside the kit's $kit\n\n"
     append t "Run: `[expr {$note eq {} ? {make fo4} : $note}]` on the tree of commit $tree\n"
-    append t "(ngspice [ngspice_version], one thread; written by `char/fo4/fo4.tcl`).\n\n"
+    append t "(ngspice [kit::ngspice_version], one thread; written by `char/fo4/fo4.tcl`).\n\n"
     append t "Both inverters on the same bench, `char/fo4/fo4.sp`, with the same models: the kit's\n"
     append t "`libs.tech/combined/sky130.lib.spice`, section [char::cv $corner section], [char::cv $corner temp] C, [char::fmt $V] V.\n"
     append t "Each netlist is a Magic extraction with R and C by `signoff/extract.tcl` in pex mode\n"
@@ -173,7 +147,7 @@ proc fo4::report {g k {note {}}} {
     append t "- $gad: read by Magic from `build/$gad` (the project's layout, `make CELL=$gad pex`);\n"
     append t "  its VVDD is tied to VDD (no header yet).\n"
     append t "- $kit: read by Magic from `\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`, the kit's own\n"
-    append t "  layout where it lies; extraction output in `build/fo4/kit/`; no kit file is in the repository.\n\n"
+    append t "  layout where it lies; extraction output in `build/kit/$kit/`; no kit file is in the repository.\n\n"
     append t "The bench: a chain of four inverters driven by an ideal ramp (0 to 100% in 50 ps); the third is the stage\n"
     append t "under test.  Every chain inverter and every side load drives exactly four copies of the\n"
     append t "same cell: the stage under test drives the fourth chain inverter and three side loads,\n"
@@ -199,22 +173,10 @@ proc fo4::report {g k {note {}}} {
     return $t
 }
 
-# fo4::tree -> the commit the run is made on, and "with uncommitted changes"
-# when a tracked file other than the two reports this folder writes differs
-# from it
-proc fo4::tree {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { return "unknown (not a git tree)" }
-    set st [exec git -C $root status --porcelain --untracked-files=no -- . \
-        :(exclude)char/fo4/report.md :(exclude)char/fo4/whatif.md]
-    return [expr {$st eq "" ? $commit : "$commit with uncommitted changes"}]
-}
-
-proc fo4::ngspice_version {} {
-    if {[catch {exec ngspice -v} out]} { set out [string trim $out] }
-    if {[regexp {ngspice-(\S+)} $out -> v]} { return $v }
-    error "cannot read ngspice's version"
-}
+# fo4::tree -> the commit the run is made on (kit::tree), "with uncommitted
+# changes" when a tracked file other than the two reports this folder
+# writes differs from it
+proc fo4::tree {} { return [kit::tree char/fo4/report.md char/fo4/whatif.md] }
 
 # fo4::parse text -> dict inverter -> dict figure -> value.  The table must
 # be there once, with exactly the columns of fo4::cols, one row for each

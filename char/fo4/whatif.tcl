@@ -140,7 +140,7 @@ proc whatif::report {mf wf md wd wnet {note {}}} {
     set t "# What-if (Gaddra specification §5.6): $cell with the ELT procedure's W\n\n"
     append t "A WHAT-IF, NOT A CHARACTERIZATION: the netlist below is never fed to LVS or to the Liberty.\n\n"
     append t "Run: `[expr {$note eq {} ? {make fo4-whatif} : $note}]` on the tree of commit [fo4::tree]\n"
-    append t "(ngspice [fo4::ngspice_version], one thread; written by `char/fo4/whatif.tcl`).\n\n"
+    append t "(ngspice [kit::ngspice_version], one thread; written by `char/fo4/whatif.tcl`).\n\n"
     append t "The drawn ELT: inner opening $din um, L $L um, exit arm $arm um (`tech/figures.tcl`).\n"
     append t "Magic's W, which the hand CDL carries and the characterization simulates: $wm um.\n"
     append t "The ELT procedure's W, `elt::square_w $din $L $arm` (`elt/elt.tcl`): $W um ([pct $wm $W]%).\n"
