@@ -1,6 +1,6 @@
 # FO4 bench: gad_inv_x1 beside the kit's sky130_fd_sc_hd__inv_1
 
-Run: `make fo4-update` on the tree of commit 445acf1
+Run: `make fo4-update` on the tree of commit 2bb9bd4
 (ngspice 45, one thread; written by `char/fo4/fo4.tcl`).
 
 Both inverters on the same bench, `char/fo4/fo4.sp`, with the same models: the kit's
@@ -11,7 +11,7 @@ Each netlist is a Magic extraction with R and C by `signoff/extract.tcl` in pex 
 - gad_inv_x1: read by Magic from `build/gad_inv_x1` (the project's layout, `make CELL=gad_inv_x1 pex`);
   its VVDD is tied to VDD (no header yet).
 - sky130_fd_sc_hd__inv_1: read by Magic from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`, the kit's own
-  layout where it lies; extraction output in `build/fo4/kit/`; no kit file is in the repository.
+  layout where it lies; extraction output in `build/kit/sky130_fd_sc_hd__inv_1/`; no kit file is in the repository.
 
 The bench: a chain of four inverters driven by an ideal ramp (0 to 100% in 50 ps); the third is the stage
 under test.  Every chain inverter and every side load drives exactly four copies of the
