@@ -101,32 +101,10 @@ gadtest::case "fo4: a kit cell read from anywhere but \$PDK_ROOT, or a log witho
 
 # fo4test::kit_files root files -> the files among FILES (relative to ROOT)
 # that are kit files: named like a kit cell or model file, or equal byte for
-# byte to one of the kit inverter's files under libs.ref
-proc fo4test::kit_files {root files} {
-    set kitfiles [glob -nocomplain [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd * sky130_fd_sc_hd__inv_1*]]
-    if {[llength $kitfiles] < 3} { error "the kit's inv_1 files are not where they should be: $kitfiles" }
-    set sizes [dict create]
-    foreach k $kitfiles { dict lappend sizes [file size $k] $k }
-    set bad {}
-    foreach f $files {
-        set p [file join $root $f]
-        set same {}
-        if {[file isfile $p] && [dict exists $sizes [file size $p]]} {
-            foreach k [dict get $sizes [file size $p]] {
-                set h [open $p rb]; set a [read $h]; close $h
-                set h [open $k rb]; set b [read $h]; close $h
-                if {$a eq $b} { lappend same $k }
-            }
-        }
-        if {[llength $same]} {
-            lappend bad "$f (equal to [join $same {, }])"
-        } elseif {[string match -nocase sky130_fd_* [file tail $f]]} {
-            lappend bad "$f (named like a kit file)"
-        }
-    }
-    return $bad
-}
-gadtest::case "fo4: no kit file is in the repository (by name, and by content against the kit's inv_1 files)" {
+# byte to one of the compared kit cells' files under libs.ref
+# (kit::copied_files, char/kit/kit.tcl: inv_1, ha_1, fa_1)
+proc fo4test::kit_files {root files} { return [kit::copied_files $root $files] }
+gadtest::case "fo4: no kit file is in the repository (by name, and by content against the kit's inv_1, ha_1 and fa_1 files)" {
     set files [split [string trim [exec git -C $gadtest::root ls-files]] \n]
     gadtest::expect {[llength $files] > 50} "git ls-files gave [llength $files] files"
     set bad [fo4test::kit_files $gadtest::root $files]

@@ -48,13 +48,17 @@ $(foreach c,$(KIT_CHAR),$(foreach k,$(CHAR_CORNERS),$(eval $(call KIT_CHAR_CORNE
 KIT_DATA := $(foreach c,$(KIT_CHAR),$(foreach k,$(CHAR_CORNERS),$(CB)/kit/$(c)/$(k).data)) \
             $(foreach c,$(KIT_GAD),$(foreach k,$(CHAR_CORNERS),$(CB)/$(c)/$(k).data))
 
-$(CB)/kit/kit_compare.md: $(KIT_DATA) char/kit/kit.tcl
+# every kit cell's extraction, characterized or not: the report checks
+# where Magic read it and its ports
+KIT_PEX_ALL := $(foreach c,$(KIT_ALL),$(KB)/$(c)/$(c).pex.spice)
+
+$(CB)/kit/kit_compare.md: $(KIT_PEX_ALL) $(KIT_DATA) char/kit/kit.tcl
 	@mkdir -p $(CB)/kit
-	$(TCLSH) char/kit/kit.tcl report $@ "make kit-compare" $(KIT_DATA)
+	$(TCLSH) char/kit/kit.tcl report $@ "make kit-compare" $(KIT_PEX_ALL) $(KIT_DATA)
 $(CB)/kit/check.txt: char/kit_compare.md $(CB)/kit/kit_compare.md
 	$(TCLSH) char/kit/kit.tcl check $^ > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@; cat $@
 kit-compare: $(CB)/kit/check.txt
 
-kit-compare-update: $(KIT_DATA) char/kit/kit.tcl
-	$(TCLSH) char/kit/kit.tcl report char/kit_compare.md "make kit-compare-update" $(KIT_DATA)
+kit-compare-update: $(KIT_PEX_ALL) $(KIT_DATA) char/kit/kit.tcl
+	$(TCLSH) char/kit/kit.tcl report char/kit_compare.md "make kit-compare-update" $(KIT_PEX_ALL) $(KIT_DATA)

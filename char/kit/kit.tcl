@@ -13,9 +13,11 @@
 #       OUT (a data dict as characterize.tcl writes), decks and logs in
 #       OUT's folder.  EXTLOG is Magic's log of the extraction: the cell
 #       must have been read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag
-#   tclsh char/kit/kit.tcl report OUT.md NOTE DATA...
-#       the report from the data files (Gaddra cells' build/char/<cell>/
-#       <corner>.data and the kit cells'); NOTE names the command that ran it
+#   tclsh char/kit/kit.tcl report OUT.md NOTE PEX... DATA...
+#       the report from every kit cell's extraction (build/kit/<cell>/
+#       <cell>.pex.spice: where it was read and its ports are checked) and
+#       the data files (Gaddra cells' build/char/<cell>/<corner>.data and
+#       the kit cells'); NOTE names the command that ran it
 #   tclsh char/kit/kit.tcl check COMMITTED.md REGENERATED.md
 #       every figure of the regenerated report within kit::tol of the
 #       committed one, every row and section in both; one line
@@ -143,6 +145,40 @@ proc kit::ngspice_version {} {
     if {[catch {exec ngspice -v} out]} { set out [string trim $out] }
     if {[regexp {ngspice-(\S+)} $out -> v]} { return $v }
     error "cannot read ngspice's version"
+}
+
+# kit::copied_files root files -> the files among FILES (relative to ROOT)
+# that are kit files: equal byte for byte to one of the compared kit
+# cells' own files under libs.ref (mag/ and maglef/), or named like a kit
+# file
+proc kit::copied_files {root files} {
+    variable cells
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set sizes [dict create]
+    foreach c [dict keys $cells] {
+        # per cell, the kit holds a layout (mag/) and for some an abstract (maglef/)
+        set kf [glob -nocomplain [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd * $c.*]]
+        if {![llength $kf]} { error "the kit's $c files are not where they should be" }
+        foreach k $kf { dict lappend sizes [file size $k] $k }
+    }
+    set bad {}
+    foreach f $files {
+        set p [file join $root $f]
+        set same {}
+        if {[file isfile $p] && [dict exists $sizes [file size $p]]} {
+            set h [open $p rb]; set a [read $h]; close $h
+            foreach k [dict get $sizes [file size $p]] {
+                set h [open $k rb]; set b [read $h]; close $h
+                if {$a eq $b} { lappend same $k }
+            }
+        }
+        if {[llength $same]} {
+            lappend bad "$f (equal to [join $same {, }])"
+        } elseif {[string match -nocase sky130_fd_* [file tail $f]]} {
+            lappend bad "$f (named like a kit file)"
+        }
+    }
+    return $bad
 }
 
 # ---------------------------------------------------------------- registering a kit cell
@@ -430,13 +466,26 @@ proc kit::note {g k} {
 proc kit::report {files {note {}}} {
     variable pairs; variable cells; variable waiting; variable planned; variable corners
     variable issue; variable issue_slew; variable issue_load; variable slew76; variable load76; variable dose
-    # the data files, by cell and corner
+    # every kit cell's extraction (NAME.pex.spice, Magic's log ext_pex.log
+    # beside it): read where the kit keeps it, with the expected ports;
+    # then the data files, by cell and corner
     set data [dict create]
+    set extracted {}
     foreach f $files {
+        if {[string match *.pex.spice $f]} {
+            set c [file rootname [file rootname [file tail $f]]]
+            check_source $c [file join [file dirname $f] ext_pex.log]
+            ports $c $f
+            lappend extracted $c
+            continue
+        }
         set d [string trim [char::readfile $f]]
         foreach k {cell corner area} { if {[catch {dict get $d $k}]} { error "$f: not a characterization data file (no $k)" } }
         if {[dict exists $data [dict get $d cell] [dict get $d corner]]} { error "two data files of [dict get $d cell] at [dict get $d corner]" }
         dict set data [dict get $d cell] [dict get $d corner] $d
+    }
+    foreach c [dict keys $cells] {
+        if {$c ni $extracted} { error "no extraction of $c given" }
     }
     set t "# The Gaddra cells beside the kit's sky130_fd_sc_hd cells\n\n"
     append t "Run: `[expr {$note eq {} ? {make kit-compare} : $note}]` on the tree of commit [tree char/kit_compare.md]\n"
@@ -537,7 +586,8 @@ proc kit::need {data cell corner} {
 # kit::parse text -> dict "section / figure" -> list of the row's cells
 # after the figure's name.  The report must name its run, make the dose
 # statement, and hold every table with the header | figure | A | B |
-# ratio | note | and rows of five cells; anything else fails.
+# ratio | note | and rows of five cells, the three middle ones a number,
+# "waits" or "-"; anything else fails.
 proc kit::parse {text} {
     variable dose
     if {![regexp -line {^Run: `[^`]+` on the tree of commit \S+} $text]} { error "report: no 'Run:' line naming the run" }
@@ -573,8 +623,8 @@ proc kit::parse {text} {
                 set key "$sec / [lindex $cells 0]"
                 if {[dict exists $out $key]} { error "report: row '$key' twice" }
                 foreach c [lrange $cells 1 3] {
-                    if {$c eq "" || ([regexp {^[-+0-9.eE]+$} $c] && ![string is double -strict $c] && $c ne "-")} {
-                        error "report: row '$key': '$c' is not a number, '-' or a text"
+                    if {![string is double -strict $c] && $c ni {waits -}} {
+                        error "report: row '$key': '$c' is not a number, 'waits' or '-'"
                     }
                 }
                 dict set out $key [lrange $cells 1 end]
@@ -629,7 +679,7 @@ if {[info script] eq $argv0} {
             puts "kit\t$cell\tpass\t$corner: characterized in [expr {([clock milliseconds] - $t0) / 1000.0}] s: $out"
         }
         report {
-            if {[llength $argv] < 4} { puts stderr "usage: kit.tcl report OUT.md NOTE DATA..."; exit 2 }
+            if {[llength $argv] < 4} { puts stderr "usage: kit.tcl report OUT.md NOTE PEX... DATA..."; exit 2 }
             set out [lindex $argv 1]
             set note [lindex $argv 2]
             if {[catch {
