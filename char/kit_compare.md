@@ -1,6 +1,6 @@
 # The Gaddra cells beside the kit's sky130_fd_sc_hd cells
 
-Run: `make kit-compare-update` on the tree of commit d6e44f9
+Run: `make kit-compare-update` on the tree of commit 7fc2311
 (ngspice 45, one thread per run; written by `char/kit/kit.tcl`).
 
 Total-dose behaviour was not simulated; no radiation or silicon results are claimed.
