@@ -18,6 +18,7 @@ simulated.
 | `make fo4` | the FO4 bench (below) on gad_inv_x1 and on the kit's sky130_fd_sc_hd__inv_1 at tt → `build/fo4/report.md`, checked against the committed `char/fo4/report.md` (each figure within 1%) → `build/fo4/check.txt` |
 | `make fo4-update` | the same run, written to `char/fo4/report.md` |
 | `make fo4-whatif` | §5.6 what-if: gad_inv_x1 with the ELT procedure's W in place of Magic's, on the FO4 bench and at the tt arc's §7.6 point → `build/fo4/whatif/whatif.md`; `make fo4-whatif-update` writes `char/fo4/whatif.md` |
+| `make kit-compare` | §7.1: the kit's inv_1, ha_1 and fa_1 extracted where the kit keeps them, characterized by `characterize.tcl` beside the Gaddra cells at tt and ss → `build/char/kit/kit_compare.md`, checked against the committed `char/kit_compare.md` (each figure within 1%, every row and section) → `build/char/kit/check.txt`; `make kit-compare-update` writes `char/kit_compare.md` (below) |
 
 ## Files
 
@@ -36,6 +37,7 @@ simulated.
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
 | `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
+| `kit/` | the comparison with the kit's cells: `kit.tcl` (driver: registration with the characterizer, report, check), `kit.mk` (make rules, included from `char.mk`; its kit-cell extraction rule is the FO4 bench's too); the report is `char/kit_compare.md` |
 | `fo4/` | the FO4 bench: `fo4.tcl` (driver, report, check), `fo4.sp` (the hand-written deck template), `fo4.mk` (make rules, included from `char.mk`), `report.md` (committed figures); the §5.6 what-if `whatif.tcl` and its report `whatif.md` |
 
 ## Methods
@@ -155,10 +157,11 @@ of models (§7.1), each on its own Magic extraction with R and C by the same
 commands: `signoff/extract.tcl` in pex mode.  Magic reads the kit's cell
 where the kit keeps it (`addpath $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`,
 `load sky130_fd_sc_hd__inv_1`, which is what `extract.tcl` does for a `.mag`
-path); the extraction output goes to `build/fo4/kit/` only, and no kit file
-is in the repository.  `fo4.tcl` reads Magic's log line "Cell ... read from
-path ..." and fails unless the kit's cell came from that kit folder and
-gad_inv_x1 from `build/gad_inv_x1`.
+path), by the rule of `kit/kit.mk`; the extraction output goes to
+`build/kit/sky130_fd_sc_hd__inv_1/` only, and no kit file is in the
+repository.  `fo4.tcl` reads Magic's log line "Cell ... read from path ..."
+(`kit::check_source`, `kit/kit.tcl`) and fails unless the kit's cell came
+from that kit folder and gad_inv_x1 from `build/gad_inv_x1`.
 
 - **Topology** (`fo4.sp`, 53 copies of one cell).  A chain of four inverters
   X1–X4 driven by an ideal ramp (0 to 100% in 50 ps); X3 is the stage
@@ -180,7 +183,9 @@ gad_inv_x1 from `build/gad_inv_x1`.
   window's end; the rising- and falling-edge input charges within 1%.
 - **Figures of the committed report** (`char/fo4/report.md`, written by
   `make -j2 fo4-update` on the tree of commit 445acf1 and committed in
-  cf17b3e; gad_inv_x1 with its pfet of 2 x 1.595 um):
+  cf17b3e; gad_inv_x1 with its pfet of 2 x 1.595 um; rewritten with the
+  same figures on the tree of commit 2bb9bd4, when the kit cell's
+  extraction moved to `build/kit/`):
 
   | inverter | fall (ps) | rise (ps) | mean (ps) | supply charge per cycle | input capacitance (fF) |
   |---|---|---|---|---|---|
@@ -256,3 +261,63 @@ not known from these runs: no silicon result is claimed.  The what-if is
 not rerun by CI; after a change of gad_inv_x1 or of the procedure's
 constants, `make fo4-whatif-update` rewrites `char/fo4/whatif.md` (about a
 minute on two cores).
+
+## The comparison with the kit's cells (`kit/`, §7.1)
+
+Each Gaddra cell beside its `sky130_fd_sc_hd` cell: gad_inv_x1 / inv_1,
+gad_ha_x1 / ha_1, gad_fa_x1 / fa_1 (`kit::pairs` in `kit/kit.tcl`), in the
+committed report `char/kit_compare.md`.
+
+- **Extraction.** Each kit cell is read by Magic where the kit keeps it
+  (`addpath $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`, `load`) and
+  extracted by `signoff/extract.tcl` in pex mode (R and C), the project
+  cells' own commands, into `build/kit/<cell>/` only (the rule in
+  `kit/kit.mk`, which the FO4 bench uses for inv_1 too).  The report fails
+  unless Magic's log says the cell was read from that folder and the
+  extracted subckt line holds the cell's pins and VPWR, VPB, VGND, VNB.
+- **Bench.** The project's characterizer, `characterize.tcl`, unchanged:
+  the same input-edge shape, table indices, loads, thresholds and corners
+  (tt, ss) as the Liberty's.  `kit.tcl` registers each kit cell in its own
+  process through the procedures the characterizer reads cell facts with:
+  `char::cellinfo` (inputs, outputs, function from `kit::cells`; the
+  characterizer checks the function against the operating points),
+  `char::cdl_ports` (the extracted subckt line's ports, VPWR mapped to the
+  bench's VVDD source, VPB to its VDD source, VGND and VNB to ground, so
+  that energy and leakage count both supplies for both libraries),
+  `char::pex_netlist` (the kit cell's extraction) and `char::area` (the
+  abutment box of the kit's own `.mag`, `char::mag_area`).  Gaddra cells
+  keep their own data, `build/char/<cell>/<corner>.data`, which the
+  Liberty is written from.
+- **Figures**, at tt and ss, Gaddra / kit with their ratio: area; per
+  timing group (input, output, sense) and output edge, the delay, the
+  output transition and the internal energy at the §7.6 point and the
+  greatest over the 5×5 table (and where it lies), with the side inputs'
+  state that sensitizes the group; leakage per input state and the mean;
+  input capacitance per pin.  Rows come from each cell's function, so a
+  cell that waits has its rows with `waits` in them.  A last table sets
+  the kit cells' area and worst delay (the greatest over groups and edges
+  at 0.1224745 ns and 5 fF, linear in load between the two load indices
+  around it) beside issue 7's reference figures, which come from another
+  bench (C only extraction, a linear ramp) and the report says so.
+- **Waiting.** `kit::waiting` lists each kit cell not characterized yet
+  and why; `kit::planned` each Gaddra cell not in `cells.tcl` yet.  Now:
+  inv_1 waits for a leakage operating point that converges on the kit
+  cell's deck (the characterizer's sweep deck, 52 copies of inv_1, fails
+  its operating point at abstol 1e-18 A: ngspice's gmin and source
+  stepping fail, and its fallback, a transient operating point, gives
+  about 0.6 nW where a deck of the two leakage copies alone gives 0.2 pW;
+  at abstol 1e-16 A the sweep deck converges to the two-copy figure);
+  ha_1 and fa_1 wait for non-unate arcs; gad_ha_x1 for its layout,
+  gad_fa_x1 for its drawing.
+- **Gate.** `tests/test_kit.tcl` reruns `make kit-compare` from scratch
+  (the kit cells' extraction and characterization) and fails unless every
+  figure is within 1% of the committed report and every row and section
+  is in both; it tries the check with one figure just past and just inside
+  1% on each side, with a row, a section or a pair gone, and on garbled,
+  empty and binary reports.  It compares the report's inverter delays at
+  the §7.6 point (within 15%) and leakage per state (within 10%) at tt and
+  ss with a hand-written deck, `tests/cases/kit_check.sp` (one copy driven
+  by a linear ramp of the same 20%–80% time; two copies at their
+  operating point), and tries that comparison with a doubled, halved,
+  swapped and just-past figure.  After a change of a cell, `make
+  kit-compare-update` rewrites the report.
