@@ -268,14 +268,22 @@ gadtest::case "kit: the §7.6 point is read at (input transition, load), not tra
     gadtest::expect {[kit::at $t $idx $idx 0.01 0.0531329] == 12} [kit::at $t $idx $idx 0.01 0.0531329]
     gadtest::expect {[catch {kit::at $t $idx $idx 0.02 0.01}]} "a point not in the indices"
 }
+gadtest::case "kit: the sensitizing state of an entry: from the characterizer's table of worst states where it keeps one, else the arc's one state" {
+    set idx {0.01 0.0531329}
+    set a [dict create worst [dict create cell_rise {{B !B} {CIN B}}]]
+    gadtest::expect {[kit::state_at $a cell_rise x $idx $idx 0.01 0.0531329] eq "!B"} "(0,1)"
+    gadtest::expect {[kit::state_at $a cell_rise x $idx $idx 0.0531329 0.01] eq "CIN"} "(1,0)"
+    gadtest::expect {[kit::state_at $a cell_rise x $idx $idx 0.0531329 0.0531329] eq "B"} "(1,1)"
+    gadtest::expect {[kit::state_at $a cell_fall x $idx $idx 0.01 0.01] eq "x"} "no table for cell_fall"
+}
 gadtest::case "kit: timing groups and sensitizing states from the function (inverter, half adder, full adder)" {
     gadtest::expect {[kit::arcs {A} {Y} {Y {!A}}] eq {{A Y negative_unate -}}} [kit::arcs {A} {Y} {Y {!A}}]
     set ha [kit::arcs {A B} {COUT SUM} {COUT {A&B} SUM {A^B}}]
-    gadtest::expect {$ha eq {{A COUT positive_unate B=1} {B COUT positive_unate A=1} {A SUM positive_unate B=0} {A SUM negative_unate B=1} {B SUM positive_unate A=0} {B SUM negative_unate A=1}}} $ha
+    gadtest::expect {$ha eq {{A COUT positive_unate B} {B COUT positive_unate A} {A SUM positive_unate !B} {A SUM negative_unate B} {B SUM positive_unate !A} {B SUM negative_unate A}}} $ha
     lassign [dict get $kit::cells sky130_fd_sc_hd__fa_1] i o f
     set fa [kit::arcs $i $o $f]
     gadtest::expect {[llength $fa] == 9} $fa
-    gadtest::expect {[lindex $fa 0] eq {A COUT positive_unate B=0,CIN=1}} [lindex $fa 0]
+    gadtest::expect {[lindex $fa 0] eq {A COUT positive_unate !B&CIN}} [lindex $fa 0]
     gadtest::expect {[kit::states {A B}] eq {!A&!B !A&B A&B A&!B}} [kit::states {A B}]
 }
 

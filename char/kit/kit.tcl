@@ -307,7 +307,9 @@ proc kit::at_load {table slews loads s c} {
 # its function: {pin out sense state} per group, sense positive_unate or
 # negative_unate (a non-unate input gives one group of each sense), state
 # the side inputs' values of the first vector that sensitizes the group
-# (Gray order of char::vectors), as "B=1" or "-" when there is no side input
+# (Gray order of char::vectors, the one a unate arc of char/characterize.tcl
+# on main is simulated at), written as a Liberty `when` ("B&!CIN"), "-"
+# when there is no side input
 proc kit::arcs {inputs outputs functions} {
     set vecs [char::vectors [llength $inputs]]
     set out {}
@@ -324,8 +326,8 @@ proc kit::arcs {inputs outputs functions} {
                 set sense [expr {$o1 > $o0 ? "positive_unate" : "negative_unate"}]
                 if {[dict exists $first $sense]} continue
                 set st {}
-                foreach q $inputs b $v { if {$q ne $p} { lappend st $q=$b } }
-                dict set first $sense [expr {[llength $st] ? [join $st ,] : "-"}]
+                foreach q $inputs b $v { if {$q ne $p} { lappend st [expr {$b ? $q : "!$q"}] } }
+                dict set first $sense [expr {[llength $st] ? [join $st &] : "-"}]
             }
             foreach sense {positive_unate negative_unate} {
                 if {[dict exists $first $sense]} { lappend out [list $p $o $sense [dict get $first $sense]] }
@@ -368,18 +370,15 @@ proc kit::figures {data} {
         }]
         if {[llength $hits] != 1} { error "[dict get $data cell] [dict get $data corner]: [llength $hits] timing groups $p->$o $sense, want one" }
         set a [lindex $hits 0]
-        # a state the characterizer names for the group (non-unate arcs,
-        # worst over the sensitizing states) is the one reported
-        foreach k {state when side} { if {[dict exists $a $k]} { set state [dict get $a $k] } }
         foreach edge {rise fall} {
             set tag "$p->$o [short $sense] $edge"
             foreach {kind name unit scale} [list cell_$edge delay ps 1e3 ${edge}_transition transition ps 1e3 ${edge}_power "internal energy" fJ 1e3] {
                 set t [dict get $a $kind]
                 set v [expr {[at $t $slews $loads $slew76 $load76] * $scale}]
-                dict set out "$tag $name at the 7.6 point ($unit)" [list $v $state {}]
+                dict set out "$tag $name at the 7.6 point ($unit)" [list $v [state_at $a $kind $state $slews $loads $slew76 $load76] {}]
                 lassign [greatest $t $slews $loads] w ws wc
                 dict set out "$tag $name, greatest over the table ($unit)" \
-                    [list [expr {$w * $scale}] $state "at [char::fmt $ws] ns, [char::fmt $wc] pF"]
+                    [list [expr {$w * $scale}] [state_at $a $kind $state $slews $loads $ws $wc] "at [char::fmt $ws] ns, [char::fmt $wc] pF"]
             }
         }
     }
@@ -394,6 +393,16 @@ proc kit::figures {data} {
         dict set out "pin $p capacitance (fF)" [list [expr {[dict get $data pins $p capacitance] * 1e3}] - {}]
     }
     return $out
+}
+
+# kit::state_at arc kind state slews loads s c -- the side-input state that
+# gave the arc's KIND entry at (s, c): where the characterizer takes each
+# entry as the worst over the sensitizing states, it keeps a table of them
+# (the arc's "worst" dict: kind -> rows of states); else STATE, the one
+# state the arc was simulated at
+proc kit::state_at {a kind state slews loads s c} {
+    if {![dict exists $a worst $kind]} { return $state }
+    return [at [dict get $a worst $kind] $slews $loads $s $c]
 }
 
 # kit::rows inputs outputs functions -> the report's row names of a cell,
