@@ -81,6 +81,12 @@ gadtest::case "kit: each kit cell was read by Magic from \$PDK_ROOT and extracte
             set d [string trim [gadtest::read build/char/kit/$cell/$corner.data]]
             gadtest::expect {[dict get $d read_from] eq $want} "$cell $corner read_from"
             gadtest::expect {[dict get $d netlist] eq [file normalize build/kit/$cell/$cell.pex.spice]} "$cell $corner netlist"
+            gadtest::expect {[dict get $d ports] eq [char::subckt_ports build/kit/$cell/$cell.pex.spice $cell]} "$cell $corner ports"
+            # every run's deck includes the kit cell's extraction
+            foreach part [kit::parts $cell] {
+                set deck [gadtest::read build/char/kit/$cell/work_$corner/sweep_${corner}_$part.sp]
+                gadtest::expect {[string match "*\n.include [file normalize build/kit/$cell/$cell.pex.spice]\n*" $deck]} "$cell $corner $part include"
+            }
         }
     }
 }
@@ -93,8 +99,11 @@ gadtest::case "kit: a kit cell with ports other than its pins and VPWR VPB VGND 
     gadtest::write $kittest::dir/bad.spice $bad
     set rc [catch {kit::ports $cell $kittest::dir/bad.spice} e]
     gadtest::expect {$rc && [string match "*has ports*" $e]} $e
-    # and the kit's supply ports go to the bench's supplies, signals stay
-    gadtest::expect {[kit::bench_ports {A VGND VNB VPB VPWR Y}] eq {A VGND VGND VDD VVDD Y}} [kit::bench_ports {A VGND VNB VPB VPWR Y}]
+    # and the characterizer connects the kit's supply and body ports to the
+    # bench's sources as Gaddra's: VPWR as VVDD, VPB as VDD, VGND and VNB to ground
+    foreach {kp gp} {VPWR VVDD VPB VDD VGND VGND VNB VGND} {
+        gadtest::expect {[char::supply $kp] eq [char::supply $gp]} "$kp: [char::supply $kp], $gp: [char::supply $gp]"
+    }
 }
 
 gadtest::case "kit: the report names its run, states that total-dose behaviour was not simulated, and says what waits" {
@@ -130,7 +139,14 @@ set kittest::tried {
     {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / ss} {A->Y neg fall internal energy at the 7.6 point (fJ)} 1
     {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / ss} {leakage !A (pW)} 1
     {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / tt} {pin A capacitance (fF)} 1
+    {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / tt} {A->Y neg rise delay at the 7.6 point (ps)} 2
+    {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / ss} {A->Y neg fall delay at the 7.6 point (ps)} 3
+    {gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / ss} {leakage A (pW)} 2
+    {gad_ha_x1 beside sky130_fd_sc_hd__ha_1 / tt} {A->SUM neg rise delay, greatest over the table (ps)} 2
+    {gad_ha_x1 beside sky130_fd_sc_hd__ha_1 / ss} {leakage !A&B (pW)} 2
+    {gad_ha_x1 beside sky130_fd_sc_hd__ha_1 / tt} {pin B capacitance (fF)} 2
     {gad_fa_x1 beside sky130_fd_sc_hd__fa_1 / area} {area (um2)} 2
+    {The kit's cells against issue 7's reference figures / } {sky130_fd_sc_hd__inv_1 worst delay (ps)} 2
     {The kit's cells against issue 7's reference figures / } {sky130_fd_sc_hd__ha_1 area (um2)} 2
 }
 foreach {sec fig col} $kittest::tried {
@@ -155,12 +171,16 @@ foreach {sec fig col} $kittest::tried {
 }
 gadtest::case "kit: a text cell changed (a figure where 'waits' was, a note) fails" {
     set t [gadtest::read $kittest::regen]
-    set c [kittest::with $t "gad_ha_x1 beside sky130_fd_sc_hd__ha_1 / area" "area (um2)" 1 12.5]
+    set c [kittest::with $t "gad_fa_x1 beside sky130_fd_sc_hd__fa_1 / area" "area (um2)" 1 12.5]
     lassign [kittest::check $c $t] rc out
     gadtest::expect {$rc == 1 && [string match "*committed '12.5', regenerated 'waits'*" $out]} $out
     set c [kittest::with $t "gad_inv_x1 beside sky130_fd_sc_hd__inv_1 / tt" "A->Y neg rise delay, greatest over the table (ps)" 4 "at 1.5 ns, 0.0005 pF"]
     lassign [kittest::check $c $t] rc out
     gadtest::expect {$rc == 1 && [string match "*(note)*" $out]} $out
+    # a sensitizing state changed
+    set c [kittest::with $t "gad_ha_x1 beside sky130_fd_sc_hd__ha_1 / tt" "A->SUM neg rise delay at the 7.6 point (ps)" 4 "sensitized by !B"]
+    lassign [kittest::check $c $t] rc out
+    gadtest::expect {$rc == 1 && [string match "*(note)*sensitized by !B*" $out]} $out
 }
 
 # ---------------------------------------------------------------- rows, sections, garbled

@@ -37,11 +37,21 @@ $(KB)/$(1)/$(1).pex.spice: signoff/extract.tcl
 endef
 $(foreach c,$(KIT_ALL),$(eval $(call KIT_PEX,$(c))))
 
-# ---- a kit cell characterized by char/characterize.tcl at one corner
-define KIT_CHAR_CORNER
-$(CB)/kit/$(1)/$(2).data: $(KB)/$(1)/$(1).pex.spice $(CB)/shape_$(2).data $(KIT_SRC)
+# ---- a kit cell characterized by char/characterize.tcl at one corner: its
+# ngspice runs (the operating points "leak", then one per input pin) side by
+# side as far as make's -j allows, as char.mk runs the Gaddra cells', then
+# the data from them (characterize.tcl's -parts mode)
+KIT_PARTS = $(shell $(TCLSH) char/kit/kit.tcl parts $(1))
+define KIT_PART
+$(CB)/kit/$(1)/work_$(2)/sweep_$(2)_$(3).res: $(KB)/$(1)/$(1).pex.spice $(CB)/shape_$(2).data $(KIT_SRC)
 	@mkdir -p $(CB)/kit/$(1)
-	$(TCLSH) char/kit/kit.tcl char $(1) $(2) $(KB)/$(1)/ext_pex.log $$@ $(CB)/shape_$(2).data $(KB)/$(1)/$(1).pex.spice
+	$(TCLSH) char/kit/kit.tcl part $(1) $(2) $(KB)/$(1)/$(1).pex.spice $(KB)/$(1)/ext_pex.log $(CB)/kit/$(1) $(CB)/shape_$(2).data $(3)
+endef
+$(foreach c,$(KIT_CHAR),$(foreach k,$(CHAR_CORNERS),$(foreach p,$(call KIT_PARTS,$(c)),$(eval $(call KIT_PART,$(c),$(k),$(p))))))
+define KIT_CHAR_CORNER
+$(CB)/kit/$(1)/$(2).data: $(foreach p,$(call KIT_PARTS,$(1)),$(CB)/kit/$(1)/work_$(2)/sweep_$(2)_$(p).res) \
+		$(KB)/$(1)/$(1).pex.spice $(CB)/shape_$(2).data $(KIT_SRC)
+	$(TCLSH) char/kit/kit.tcl char $(1) $(2) $(KB)/$(1)/$(1).pex.spice $(KB)/$(1)/ext_pex.log $(CB)/kit/$(1) $(CB)/shape_$(2).data
 endef
 $(foreach c,$(KIT_CHAR),$(foreach k,$(CHAR_CORNERS),$(eval $(call KIT_CHAR_CORNER,$(c),$(k)))))
 

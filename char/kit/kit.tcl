@@ -8,11 +8,17 @@
 #       every kit cell compared; those to characterize now (not in
 #       kit::waiting); the Gaddra cells of the pairs that are in the
 #       library's list, char/cells.tcl
-#   tclsh char/kit/kit.tcl char CELL CORNER EXTLOG OUT SHAPE NETLIST
-#       characterize the kit's CELL at CORNER with char/characterize.tcl:
-#       OUT (a data dict as characterize.tcl writes), decks and logs in
-#       OUT's folder.  EXTLOG is Magic's log of the extraction: the cell
-#       must have been read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag
+#   tclsh char/kit/kit.tcl parts CELL
+#       the characterizer's ngspice runs of a kit cell (leak, then its inputs)
+#   tclsh char/kit/kit.tcl part CELL CORNER NETLIST EXTLOG DIR SHAPE PART
+#       one of those runs (char/characterize.tcl's sweep_part), in
+#       DIR/work_CORNER; make runs them side by side
+#   tclsh char/kit/kit.tcl char CELL CORNER NETLIST EXTLOG DIR SHAPE
+#       the kit's CELL characterized at CORNER by char/characterize.tcl
+#       from those runs (its -parts mode): DIR/CORNER.data (a data dict as
+#       characterize.tcl writes).  EXTLOG is Magic's log of the
+#       extraction: the cell must have been read from
+#       $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag
 #   tclsh char/kit/kit.tcl report OUT.md NOTE PEX... DATA...
 #       the report from every kit cell's extraction (build/kit/<cell>/
 #       <cell>.pex.spice: where it was read and its ports are checked) and
@@ -23,12 +29,13 @@
 #       committed one, every row and section in both; one line
 #       "kit<TAB>-<TAB>pass|fail<TAB>reason"
 #
-# The kit cells are registered with the characterizer in this process only,
-# through the procedures it reads cell facts with (char::cellinfo,
-# char::cdl_ports, char::pex_netlist, char::area): ports from the extracted
-# subckt line, the supply and body ports mapped onto the bench's supplies
-# (kit::supplies).  Nothing of the kit is copied into the repository; every
-# output goes under build/.  Total-dose behaviour was not simulated; no
+# The kit cells are registered with the characterizer in this process only
+# (char::register, char/common.tcl), so that the procedures it reads cell
+# facts with (char::cellinfo, char::cdl_ports, char::pex_netlist,
+# char::area) answer for them: ports from the extracted subckt line, each
+# supply and body port connected through char::supply (VPWR to the bench's
+# VVDD source, VPB to its VDD source, VGND and VNB to ground).  Nothing of
+# the kit is copied into the repository; every output goes under build/.  Total-dose behaviour was not simulated; no
 # radiation or silicon results are claimed.
 set kit_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $kit_dir] common.tcl]
@@ -50,24 +57,20 @@ namespace eval kit {
         sky130_fd_sc_hd__ha_1  {{A B} {COUT SUM} {COUT {A&B} SUM {A^B}}}
         sky130_fd_sc_hd__fa_1  {{A B CIN} {COUT SUM} {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}}
     }
-    # the kit's supply and body ports -> the bench's supply they connect to:
-    # VPWR, the pull-ups' supply, on the bench's VVDD source; VPB, the n-well,
-    # on its VDD source (as Gaddra's VDD: both sources' energy and leakage
-    # are counted); VGND and VNB, the p-substrate, on ground
-    variable supplies {VPWR VVDD VPB VDD VGND VGND VNB VGND}
+    # the kit cells' supply and body ports (char::supply connects them:
+    # VPWR, the pull-ups' supply, to the bench's VVDD source; VPB, the
+    # n-well, to its VDD source, so that both sources' energy and leakage
+    # are counted as for Gaddra's VVDD and VDD; VGND and VNB to ground)
+    variable supplies {VPWR VPB VGND VNB}
     # kit cells not characterized yet, and why: the report gives their area
     # and says that their other figures wait.  Take a cell off this list
-    # when char/characterize.tcl (branch h-char) does what it waits for.
-    # inv_1: the characterizer's sweep deck (52 copies of the kit cell)
-    # fails its leakage operating point at abstol 1e-18 A (ngspice: dynamic
-    # gmin, true gmin and source stepping fail; its fallback, a transient
-    # operating point, gives about 0.6 nW where a deck of the two leakage
-    # copies alone gives 0.2 pW); at abstol 1e-16 A it converges to the
-    # two-copy figure.  gad_inv_x1's deck converges as it is.
+    # when what it waits for is there.
+    # fa_1: char/characterize.tcl's operating points on its extraction (the
+    # h-char version merged here) fail the characterizer's 1% Kirchhoff check
+    # at tt in the states with A = 1 (the sources sum to 1.2% to 1.4% of the
+    # largest, at gmin 1e-18 S and 1e-20 S alike); ss passes.
     variable waiting {
-        sky130_fd_sc_hd__inv_1 {a leakage operating point that converges on the kit's extraction in char/characterize.tcl, branch h-char}
-        sky130_fd_sc_hd__ha_1  {non-unate arcs (SUM) in char/characterize.tcl, branch h-char}
-        sky130_fd_sc_hd__fa_1  {non-unate arcs (SUM) in char/characterize.tcl, branch h-char}
+        sky130_fd_sc_hd__fa_1 {operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (its states with A = 1 sum to 1.2% to 1.4% of the largest source current)}
     }
     # Gaddra cells not drawn yet, and where they come from
     variable planned {
@@ -189,56 +192,21 @@ proc kit::ports {cell netlist} {
     if {![dict exists $cells $cell]} { error "kit: '$cell' is not one of the kit cells compared ([dict keys $cells])" }
     lassign [dict get $cells $cell] inputs outputs
     set ports [char::subckt_ports $netlist $cell]
-    set want [lsort [concat $inputs $outputs [dict keys $supplies]]]
+    set want [lsort [concat $inputs $outputs $supplies]]
     if {[lsort $ports] ne $want} { error "$netlist: $cell has ports ($ports), want ($want)" }
     return $ports
 }
 
-# kit::bench_ports ports -- each supply or body port replaced by the bench
-# supply it connects to (kit::supplies); signal ports stay
-proc kit::bench_ports {ports} {
-    variable supplies
-    return [lmap p $ports { expr {[dict exists $supplies $p] ? [dict get $supplies $p] : $p} }]
-}
-
-# kit::register cell netlist -- the characterizer's cell facts for CELL, in
-# this process: char::cellinfo gives kit::cells' description,
-# char::cdl_ports the extracted subckt line's ports with the supplies mapped
-# (the characterizer connects a port named VVDD, VDD or VGND to that
-# supply), char::pex_netlist the kit cell's extraction (its ports checked
-# again), char::area the abutment box of the kit's own .mag.  Gaddra cells
-# go on to the procedures of char/common.tcl unchanged.
+# kit::register cell netlist -- the kit's CELL made known to the
+# characterizer in this process (char::register): its description from
+# kit::cells, its extraction, its area from the kit's own .mag; the ports
+# are checked first
 proc kit::register {cell netlist} {
-    variable cells; variable registered
+    variable cells
     lassign [dict get $cells $cell] inputs outputs functions
-    set ports [ports $cell $netlist]
-    dict set registered $cell [dict create \
-        info [dict create kind logic inputs $inputs outputs $outputs functions $functions] \
-        ports $ports netlist [file normalize $netlist]]
-    if {[info commands ::kit::char_cellinfo] ne ""} return
-    foreach p {cellinfo cdl_ports pex_netlist area} { rename ::char::$p ::kit::char_$p }
-    proc ::char::cellinfo {c} {
-        if {[dict exists $::kit::registered $c]} { return [dict get $::kit::registered $c info] }
-        return [::kit::char_cellinfo $c]
-    }
-    proc ::char::cdl_ports {c} {
-        if {[dict exists $::kit::registered $c]} { return [::kit::bench_ports [dict get $::kit::registered $c ports]] }
-        return [::kit::char_cdl_ports $c]
-    }
-    proc ::char::pex_netlist {c} {
-        if {[dict exists $::kit::registered $c]} {
-            set f [dict get $::kit::registered $c netlist]
-            ::kit::ports $c $f
-            return $f
-        }
-        return [::kit::char_pex_netlist $c]
-    }
-    proc ::char::area {c} {
-        if {[dict exists $::kit::registered $c]} { return [::kit::area $c] }
-        return [::kit::char_area $c]
-    }
+    ports $cell $netlist
+    char::register $cell logic $inputs $outputs $functions [file normalize $netlist] [area $cell]
 }
-namespace eval kit { variable registered [dict create] }
 
 # kit::area cell -- a kit cell's area in um^2 from the abutment box of the
 # kit's own .mag, read where the kit keeps it (char::mag_area, the
@@ -247,20 +215,44 @@ proc kit::area {cell} {
     return [char::mag_area [file join [mag_dir] $cell.mag]]
 }
 
-# kit::run cell corner extlog out shape netlist -- characterize a kit cell with
-# char/characterize.tcl's own procedures
-proc kit::run {cell corner extlog out shape netlist} {
+# kit::setup cell netlist extlog -- the checks before any run of a kit
+# cell (not waiting, read where the kit keeps it), the characterizer
+# loaded and the cell registered
+proc kit::setup {cell netlist extlog} {
     variable waiting
     if {[dict exists $waiting $cell]} { error "$cell waits for [dict get $waiting $cell]" }
     check_source $cell $extlog
     uplevel #0 [list source [file join $::char_dir characterize.tcl]]
     register $cell $netlist
-    set work [file join [file dirname [file normalize $out]] work_$corner]
+}
+
+# kit::parts cell -- the characterizer's runs of a kit cell
+proc kit::parts {cell} {
+    variable cells
+    return [concat leak [lindex [dict get $cells $cell] 0]]
+}
+
+# kit::part cell corner netlist extlog dir shape part -- one of them
+proc kit::part {cell corner netlist extlog dir shape part} {
+    setup $cell $netlist $extlog
+    set work [file join $dir work_$corner]
     file mkdir $work
-    set data [::characterize $cell $corner $work $shape]
-    dict set data extracted_ports [dict get $kit::registered $cell ports]
+    ::sweep_part $cell $corner $work [::read_shape $shape $corner] $part
+}
+
+# kit::run cell corner netlist extlog dir shape -- characterize a kit cell
+# from its runs (characterize.tcl's -parts mode): DIR/CORNER.data, and the
+# characterizer's report of where each worst value came from in
+# DIR/CORNER.worst.txt
+proc kit::run {cell corner netlist extlog dir shape} {
+    setup $cell $netlist $extlog
+    set work [file join $dir work_$corner]
+    set data [::characterize $cell $corner $work $shape 1]
     dict set data read_from [read_from $extlog $cell]
-    char::writefile $out "$data\n"
+    char::writefile [file join $dir $corner.data] "$data\n"
+    if {[dict exists $data report]} {
+        char::writefile [file join $dir $corner.worst.txt] "[join [dict get $data report] \n]\n$::gad::dose\n"
+    }
     return $data
 }
 
@@ -679,13 +671,24 @@ if {[info script] eq $argv0} {
         gad {
             puts [lmap {g k} $kit::pairs { expr {[dict exists $::char::cells $g] ? $g : [continue]} }]
         }
-        char {
-            if {[llength $argv] != 7} { puts stderr "usage: kit.tcl char CELL CORNER EXTLOG OUT SHAPE NETLIST"; exit 2 }
-            lassign $argv - cell corner extlog out shape netlist
-            file delete -force $out
+        parts {
+            if {[llength $argv] != 2} { puts stderr "usage: kit.tcl parts CELL"; exit 2 }
+            puts [kit::parts [lindex $argv 1]]
+        }
+        part {
+            if {[llength $argv] != 8} { puts stderr "usage: kit.tcl part CELL CORNER NETLIST EXTLOG DIR SHAPE PART"; exit 2 }
+            lassign $argv - cell corner netlist extlog dir shape part
             set t0 [clock milliseconds]
-            if {[catch {kit::run $cell $corner $extlog $out $shape $netlist} err]} { gad::verdict kit $cell fail "$corner: $err" }
-            puts "kit\t$cell\tpass\t$corner: characterized in [expr {([clock milliseconds] - $t0) / 1000.0}] s: $out"
+            if {[catch {kit::part $cell $corner $netlist $extlog $dir $shape $part} err]} { gad::verdict kit $cell fail "$corner $part: $err" }
+            puts "kit\t$cell\tpass\t$corner $part: run in [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+        }
+        char {
+            if {[llength $argv] != 7} { puts stderr "usage: kit.tcl char CELL CORNER NETLIST EXTLOG DIR SHAPE"; exit 2 }
+            lassign $argv - cell corner netlist extlog dir shape
+            set out [file join $dir $corner.data]
+            file delete -force $out
+            if {[catch {kit::run $cell $corner $netlist $extlog $dir $shape} err]} { gad::verdict kit $cell fail "$corner: $err" }
+            puts "kit\t$cell\tpass\t$corner: $out"
         }
         report {
             if {[llength $argv] < 4} { puts stderr "usage: kit.tcl report OUT.md NOTE PEX... DATA..."; exit 2 }
@@ -705,6 +708,6 @@ if {[info script] eq $argv0} {
             if {[llength $p]} { gad::verdict kit - fail [join $p "; "] }
             gad::verdict kit - pass "every figure of $b within [expr {round($kit::tol * 100)}]% of $a, every row and section in both"
         }
-        default { puts stderr "usage: kit.tcl all|cells|gad|char|report|check ..."; exit 2 }
+        default { puts stderr "usage: kit.tcl all|cells|gad|parts|part|char|report|check ..."; exit 2 }
     }
 }
