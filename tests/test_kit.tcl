@@ -52,14 +52,17 @@ proc kittest::with {text section figure col value} {
 }
 
 # ---------------------------------------------------------------- the rerun
+# make runs the kit cells' ngspice runs side by side on as many cores as
+# nproc gives (run under `taskset -c 0,1` nproc gives 2): from scratch
+# about 12 min on two cores, inv_1 and ha_1 at tt and ss
 gadtest::case "kit: make kit-compare reruns the kit cells' extraction and characterization; each figure within 1% of char/kit_compare.md" {
     file delete -force build/kit build/char/kit
     set t0 [clock milliseconds]
-    lassign [gadtest::run make -j2 kit-compare] rc out
+    lassign [gadtest::run make -j$gadtest::nproc kit-compare] rc out
     gadtest::expect {$rc == 0} $out
     set v [gadtest::read build/char/kit/check.txt]
     gadtest::expect {[string match "kit\t-\tpass\t*" $v]} $v
-    puts "      make -j2 kit-compare from scratch: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    puts "      make -j$gadtest::nproc kit-compare from scratch: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 }
 
 gadtest::case "kit: each kit cell was read by Magic from \$PDK_ROOT and extracted by signoff/extract.tcl (pex) with R and C into build/kit/" {

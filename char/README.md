@@ -366,15 +366,16 @@ committed report `char/kit_compare.md`.
   extracted subckt line holds the cell's pins and VPWR, VPB, VGND, VNB.
 - **Bench.** The project's characterizer, `characterize.tcl`, unchanged:
   the same input-edge shape, table indices, loads, thresholds and corners
-  (tt, ss) as the Liberty's.  `kit.tcl` registers each kit cell in its own
-  process through the procedures the characterizer reads cell facts with:
-  `char::cellinfo` (inputs, outputs, function from `kit::cells`; the
-  characterizer checks the function against the operating points),
-  `char::cdl_ports` (the extracted subckt line's ports, VPWR mapped to the
-  bench's VVDD source, VPB to its VDD source, VGND and VNB to ground, so
-  that energy and leakage count both supplies for both libraries),
-  `char::pex_netlist` (the kit cell's extraction) and `char::area` (the
-  abutment box of the kit's own `.mag`, `char::mag_area`).  Gaddra cells
+  (tt, ss) as the Liberty's, its runs (the operating points, then one per
+  input) side by side as `char.mk` runs the Gaddra cells'.  `kit.tcl`
+  registers each kit cell in each of its processes with `char::register`
+  (inputs, outputs, function from `kit::cells`, which the characterizer
+  checks against the operating points; the extraction; the area of the
+  kit's own `.mag` by `char::mag_area`), so that `char::cellinfo`,
+  `char::cdl_ports` (the extracted subckt line's ports), `char::pex_netlist`
+  and `char::area` answer for it, and `char::supply` connects VPWR to the
+  bench's VVDD source, VPB to its VDD source, VGND and VNB to ground:
+  energy and leakage count both supplies for both libraries.  Gaddra cells
   keep their own data, `build/char/<cell>/<corner>.data`, which the
   Liberty is written from.
 - **Figures**, at tt and ss, Gaddra / kit with their ratio: area; per
@@ -390,14 +391,16 @@ committed report `char/kit_compare.md`.
   bench (C only extraction, a linear ramp) and the report says so.
 - **Waiting.** `kit::waiting` lists each kit cell not characterized yet
   and why; `kit::planned` each Gaddra cell not in `cells.tcl` yet.  Now:
-  inv_1 waits for a leakage operating point that converges on the kit
-  cell's deck (the characterizer's sweep deck, 52 copies of inv_1, fails
-  its operating point at abstol 1e-18 A: ngspice's gmin and source
-  stepping fail, and its fallback, a transient operating point, gives
-  about 0.6 nW where a deck of the two leakage copies alone gives 0.2 pW;
-  at abstol 1e-16 A the sweep deck converges to the two-copy figure);
-  ha_1 and fa_1 wait for non-unate arcs; gad_ha_x1 for its layout,
-  gad_fa_x1 for its drawing.
+  fa_1 waits, because the characterizer's operating points on its
+  extraction fail its 1% Kirchhoff check at tt in the states with A = 1
+  (the sources sum to 1.2% to 1.4% of the largest source current, at gmin
+  1e-18 S and 1e-20 S alike; ss passes); gad_ha_x1 waits for its layout
+  (branch h-layout) and gad_fa_x1 for its drawing.
+- **Run time.** `make -j2 kit-compare` from scratch took 11 min 51 s on two
+  cores (merge of h-char, commit 2750b54's tree): inv_1 about 15 s per
+  corner, ha_1's two input runs 4.5 to 6 min each per corner; gad_inv_x1's
+  data is the Liberty's.  fa_1 has three input runs of six timing groups
+  each (150 copies of a larger cell) per corner.
 - **Gate.** `tests/test_kit.tcl` reruns `make kit-compare` from scratch
   (the kit cells' extraction and characterization) and fails unless every
   figure is within 1% of the committed report and every row and section
