@@ -396,11 +396,15 @@ committed report `char/kit_compare.md`.
   (the sources sum to 1.2% to 1.4% of the largest source current, at gmin
   1e-18 S and 1e-20 S alike; ss passes); gad_ha_x1 waits for its layout
   (branch h-layout) and gad_fa_x1 for its drawing.
-- **Run time.** `make -j2 kit-compare` from scratch took 11 min 51 s on two
-  cores (merge of h-char, commit 2750b54's tree): inv_1 about 15 s per
-  corner, ha_1's two input runs 4.5 to 6 min each per corner; gad_inv_x1's
-  data is the Liberty's.  fa_1 has three input runs of six timing groups
-  each (150 copies of a larger cell) per corner.
+- **Run time.** `make -j2 kit-compare` with the kit cells from scratch
+  took 11 min 51 s on two cores (the tree of commit 2750b54, h-char
+  merged; gad_inv_x1's data, which the Liberty uses too, included): inv_1
+  about 15 s per corner, ha_1's two input runs 4.5 to 6 min each per
+  corner; `tests/test_kit.tcl`'s rerun of it took 740 s.  With gad_ha_x1
+  in `cells.tcl` its own characterization comes in (the Liberty's data
+  too): each of its input runs took about 28 min at tt on this machine.
+  fa_1 would add three input runs of six timing groups each (150 copies of
+  a larger cell) per corner.
 - **Gate.** `tests/test_kit.tcl` reruns `make kit-compare` from scratch
   (the kit cells' extraction and characterization) and fails unless every
   figure is within 1% of the committed report and every row and section
