@@ -96,23 +96,27 @@ proc draw::elt_square {cx cy din L} {
     return $ro
 }
 
-# draw::elt_source dx1 dy1 dx2 ytop -- the contacts of an ELT's outer
-# diffusion (the source) from (dx1, dy1) to dx2: an ndc column up each
-# side strip, centred elt_src/2 in from the edge, from the bottom strip's
-# centre to no higher than ytop at gr_pitch, and a row along the bottom
-# strip between them where two pitches fit, with li1 joining the bottom
-# row and both columns.  Returns the centres {sl sr sb}: left and right
-# column x, bottom row y.
-proc draw::elt_source {dx1 dy1 dx2 ytop} {
+# draw::elt_source dx1 dy1 dx2 ytop ?mids? -- the contacts of an ELT
+# island's outer diffusion (the source) from (dx1, dy1) to dx2: an ndc
+# column up each side strip, centred elt_src/2 in from the edge, and one
+# at each x of mids (the strips between the rings of an island that holds
+# several), each from the bottom strip's centre to no higher than ytop at
+# gr_pitch; along the bottom strip, a row between each two neighbouring
+# columns where two pitches fit; li1 joining the bottom row and every
+# column.  Returns the centres {sl sr sb}: left and right column x,
+# bottom row y.
+proc draw::elt_source {dx1 dy1 dx2 ytop {mids {}}} {
     set src [gad::F elt_src]
     set p   [gad::F gr_pitch]
     set sl [expr {$dx1 + $src / 2.0}]
     set sr [expr {$dx2 - $src / 2.0}]
     set sb [expr {$dy1 + $src / 2.0}]
-    contacts_v ndc $sl $sb $ytop $p
-    contacts_v ndc $sr $sb $ytop $p
-    if {$sr - $sl >= 2 * $p - 1e-9} {
-        contacts_h ndc $sb [expr {$sl + $p}] [expr {$sr - $p}] $p
+    set cols [concat [list $sl] [lsort -real $mids] [list $sr]]
+    foreach x $cols { contacts_v ndc $x $sb $ytop $p }
+    foreach a [lrange $cols 0 end-1] b [lrange $cols 1 end] {
+        if {$b - $a >= 2 * $p - 1e-9} {
+            contacts_h ndc $sb [expr {$a + $p}] [expr {$b - $p}] $p
+        }
     }
     rect li [expr {$sl - 0.085}] [expr {$sb - 0.085}] [expr {$sr + 0.085}] [expr {$sb + 0.085}]
     return [list $sl $sr $sb]
@@ -212,19 +216,40 @@ proc draw::guard_ring {width} {
 }
 
 # draw::top_strip_x width -> x centres of the top strip's contacts: the
-# most contacts that fit from gr_top_inset to width - gr_top_inset at no
-# less than gr_pitch (the licon pitch), spread evenly on the 0.005 um grid
-# and mirror-symmetric, so that the cell flipped left to right puts them
-# at the same places.  Fails when a gap would exceed gr_top_pitch.
+# most contacts that fit between the two end contacts at no less than
+# gr_pitch (the licon pitch), spread evenly on the 0.005 um grid and
+# mirror-symmetric, so that the cell flipped left to right puts them at the
+# same places, with no gap over gr_top_pitch.  The end contacts sit
+# gr_top_inset in from the cell edges (the least inset: licon.2 to the side
+# columns' top contacts) when that spread fits; for a width where it does
+# not (the span between them falls between what n gaps of gr_top_pitch and
+# n + 1 gaps of gr_pitch cover), both move in together by the least whole
+# number of grid steps that makes it fit, no farther than gr_top_pitch from
+# the ring hole's corner (gr_width/2 in from the edge: RH.3's end rule).
+# Fails when no inset in that range fits.
 proc draw::top_strip_x {width} {
-    set a    [gad::F gr_top_inset]
+    set a0   [gad::F gr_top_inset]
+    set amax [expr {[gad::F gr_width] / 2.0 + [gad::F gr_top_pitch]}]
+    for {set k 0} {$a0 + 0.005 * $k <= $amax + 1e-9} {incr k} {
+        set a [expr {$a0 + 0.005 * $k}]
+        if {![catch {top_strip_spread $width $a} xs]} { return $xs }
+        if {$k == 0} { set first $xs }
+    }
+    error [format "draw::top_strip_x: a %.3f um cell: no end-contact inset from %s to %.3f um gives gaps from gr_pitch %s to gr_top_pitch %s um (at gr_top_inset: %s)" \
+               $width $a0 $amax [gad::F gr_pitch] [gad::F gr_top_pitch] $first]
+}
+
+# draw::top_strip_spread width a -> the top strip's contacts with the end
+# contacts a in from the cell edges (draw::top_strip_x); fails when a gap
+# lies outside gr_pitch .. gr_top_pitch
+proc draw::top_strip_spread {width a} {
     set p    [gad::F gr_pitch]
     set pmax [gad::F gr_top_pitch]
     set span [expr {$width - 2.0 * $a}]
-    if {$span < -1e-9} { error [format "draw::top_strip_x: a %.3f um cell has no room for a top-strip contact" $width] }
+    if {$span < -1e-9} { error [format "a %.3f um cell has no room for a top-strip contact %.3f um in from each edge" $width $a] }
     set n [expr {int(floor($span / $p + 1e-6))}]
     if {$n == 0} {
-        if {$span > 1e-9} { error [format "draw::top_strip_x: a %.3f um cell: two contacts %.3f um apart are closer than gr_pitch %s um" $width $span $p] }
+        if {$span > 1e-9} { error [format "two contacts %.3f um apart are closer than gr_pitch %s um" $span $p] }
         return [list [format %.3f $a]]
     }
     set g 5   ;# the 0.005 um drawing grid (snap internal), in nm
@@ -240,7 +265,7 @@ proc draw::top_strip_x {width} {
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
         set gap [expr {$x2 - $x1}]
         if {$gap < $p - 1e-9 || $gap > $pmax + 1e-9} {
-            error [format "draw::top_strip_x: a %.3f um cell: top-strip contacts at %s and %s are %.3f um apart, outside gr_pitch %s .. gr_top_pitch %s um" $width $x1 $x2 $gap $p $pmax]
+            error [format "top-strip contacts at %s and %s are %.3f um apart, outside gr_pitch %s .. gr_top_pitch %s um" $x1 $x2 $gap $p $pmax]
         }
     }
     return $xs
@@ -350,4 +375,73 @@ proc draw::elt_arm {shape cx cy din L a y2} {
     }
     rect poly $x1 [expr {$cy + $ro}] $x2 $y2
     return [list $x1 $x2]
+}
+
+# draw::gate_pad cx cy orient -- a poly pad with one licon (pc) centred on
+# (cx, cy) and li1 over it.  orient h: poly 0.05 um past the licon across
+# and 0.08 um along x (licon.8, 8a), li1 0.08 um past it along y (li.5),
+# as the ELT gate pads sit above the island; orient v: the same turned,
+# poly 0.08 um past along y and li1 0.08 um past along x, for a pad under
+# a pfet's diffusion whose source and drain li1 columns start 0.17 um
+# above the pad's li1 (li.3).  Returns the poly box {x1 y1 x2 y2}.
+proc draw::gate_pad {cx cy orient} {
+    switch -- $orient {
+        h { set px 0.165; set py 0.135; set lx 0.085; set ly 0.165 }
+        v { set px 0.135; set py 0.165; set lx 0.165; set ly 0.085 }
+        default { error "draw::gate_pad: orient must be h or v, got '$orient'" }
+    }
+    set b [list [expr {$cx - $px}] [expr {$cy - $py}] [expr {$cx + $px}] [expr {$cy + $py}]]
+    rect poly {*}$b
+    cut pc $cx $cy
+    rect li [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx + $lx}] [expr {$cy + $ly}]
+    return $b
+}
+
+# draw::m1_via cx cy -- an mcon centred on (cx, cy) with met1 over it,
+# 0.03 um past it across and 0.06 um along y (m1.4, m1.5).  Returns the
+# met1 box {x1 y1 x2 y2}.
+proc draw::m1_via {cx cy} {
+    cut mcon $cx $cy
+    set b [list [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]]
+    rect m1 {*}$b
+    return $b
+}
+
+# draw::pfet_finger gx1 gx2 py1 py2 ybot -- one pfet_01v8_hvt gate from
+# gx1 to gx2 across the p-diffusion py1..py2: the channel (Magic's
+# pfethvt), poly below it down to ybot (to a gate pad or bar) and poly
+# 0.13 um past the diffusion's top (poly.8)
+proc draw::pfet_finger {gx1 gx2 py1 py2 ybot} {
+    if {$ybot < $py1} { rect poly $gx1 $ybot $gx2 $py1 }
+    rect pfethvt $gx1 $py1 $gx2 $py2
+    rect poly $gx1 $py2 $gx2 [expr {$py2 + 0.13}]
+}
+
+# draw::elt_island x1 y1 y2 n ro gap -> the centres of n square ELT rings
+# of outer half-side ro in a row on one n-diffusion island from x1, y1 to
+# y2: elt_src of outer diffusion left of the first ring and right of the
+# last, gap between two rings; paints the island's ndiff (the caller
+# paints the rings, draw::elt_square, over it)
+proc draw::elt_island {x1 y1 y2 n ro gap} {
+    set src [gad::F elt_src]
+    set cs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend cs [expr {$x1 + $src + $ro + $i * (2.0 * $ro + $gap)}]
+    }
+    rect ndiff $x1 $y1 [expr {[lindex $cs end] + $ro + $src}] $y2
+    return $cs
+}
+
+# draw::pdiff_column x y1 y2 -- a pfet source or drain column of pdc at x
+# on a p-diffusion from y1 to y2, its contacts from 0.145 um in from each
+# end at gr_pitch (licon.5a), under li1
+proc draw::pdiff_column {x y1 y2} {
+    contacts_v pdc $x [expr {$y1 + 0.145}] [expr {$y2 - 0.145}] [gad::F gr_pitch]
+}
+
+# draw::vvdd_column x y1 y2 -- a pfet source column (draw::pdiff_column)
+# whose li1 runs up to the VVDD rail's li1
+proc draw::vvdd_column {x y1 y2} {
+    pdiff_column $x $y1 $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.145 - 0.165}] [expr {$x + 0.085}] [gad::F cell_height]
 }

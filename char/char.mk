@@ -38,12 +38,12 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_SHAPE,$(k))))
 
 # ---- per logic cell and corner: the ngspice runs of the characterization,
-# one per part (the operating points "leak", then one per input pin), each
-# one thread, side by side as far as make's -j allows; characterize.tcl
-# -parts then reads them (checking each was run on this very deck and
-# netlist).  The runs are independent, so the result does not depend on
-# their order.
-CHAR_PARTS = $(shell echo 'source char/cells.tcl; puts [concat leak [dict get [char::cellinfo $(1)] inputs]]' | $(TCLSH))
+# one per part (the operating points "leak", then one per input pin and
+# input transition, `characterize.tcl parts CELL`), each one thread, side
+# by side as far as make's -j allows; characterize.tcl -parts then reads
+# them (checking each was run on this very deck and netlist).  The runs are
+# independent, so the result does not depend on their order.
+CHAR_PARTS = $(shell $(TCLSH) char/characterize.tcl parts $(1))
 define CHAR_PART
 $(CB)/$(1)/work_$(2)/sweep_$(2)_$(3).res: $(B)/$(1)/$(1).pex.spice $(B)/$(1)/$(1).gds $(CB)/shape_$(2).data \
 		cells/$(1)/$(1).cdl char/characterize.tcl $(CHAR_COMMON)
@@ -71,7 +71,7 @@ $(CB)/$(1)/sim/sim_$(2).res: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl lib/ga
 	@mkdir -p $(CB)/$(1)/sim
 	$(TCLSH) char/sim.tcl $(1) $(2) $(CB)/$(1)/sim > $(CB)/$(1)/sim/sim_$(2).out \
 	  || { cat $(CB)/$(1)/sim/sim_$(2).out; exit 1; }
-$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice $(wildcard char/indep/$(1).sp char/indep/$(1)_*.sp) \
+$(CB)/indep/$(1)_$(2).res: $(B)/$(1)/$(1).pex.spice char/indep/$(1).sp $(B)/gad_inv_x1/gad_inv_x1.pex.spice \
 		char/indep/run.tcl char/indep/points.tcl char/indep/corners.txt
 	@mkdir -p $(CB)/indep
 	$(TCLSH) char/indep/run.tcl $(1) $(2) $(CB)/indep > $(CB)/indep/$(1)_$(2).out \

@@ -155,7 +155,7 @@ foreach {name patch want} {
 # array), both as Magic writes them and as tiled for KLayout
 gadtest::case "§2.3: no areaid.standardc on the context and abutment arrays" {
     set gds {}
-    foreach a {ctx_gad_inv_x1 ctx_gad_gr abut} {
+    foreach a [concat [lmap c [gadtest::cells] {string cat ctx_ $c}] abut] {
         lappend gds build/drc/$a/$a.gds build/drc/$a/$a.tiled.gds
     }
     lassign [gadtest::run make {*}$gds] rc out
@@ -220,23 +220,58 @@ gadtest::case "figures: measure.py's least and greatest top-strip gap, unequal g
     gadtest::expect {$rc == 0 && [string trim $out] eq "None None"} "one centre: $out"
 }
 
-gadtest::case "draw: a 5-site top strip gets six contacts 0.345-0.35 um apart; 2, 3, 4 and 6 sites are refused" {
+gadtest::case "draw: a 5-site top strip gets six contacts 0.345-0.35 um apart from gr_top_inset; 2, 3, 4, 6 and 18 sites get both end contacts moved in by the least grid steps that fit" {
     source [file join $gadtest::root cells draw.tcl]
     set xs [draw::top_strip_x 2.30]
     gadtest::expect {$xs eq {0.280 0.630 0.975 1.325 1.670 2.020}} "5 sites: $xs"
-    foreach n {2 3 4 6} {
-        set bad [catch {draw::top_strip_x [expr {$n * [gad::F site_width]}]} err]
-        gadtest::expect {$bad && [string match "*apart, outside gr_pitch*" $err]} "$n sites: $err"
+    foreach {n inset} {2 0.285 3 0.340 4 0.395 6 0.330 18 0.290} {
+        set w [expr {$n * [gad::F site_width]}]
+        set bad [catch {draw::top_strip_x $w} xs]
+        gadtest::expect {!$bad && [lindex $xs 0] == $inset && abs($w - [lindex $xs end] - $inset) < 1e-9} "$n sites: $xs"
+        # from gr_top_inset, and one grid step less than the inset chosen, it does not fit
+        set bad [catch {draw::top_strip_spread $w [gad::F gr_top_inset]} err]
+        gadtest::expect {$bad && [string match "*apart, outside gr_pitch*" $err]} "$n sites at gr_top_inset: $err"
+        gadtest::expect {[catch {draw::top_strip_spread $w [expr {$inset - 0.005}]}]} "$n sites one step less than $inset fits"
     }
 }
-gadtest::case "draw: a top strip that needs gr_top_pitch passes; with the figure one grid step less it is refused" {
+gadtest::case "draw: every width of 2 to 40 sites gets a mirror-symmetric top strip, gaps from gr_pitch to gr_top_pitch, end contacts from gr_top_inset to gr_top_pitch past the hole's corner; one site is refused" {
+    source [file join $gadtest::root cells draw.tcl]
+    set amax [expr {[gad::F gr_width] / 2.0 + [gad::F gr_top_pitch]}]
+    for {set n 2} {$n <= 40} {incr n} {
+        set w [expr {$n * [gad::F site_width]}]
+        if {[catch {draw::top_strip_x $w} xs]} { gadtest::expect 0 "$n sites refused: $xs"; continue }
+        set a [lindex $xs 0]
+        gadtest::expect {$a >= [gad::F gr_top_inset] - 1e-9 && $a <= $amax + 1e-9} "$n sites: inset $a"
+        foreach x $xs y [lreverse $xs] { gadtest::expect {abs($x + $y - $w) < 1e-9} "$n sites: not mirror-symmetric: $xs" }
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            set g [expr {$x2 - $x1}]
+            gadtest::expect {$g >= [gad::F gr_pitch] - 1e-9 && $g <= [gad::F gr_top_pitch] + 1e-9} "$n sites: gap $g"
+        }
+    }
+    set bad [catch {draw::top_strip_x [gad::F site_width]} err]
+    gadtest::expect {$bad && [string match "*no end-contact inset*no room*" $err]} "one site: $err"
+}
+gadtest::case "draw: a top strip that needs gr_top_pitch fits at gr_top_inset; with the figure one grid step less its ends move in; below gr_pitch it is refused" {
     source [file join $gadtest::root cells draw.tcl]
     set keep [gad::F gr_top_pitch]
     dict set gad::figs gr_top_pitch value [expr {$keep - 0.005}]
-    set bad [catch {draw::top_strip_x 2.30} err]
+    set bad [catch {draw::top_strip_spread 2.30 [gad::F gr_top_inset]} err]
+    set moved [draw::top_strip_x 2.30]
+    dict set gad::figs gr_top_pitch value [expr {[gad::F gr_pitch] - 0.005}]
+    set refused [catch {draw::top_strip_x 2.30} err2]
     dict set gad::figs gr_top_pitch value $keep
-    gadtest::expect {$bad && [string match "*0.350 um apart*" $err]} "figure 0.005 um less: $err"
-    gadtest::expect {![catch {draw::top_strip_x 2.30}]} "at the figure"
+    gadtest::expect {$bad && [string match "*0.350 um apart*" $err]} "figure 0.005 um less, from gr_top_inset: $err"
+    gadtest::expect {[lindex $moved 0] > [gad::F gr_top_inset]} "figure 0.005 um less: $moved"
+    gadtest::expect {$refused && [string match "*no end-contact inset*" $err2]} "gr_top_pitch under gr_pitch: $err2"
+    gadtest::expect {[lindex [draw::top_strip_x 2.30] 0] == [gad::F gr_top_inset]} "at the figure"
+}
+gadtest::case "figures: the top strip's insets are judged against draw::top_strip_x for the cell's width (18 sites: 0.29 um passes, 0.28 and 0.295 fail)" {
+    set m [dict merge $measured {cell_width 8.28 gr_top_inset 0.29 gr_top_inset_right 0.29}]
+    gadtest::expect {[llength [figcheck::compare gad_inv_x1 $m]] == 0} [figcheck::compare gad_inv_x1 $m]
+    foreach v {0.28 0.295} {
+        set p [figcheck::compare gad_inv_x1 [dict set m gr_top_inset $v]]
+        gadtest::expect {[llength $p] == 1 && [string match "* gr_top_inset *" [lindex $p 0]]} "inset $v: $p"
+    }
 }
 
 gadtest::case "figures: a missing measurement fails" {
@@ -272,6 +307,20 @@ gadtest::case "ELT (§5.6): the CDL's nfet W is elt::magic_w of the drawn ring (
     gadtest::expect {abs($w - $want) < 1e-6} "CDL w $w, elt::magic_w of the drawn ring $want"
     gadtest::expect {abs($l - [dict get $measured elt_l]) < 1e-6} "CDL l $l, drawn L [dict get $measured elt_l]"
 }
+foreach cell [gadtest::cells logic] {
+    gadtest::case "ELT (§5.6): every nfet W in $cell's CDL is elt::magic_w of its drawn rings (din, L and arm measured on the layout, the same on every ring)" [string map [list @CELL@ $cell] {
+        lassign [gadtest::run make CELL=@CELL@ figures] rc out
+        gadtest::expect {$rc == 0} $out
+        set m [figcheck::parse [gadtest::read build/@CELL@/measured.txt]]
+        set want [elt::magic_w square [dict get $m elt_din] [dict get $m elt_l] [dict get $m elt_arm]]
+        set n 0
+        foreach {- w l} [regexp -all -inline -line {sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} [gadtest::read cells/@CELL@/@CELL@.cdl]] {
+            incr n
+            gadtest::expect {abs($w - $want) < 1e-6 && abs($l - [dict get $m elt_l]) < 1e-6} "CDL w $w l $l, the drawn rings give w $want l [dict get $m elt_l]"
+        }
+        gadtest::expect {$n > 0} "no nfet in the CDL"
+    }]
+}
 gadtest::case "ELT (§5.6): elt::magic_w of the drawn ring equals Magic's extracted W of the inverter's nfet" {
     lassign [gadtest::run make CELL=gad_inv_x1 lvs] rc out
     gadtest::expect {$rc == 0} $out
@@ -290,10 +339,10 @@ foreach cell [gadtest::cells] {
     }]
 }
 
-# damaged copies: each is a patch applied to a copy; the copy runs LVS
-proc lvs_on_copy {name patch} {
+# damaged copies: each is a patch applied to a copy; the copy runs LVS of CELL
+proc lvs_on_copy {name patch {cell gad_inv_x1}} {
     set dir [gadtest::copy $name $patch]
-    lassign [gadtest::run -dir $dir make CELL=gad_inv_x1 lvs] rc out
+    lassign [gadtest::run -dir $dir make CELL=$cell lvs] rc out
     return [list $rc $out]
 }
 foreach {name patch what} {
@@ -394,6 +443,81 @@ foreach {prop kind side sign} $d5_cases {
         }} $patch]
     }
 }
+# the half adder (issue 7): D2 and D6 as above, on gad_ha_x1; D6 swaps an
+# asymmetric pair (A and B are symmetric in both its functions, so that
+# swap would be no fault)
+foreach {name patch what} {
+    d2_ha  d2_drain_contact_removed_gad_ha_x1.patch  "D2: the only contact of gad_ha_x1's SUM ELT inner drain removed"
+    d6_ha  d6_ports_swapped_gad_ha_x1.patch          "D6: gad_ha_x1's COUT and SUM swapped in the .SUBCKT line"
+} {
+    gadtest::case "LVS catches $what" [list apply {{name patch} {
+        lassign [lvs_on_copy $name $patch gad_ha_x1] rc out
+        gadtest::expect {$rc != 0} "LVS passed on the damaged copy:\n$out"
+        gadtest::expect {[regexp {lvs\tgad_ha_x1\tfail} $out]} "LVS did not give a fail verdict:\n$out"
+    }} $name $patch]
+}
+# D5 on gad_ha_x1's SUM ELT (XMNS): W one step past the tolerance above and
+# below, and the last step inside on each side
+namespace eval d5ha {}
+# d5ha::patched PATCH -> dict w l of the XMNS line the patch writes
+proc d5ha::patched {patch} {
+    set text [gadtest::read [file join $gadtest::root tests patches $patch]]
+    gadtest::expect {[regexp -line {^\+XMNS SUM xnor VGND VGND sky130_fd_pr__nfet_01v8 w=([0-9.]+) l=([0-9.]+)$} $text -> w l]} \
+        "no patched XMNS line in $patch"
+    return [dict create w $w l $l]
+}
+set d5ha_cases {
+    past   high 1
+    past   low  -1
+    inside high 1
+    inside low  -1
+}
+gadtest::case "D5: each gad_ha_x1 patch is one 0.001 um step past (or the last step inside) netgen's W tolerance for its SUM ELT, on its side" {
+    set t [dict get [d5::tolerance] w]
+    lassign [gadtest::run make CELL=gad_ha_x1 lvs] rc out
+    gadtest::expect {$rc == 0} $out
+    set net [gadtest::read build/gad_ha_x1/gad_ha_x1.lvs.spice]
+    # the extracted nfet with SUM on a diffusion terminal
+    gadtest::expect {[regexp -line {^X\S+ (?:SUM \S+ VGND|VGND \S+ SUM) VGND sky130_fd_pr__nfet_01v8 .*w=([0-9.]+) l=([0-9.]+)$} $net -> a l]} \
+        "no nfet on SUM in the layout netlist"
+    foreach {kind side sign} $d5ha_cases {
+        set patch d5_nfet_w_${kind}_tolerance_${side}_gad_ha_x1.patch
+        set p [d5ha::patched $patch]
+        set v [dict get $p w]
+        gadtest::expect {[dict get $p l] == $l} "$patch changes L too"
+        gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
+        if {$kind eq "past"} {
+            set nearer [expr {$v - $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
+                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
+        } else {
+            set farther [expr {$v + $sign * 0.001}]
+            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
+                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
+        }
+    }
+}
+foreach {kind side sign} $d5ha_cases {
+    set patch d5_nfet_w_${kind}_tolerance_${side}_gad_ha_x1.patch
+    set v [dict get [d5ha::patched $patch] w]
+    set what "gad_ha_x1's SUM ELT W $v, one step [expr {$kind eq {past} ? {past} : {inside}}] the tolerance, [expr {$side eq {high} ? {too large} : {too small}}]"
+    if {$kind eq "past"} {
+        gadtest::case "LVS catches D5: $what" [list apply {{v patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch gad_ha_x1] rc out
+            gadtest::expect {$rc != 0} "LVS did not fail:\n$out"
+            gadtest::expect {[regexp {lvs\tgad_ha_x1\tfail\t} $out]} "no fail verdict:\n$out"
+            gadtest::expect {[regexp "property w: layout \\S+, schematic $v \\(delta \[0-9.\]+%, cutoff 1%\\)" $out]} \
+                "the verdict does not name the w property mismatch:\n$out"
+            gadtest::expect {[regexp -all {property [a-z]+: layout} $out] == 1} "more than one property mismatch:\n$out"
+        }} $v $patch]
+    } else {
+        gadtest::case "LVS passes the D5 control: $what" [list apply {{patch} {
+            lassign [lvs_on_copy d5_[file rootname $patch] $patch gad_ha_x1] rc out
+            gadtest::expect {$rc == 0 && [regexp {lvs\tgad_ha_x1\tpass\t} $out]} $out
+        }} $patch]
+    }
+}
+
 gadtest::case "LVS: the reader's verdict report says once that no radiation or silicon results are claimed" {
     set text [gadtest::read build/gad_inv_x1/lvs/lvs_verdict.txt]
     gadtest::expect {[regexp -all {total-dose behaviour was not simulated} $text] == 1} $text

@@ -35,7 +35,7 @@ simulated.
 | `libread.tcl` | §9.6: each Liberty read by OpenSTA, OpenROAD and Yosys (`read_liberty -lib`); any warning, error or critical line, a non-zero exit or a wrong cell count fails; `report_power` in OpenSTA on one instance of every cell must give internal, leakage and total power above zero |
 | `verilog.tcl`, `vcheck.tcl` | §7.6 Verilog models from the tt Liberty, and their check.  Each module has two forms under the kit's macro `USE_POWER_PINS`: defined, the CDL's ports and an output that is x unless VVDD = VDD = 1 and VGND = 0; not defined, the signal ports only (netlists from Yosys and OpenROAD carry no power pins).  A related pin with one timing group gives `(A => Y) = (rise, fall);`; a non-unate one (two groups) gives one conditional path per sensitizing side-input state, with its sense's polarity and its group's delays, as the kit's ha_1/fa_1 models write them: `if (B == 1'b0) (A +=> SUM) = ...;` and `if (B == 1'b1) (A -=> SUM) = ...;` (Icarus 13 with `-gspecify` takes each with its own delay; tests/test_char.tcl runs it).  Verilator `--lint-only -Wall` gives only SPECIFYIGN; the file turns off DECLFILENAME and MULTITOP (one file of many modules) and, around the tap cell's rail ports, UNUSEDSIGNAL, and says why |
 | `corner_check.tcl` | corners.tcl against `tests/cases/char_corners_expected.txt` (written by reading §6) |
-| `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, hand-written decks `*.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
+| `indep/` | the independent bench (below): `run.tcl`, `compare.tcl`, `points.tcl`, `corners.txt`, one hand-written deck per cell `<cell>.sp`, the Liberty reader `read_liberty.py` and its pinned `requirements.txt` |
 | `d4_patches.tcl` | writes the deliberate test bugs `tests/patches/d4_*.patch` |
 | `kit/` | the comparison with the kit's cells: `kit.tcl` (driver: registration with the characterizer, report, check), `kit.mk` (make rules, included from `char.mk`; its kit-cell extraction rule is the FO4 bench's too); the report is `char/kit_compare.md` |
 | `fo4/` | the FO4 bench: `fo4.tcl` (driver, report, check), `fo4.sp` (the hand-written deck template), `fo4.mk` (make rules, included from `char.mk`), `report.md` (committed figures); the §5.6 what-if `whatif.tcl` and its report `whatif.md` |
@@ -51,19 +51,34 @@ simulated.
   exactly; the end points are set to the rails.  The sweep measures each
   input's 20%–80% again and fails if it is off by more than 0.1%.
 - **Runs.** Each cell and corner is characterized in independent ngspice
-  runs, one thread each: `leak` (the operating points, below) and one per
-  input pin (that pin's timing copies, all in one transient).
-  `make CELL=x lib` (and every rule that needs `build/char/x/CORNER.data`)
-  makes them as separate targets, `characterize.tcl part CELL CORNER OUTDIR
-  SHAPE PART` → `work_CORNER/sweep_CORNER_PART.res`, so they run side by
-  side within make's `-j`; `characterize.tcl CELL CORNER OUTDIR SHAPE
-  -parts` then reads them, and fails unless each holds the very deck it
-  would write now and the netlist's present text (a stale or foreign run).
-  Without `-parts` it makes the runs itself, one after another.  No figure
-  depends on the order in which runs finish.  gad_inv_x1 has two runs
-  (`leak`, `A`); the input run's deck is the one the single-run sweep wrote
-  before, and its figures came out the same; its leakage, now solved in a
-  circuit without the timing copies, moved by at most 2e-4 of itself.
+  runs, one thread each (`characterize.tcl parts CELL` names them): `leak`
+  (the operating points, below); for an input with one arc (one output,
+  one state: gad_inv_x1's A) one run `PIN` holding all its 25 copies, as
+  the single sweep of before (its deck is that sweep's without the
+  operating-point copies, and its tables came out the same); for an input
+  with more than one arc, one run per input transition, `PIN_sI` (that
+  pin's copies at the I-th transition index, every output, state and
+  load, in one transient).  `make CELL=x lib` (and
+  every rule that needs `build/char/x/CORNER.data`) makes them as separate
+  targets, `characterize.tcl part CELL CORNER OUTDIR SHAPE PART` →
+  `work_CORNER/sweep_CORNER_PART.res`, so they run side by side within
+  make's `-j`; `characterize.tcl CELL CORNER OUTDIR SHAPE -parts` then
+  reads them, and fails unless each holds the very deck it would write now
+  and the netlist's present text (a stale or foreign run).  Without
+  `-parts` it makes the runs itself, one after another.  No figure depends
+  on the order in which runs finish.  Why one run per transition: a
+  transient's time steps serve every copy in it, so copies whose edges
+  differ in length multiply each other's steps; gad_ha_x1's 75 copies of
+  one input in one transient took about 800 s of CPU at tt (1077 s on two
+  shared cores), its 15 copies of one transition about 50 s.  The figures
+  depend at the 1% level on the time steps that the other copies of a run
+  force (reltol 1e-4, trtol 0.5, steps of at most 50 ps): gad_inv_x1 split
+  by transition moved its ss rise_transition at (0.2823108 ns, 0.0005 pF)
+  by 1.0% and its tt fall_power at (1.5 ns, 0.0005 pF), a small difference
+  of two energies, by 3.6%; gad_ha_x1 split by transition against one run
+  per input moved A->COUT's tt rise_transition at (0.01 ns, 0.0005 pF) by
+  1.4%.  So gad_inv_x1 keeps its single run, and a grouping, once chosen,
+  stays: a rerun of the same runs gives the same figures.
 - **Arcs and side-input states.** For each output and input, every
   side-input state (the other inputs' values) in which the input alone
   switches the output, from the declared function, and its sense: positive
@@ -120,8 +135,13 @@ simulated.
   that node keeps the charge one edge left on it, so the cell does not end
   where it began (the kit's ha_1 Liberty gives A a rise_capacitance 5%
   above its fall_capacitance).  Instead, that each window holds its whole
-  edge is checked on every copy: the input current at the window's end,
-  held for a whole window, must move less than 1% of the edge's charge.
+  edge is checked on every copy: the charge into the input over the
+  window's last 5 ns must be under 1% of the edge's.  (A current read at
+  one time point does not do: in a run whose copies switch together the
+  time steps are long once the edges are over, and the trapezoidal rule
+  makes a settled gate's current ring about zero: 12.7 nA at the window's
+  end of gad_inv_x1's fastest copy at tt, in a run of its five copies of
+  one input transition tried during this work.)
 - **Leakage.** Operating point of one copy per input vector at gmin
   1e-18 S (at ngspice's default, 1e-12 S per junction, the A=0 leakage of
   gad_inv_x1 at tt comes out about 3.6 times larger), again at 1e-20 S
@@ -150,6 +170,15 @@ simulated.
   expects it to fail asleep (about 1.8 nA at tt).
 - **Independent bench** (`indep/`, §7.7, §9.4).  `run.tcl CELL CORNER OUTDIR`
   simulates, `compare.tcl` judges the committed Liberty files against it.
+  A cell's bench is one hand-written deck, `indep/<cell>.sp`, and nothing
+  else: SPICE for its static figures, and `*@` lines that say what it
+  measures (`*@ ports`, `*@ points`, `*@ arc REL OUT SENSE PIN=0|1 ...`,
+  `*@ cap`, `*@ state`, `*@ rail`; the format is in `run.tcl`'s header).
+  `run.tcl` writes and runs the timing copies of each `*@ arc` line;
+  `compare.tcl` judges every declared arc, state, pin and rail against the
+  Liberty's cell of that name.  Neither names a cell; the cells benched are
+  those of `cells.tcl` (the Makefile), and a cell without a deck cannot be
+  benched (make stops on the missing `indep/<cell>.sp`).
   What it has of its own and what it shares with the characterizer:
 
   | | characterizer | independent bench |
@@ -159,9 +188,10 @@ simulated.
   | corners | `corners.tcl` | `indep/corners.txt`, written from §6; a test compares it with the §6 table in `tests/cases/char_corners_expected.txt` |
   | input edge | a gad_inv_x1 edge at 0.02305614 pF, rescaled in time | at 0.01 ns an ideal linear ramp (no gad_inv_x1 driver makes a rising edge that fast); at every other index a real driver, one gad_inv_x1 (three in parallel for a rising edge under 0.08 ns) loaded by a capacitor that the bench's own runs set, by the secant rule, until the cell's input has the index's 20%–80% time within 0.2% (`compare.tcl` wants 1%) |
   | energy | supply charge × V over a 15 ns window, less 0.5·C·V² of the load's value | ∫v·i of the cell's VVDD and VDD over 0.3–6.3 ns, less the energy its load capacitor took or gave back over that edge, itself measured as ∫v·i (for a linear load swinging rail to rail that is 0.5·C·V², the convention the Liberty's header states: switching energy 0.5·C·V² per edge is not in the tables) |
-  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall, worst over the pin's copies | a 1 ps step through 6 kΩ into the pin: ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; voltages only (`indep/gad_inv_x1_cap.sp`) |
-  | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S (`indep/gad_inv_x1_leak.sp`) |
-  | timing sense, function | operating points | the settled outputs of the leakage transient |
+  | pin capacitance | charge into the pin over a gate-shaped edge / V, mean of rise and fall, worst over the pin's copies | a 1 ps step through 6 kΩ into the pin, one copy per level of the other inputs that the deck gives (gad_ha_x1: the other input at 0 and at 1): ∫(v_source − v_pin)dt / (R·V) on the rising and the falling step, their mean; the worst (greatest) copy; voltages only |
+  | leakage | one operating point per state at gmin 1e-18 S (and 1e-20 S) | gad_inv_x1: a power-up transient from 0 V with no operating point (uic), supplies ramped in 1 ns, the supply current averaged over 2–3 µs and 3–4 µs (within 1% of each other: settled), gmin 1e-20 S.  gad_ha_x1: the operating point at gmin 1e-18 and 1e-20 S (within 1%), the characterizer's route: a power-up transient does not settle the internal nodes of series stacks (see its deck) |
+  | timing sense, function | operating points | the outputs of the leakage copies, each arc's sense from the two states with its related pin at 0 and at 1 and its other inputs at the arc's levels |
+  | non-unate arcs | worst over the side-input states (reported) | one `*@ arc` per timing group, told apart in the Liberty by `timing_sense`; an internal_power group (related pin, output, when) against the worst (greatest) energy over the arcs under it |
 
   Shared, necessarily: the extracted netlist `build/CELL/CELL.pex.spice`,
   the kit's model library (`sky130.lib.spice` at the corner's section),
@@ -180,8 +210,10 @@ simulated.
   Points (`indep/points.tcl`; row = input transition, column = load, from
   0): P (2,2) and Q (1,1) on the diagonal, M1 (0,4) least transition with
   greatest load and its mirror M2 (4,0), N1 (1,3) and its mirror N2 (3,1).
+  Each deck's `*@ points` line names the points of its tables
+  (gad_inv_x1: all six; gad_ha_x1: P, M1, M2, N1, N2).
   Every table (cell_rise, cell_fall, rise/fall_transition, rise/fall_power)
-  is judged at all six points at each corner, so a table written with rows
+  is judged at those points at each corner, so a table written with rows
   and columns exchanged fails off the diagonal
   (`tests/patches/liberty_writer_transposed.patch`); `compare.tcl` checks
   from the Liberty's own indices that each table has three or more points
