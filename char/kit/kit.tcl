@@ -226,10 +226,18 @@ proc kit::setup {cell netlist extlog} {
     register $cell $netlist
 }
 
-# kit::parts cell -- the characterizer's runs of a kit cell
+# kit::parts cell -- the characterizer's runs of a kit cell (sweep_parts of
+# char/characterize.tcl: "leak", then per input one run, or one per input
+# transition).  Their names depend only on the description that
+# char::cellinfo gives (make asks for them before the cell is extracted,
+# so before it can be registered): this process, which runs nothing, gives
+# char::cellinfo the kit cell's description for this one question.
 proc kit::parts {cell} {
     variable cells
-    return [concat leak [lindex [dict get $cells $cell] 0]]
+    uplevel #0 [list source [file join $::char_dir characterize.tcl]]
+    lassign [dict get $cells $cell] inputs outputs functions
+    dict set ::char::cells $cell [dict create kind logic inputs $inputs outputs $outputs functions $functions]
+    return [::sweep_parts $cell]
 }
 
 # kit::part cell corner netlist extlog dir shape part -- one of them
