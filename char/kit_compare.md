@@ -1,6 +1,6 @@
 # The Gaddra cells beside the kit's sky130_fd_sc_hd cells
 
-Run: `make kit-compare-update` on the tree of commit 2750b54
+Run: `make kit-compare-update` on the tree of commit 6ede0af
 (ngspice 45, one thread per run; written by `char/kit/kit.tcl`).
 
 Total-dose behaviour was not simulated; no radiation or silicon results are claimed.
@@ -76,181 +76,179 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 
 ## gad_ha_x1 beside sky130_fd_sc_hd__ha_1
 
-The Gaddra column waits for gad_ha_x1, drawn on branch h-layout; the kit's figures are given.
-
 ### area
 
 | figure | gad_ha_x1 | sky130_fd_sc_hd__ha_1 | ratio | note |
 |---|---|---|---|---|
-| area (um2) | waits | 12.51 | - | abutment box (FIXED_BBOX) of each .mag |
+| area (um2) | 39.41 | 12.51 | 3.150 | abutment box (FIXED_BBOX) of each .mag |
 
 ### tt
 
 | figure | gad_ha_x1 | sky130_fd_sc_hd__ha_1 | ratio | note |
 |---|---|---|---|---|
-| A->COUT pos rise delay at the 7.6 point (ps) | waits | 155.5 | - | sensitized by B |
-| A->COUT pos rise delay, greatest over the table (ps) | waits | 1627 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos rise transition at the 7.6 point (ps) | waits | 69.4 | - | sensitized by B |
-| A->COUT pos rise transition, greatest over the table (ps) | waits | 1907 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos rise internal energy at the 7.6 point (fJ) | waits | 20.87 | - | sensitized by B |
-| A->COUT pos rise internal energy, greatest over the table (fJ) | waits | 269.1 | - | sensitized by B; at 0.01 ns, 0.1565651 pF |
-| A->COUT pos fall delay at the 7.6 point (ps) | waits | 206.9 | - | sensitized by B |
-| A->COUT pos fall delay, greatest over the table (ps) | waits | 1323 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos fall transition at the 7.6 point (ps) | waits | 50.21 | - | sensitized by B |
-| A->COUT pos fall transition, greatest over the table (ps) | waits | 752.1 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos fall internal energy at the 7.6 point (fJ) | waits | 21 | - | sensitized by B |
-| A->COUT pos fall internal energy, greatest over the table (fJ) | waits | 26.2 | - | sensitized by B; at 1.5 ns, 0.0005 pF |
-| B->COUT pos rise delay at the 7.6 point (ps) | waits | 155.2 | - | sensitized by A |
-| B->COUT pos rise delay, greatest over the table (ps) | waits | 1635 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise transition at the 7.6 point (ps) | waits | 69.33 | - | sensitized by A |
-| B->COUT pos rise transition, greatest over the table (ps) | waits | 1908 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise internal energy at the 7.6 point (fJ) | waits | 21.36 | - | sensitized by A |
-| B->COUT pos rise internal energy, greatest over the table (fJ) | waits | 269.8 | - | sensitized by A; at 0.01 ns, 0.1565651 pF |
-| B->COUT pos fall delay at the 7.6 point (ps) | waits | 189.8 | - | sensitized by A |
-| B->COUT pos fall delay, greatest over the table (ps) | waits | 1278 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos fall transition at the 7.6 point (ps) | waits | 47.28 | - | sensitized by A |
-| B->COUT pos fall transition, greatest over the table (ps) | waits | 751.5 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos fall internal energy at the 7.6 point (fJ) | waits | 20.41 | - | sensitized by A |
-| B->COUT pos fall internal energy, greatest over the table (fJ) | waits | 25.23 | - | sensitized by A; at 1.5 ns, 0.0005 pF |
-| A->SUM pos rise delay at the 7.6 point (ps) | waits | 147 | - | sensitized by !B |
-| A->SUM pos rise delay, greatest over the table (ps) | waits | 1488 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos rise transition at the 7.6 point (ps) | waits | 62.82 | - | sensitized by !B |
-| A->SUM pos rise transition, greatest over the table (ps) | waits | 1752 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos rise internal energy at the 7.6 point (fJ) | waits | 12.55 | - | sensitized by !B |
-| A->SUM pos rise internal energy, greatest over the table (fJ) | waits | 261.4 | - | sensitized by !B; at 0.01 ns, 0.1565651 pF |
-| A->SUM pos fall delay at the 7.6 point (ps) | waits | 304.5 | - | sensitized by !B |
-| A->SUM pos fall delay, greatest over the table (ps) | waits | 1343 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos fall transition at the 7.6 point (ps) | waits | 59.73 | - | sensitized by !B |
-| A->SUM pos fall transition, greatest over the table (ps) | waits | 738.9 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos fall internal energy at the 7.6 point (fJ) | waits | 10.26 | - | sensitized by !B |
-| A->SUM pos fall internal energy, greatest over the table (fJ) | waits | 15.04 | - | sensitized by !B; at 0.01 ns, 0.0005 pF |
-| A->SUM neg rise delay at the 7.6 point (ps) | waits | 304.4 | - | sensitized by B |
-| A->SUM neg rise delay, greatest over the table (ps) | waits | 2016 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg rise transition at the 7.6 point (ps) | waits | 62.56 | - | sensitized by B |
-| A->SUM neg rise transition, greatest over the table (ps) | waits | 1751 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg rise internal energy at the 7.6 point (fJ) | waits | 32.09 | - | sensitized by B |
-| A->SUM neg rise internal energy, greatest over the table (fJ) | waits | 281.5 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall delay at the 7.6 point (ps) | waits | 232.2 | - | sensitized by B |
-| A->SUM neg fall delay, greatest over the table (ps) | waits | 946.6 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall transition at the 7.6 point (ps) | waits | 39.32 | - | sensitized by B |
-| A->SUM neg fall transition, greatest over the table (ps) | waits | 728.1 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall internal energy at the 7.6 point (fJ) | waits | 10.01 | - | sensitized by B |
-| A->SUM neg fall internal energy, greatest over the table (fJ) | waits | 14.57 | - | sensitized by B; at 0.01 ns, 0.0005 pF |
-| B->SUM pos rise delay at the 7.6 point (ps) | waits | 136.6 | - | sensitized by !A |
-| B->SUM pos rise delay, greatest over the table (ps) | waits | 1460 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos rise transition at the 7.6 point (ps) | waits | 61.51 | - | sensitized by !A |
-| B->SUM pos rise transition, greatest over the table (ps) | waits | 1752 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos rise internal energy at the 7.6 point (fJ) | waits | 11.88 | - | sensitized by !A |
-| B->SUM pos rise internal energy, greatest over the table (fJ) | waits | 260.6 | - | sensitized by !A; at 0.01 ns, 0.1565651 pF |
-| B->SUM pos fall delay at the 7.6 point (ps) | waits | 288.8 | - | sensitized by !A |
-| B->SUM pos fall delay, greatest over the table (ps) | waits | 1405 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos fall transition at the 7.6 point (ps) | waits | 59.64 | - | sensitized by !A |
-| B->SUM pos fall transition, greatest over the table (ps) | waits | 739.3 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos fall internal energy at the 7.6 point (fJ) | waits | 9.97 | - | sensitized by !A |
-| B->SUM pos fall internal energy, greatest over the table (fJ) | waits | 15.13 | - | sensitized by !A; at 1.5 ns, 0.0005 pF |
-| B->SUM neg rise delay at the 7.6 point (ps) | waits | 296.2 | - | sensitized by A |
-| B->SUM neg rise delay, greatest over the table (ps) | waits | 1983 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg rise transition at the 7.6 point (ps) | waits | 63.55 | - | sensitized by A |
-| B->SUM neg rise transition, greatest over the table (ps) | waits | 1752 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg rise internal energy at the 7.6 point (fJ) | waits | 31.31 | - | sensitized by A |
-| B->SUM neg rise internal energy, greatest over the table (fJ) | waits | 280.5 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg fall delay at the 7.6 point (ps) | waits | 231.5 | - | sensitized by A |
-| B->SUM neg fall delay, greatest over the table (ps) | waits | 956.7 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg fall transition at the 7.6 point (ps) | waits | 39.33 | - | sensitized by A |
-| B->SUM neg fall transition, greatest over the table (ps) | waits | 727.7 | - | sensitized by A; at 0.01 ns, 0.1565651 pF |
-| B->SUM neg fall internal energy at the 7.6 point (fJ) | waits | 10.49 | - | sensitized by A |
-| B->SUM neg fall internal energy, greatest over the table (fJ) | waits | 15.24 | - | sensitized by A; at 1.5 ns, 0.0005 pF |
-| leakage !A&!B (pW) | waits | 5.527 | - |  |
-| leakage !A&B (pW) | waits | 11.08 | - |  |
-| leakage A&B (pW) | waits | 11.1 | - |  |
-| leakage A&!B (pW) | waits | 7.174 | - |  |
-| leakage, mean of the states (pW) | waits | 8.72 | - |  |
-| pin A capacitance (fF) | waits | 3.729 | - |  |
-| pin B capacitance (fF) | waits | 3.651 | - |  |
+| A->COUT pos rise delay at the 7.6 point (ps) | 104.3 | 155.6 | 0.670 | sensitized by B |
+| A->COUT pos rise delay, greatest over the table (ps) | 592.8 | 1627 | 0.364 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos rise transition at the 7.6 point (ps) | 33.92 | 69.56 | 0.488 | sensitized by B |
+| A->COUT pos rise transition, greatest over the table (ps) | 580.5 | 1907 | 0.304 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos rise internal energy at the 7.6 point (fJ) | 47.17 | 20.87 | 2.260 | sensitized by B |
+| A->COUT pos rise internal energy, greatest over the table (fJ) | 297.9 | 269.1 | 1.107 | sensitized by B; at 0.01 ns, 0.1565651 pF |
+| A->COUT pos fall delay at the 7.6 point (ps) | 164.9 | 206.9 | 0.797 | sensitized by B |
+| A->COUT pos fall delay, greatest over the table (ps) | 903.9 | 1323 | 0.683 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos fall transition at the 7.6 point (ps) | 32.32 | 50.59 | 0.639 | sensitized by B |
+| A->COUT pos fall transition, greatest over the table (ps) | 289.5 | 752.1 | 0.385 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos fall internal energy at the 7.6 point (fJ) | 58.58 | 21.02 | 2.787 | sensitized by B |
+| A->COUT pos fall internal energy, greatest over the table (fJ) | 66 | 26.2 | 2.519 | sensitized by B; at 1.5 ns, 0.0005 pF |
+| B->COUT pos rise delay at the 7.6 point (ps) | 111.1 | 155.2 | 0.716 | sensitized by A |
+| B->COUT pos rise delay, greatest over the table (ps) | 617.8 | 1635 | 0.378 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos rise transition at the 7.6 point (ps) | 33.82 | 69.51 | 0.487 | sensitized by A |
+| B->COUT pos rise transition, greatest over the table (ps) | 580 | 1908 | 0.304 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos rise internal energy at the 7.6 point (fJ) | 49.8 | 21.36 | 2.331 | sensitized by A |
+| B->COUT pos rise internal energy, greatest over the table (fJ) | 300.3 | 269.8 | 1.113 | sensitized by A; at 0.01 ns, 0.1565651 pF |
+| B->COUT pos fall delay at the 7.6 point (ps) | 199 | 189.8 | 1.048 | sensitized by A |
+| B->COUT pos fall delay, greatest over the table (ps) | 982.1 | 1278 | 0.768 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos fall transition at the 7.6 point (ps) | 34.99 | 47.4 | 0.738 | sensitized by A |
+| B->COUT pos fall transition, greatest over the table (ps) | 288.4 | 751.5 | 0.384 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos fall internal energy at the 7.6 point (fJ) | 71.91 | 20.41 | 3.523 | sensitized by A |
+| B->COUT pos fall internal energy, greatest over the table (fJ) | 79.19 | 25.23 | 3.139 | sensitized by A; at 1.5 ns, 0.0005 pF |
+| A->SUM pos rise delay at the 7.6 point (ps) | 108.3 | 147 | 0.737 | sensitized by !B |
+| A->SUM pos rise delay, greatest over the table (ps) | 603.7 | 1488 | 0.406 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos rise transition at the 7.6 point (ps) | 31.56 | 63.04 | 0.501 | sensitized by !B |
+| A->SUM pos rise transition, greatest over the table (ps) | 585.7 | 1752 | 0.334 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos rise internal energy at the 7.6 point (fJ) | 30.73 | 12.55 | 2.449 | sensitized by !B |
+| A->SUM pos rise internal energy, greatest over the table (fJ) | 280.9 | 261.4 | 1.075 | sensitized by !B; at 0.01 ns, 0.1565651 pF |
+| A->SUM pos fall delay at the 7.6 point (ps) | 314.8 | 304.5 | 1.034 | sensitized by !B |
+| A->SUM pos fall delay, greatest over the table (ps) | 1064 | 1343 | 0.792 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos fall transition at the 7.6 point (ps) | 47.51 | 59.83 | 0.794 | sensitized by !B |
+| A->SUM pos fall transition, greatest over the table (ps) | 301.1 | 738.9 | 0.407 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos fall internal energy at the 7.6 point (fJ) | 42.27 | 10.27 | 4.116 | sensitized by !B |
+| A->SUM pos fall internal energy, greatest over the table (fJ) | 47.99 | 15.05 | 3.189 | sensitized by !B; at 0.01 ns, 0.0005 pF |
+| A->SUM neg rise delay at the 7.6 point (ps) | 235.6 | 304.5 | 0.774 | sensitized by B |
+| A->SUM neg rise delay, greatest over the table (ps) | 1116 | 2016 | 0.554 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->SUM neg rise transition at the 7.6 point (ps) | 31.93 | 62.63 | 0.510 | sensitized by B |
+| A->SUM neg rise transition, greatest over the table (ps) | 584.6 | 1751 | 0.334 | sensitized by B; Gaddra at 1.5 ns, 0.1565651 pF, kit at 0.2823108 ns, 0.1565651 pF |
+| A->SUM neg rise internal energy at the 7.6 point (fJ) | 69.63 | 32.1 | 2.169 | sensitized by B |
+| A->SUM neg rise internal energy, greatest over the table (fJ) | 322 | 281.5 | 1.144 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->SUM neg fall delay at the 7.6 point (ps) | 193 | 232.2 | 0.831 | sensitized by B |
+| A->SUM neg fall delay, greatest over the table (ps) | 498.8 | 946.5 | 0.527 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->SUM neg fall transition at the 7.6 point (ps) | 26.49 | 39.46 | 0.671 | sensitized by B |
+| A->SUM neg fall transition, greatest over the table (ps) | 274 | 728.1 | 0.376 | sensitized by B; Gaddra at 0.1224745 ns, 0.1565651 pF, kit at 1.5 ns, 0.1565651 pF |
+| A->SUM neg fall internal energy at the 7.6 point (fJ) | 36.23 | 10.01 | 3.619 | sensitized by B |
+| A->SUM neg fall internal energy, greatest over the table (fJ) | 42.04 | 14.6 | 2.879 | sensitized by B; Gaddra at 1.5 ns, 0.0005 pF, kit at 0.01 ns, 0.0005 pF |
+| B->SUM pos rise delay at the 7.6 point (ps) | 100.1 | 136.7 | 0.732 | sensitized by !A |
+| B->SUM pos rise delay, greatest over the table (ps) | 579.3 | 1460 | 0.397 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos rise transition at the 7.6 point (ps) | 30.93 | 61.67 | 0.502 | sensitized by !A |
+| B->SUM pos rise transition, greatest over the table (ps) | 585.3 | 1752 | 0.334 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos rise internal energy at the 7.6 point (fJ) | 23.81 | 11.88 | 2.004 | sensitized by !A |
+| B->SUM pos rise internal energy, greatest over the table (fJ) | 273.7 | 260.6 | 1.050 | sensitized by !A; at 0.01 ns, 0.1565651 pF |
+| B->SUM pos fall delay at the 7.6 point (ps) | 293.5 | 288.8 | 1.016 | sensitized by !A |
+| B->SUM pos fall delay, greatest over the table (ps) | 1104 | 1405 | 0.786 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos fall transition at the 7.6 point (ps) | 47.49 | 59.79 | 0.794 | sensitized by !A |
+| B->SUM pos fall transition, greatest over the table (ps) | 301.1 | 739.3 | 0.407 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos fall internal energy at the 7.6 point (fJ) | 38.03 | 9.972 | 3.814 | sensitized by !A |
+| B->SUM pos fall internal energy, greatest over the table (fJ) | 45.24 | 15.13 | 2.990 | sensitized by !A; at 1.5 ns, 0.0005 pF |
+| B->SUM neg rise delay at the 7.6 point (ps) | 277.4 | 296.3 | 0.936 | sensitized by A |
+| B->SUM neg rise delay, greatest over the table (ps) | 1204 | 1983 | 0.607 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg rise transition at the 7.6 point (ps) | 32.41 | 63.66 | 0.509 | sensitized by A |
+| B->SUM neg rise transition, greatest over the table (ps) | 585.1 | 1752 | 0.334 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg rise internal energy at the 7.6 point (fJ) | 83.07 | 31.31 | 2.653 | sensitized by A |
+| B->SUM neg rise internal energy, greatest over the table (fJ) | 335.1 | 280.5 | 1.195 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg fall delay at the 7.6 point (ps) | 199.7 | 231.5 | 0.863 | sensitized by A |
+| B->SUM neg fall delay, greatest over the table (ps) | 520.4 | 956.7 | 0.544 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg fall transition at the 7.6 point (ps) | 26.49 | 39.47 | 0.671 | sensitized by A |
+| B->SUM neg fall transition, greatest over the table (ps) | 274 | 728.1 | 0.376 | sensitized by A; Gaddra at 0.01 ns, 0.1565651 pF, kit at 0.1224745 ns, 0.1565651 pF |
+| B->SUM neg fall internal energy at the 7.6 point (fJ) | 38.84 | 10.49 | 3.703 | sensitized by A |
+| B->SUM neg fall internal energy, greatest over the table (fJ) | 43.53 | 15.24 | 2.856 | sensitized by A; Gaddra at 0.01 ns, 0.0005 pF, kit at 1.5 ns, 0.0005 pF |
+| leakage !A&!B (pW) | 11.68 | 5.527 | 2.113 |  |
+| leakage !A&B (pW) | 12.46 | 11.08 | 1.125 |  |
+| leakage A&B (pW) | 12.48 | 11.1 | 1.124 |  |
+| leakage A&!B (pW) | 9.75 | 7.174 | 1.359 |  |
+| leakage, mean of the states (pW) | 11.59 | 8.72 | 1.329 |  |
+| pin A capacitance (fF) | 9.032 | 3.734 | 2.419 |  |
+| pin B capacitance (fF) | 9.715 | 3.655 | 2.658 |  |
 
 ### ss
 
 | figure | gad_ha_x1 | sky130_fd_sc_hd__ha_1 | ratio | note |
 |---|---|---|---|---|
-| A->COUT pos rise delay at the 7.6 point (ps) | waits | 249.3 | - | sensitized by B |
-| A->COUT pos rise delay, greatest over the table (ps) | waits | 2386 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos rise transition at the 7.6 point (ps) | waits | 98.89 | - | sensitized by B |
-| A->COUT pos rise transition, greatest over the table (ps) | waits | 2552 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos rise internal energy at the 7.6 point (fJ) | waits | 16.87 | - | sensitized by B |
-| A->COUT pos rise internal energy, greatest over the table (fJ) | waits | 213.1 | - | sensitized by B; at 0.01 ns, 0.1565651 pF |
-| A->COUT pos fall delay at the 7.6 point (ps) | waits | 319.7 | - | sensitized by B |
-| A->COUT pos fall delay, greatest over the table (ps) | waits | 1892 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos fall transition at the 7.6 point (ps) | waits | 74.79 | - | sensitized by B |
-| A->COUT pos fall transition, greatest over the table (ps) | waits | 1128 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos fall internal energy at the 7.6 point (fJ) | waits | 16.74 | - | sensitized by B |
-| A->COUT pos fall internal energy, greatest over the table (fJ) | waits | 20.42 | - | sensitized by B; at 0.01 ns, 0.0005 pF |
-| B->COUT pos rise delay at the 7.6 point (ps) | waits | 243.2 | - | sensitized by A |
-| B->COUT pos rise delay, greatest over the table (ps) | waits | 2394 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise transition at the 7.6 point (ps) | waits | 98.79 | - | sensitized by A |
-| B->COUT pos rise transition, greatest over the table (ps) | waits | 2553 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise internal energy at the 7.6 point (fJ) | waits | 17.21 | - | sensitized by A |
-| B->COUT pos rise internal energy, greatest over the table (fJ) | waits | 213.6 | - | sensitized by A; at 0.01 ns, 0.1565651 pF |
-| B->COUT pos fall delay at the 7.6 point (ps) | waits | 294 | - | sensitized by A |
-| B->COUT pos fall delay, greatest over the table (ps) | waits | 1835 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos fall transition at the 7.6 point (ps) | waits | 71.41 | - | sensitized by A |
-| B->COUT pos fall transition, greatest over the table (ps) | waits | 1128 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos fall internal energy at the 7.6 point (fJ) | waits | 16.25 | - | sensitized by A |
-| B->COUT pos fall internal energy, greatest over the table (fJ) | waits | 19.84 | - | sensitized by A; at 0.01 ns, 0.0005 pF |
-| A->SUM pos rise delay at the 7.6 point (ps) | waits | 233.5 | - | sensitized by !B |
-| A->SUM pos rise delay, greatest over the table (ps) | waits | 2217 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos rise transition at the 7.6 point (ps) | waits | 89.65 | - | sensitized by !B |
-| A->SUM pos rise transition, greatest over the table (ps) | waits | 2373 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos rise internal energy at the 7.6 point (fJ) | waits | 10.15 | - | sensitized by !B |
-| A->SUM pos rise internal energy, greatest over the table (fJ) | waits | 206.7 | - | sensitized by !B; at 0.01 ns, 0.1565651 pF |
-| A->SUM pos fall delay at the 7.6 point (ps) | waits | 503.6 | - | sensitized by !B |
-| A->SUM pos fall delay, greatest over the table (ps) | waits | 1970 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos fall transition at the 7.6 point (ps) | waits | 91.56 | - | sensitized by !B |
-| A->SUM pos fall transition, greatest over the table (ps) | waits | 1116 | - | sensitized by !B; at 1.5 ns, 0.1565651 pF |
-| A->SUM pos fall internal energy at the 7.6 point (fJ) | waits | 8.119 | - | sensitized by !B |
-| A->SUM pos fall internal energy, greatest over the table (fJ) | waits | 11.86 | - | sensitized by !B; at 0.01 ns, 0.0005 pF |
-| A->SUM neg rise delay at the 7.6 point (ps) | waits | 483.9 | - | sensitized by B |
-| A->SUM neg rise delay, greatest over the table (ps) | waits | 2823 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg rise transition at the 7.6 point (ps) | waits | 89.69 | - | sensitized by B |
-| A->SUM neg rise transition, greatest over the table (ps) | waits | 2371 | - | sensitized by B; at 0.01 ns, 0.1565651 pF |
-| A->SUM neg rise internal energy at the 7.6 point (fJ) | waits | 25.46 | - | sensitized by B |
-| A->SUM neg rise internal energy, greatest over the table (fJ) | waits | 222.1 | - | sensitized by B; at 0.01 ns, 0.1565651 pF |
-| A->SUM neg fall delay at the 7.6 point (ps) | waits | 391.1 | - | sensitized by B |
-| A->SUM neg fall delay, greatest over the table (ps) | waits | 1570 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall transition at the 7.6 point (ps) | waits | 60.18 | - | sensitized by B |
-| A->SUM neg fall transition, greatest over the table (ps) | waits | 1101 | - | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall internal energy at the 7.6 point (fJ) | waits | 8.261 | - | sensitized by B |
-| A->SUM neg fall internal energy, greatest over the table (fJ) | waits | 11.83 | - | sensitized by B; at 0.01 ns, 0.0005 pF |
-| B->SUM pos rise delay at the 7.6 point (ps) | waits | 218.1 | - | sensitized by !A |
-| B->SUM pos rise delay, greatest over the table (ps) | waits | 2181 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos rise transition at the 7.6 point (ps) | waits | 87.95 | - | sensitized by !A |
-| B->SUM pos rise transition, greatest over the table (ps) | waits | 2372 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos rise internal energy at the 7.6 point (fJ) | waits | 9.613 | - | sensitized by !A |
-| B->SUM pos rise internal energy, greatest over the table (fJ) | waits | 206.1 | - | sensitized by !A; at 0.0531329 ns, 0.1565651 pF |
-| B->SUM pos fall delay at the 7.6 point (ps) | waits | 476.1 | - | sensitized by !A |
-| B->SUM pos fall delay, greatest over the table (ps) | waits | 2034 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos fall transition at the 7.6 point (ps) | waits | 91.58 | - | sensitized by !A |
-| B->SUM pos fall transition, greatest over the table (ps) | waits | 1117 | - | sensitized by !A; at 1.5 ns, 0.1565651 pF |
-| B->SUM pos fall internal energy at the 7.6 point (fJ) | waits | 7.958 | - | sensitized by !A |
-| B->SUM pos fall internal energy, greatest over the table (fJ) | waits | 11.69 | - | sensitized by !A; at 0.01 ns, 0.0005 pF |
-| B->SUM neg rise delay at the 7.6 point (ps) | waits | 469.6 | - | sensitized by A |
-| B->SUM neg rise delay, greatest over the table (ps) | waits | 2784 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg rise transition at the 7.6 point (ps) | waits | 90.9 | - | sensitized by A |
-| B->SUM neg rise transition, greatest over the table (ps) | waits | 2373 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg rise internal energy at the 7.6 point (fJ) | waits | 24.86 | - | sensitized by A |
-| B->SUM neg rise internal energy, greatest over the table (fJ) | waits | 221.5 | - | sensitized by A; at 0.01 ns, 0.1565651 pF |
-| B->SUM neg fall delay at the 7.6 point (ps) | waits | 384.7 | - | sensitized by A |
-| B->SUM neg fall delay, greatest over the table (ps) | waits | 1580 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg fall transition at the 7.6 point (ps) | waits | 60.15 | - | sensitized by A |
-| B->SUM neg fall transition, greatest over the table (ps) | waits | 1100 | - | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->SUM neg fall internal energy at the 7.6 point (fJ) | waits | 8.593 | - | sensitized by A |
-| B->SUM neg fall internal energy, greatest over the table (fJ) | waits | 12.17 | - | sensitized by A; at 0.01 ns, 0.0005 pF |
-| leakage !A&!B (pW) | waits | 13.6 | - |  |
-| leakage !A&B (pW) | waits | 15.96 | - |  |
-| leakage A&B (pW) | waits | 15.17 | - |  |
-| leakage A&!B (pW) | waits | 15.56 | - |  |
-| leakage, mean of the states (pW) | waits | 15.07 | - |  |
-| pin A capacitance (fF) | waits | 3.64 | - |  |
-| pin B capacitance (fF) | waits | 3.585 | - |  |
+| A->COUT pos rise delay at the 7.6 point (ps) | 145 | 249.4 | 0.581 | sensitized by B |
+| A->COUT pos rise delay, greatest over the table (ps) | 901 | 2386 | 0.378 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos rise transition at the 7.6 point (ps) | 45.87 | 99.42 | 0.461 | sensitized by B |
+| A->COUT pos rise transition, greatest over the table (ps) | 765.1 | 2552 | 0.300 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos rise internal energy at the 7.6 point (fJ) | 37.9 | 16.86 | 2.248 | sensitized by B |
+| A->COUT pos rise internal energy, greatest over the table (fJ) | 235.8 | 213.1 | 1.107 | sensitized by B; at 0.01 ns, 0.1565651 pF |
+| A->COUT pos fall delay at the 7.6 point (ps) | 225.7 | 319.7 | 0.706 | sensitized by B |
+| A->COUT pos fall delay, greatest over the table (ps) | 1163 | 1892 | 0.615 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos fall transition at the 7.6 point (ps) | 43.5 | 75.23 | 0.578 | sensitized by B |
+| A->COUT pos fall transition, greatest over the table (ps) | 401.7 | 1128 | 0.356 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->COUT pos fall internal energy at the 7.6 point (fJ) | 46.5 | 16.74 | 2.778 | sensitized by B |
+| A->COUT pos fall internal energy, greatest over the table (fJ) | 50.44 | 20.43 | 2.469 | sensitized by B; at 0.01 ns, 0.0005 pF |
+| B->COUT pos rise delay at the 7.6 point (ps) | 156.8 | 243.3 | 0.644 | sensitized by A |
+| B->COUT pos rise delay, greatest over the table (ps) | 932.7 | 2394 | 0.390 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos rise transition at the 7.6 point (ps) | 45.83 | 99.47 | 0.461 | sensitized by A |
+| B->COUT pos rise transition, greatest over the table (ps) | 764.1 | 2553 | 0.299 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos rise internal energy at the 7.6 point (fJ) | 39.88 | 17.2 | 2.319 | sensitized by A |
+| B->COUT pos rise internal energy, greatest over the table (fJ) | 237.6 | 213.6 | 1.112 | sensitized by A; at 0.01 ns, 0.1565651 pF |
+| B->COUT pos fall delay at the 7.6 point (ps) | 274.2 | 293.9 | 0.933 | sensitized by A |
+| B->COUT pos fall delay, greatest over the table (ps) | 1264 | 1835 | 0.689 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos fall transition at the 7.6 point (ps) | 46.02 | 72.06 | 0.639 | sensitized by A |
+| B->COUT pos fall transition, greatest over the table (ps) | 401.2 | 1128 | 0.356 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->COUT pos fall internal energy at the 7.6 point (fJ) | 57.52 | 16.26 | 3.538 | sensitized by A |
+| B->COUT pos fall internal energy, greatest over the table (fJ) | 61.65 | 19.86 | 3.104 | sensitized by A; at 0.01 ns, 0.0005 pF |
+| A->SUM pos rise delay at the 7.6 point (ps) | 156.4 | 233.7 | 0.669 | sensitized by !B |
+| A->SUM pos rise delay, greatest over the table (ps) | 918.5 | 2217 | 0.414 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos rise transition at the 7.6 point (ps) | 43.53 | 90.05 | 0.483 | sensitized by !B |
+| A->SUM pos rise transition, greatest over the table (ps) | 770.7 | 2373 | 0.325 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos rise internal energy at the 7.6 point (fJ) | 25.62 | 10.14 | 2.527 | sensitized by !B |
+| A->SUM pos rise internal energy, greatest over the table (fJ) | 223.2 | 206.7 | 1.080 | sensitized by !B; at 0.01 ns, 0.1565651 pF |
+| A->SUM pos fall delay at the 7.6 point (ps) | 462.9 | 503.6 | 0.919 | sensitized by !B |
+| A->SUM pos fall delay, greatest over the table (ps) | 1389 | 1970 | 0.705 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos fall transition at the 7.6 point (ps) | 62.68 | 91.76 | 0.683 | sensitized by !B |
+| A->SUM pos fall transition, greatest over the table (ps) | 420.3 | 1116 | 0.377 | sensitized by !B; at 1.5 ns, 0.1565651 pF |
+| A->SUM pos fall internal energy at the 7.6 point (fJ) | 34.21 | 8.122 | 4.212 | sensitized by !B |
+| A->SUM pos fall internal energy, greatest over the table (fJ) | 38.46 | 11.86 | 3.243 | sensitized by !B; at 0.01 ns, 0.0005 pF |
+| A->SUM neg rise delay at the 7.6 point (ps) | 325.8 | 484 | 0.673 | sensitized by B |
+| A->SUM neg rise delay, greatest over the table (ps) | 1450 | 2823 | 0.514 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->SUM neg rise transition at the 7.6 point (ps) | 43.71 | 89.95 | 0.486 | sensitized by B |
+| A->SUM neg rise transition, greatest over the table (ps) | 768.6 | 2371 | 0.324 | sensitized by B; Gaddra at 1.5 ns, 0.1565651 pF, kit at 0.2823108 ns, 0.1565651 pF |
+| A->SUM neg rise internal energy at the 7.6 point (fJ) | 55.17 | 25.47 | 2.166 | sensitized by B |
+| A->SUM neg rise internal energy, greatest over the table (fJ) | 252.8 | 222.1 | 1.138 | sensitized by B; at 0.01 ns, 0.1565651 pF |
+| A->SUM neg fall delay at the 7.6 point (ps) | 275.4 | 391.1 | 0.704 | sensitized by B |
+| A->SUM neg fall delay, greatest over the table (ps) | 798.4 | 1570 | 0.509 | sensitized by B; at 1.5 ns, 0.1565651 pF |
+| A->SUM neg fall transition at the 7.6 point (ps) | 36.1 | 60.55 | 0.596 | sensitized by B |
+| A->SUM neg fall transition, greatest over the table (ps) | 387.6 | 1101 | 0.352 | sensitized by B; Gaddra at 0.0531329 ns, 0.1565651 pF, kit at 1.5 ns, 0.1565651 pF |
+| A->SUM neg fall internal energy at the 7.6 point (fJ) | 29.27 | 8.26 | 3.544 | sensitized by B |
+| A->SUM neg fall internal energy, greatest over the table (fJ) | 32.98 | 11.85 | 2.783 | sensitized by B; at 0.01 ns, 0.0005 pF |
+| B->SUM pos rise delay at the 7.6 point (ps) | 142.6 | 218.2 | 0.654 | sensitized by !A |
+| B->SUM pos rise delay, greatest over the table (ps) | 889.1 | 2181 | 0.408 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos rise transition at the 7.6 point (ps) | 42.07 | 88.39 | 0.476 | sensitized by !A |
+| B->SUM pos rise transition, greatest over the table (ps) | 769.9 | 2372 | 0.325 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos rise internal energy at the 7.6 point (fJ) | 19.05 | 9.608 | 1.983 | sensitized by !A |
+| B->SUM pos rise internal energy, greatest over the table (fJ) | 216.4 | 206.1 | 1.050 | sensitized by !A; Gaddra at 0.01 ns, 0.1565651 pF, kit at 0.0531329 ns, 0.1565651 pF |
+| B->SUM pos fall delay at the 7.6 point (ps) | 431.4 | 476.1 | 0.906 | sensitized by !A |
+| B->SUM pos fall delay, greatest over the table (ps) | 1436 | 2034 | 0.706 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos fall transition at the 7.6 point (ps) | 62.48 | 91.86 | 0.680 | sensitized by !A |
+| B->SUM pos fall transition, greatest over the table (ps) | 419.7 | 1117 | 0.376 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
+| B->SUM pos fall internal energy at the 7.6 point (fJ) | 30.98 | 7.961 | 3.891 | sensitized by !A |
+| B->SUM pos fall internal energy, greatest over the table (fJ) | 35.37 | 11.69 | 3.026 | sensitized by !A; at 0.01 ns, 0.0005 pF |
+| B->SUM neg rise delay at the 7.6 point (ps) | 383.7 | 469.7 | 0.817 | sensitized by A |
+| B->SUM neg rise delay, greatest over the table (ps) | 1564 | 2784 | 0.562 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg rise transition at the 7.6 point (ps) | 44.54 | 91.21 | 0.488 | sensitized by A |
+| B->SUM neg rise transition, greatest over the table (ps) | 769.3 | 2373 | 0.324 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg rise internal energy at the 7.6 point (fJ) | 66.27 | 24.86 | 2.666 | sensitized by A |
+| B->SUM neg rise internal energy, greatest over the table (fJ) | 264 | 221.5 | 1.192 | sensitized by A; at 0.01 ns, 0.1565651 pF |
+| B->SUM neg fall delay at the 7.6 point (ps) | 287.3 | 384.7 | 0.747 | sensitized by A |
+| B->SUM neg fall delay, greatest over the table (ps) | 826.7 | 1580 | 0.523 | sensitized by A; at 1.5 ns, 0.1565651 pF |
+| B->SUM neg fall transition at the 7.6 point (ps) | 35.99 | 60.66 | 0.593 | sensitized by A |
+| B->SUM neg fall transition, greatest over the table (ps) | 387.4 | 1101 | 0.352 | sensitized by A; Gaddra at 0.0531329 ns, 0.1565651 pF, kit at 0.2823108 ns, 0.1565651 pF |
+| B->SUM neg fall internal energy at the 7.6 point (fJ) | 31.23 | 8.591 | 3.635 | sensitized by A |
+| B->SUM neg fall internal energy, greatest over the table (fJ) | 34.84 | 12.18 | 2.860 | sensitized by A; at 0.01 ns, 0.0005 pF |
+| leakage !A&!B (pW) | 61 | 13.6 | 4.485 |  |
+| leakage !A&B (pW) | 39.37 | 15.96 | 2.467 |  |
+| leakage A&B (pW) | 39.97 | 15.17 | 2.635 |  |
+| leakage A&!B (pW) | 54.27 | 15.56 | 3.488 |  |
+| leakage, mean of the states (pW) | 48.65 | 15.07 | 3.228 |  |
+| pin A capacitance (fF) | 8.828 | 3.645 | 2.422 |  |
+| pin B capacitance (fF) | 9.511 | 3.591 | 2.649 |  |
 
 ## gad_fa_x1 beside sky130_fd_sc_hd__fa_1
 
