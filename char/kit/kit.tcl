@@ -65,12 +65,12 @@ namespace eval kit {
     # kit cells not characterized yet, and why: the report gives their area
     # and says that their other figures wait.  Take a cell off this list
     # when what it waits for is there.
-    # fa_1: char/characterize.tcl's operating points on its extraction (the
-    # h-char version merged here) fail the characterizer's 1% Kirchhoff check
-    # at tt in the states with A = 1 (the sources sum to 1.2% to 1.4% of the
-    # largest, at gmin 1e-18 S and 1e-20 S alike); ss passes.
+    # fa_1: char/characterize.tcl's operating points on its extraction fail
+    # the characterizer's 1% Kirchhoff check at tt in three of its states
+    # with A = 1 (A&B&!CIN, A&!B&CIN, A&!B&!CIN: the sources sum to 1.2% to
+    # 1.4% of the largest, at gmin 1e-18 S and 1e-20 S alike); ss passes.
     variable waiting {
-        sky130_fd_sc_hd__fa_1 {operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (its states with A = 1 sum to 1.2% to 1.4% of the largest source current)}
+        sky130_fd_sc_hd__fa_1 {operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (in three states with A = 1 the source currents sum to 1.2% to 1.4% of the largest)}
     }
     # Gaddra cells not drawn yet, and where they come from
     variable planned {

@@ -424,19 +424,19 @@ committed report `char/kit_compare.md`.
 - **Waiting.** `kit::waiting` lists each kit cell not characterized yet
   and why; `kit::planned` each Gaddra cell not in `cells.tcl` yet.  Now:
   fa_1 waits, because the characterizer's operating points on its
-  extraction fail its 1% Kirchhoff check at tt in the states with A = 1
-  (the sources sum to 1.2% to 1.4% of the largest source current, at gmin
-  1e-18 S and 1e-20 S alike; ss passes); gad_ha_x1 waits for its layout
-  (branch h-layout) and gad_fa_x1 for its drawing.
-- **Run time.** `make -j2 kit-compare` with the kit cells from scratch
-  took 11 min 51 s on two cores (the tree of commit 2750b54, h-char
-  merged; gad_inv_x1's data, which the Liberty uses too, included): inv_1
-  about 15 s per corner, ha_1's two input runs 4.5 to 6 min each per
-  corner; `tests/test_kit.tcl`'s rerun of it took 740 s.  With gad_ha_x1
-  in `cells.tcl` its own characterization comes in (the Liberty's data
-  too): each of its input runs took about 28 min at tt on this machine.
-  fa_1 would add three input runs of six timing groups each (150 copies of
-  a larger cell) per corner.
+  extraction fail its 1% Kirchhoff check at tt in three of the states with
+  A = 1 (A&B&!CIN, A&!B&CIN, A&!B&!CIN: the sources sum to 1.2% to 1.4% of
+  the largest source current, at gmin 1e-18 S and 1e-20 S alike; ss
+  passes); gad_fa_x1 waits for its drawing.
+- **Run time.** On two cores (`taskset -c 0,1`, `make -j2`), with the
+  characterizer of main at commit 73cd3b1 (KLU for the transients): `make
+  kit-compare-update` from scratch on the tree of commit f954394 took
+  9 min 57 s, gad_ha_x1's own characterization (the Liberty's data too)
+  included; `tests/test_kit.tcl`'s rerun of the kit cells (inv_1, ha_1 at
+  tt and ss, the Gaddra cells' data kept) took 181 s and the whole file
+  with `tests/test_fo4.tcl` 4 min 27 s.  fa_1 would add its runs: three
+  inputs of six timing groups each (150 copies of a larger cell) per
+  corner.
 - **Gate.** `tests/test_kit.tcl` reruns `make kit-compare` from scratch
   (the kit cells' extraction and characterization) and fails unless every
   figure is within 1% of the committed report and every row and section
