@@ -1,6 +1,6 @@
 # The Gaddra cells beside the kit's sky130_fd_sc_hd cells
 
-Run: `make kit-compare-update` on the tree of commit 6ede0af
+Run: `make kit-compare-update` on the tree of commit 88f05ff
 (ngspice 45, one thread per run; written by `char/kit/kit.tcl`).
 
 Total-dose behaviour was not simulated; no radiation or silicon results are claimed.
@@ -90,7 +90,7 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 | A->COUT pos rise delay, greatest over the table (ps) | 592.8 | 1627 | 0.364 | sensitized by B; at 1.5 ns, 0.1565651 pF |
 | A->COUT pos rise transition at the 7.6 point (ps) | 33.92 | 69.56 | 0.488 | sensitized by B |
 | A->COUT pos rise transition, greatest over the table (ps) | 580.5 | 1907 | 0.304 | sensitized by B; at 1.5 ns, 0.1565651 pF |
-| A->COUT pos rise internal energy at the 7.6 point (fJ) | 47.17 | 20.87 | 2.260 | sensitized by B |
+| A->COUT pos rise internal energy at the 7.6 point (fJ) | 47.17 | 20.88 | 2.259 | sensitized by B |
 | A->COUT pos rise internal energy, greatest over the table (fJ) | 297.9 | 269.1 | 1.107 | sensitized by B; at 0.01 ns, 0.1565651 pF |
 | A->COUT pos fall delay at the 7.6 point (ps) | 164.9 | 206.9 | 0.797 | sensitized by B |
 | A->COUT pos fall delay, greatest over the table (ps) | 903.9 | 1323 | 0.683 | sensitized by B; at 1.5 ns, 0.1565651 pF |
@@ -102,7 +102,7 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 | B->COUT pos rise delay, greatest over the table (ps) | 617.8 | 1635 | 0.378 | sensitized by A; at 1.5 ns, 0.1565651 pF |
 | B->COUT pos rise transition at the 7.6 point (ps) | 33.82 | 69.51 | 0.487 | sensitized by A |
 | B->COUT pos rise transition, greatest over the table (ps) | 580 | 1908 | 0.304 | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise internal energy at the 7.6 point (fJ) | 49.8 | 21.36 | 2.331 | sensitized by A |
+| B->COUT pos rise internal energy at the 7.6 point (fJ) | 49.8 | 21.35 | 2.333 | sensitized by A |
 | B->COUT pos rise internal energy, greatest over the table (fJ) | 300.3 | 269.8 | 1.113 | sensitized by A; at 0.01 ns, 0.1565651 pF |
 | B->COUT pos fall delay at the 7.6 point (ps) | 199 | 189.8 | 1.048 | sensitized by A |
 | B->COUT pos fall delay, greatest over the table (ps) | 982.1 | 1278 | 0.768 | sensitized by A; at 1.5 ns, 0.1565651 pF |
@@ -156,7 +156,7 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 | B->SUM neg fall delay, greatest over the table (ps) | 520.4 | 956.7 | 0.544 | sensitized by A; at 1.5 ns, 0.1565651 pF |
 | B->SUM neg fall transition at the 7.6 point (ps) | 26.49 | 39.47 | 0.671 | sensitized by A |
 | B->SUM neg fall transition, greatest over the table (ps) | 274 | 728.1 | 0.376 | sensitized by A; Gaddra at 0.01 ns, 0.1565651 pF, kit at 0.1224745 ns, 0.1565651 pF |
-| B->SUM neg fall internal energy at the 7.6 point (fJ) | 38.84 | 10.49 | 3.703 | sensitized by A |
+| B->SUM neg fall internal energy at the 7.6 point (fJ) | 38.84 | 10.48 | 3.706 | sensitized by A |
 | B->SUM neg fall internal energy, greatest over the table (fJ) | 43.53 | 15.24 | 2.856 | sensitized by A; Gaddra at 0.01 ns, 0.0005 pF, kit at 1.5 ns, 0.0005 pF |
 | leakage !A&!B (pW) | 11.68 | 5.527 | 2.113 |  |
 | leakage !A&B (pW) | 12.46 | 11.08 | 1.125 |  |
@@ -186,7 +186,7 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 | B->COUT pos rise delay, greatest over the table (ps) | 932.7 | 2394 | 0.390 | sensitized by A; at 1.5 ns, 0.1565651 pF |
 | B->COUT pos rise transition at the 7.6 point (ps) | 45.83 | 99.47 | 0.461 | sensitized by A |
 | B->COUT pos rise transition, greatest over the table (ps) | 764.1 | 2553 | 0.299 | sensitized by A; at 1.5 ns, 0.1565651 pF |
-| B->COUT pos rise internal energy at the 7.6 point (fJ) | 39.88 | 17.2 | 2.319 | sensitized by A |
+| B->COUT pos rise internal energy at the 7.6 point (fJ) | 39.88 | 17.21 | 2.317 | sensitized by A |
 | B->COUT pos rise internal energy, greatest over the table (fJ) | 237.6 | 213.6 | 1.112 | sensitized by A; at 0.01 ns, 0.1565651 pF |
 | B->COUT pos fall delay at the 7.6 point (ps) | 274.2 | 293.9 | 0.933 | sensitized by A |
 | B->COUT pos fall delay, greatest over the table (ps) | 1264 | 1835 | 0.689 | sensitized by A; at 1.5 ns, 0.1565651 pF |
@@ -216,8 +216,8 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 | A->SUM neg fall delay, greatest over the table (ps) | 798.4 | 1570 | 0.509 | sensitized by B; at 1.5 ns, 0.1565651 pF |
 | A->SUM neg fall transition at the 7.6 point (ps) | 36.1 | 60.55 | 0.596 | sensitized by B |
 | A->SUM neg fall transition, greatest over the table (ps) | 387.6 | 1101 | 0.352 | sensitized by B; Gaddra at 0.0531329 ns, 0.1565651 pF, kit at 1.5 ns, 0.1565651 pF |
-| A->SUM neg fall internal energy at the 7.6 point (fJ) | 29.27 | 8.26 | 3.544 | sensitized by B |
-| A->SUM neg fall internal energy, greatest over the table (fJ) | 32.98 | 11.85 | 2.783 | sensitized by B; at 0.01 ns, 0.0005 pF |
+| A->SUM neg fall internal energy at the 7.6 point (fJ) | 29.27 | 8.259 | 3.544 | sensitized by B |
+| A->SUM neg fall internal energy, greatest over the table (fJ) | 32.98 | 11.84 | 2.785 | sensitized by B; at 0.01 ns, 0.0005 pF |
 | B->SUM pos rise delay at the 7.6 point (ps) | 142.6 | 218.2 | 0.654 | sensitized by !A |
 | B->SUM pos rise delay, greatest over the table (ps) | 889.1 | 2181 | 0.408 | sensitized by !A; at 1.5 ns, 0.1565651 pF |
 | B->SUM pos rise transition at the 7.6 point (ps) | 42.07 | 88.39 | 0.476 | sensitized by !A |
@@ -254,7 +254,7 @@ it.  Leakage (pW) per input state and the mean of the states; input capacitance 
 
 The Gaddra column waits for gad_fa_x1, not drawn yet.
 
-The kit's column waits for operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (its states with A = 1 sum to 1.2% to 1.4% of the largest source current); its area is given.
+The kit's column waits for operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (in three states with A = 1 the source currents sum to 1.2% to 1.4% of the largest); its area is given.
 
 ### area
 
@@ -280,7 +280,7 @@ figure below is linear in load between 0.003395301 and 0.008847744 pF at input t
 | sky130_fd_sc_hd__ha_1 area (um2) | 12.51 | 12.51 | 1.000 | |
 | sky130_fd_sc_hd__ha_1 worst delay (ps) | 337 | 357.9 | 1.062 | A->SUM neg rise |
 | sky130_fd_sc_hd__fa_1 area (um2) | 20.02 | 20.02 | 1.000 | |
-| sky130_fd_sc_hd__fa_1 worst delay (ps) | 625 | waits | - | waits for operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (its states with A = 1 sum to 1.2% to 1.4% of the largest source current) |
+| sky130_fd_sc_hd__fa_1 worst delay (ps) | 625 | waits | - | waits for operating points that pass char/characterize.tcl's 1% Kirchhoff check at tt (in three states with A = 1 the source currents sum to 1.2% to 1.4% of the largest) |
 
 `make kit-compare` reruns every figure and fails unless each is within 1% of this file
 (`make kit-compare-update` rewrites it).  Total-dose behaviour was not simulated; no radiation or silicon results are claimed.
