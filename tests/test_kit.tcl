@@ -54,7 +54,7 @@ proc kittest::with {text section figure col value} {
 # ---------------------------------------------------------------- the rerun
 # make runs the kit cells' ngspice runs side by side on as many cores as
 # nproc gives (run under `taskset -c 0,1` nproc gives 2): from scratch
-# about 3 min on two cores, inv_1 and ha_1 at tt and ss
+# 3 to 6 min on two cores (the load of the machine), inv_1 and ha_1 at tt and ss
 gadtest::case "kit: make kit-compare reruns the kit cells' extraction and characterization; each figure within 1% of char/kit_compare.md" {
     file delete -force build/kit build/char/kit
     set t0 [clock milliseconds]

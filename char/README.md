@@ -433,8 +433,9 @@ committed report `char/kit_compare.md`.
   kit-compare-update` from scratch on the tree of commit f954394 took
   9 min 57 s, gad_ha_x1's own characterization (the Liberty's data too)
   included; `tests/test_kit.tcl`'s rerun of the kit cells (inv_1, ha_1 at
-  tt and ss, the Gaddra cells' data kept) took 181 s and the whole file
-  with `tests/test_fo4.tcl` 4 min 27 s.  fa_1 would add its runs: three
+  tt and ss, the Gaddra cells' data kept) took 181 s and 338 s in two
+  runs (the machine shared), and the whole file with `tests/test_fo4.tcl`
+  4 min 27 s and 7 min 15 s.  fa_1 would add its runs: three
   inputs of six timing groups each (150 copies of a larger cell) per
   corner.
 - **Gate.** `tests/test_kit.tcl` reruns `make kit-compare` from scratch
