@@ -45,7 +45,7 @@ proc fo4test::check {a b} {
 
 # ---------------------------------------------------------------- the rerun
 gadtest::case "fo4: make fo4 reruns the kit cell's extraction and the bench on both; each figure within 1% of char/fo4/report.md" {
-    file delete -force build/fo4
+    file delete -force build/fo4 build/kit/$fo4::kit
     lassign [gadtest::run make -j2 fo4] rc out
     gadtest::expect {$rc == 0} $out
     set v [gadtest::read build/fo4/check.txt]
@@ -62,17 +62,17 @@ gadtest::case "fo4: make fo4 reruns the kit cell's extraction and the bench on b
 
 gadtest::case "fo4: the kit's inv_1 was read by Magic from \$PDK_ROOT and extracted by signoff/extract.tcl (pex)" {
     set want [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]
-    gadtest::expect {[fo4::read_from build/fo4/kit/ext_pex.log $fo4::kit] eq $want} "read from"
+    gadtest::expect {[kit::read_from build/kit/$fo4::kit/ext_pex.log $fo4::kit] eq $want} "read from"
     gadtest::expect {[dict get [gadtest::read build/fo4/$fo4::kit.res] read_from] eq $want} "result's read_from"
-    set log [gadtest::read build/fo4/kit/ext_pex.log]
+    set log [gadtest::read build/kit/$fo4::kit/ext_pex.log]
     gadtest::expect {[string match "*Loading \"signoff/extract.tcl\" from command line.*" $log]} "the extraction script"
-    set net [gadtest::read build/fo4/kit/$fo4::kit.pex.spice]
+    set net [gadtest::read build/kit/$fo4::kit/$fo4::kit.pex.spice]
     gadtest::expect {[string match "* NGSPICE file created from $fo4::kit.ext - technology: sky130A*" $net]} "netlist header"
     # R and C, as the project's cells: resistors and capacitors in the netlist
     gadtest::expect {[regexp -line {^R\d+ } $net] && [regexp -line {^C\d+ } $net]} "R and C in the kit cell's netlist"
     # the deck ran the kit's cell from that netlist, and gad_inv_x1 from its own
     set deck [gadtest::read build/fo4/$fo4::kit.sp]
-    gadtest::expect {[string match "*.include [file normalize build/fo4/kit/$fo4::kit.pex.spice]*" $deck]} "kit deck include"
+    gadtest::expect {[string match "*.include [file normalize build/kit/$fo4::kit/$fo4::kit.pex.spice]*" $deck]} "kit deck include"
     gadtest::expect {[string match "*Xc a 0 0 vdd vdd y $fo4::kit*" $deck]} "kit pins"
     set deck [gadtest::read build/fo4/$fo4::gad.sp]
     gadtest::expect {[string match "*Xc a y 0 vdd vdd $fo4::gad*" $deck]} "gad pins: VVDD tied to VDD"
@@ -81,52 +81,30 @@ gadtest::case "fo4: the kit's inv_1 was read by Magic from \$PDK_ROOT and extrac
 
 gadtest::case "fo4: a kit cell read from anywhere but \$PDK_ROOT, or a log without the line, fails" {
     set log $fo4test::dir/ext.log
-    gadtest::write $log "Cell $fo4::kit read from path [file normalize build/fo4/kit]\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    gadtest::write $log "Cell $fo4::kit read from path [file normalize build/kit/$fo4::kit]\n"
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
     gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hs/mag]\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
     gadtest::write $log "Extracting $fo4::kit\n"
-    set rc [catch {fo4::check_source $fo4::kit $log} e]
+    set rc [catch {kit::check_source $fo4::kit $log} e]
     gadtest::expect {$rc && [string match "*0 lines*" $e]} $e
     # the right line passes
     gadtest::write $log "Cell $fo4::kit read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
-    gadtest::expect {[fo4::check_source $fo4::kit $log] ne ""} "right path"
+    gadtest::expect {[kit::check_source $fo4::kit $log] ne ""} "right path"
     # and the project's cell must come from build/, not from the kit
     gadtest::write $log "Cell $fo4::gad read from path [file normalize $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag]\n"
-    set rc [catch {fo4::check_source $fo4::gad $log} e]
+    set rc [catch {kit::check_source $fo4::gad $log} e]
     gadtest::expect {$rc && [string match "*was read from*" $e]} $e
 }
 
 # fo4test::kit_files root files -> the files among FILES (relative to ROOT)
 # that are kit files: named like a kit cell or model file, or equal byte for
-# byte to one of the kit inverter's files under libs.ref
-proc fo4test::kit_files {root files} {
-    set kitfiles [glob -nocomplain [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd * sky130_fd_sc_hd__inv_1*]]
-    if {[llength $kitfiles] < 3} { error "the kit's inv_1 files are not where they should be: $kitfiles" }
-    set sizes [dict create]
-    foreach k $kitfiles { dict lappend sizes [file size $k] $k }
-    set bad {}
-    foreach f $files {
-        set p [file join $root $f]
-        set same {}
-        if {[file isfile $p] && [dict exists $sizes [file size $p]]} {
-            foreach k [dict get $sizes [file size $p]] {
-                set h [open $p rb]; set a [read $h]; close $h
-                set h [open $k rb]; set b [read $h]; close $h
-                if {$a eq $b} { lappend same $k }
-            }
-        }
-        if {[llength $same]} {
-            lappend bad "$f (equal to [join $same {, }])"
-        } elseif {[string match -nocase sky130_fd_* [file tail $f]]} {
-            lappend bad "$f (named like a kit file)"
-        }
-    }
-    return $bad
-}
-gadtest::case "fo4: no kit file is in the repository (by name, and by content against the kit's inv_1 files)" {
+# byte to one of the compared kit cells' files under libs.ref
+# (kit::copied_files, char/kit/kit.tcl: inv_1, ha_1, fa_1)
+proc fo4test::kit_files {root files} { return [kit::copied_files $root $files] }
+gadtest::case "fo4: no kit file is in the repository (by name, and by content against the kit's inv_1, ha_1 and fa_1 files)" {
     set files [split [string trim [exec git -C $gadtest::root ls-files]] \n]
     gadtest::expect {[llength $files] > 50} "git ls-files gave [llength $files] files"
     set bad [fo4test::kit_files $gadtest::root $files]
