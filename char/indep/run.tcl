@@ -301,6 +301,9 @@ namespace eval indeprun {
             append d "VL_$n y_$n l_$n 0\nCL_$n l_$n 0 ${c}p\n"
         }
         set lo [expr {0.2 * $V}]; set mid [expr {0.5 * $V}]; set hi [expr {0.8 * $V}]
+        # KLU, ngspice's other sparse solver: on gad_ha_x1's tt timing deck
+        # (168 subcircuits) 191 s against 369 s, every measurement within 3e-5
+        append d ".options klu\n"
         append d ".control\noption gmin=1e-12 abstol=1e-12 reltol=1e-4 trtol=1\n"
         append d "tran 1p $t_end 0 20p\n"
         foreach cp [copies $decls] {
