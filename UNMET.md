@@ -18,7 +18,7 @@ CI prints this file on every run.  No release is cut while it holds a row.
 | ff corner Liberty gaddra__ff_n40C_1v95.lib | §6 | next release |
 | ff125 leakage report by a make target | §6, §11.3 | not built: the ff models at 125 C have not been run |
 | comparison with the kit's sky130_fd_sc_hd cells: sky130_fd_sc_hd__fa_1 and gad_fa_x1 | §7.1 | partly built: char/kit_compare.md (`make kit-compare`, rerun by CI and compared within 1%) gives gad_inv_x1 beside inv_1 and gad_ha_x1 beside ha_1 at tt and ss, each on its own Magic extraction with R and C and the project's characterizer (area, delay, output transition, internal energy, leakage per state, input capacitance); the kit's fa_1 is not characterized: the characterizer's Kirchhoff check (1%) fails on its extraction at tt in three states with A = 1 (1.2% to 1.4%, at both gmin values; ss passes); gad_fa_x1 is not drawn; the run time with fa_1 in it has not been measured against the CI limit |
-| gad_ha_x1 beside sky130_fd_sc_hd__ha_1 | §7.1 | figures where the half adder falls behind the kit's (char/kit_compare.md, `make kit-compare-update` on 88f05ff): area 39.41 against 12.51 um2 (3.150 times: seven ELTs in guard rings); mean leakage 11.59 against 8.72 pW at tt and 48.65 against 15.07 pW at ss; worst delay at the §7.6 point 314.8 against 304.5 ps at tt (A to SUM, positive unate, falling output, B = 0: the XNOR node rises through two series hvt pfets), while at ss it is 462.9 against 503.6 ps |
+| gad_ha_x1 beside sky130_fd_sc_hd__ha_1 | §7.1 | figures where the half adder falls behind the kit's (char/kit_compare.md, `make kit-compare-update` on 88f05ff): area 39.41 against 12.51 um2 (3.150 times: seven ELTs in guard rings); mean leakage 11.59 against 8.72 pW at tt (1.33 times) and 48.65 against 15.07 pW at ss (3.23 times); internal energy at the §7.6 point 2.0 to 4.2 times ha_1's on every arc and edge at tt and ss; input capacitance 2.42 (A) and 2.66 (B) times; three tt delays at the §7.6 point, all with a falling output: B to COUT 199.0 against 189.8 ps, A to SUM positive unate 314.8 against 304.5 ps (B = 0: the XNOR node rises through two series hvt pfets), B to SUM positive unate 293.5 against 288.8 ps; every other delay and every output transition at tt and ss is below ha_1's |
 | one-page datasheet per cell | §1.1 | comes in a later issue |
 | 8-bit four-operand carry-save macro, its views and acceptance tests | §11 | not built: needs gad_cmp42_x1, gad_fa_x1 and gad_hdr_x4 |
 | ELT test structures | §12 | next release |
