@@ -62,7 +62,7 @@ The kit is `$PDK_ROOT/sky130A` (`/opt/pdk` here).
 | `cells/draw.tcl` | drawing procedures shared by the cell scripts (rails, guard ring, well tap, contacts) |
 | `cells/<cell>/` | one Magic Tcl script per cell and its hand-written CDL |
 | `signoff/` | build, extraction, LVS, DRC, figure measurement, the XOR check and the RH.1-RH.4 radiation-hardening geometry check (`signoff/RHBD.md`) |
-| `char/` | simulation, characterization, Liberty and Verilog writers; the FO4 bench beside the kit's inv_1 (`char/fo4/`) |
+| `char/` | simulation, characterization (non-unate arcs: one timing group per sense, worst over the sensitizing states), Liberty and Verilog writers; the independent bench (`char/indep/`, one deck per cell); the FO4 bench beside the kit's inv_1 (`char/fo4/`); the comparison with the kit's cells (`char/kit/`, `char/kit_compare.md`) |
 | `views/` | the LEF writer and its check |
 | `block/` | the routed block (OpenROAD) and its sign-off |
 | `lib/` | committed views: `gaddra.lef`, `gaddra__tt_025C_1v80.lib`, `gaddra__ss_100C_1v60.lib`, `gaddra.v` |
@@ -86,6 +86,7 @@ Everything built goes to `build/` and is never committed.
     make sweep                     # the ELT sweep (§5.3): build/sweep/sweep.md, compared with elt/sweep.md; prints its misses
     make sizing                    # logical effort (§4.2): reruns the measurement, compared with sizing/report.md
     make fo4                       # gad_inv_x1 beside the kit's inv_1 on one FO4 bench, compared with char/fo4/report.md
+    make kit-compare               # each cell beside the kit's (inv_1, ha_1; fa_1 waits), compared with char/kit_compare.md
     make unmet                     # print the unmet list
 
 Each check prints one line `step<TAB>cell<TAB>pass|fail<TAB>reason` and fails
@@ -98,6 +99,12 @@ the build on anything but a pass; a check that cannot run fails too.
 | `gad_inv_x1` | 2.30 x 4.76 (5 sites) | inverter: one square nfet_01v8 ELT (inner opening 0.30 um, L 0.15 um, sized by `elt/elt.tcl` for a field-solve W of 1.53 um; its CDL carries Magic's W of the ring, 1.725 um, §5.6) in a p+ guard ring; two pfet_01v8_hvt fingers of 1.595 um (the tallest the cell holds; their gate contact on a pad left of the diffusion) with sources on VVDD; n-well tied to VDD on met2 by a tap on the left edge; the guard ring is contacted to VGND on all four sides (RH.3), and A and Y cross its top strip on met1, where their pins are |
 | `gad_ha_x1` | 8.28 x 4.76 (18 sites) | half adder, SUM = A^B, COUT = A&B: n1 = NAND2(A,B), COUT = INV(n1), XNOR = OAI21(A,B; n1), SUM = INV(XNOR); seven square nfet_01v8 ELTs of gad_inv_x1's ring (Magic's W 1.725 um) on three islands in one p+ guard ring, each two-high stack as two rings on one island; five inner pfet_01v8_hvt of 1.265 um and two output stages of gad_inv_x1's two 1.595 um fingers; pins A, B, COUT, SUM on met1 |
 | `gad_gr` | 0.46 x 4.76 (1 site) | guard-ring and tap cell: p+ tap to VGND joining the neighbours' rings and their top-strip li1, n+ tap to VDD; the block's well tap and filler |
+
+Adding a cell takes one Magic Tcl script and one hand-written CDL in
+`cells/<cell>/`, one independent-bench deck `char/indep/<cell>.sp`, one
+`char::cell` line in `char/cells.tcl` (the library's one list of cells,
+which the Makefile and the tests read) and the cell's poly.11 count in
+`signoff/drc_expected.txt`.
 
 Power: VGND and VVDD are met1 rails on the bottom and top edges, shared
 with the mirrored rows; VDD is a met2 strip inside the cell (y 3.40 to
@@ -121,8 +128,9 @@ orientation against the LEF (`block/orient_check.tcl`).
 ## Figures and the runs that made them
 
 Liberty figures of `gad_inv_x1`, read from `lib/` as written by
-`make lib-update` on the tree of commit ff348e2 and committed in
-bc92b17 (Magic-extracted netlist with R and C, ngspice 45, kit models
+`make -j4 lib-update` on the tree of commit 73cd3b1 and committed in
+e13eabd (the same, to the digits shown, as the earlier run on ff348e2;
+Magic-extracted netlist with R and C, ngspice 45, kit models
 `sky130.lib.spice`); P is the table point 0.1224745 ns / 0.008847744 pF, Q
 the §7.6 point 0.0531329 ns / 0.003395301 pF.
 
@@ -136,6 +144,26 @@ the §7.6 point 0.0531329 ns / 0.003395301 pF.
 | leakage A=0 / A=1 / cell mean (nW) | 0.00122 / 0.00485 / 0.00304 | 0.01575 / 0.00364 / 0.00969 |
 | area (um^2) | 10.948 | 10.948 |
 
+Liberty figures of `gad_ha_x1` from the same run: cell_rise / cell_fall
+(ps) of each timing group at P, tt and ss.  Each group's tables are the
+worst over the side-input states that sensitize it (here one state per
+group; `build/char/gad_ha_x1/<corner>.worst.txt` names it).
+
+| timing group | state | tt | ss |
+|---|---|---|---|
+| A to COUT, positive_unate | B | 141.4 / 218.1 | 196.5 / 289.3 |
+| B to COUT, positive_unate | A | 147.7 / 254.4 | 206.2 / 339.6 |
+| A to SUM, positive_unate | !B | 142.6 / 364.3 | 203.1 / 521.6 |
+| A to SUM, negative_unate | B | 290.3 / 225.6 | 391.3 / 321.0 |
+| B to SUM, positive_unate | !A | 134.2 / 347.7 | 189.9 / 493.2 |
+| B to SUM, negative_unate | A | 333.8 / 231.7 | 450.8 / 330.6 |
+
+Pin capacitance A / B 9.03 / 9.72 fF at tt (8.83 / 9.51 fF at ss);
+leakage per state !A&!B, !A&B, A&!B, A&B 0.0117, 0.0125, 0.0098, 0.0125
+nW at tt, mean 0.0116 nW (ss mean 0.0487 nW); area 39.41 um^2.  The slow
+edge is SUM falling when A or B falls with the other at 0: the XNOR node
+then rises through the two series hvt pfets of the OAI21.
+
 The fall is faster than the rise: the hvt pfet drives 3.9 times less per
 unit W/L than the ELT (`sizing/report.md`), and the two fingers (W/L
 2 x 10.6) are as tall as the cell allows: P/N 1.85 over Magic's ELT W,
@@ -143,13 +171,14 @@ against 2.34 for the least mean delay in `sizing/report.md` (on the unmet
 list).  Leakage holds only what the
 device models give on the extracted netlist: Magic extracts no well or
 substrate diode.  Methods: `char/README.md`.  The routed block (34
-`gad_inv_x1`, 190 `gad_gr`, §8 constraints; cells flipped left to right
-where OpenROAD's `optimize_mirroring` chose to) met timing at tt and ss
-with worst setup slack 5.552 ns (ss) and worst hold slack 4.197 ns (tt);
+`gad_inv_x1`, 3 `gad_ha_x1`, 256 `gad_gr` in 8 rows, §8 constraints;
+cells flipped left to right where OpenROAD's `optimize_mirroring` chose
+to) met timing at tt and ss with worst setup slack 4.928 ns (ss, a1 to
+s2 through two half adders) and worst hold slack 4.200 ns (tt);
 OpenSTA's `report_power`, with input activity 0.1 toggles per 10 ns clock
-period and duty 0.5 on every input, gave 7.51 uW at tt and 6.01 uW at ss;
-both from `BLOCK_THREADS=1 make block-signoff` on the tree of commit bc92b17
-(`block/README.md`).
+period and duty 0.5 on every input, gave 14.01 uW at tt and 11.17 uW at
+ss; both from `BLOCK_THREADS=1 make -j2 block-signoff` on the tree of
+commit c526b82 (`block/README.md`).
 
 On one FO4 bench with the same models (tt, 25 C, 1.80 V; each inverter on
 its own Magic extraction with R and C, the kit's read by Magic where the
@@ -157,8 +186,18 @@ kit keeps it), gad_inv_x1 gives fall/rise 83.40/130.03 ps (mean 106.72 ps)
 against sky130_fd_sc_hd__inv_1's 91.79/137.88 ps (mean 114.83 ps), at 2.48
 times its supply charge per cycle and 7.59 against 2.61 fF of input
 capacitance (`char/fo4/report.md`, `make -j2 fo4-update` on the tree of
-commit 445acf1).  Area and leakage have not been compared with the kit's
-cells (on the unmet list).
+commit 445acf1).
+
+Beside the kit's cells on the characterizer's own bench (each cell on its
+own Magic extraction with R and C; `char/kit_compare.md`, `make
+kit-compare-update` on the tree of commit 88f05ff), at tt: gad_inv_x1 has
+2.92 times inv_1's area, 0.66 and 0.65 times its rise and fall delay at
+the §7.6 point, 2.09 times its mean leakage and 2.91 times its input
+capacitance; gad_ha_x1 has 3.15 times ha_1's area (39.41 against 12.51
+um^2), a worst delay at the §7.6 point of 314.8 against ha_1's 304.5 ps
+(A to SUM, falling; at ss 462.9 against 503.6 ps), 1.33 times its mean
+leakage (11.59 against 8.72 pW; 3.23 times at ss) and 2.0 to 4.2 times
+its internal energy per edge.  The kit's fa_1 waits (on the unmet list).
 
 The ELT procedure (`elt/README.md`) follows a field solve: its corner
 constant Kc = 0.5586 and arm terms were fitted to `elt/laplace.py` on 28
