@@ -381,6 +381,20 @@ proc d5::tolerance {} {
 }
 # d5::delta a b -> netgen's relative difference of two real properties
 proc d5::delta {a b} { return [expr {2.0 * abs($a - $b) / ($a + $b)}] }
+# d5::step PATCH KIND V A T SIGN -- V, the patched value, is the least
+# 0.001 um step past the tolerance T from the layout's A (KIND past) or the
+# last step inside it (KIND inside), on the side SIGN (+1 high, -1 low)
+proc d5::step {patch kind v a t sign} {
+    if {$kind eq "past"} {
+        set nearer [expr {$v - $sign * 0.001}]
+        gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
+            "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
+    } else {
+        set farther [expr {$v + $sign * 0.001}]
+        gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
+            "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
+    }
+}
 # d5::patched PATCH -> dict w l of the nfet line a D5 patch writes
 proc d5::patched {patch} {
     set text [gadtest::read [file join $gadtest::root tests patches $patch]]
@@ -411,15 +425,7 @@ gadtest::case "D5: each patch is one 0.001 um step past (or the last step inside
         set t [dict get $tol $prop]
         gadtest::expect {$other == [dict get $layout [expr {$prop eq "w" ? "l" : "w"}]]} "$patch changes the other property too"
         gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
-        if {$kind eq "past"} {
-            set nearer [expr {$v - $sign * 0.001}]
-            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
-                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
-        } else {
-            set farther [expr {$v + $sign * 0.001}]
-            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
-                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
-        }
+        d5::step $patch $kind $v $a $t $sign
     }
 }
 foreach {prop kind side sign} $d5_cases {
@@ -486,15 +492,7 @@ gadtest::case "D5: each gad_ha_x1 patch is one 0.001 um step past (or the last s
         set v [dict get $p w]
         gadtest::expect {[dict get $p l] == $l} "$patch changes L too"
         gadtest::expect {$sign * ($v - $a) > 0} "$patch: $v is not on the $side side of $a"
-        if {$kind eq "past"} {
-            set nearer [expr {$v - $sign * 0.001}]
-            gadtest::expect {[d5::delta $a $v] > $t && [d5::delta $a $nearer] <= $t} \
-                "$patch: $v is not the least step past $t ([d5::delta $a $v], one step nearer [d5::delta $a $nearer])"
-        } else {
-            set farther [expr {$v + $sign * 0.001}]
-            gadtest::expect {[d5::delta $a $v] <= $t && [d5::delta $a $farther] > $t} \
-                "$patch: $v is not the last step inside $t ([d5::delta $a $v], one step farther [d5::delta $a $farther])"
-        }
+        d5::step $patch $kind $v $a $t $sign
     }
 }
 foreach {kind side sign} $d5ha_cases {
