@@ -28,15 +28,21 @@ namespace eval gadtest {
 }
 
 # gadtest::cells ?KIND? -- the library's cells from its one list
-# (char/cells.tcl), all of them or those of KIND (logic, tap)
+# (char/cells.tcl), all of them or those of KIND (logic, tap).  The list is
+# read afresh in an interpreter of its own, so that a test that registers
+# other cells in ::char::cells (the kit comparison's char::register) does
+# not change it
 proc gadtest::cells {{kind {}}} {
     variable root
-    namespace eval ::char {}
-    # at the global level: char/cells.tcl's `namespace eval char` would
-    # otherwise make ::gadtest::char
-    if {![info exists ::char::cells]} { uplevel #0 [list source [file join $root char cells.tcl]] }
-    if {$kind eq {}} { return [dict keys $::char::cells] }
-    return [::char::cells_of $kind]
+    set i [interp create]
+    set rc [catch {
+        $i eval [list source [file join $root char cells.tcl]]
+        if {$kind eq {}} { $i eval {dict keys $char::cells} } else { $i eval [list char::cells_of $kind] }
+    } r]
+    interp delete $i
+    if {$rc} { error "gadtest::cells: char/cells.tcl: $r" }
+    if {![llength $r]} { error "gadtest::cells: char/cells.tcl lists no cell[expr {$kind eq {} ? {} : " of kind $kind"}]" }
+    return $r
 }
 
 proc gadtest::case {name body} {

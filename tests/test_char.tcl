@@ -490,8 +490,9 @@ gadtest::case "libread: tt without the cell gad_gr (d4_liberty_cell_gone) fails 
     set p [split [string map {"; " \x01} $why] \x01]
     gadtest::expect {[llength $p] == 3} $why
     gadtest::expect {[string match "gaddra__tt_025C_1v80.lib sta: 'Warning 198: * module gad_gr not found. *" [lindex $p 0]]} $why
+    set n [llength [gadtest::cells]]
     foreach t {openroad yosys} q [lrange $p 1 2] {
-        gadtest::expect {$q eq "gaddra__tt_025C_1v80.lib $t read 1 cell(s), char/cells.tcl holds 2"} $why
+        gadtest::expect {$q eq "gaddra__tt_025C_1v80.lib $t read [expr {$n - 1}] cell(s), char/cells.tcl holds $n"} $why
     }
 }
 gadtest::case "libread: a garbled, truncated, empty or missing Liberty fails; so does no Liberty at all" {
@@ -616,7 +617,10 @@ gadtest::case "libcheck: the worst figure is the greatest deviation, whichever c
 }
 gadtest::case "libcheck: a changed word, a missing or extra figure, a resized table fails" {
     set tk [lindex [libparse::find $chartest::ref "*/timing_sense#1"] 0]
-    set a $chartest::ref; dict set a $tk {str positive_unate}
+    # the other sense than the one written there
+    set cur [lindex [dict get $chartest::ref $tk] 1]
+    set a $chartest::ref; dict set a $tk [list str [expr {$cur eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
+    gadtest::expect {$cur in {positive_unate negative_unate}} "timing_sense#1 reads '$cur'"
     gadtest::expect {[llength [dict get [libcheck::compare $a $chartest::ref] problems]] == 1} "word"
     set a [dict remove $chartest::ref $tk]
     gadtest::expect {[llength [dict get [libcheck::compare $a $chartest::ref] problems]] == 1} "missing"
@@ -1498,7 +1502,9 @@ proc benchtest::axes_swap {text transpose} {
         }
         foreach x $vl r $rows { lappend out [regsub {"[^"]*"} $x "\"[join $r {, }]\""] }
     }
-    if {$n != 5} { error "$n delay template and tables changed, not 5" }
+    # the template and four delay and transition tables per timing group
+    set want [expr {1 + 4 * [regexp -all {timing \(\) \{} $text]}]
+    if {$want < 5 || $n != $want} { error "$n delay template and tables changed, not $want" }
     return [join $out \n]
 }
 gadtest::case "bench: a delay template naming the load as variable_1 is read by its axes: values written to match pass, values left as they were fail off the diagonal" {
@@ -2040,7 +2046,14 @@ gadtest::case "bench ha: two leakage states exchanged fail on both; a state left
     gadtest::expect {$rc == 2 && [string match "*cannot run*two internal_power groups A -> SUM with when '-'*" $out]} $out
 }
 gadtest::case "bench ha: a Liberty without gad_ha_x1, a garbled one, two groups of one sense, or a result without the deck's declarations cannot be judged" {
-    lassign [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 $chartest::tt $benchtest::ha_res] rc out
+    # the committed tt Liberty with gad_ha_x1's cell group cut out
+    set t [gadtest::read $chartest::tt]
+    set i [string first "\n  cell (gad_ha_x1) \{" $t]
+    set j [string first "\n  cell (" $t [expr {$i + 1}]]
+    gadtest::expect {$i >= 0 && $j > $i} "gad_ha_x1 is not a cell group of $chartest::tt followed by another"
+    file mkdir build/char/tests
+    gadtest::write build/char/tests/ha_none.lib [string replace $t $i [expr {$j - 1}] ""]
+    lassign [gadtest::run tclsh char/indep/compare.tcl gad_ha_x1 build/char/tests/ha_none.lib $benchtest::ha_res] rc out
     gadtest::expect {$rc == 2 && [string match "*cannot run*no cell gad_ha_x1 in the Liberty*" $out]} $out
     benchtest::ha_lib plain {}
     set t [gadtest::read build/char/tests/ha_plain.lib]

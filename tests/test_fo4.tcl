@@ -420,7 +420,10 @@ gadtest::case "fo4 cross-bench: each edge 16% off the Liberty fails alone, 14% o
 }
 gadtest::case "fo4 cross-bench: a Liberty without the tables, or a report without the row, cannot be read" {
     set t [gadtest::read lib/gaddra__tt_025C_1v80.lib]
-    set cut [regsub {cell_fall \(gad_delay_5x5\) \{} $t "cell_fallx (gad_delay_5x5) \{" t2]
+    # gad_inv_x1's cell_fall table renamed (the first one after its cell line)
+    set i [string first "cell (gad_inv_x1)" $t]
+    gadtest::expect {$i >= 0} "no gad_inv_x1 cell"
+    set cut [regsub -start $i {cell_fall \(gad_delay_5x5\) \{} $t "cell_fallx (gad_delay_5x5) \{" t2]
     gadtest::expect {$cut == 1} "planted change"
     set rc [catch {fo4test::lib_fo4 $t2} e]
     gadtest::expect {$rc && [string match "*0 cell_fall tables*" $e]} $e

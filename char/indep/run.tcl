@@ -272,7 +272,7 @@ namespace eval indeprun {
         return "$line $cell\n"
     }
 
-    proc timing_deck {cell ports decls V cds} {
+    proc timing_deck {cell ports decls V cds {only {}}} {
         variable t_edge; variable t_end; variable ramp_s; variable driver
         set outputs [lsort -unique [lmap d [lsearch -all -inline -index 0 $decls arc] {string toupper [lindex $d 2]}]]
         set d "* $cell timing and energy, written by char/indep/run.tcl from char/indep/$cell.sp\n"
@@ -283,6 +283,7 @@ namespace eval indeprun {
         append d "VRAMPF f0 0 PWL(0 $V $t_edge $V [expr {$t_edge + 0.1e-9}] 0)\n"
         foreach cp [copies $decls] {
             lassign $cp n arc p s c e
+            if {[llength $only] && $n ni $only} continue
             append d "* copy $n: [lindex $arc 0] -> [lindex $arc 1] [lindex $arc 2] [lrange $arc 3 end], point $p ($s ns, $c pF), input [expr {$e eq "r" ? "rising" : "falling"}]\n"
             if {$s * 1e-9 < $ramp_s} {
                 set full [expr {$s * 1e-9 / 0.6}]
@@ -308,6 +309,7 @@ namespace eval indeprun {
         append d "tran 1p $t_end 0 20p\n"
         foreach cp [copies $decls] {
             lassign $cp n arc p s c e
+            if {[llength $only] && $n ni $only} continue
             set pos [expr {[lindex $arc 2] eq "positive_unate"}]
             set ie [expr {$e eq "r" ? "RISE" : "FALL"}]
             set orise [expr {($e eq "r") == $pos}]
@@ -343,7 +345,11 @@ namespace eval indeprun {
 
     # runs the timing deck, setting each driver load CD by the secant rule
     # until every driven copy's input edge is within 0.2% of its point (a
-    # copy already within it keeps its CD)
+    # copy already within it keeps its CD).  The copies are separate
+    # circuits, each with its own sources, so each run after the first
+    # simulates only the copies still off their point and keeps the others'
+    # figures from the run that brought them within it (the deck left in the
+    # work folder is the last run's)
     proc timing {work cell ports decls V} {
         variable ramp_s
         set cds [dict create]
@@ -353,13 +359,18 @@ namespace eval indeprun {
             lassign $cp n arc p s c e
             if {$s * 1e-9 >= $ramp_s} { dict set cds $n [cd_guess $s $e [ndrivers $s $e]] }
         }
+        set all [dict create]
+        set only {}
         for {set run 1} {$run <= 8} {incr run} {
-            if {[catch {timing_deck $cell $ports $decls $V $cds} deck]} { fail $deck }
+            if {[catch {timing_deck $cell $ports $decls $V $cds $only} deck]} { fail $deck }
             writefile [file join $work ${cell}_timing.sp] $deck
             set m [run_spice $work ${cell}_timing.sp]
+            set all [dict merge $all $m]
             set next [dict create]
             set off 0
+            set pending {}
             dict for {n cd} $cds {
+                if {[llength $only] && $n ni $only} { dict set next $n $cd; continue }
                 lassign [lsearch -inline -index 0 $cps $n] - - - s - e
                 set want [expr {$s * 1e-9}]
                 if {![dict exists $m ${n}_in]} { fail "copy $n: no input edge measured (run $run)" }
@@ -370,6 +381,7 @@ namespace eval indeprun {
                     continue
                 }
                 incr off
+                lappend pending $n
                 if {[dict exists $prev $n]} {
                     lassign [dict get $prev $n] cd0 got0
                     if {$got == $got0} { fail "copy $n: the input edge does not change with CD" }
@@ -383,8 +395,9 @@ namespace eval indeprun {
                 dict set next $n $new
                 dict set prev $n [list $cd $got]
             }
-            if {$off == 0} { dict set m timing_runs $run; return $m }
+            if {$off == 0} { dict set all timing_runs $run; return $all }
             set cds $next
+            set only $pending
         }
         fail "the driver loads did not bring every input edge within 0.2% of its point in 8 runs"
     }
