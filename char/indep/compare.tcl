@@ -355,6 +355,22 @@ proc indep::state_of {r levels} {
 }
 
 # indep::judge cell L r corner -- every figure the cell's deck declared
+# indep::table_points C KEY NAME PTS SUFFIX -> one {pt slew load lib what}
+# per point of PTS: the Liberty table KEY of cell C (NAME in the error when
+# it is missing), its mirror pairs checked, and its value at each point
+proc indep::table_points {C key name pts suffix} {
+    if {![dict exists $C points $key]} { error "no $name" }
+    set lp [dict get $C points $key]
+    mirror_check $lp $pts
+    set out {}
+    set tbl [lindex $key end]
+    foreach pt $pts {
+        lassign [point $pt] s c
+        lappend out [list $pt $s $c [lookup $lp $s $c] "$tbl at $pt ($s ns, $c pF)$suffix"]
+    }
+    return $out
+}
+
 proc indep::judge {cell L r corner} {
     variable pg_types; variable delay_tables; variable power_tables
     set V [res $r volt]
@@ -488,15 +504,9 @@ proc indep::judge {cell L r corner} {
         if {![dict exists $lsense [list $rel $out]] || $sense ni [dict get $lsense [list $rel $out]]} continue
         set an [expr {$multi ? "$rel->$out $sense" : ""}]
         foreach tbl $delay_tables {
-            set key [list $rel $out $sense $tbl]
-            if {![dict exists $C points $key]} { error "no $tbl table $rel -> $out $sense" }
-            set lp [dict get $C points $key]
-            mirror_check $lp $pts
-            foreach pt $pts {
-                lassign [point $pt] s c
-                set lib [lookup $lp $s $c]
+            foreach tp [table_points $C [list $rel $out $sense $tbl] "$tbl table $rel -> $out $sense" $pts [expr {$multi ? " of $an" : ""}]] {
+                lassign $tp pt s c lib what
                 set ind [expr {[bench_figure $r $a $tbl $pt] / [dict get $u time]}]
-                set what "$tbl at $pt ($s ns, $c pF)[expr {$multi ? " of $an" : ""}]"
                 set rl [expr {[string match cell_* $tbl] ? 0.05 : 0.10}]
                 near $corner $what $lib $ind $rl [expr {2e-12 / [dict get $u time]}] [list $cell $an $tbl $pt]
                 if {[string match cell_* $tbl]} {
@@ -534,15 +544,9 @@ proc indep::judge {cell L r corner} {
         if {![llength $cover]} { error "internal_power $rel -> $out when '$when': no arc of the bench's deck under it" }
         set an [expr {$multi ? "$rel->$out[expr {$when ne "-" ? " when $when" : ""}]" : ""}]
         foreach tbl $power_tables {
-            set key [list $rel $out $when $tbl]
-            if {![dict exists $C points $key]} { error "no $tbl table $rel -> $out when '$when'" }
-            set lp [dict get $C points $key]
-            mirror_check $lp $pts
-            foreach pt $pts {
-                lassign [point $pt] s c
-                set lib [lookup $lp $s $c]
+            foreach tp [table_points $C [list $rel $out $when $tbl] "$tbl table $rel -> $out when '$when'" $pts [expr {$multi ? " of $an" : ""}]] {
+                lassign $tp pt s c lib what
                 set ind [expr {[worst [lmap a $cover {bench_figure $r $a $tbl $pt}]] / [dict get $u energy]}]
-                set what "$tbl at $pt ($s ns, $c pF)[expr {$multi ? " of $an" : ""}]"
                 near $corner $what $lib $ind 0.10 0 [list $cell $an $tbl $pt]
             }
         }
