@@ -1536,6 +1536,8 @@ gadtest::case "bench: a garbled, truncated or empty Liberty, or other thresholds
     gadtest::expect {$rc == 2 && [string match "*cannot run*missing*" $out]} $out
 }
 gadtest::case "bench: a reader line the bench does not know, a number that is not one, or a cell not opened fails" {
+    # each message below reads e before its catch sets it
+    set e {}
     gadtest::expect {[catch {indep::parse "library\tx\nbogus\t1"} e] && [string match "*not understood*" $e]} $e
     gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tnegative_unate\tcell_rise\t0.01\t0.0005\tabc"} e] && [string match "*not a number*" $e]} $e
     gadtest::expect {[catch {indep::parse "library\tx\ncell\tc\npoint\tc\tA\tY\tcell_rise\t0.01\t0.0005\t0.1"} e] && [string match "*not understood*" $e]} "a point without its group's key: $e"
